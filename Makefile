@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------
+# Makefile  layouts, schematics, tests and sign-off
+# ----------------------------------------------------------------------
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+PDK        ?= sky130A
+MAGIC       = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MIRRORS     = mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirror_p_medium mirror_p_large
+CELLS       = $(MIRRORS)
+SOURCES     = $(wildcard locant/*.tcl) layout/build.tcl layout/cells.tcl
+
+.PHONY: all layout netlists test tests signoff clean kit
+
+all: layout netlists
+
+kit:
+	@test -n "$(PDK_ROOT)" -a -f "$(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc" \
+	  || { echo "PDK_ROOT must name the folder that holds $(PDK)"; exit 1; }
+
+# ----------------------------------------------------------------------
+# Layouts, one Magic run a cell
+# ----------------------------------------------------------------------
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: $(SOURCES) | kit
+	@mkdir -p build/log
+	@CELL=$* BUILD=build $(MAGIC) layout/build.tcl < /dev/null > build/log/$*.log 2>&1 \
+	  || { cat build/log/$*.log; exit 1; }
+	@tail -n 1 build/log/$*.log
+
+# ----------------------------------------------------------------------
+# Schematics, compared with the committed ones at sign-off
+# ----------------------------------------------------------------------
+
+netlists: $(MIRRORS:%=build/netlist/%.spice)
+
+$(MIRRORS:%=build/netlist/%.spice) &: netlist/primitives/mirrors.tcl
+	tclsh netlist/primitives/mirrors.tcl build/netlist
+
+# ----------------------------------------------------------------------
+# Tests, then sign-off
+# ----------------------------------------------------------------------
+
+test: tests signoff
+
+tests: all
+	@mkdir -p build/log
+	@start=$$(date +%s); \
+	$(MAGIC) tests/run.tcl < /dev/null > build/log/tests.log 2>&1; status=$$?; \
+	grep -E '^(pass|FAIL|miss|listed|tests:)' build/log/tests.log || cat build/log/tests.log; \
+	echo "stage tests: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: tests
+	@start=$$(date +%s); \
+	signoff run signoff/primitives.toml 2>&1 | tee build/log/signoff.log; \
+	status=$$?; echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build

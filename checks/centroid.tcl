@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------
+# centroid.tcl  device centroids from Magic's extraction
+# ----------------------------------------------------------------------
+#
+# Reads the device records of a Magic .ext file, so the positions come
+# from the drawn gates and not from the drawing procedures.
+
+namespace eval centroid {}
+
+# One dict a device: model x y w l substrate gate terminals
+proc centroid::read_ext {path} {
+    if {![file readable $path]} {
+        error "centroid: cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set devices {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match "device *" $line]} {
+            continue
+        }
+        if {[catch {llength $line}] || [llength $line] < 13 || [lindex $line 1] ne "msubckt"} {
+            error "centroid: $path line $number is not a device record: $line"
+        }
+        set model [lindex $line 2]
+        lassign [lrange $line 3 6] x y
+        set rest [lrange $line 7 end]
+        set params [dict create]
+        while {[llength $rest] && [regexp {^([a-z]+)=(.+)$} [lindex $rest 0] -> key value]} {
+            dict set params $key $value
+            set rest [lrange $rest 1 end]
+        }
+        # substrate, then name, length and attributes of the gate and each terminal
+        set terminals {}
+        foreach {name length attributes} [lrange $rest 1 end] {
+            lappend terminals $name
+        }
+        if {![dict exists $params w] || ![dict exists $params l]
+                || ![string is integer -strict $x] || ![string is integer -strict $y]
+                || [llength $terminals] != 3 || ([llength $rest] - 1) % 3} {
+            error "centroid: $path line $number is not a device record: $line"
+        }
+        lappend devices [dict create model $model x $x y $y \
+            w [dict get $params w] l [dict get $params l] substrate [lindex $rest 0] \
+            gate [lindex $terminals 0] terminals [lrange $terminals 1 2]]
+    }
+    if {$devices eq ""} {
+        error "centroid: $path holds no devices"
+    }
+    return $devices
+}
+
+# Role of a device in a mirror: reference, output or dummy
+proc centroid::mirror_role {device} {
+    set gate [dict get $device gate]
+    set terminals [dict get $device terminals]
+    if {$gate eq "S" && "IN" ni $terminals} {
+        return dummy
+    }
+    if {$gate eq "IN" && "IN" in $terminals && "OUT" ni $terminals} {
+        return reference
+    }
+    if {$gate eq "IN" && "OUT" in $terminals && "IN" ni $terminals} {
+        return output
+    }
+    error "centroid: device at [dict get $device x] [dict get $device y] has gate $gate and terminals $terminals"
+}
+
+# Width-weighted sums of one role: total width, sum of x w, sum of y w
+proc centroid::moments {devices role_proc role} {
+    set total 0
+    set sum_x 0
+    set sum_y 0
+    foreach device $devices {
+        if {[$role_proc $device] ne $role} {
+            continue
+        }
+        set w [dict get $device w]
+        incr total $w
+        incr sum_x [expr {[dict get $device x] * $w}]
+        incr sum_y [expr {[dict get $device y] * $w}]
+    }
+    if {$total == 0} {
+        error "centroid: no $role devices"
+    }
+    return [list $total $sum_x $sum_y]
+}
+
+# Centroid offset of role b from role a as {dx dy}, in .ext units.
+# Exact: the comparison is made on integer cross products.
+proc centroid::offset {devices role_proc a b} {
+    lassign [moments $devices $role_proc $a] total_a x_a y_a
+    lassign [moments $devices $role_proc $b] total_b x_b y_b
+    set dx [expr {$x_b * $total_a - $x_a * $total_b}]
+    set dy [expr {$y_b * $total_a - $y_a * $total_b}]
+    return [list [expr {double($dx) / ($total_a * $total_b)}] \
+                 [expr {double($dy) / ($total_a * $total_b)}] \
+                 [expr {$dx == 0 && $dy == 0}]]
+}
+
+# Dummies at both ends of every row: returns "" or a list of faults
+proc centroid::row_end_faults {devices role_proc count} {
+    set rows [dict create]
+    foreach device $devices {
+        dict lappend rows [dict get $device y] $device
+    }
+    set faults {}
+    dict for {y row} $rows {
+        set row [lsort -command [list apply {{a b} {
+            expr {[dict get $a x] - [dict get $b x]}
+        }}] $row]
+        set roles [lmap device $row {$role_proc $device}]
+        set ends [concat [lrange $roles 0 [expr {$count - 1}]] [lrange $roles end-[expr {$count - 1}] end]]
+        set inner [lrange $roles $count end-$count]
+        if {[llength $roles] < 2 * $count || [lsearch -exact -not -all $ends dummy] ne ""} {
+            lappend faults "row at y = $y ends in $roles"
+        } elseif {"dummy" in $inner} {
+            lappend faults "row at y = $y has a dummy inside: $roles"
+        }
+    }
+    return $faults
+}

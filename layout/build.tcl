@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------
+# build.tcl  draw one test cell, check DRC, write views
+# ----------------------------------------------------------------------
+#
+# Run inside Magic with the kit's rc file, with CELL and BUILD set in the
+# environment. Exits 1 on a refused call or any DRC error.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root locant]
+
+if {[catch {
+    package require locant
+    source [file join $root layout cells.tcl]
+    set cell $env(CELL)
+    set build $env(BUILD)
+    if {![dict exists $test_cells $cell]} {
+        error "build.tcl: no call for cell $cell in layout/cells.tcl"
+    }
+    set call [dict get $test_cells $cell]
+    locant::[lindex $call 0] {*}[lrange $call 1 end] -name $cell
+
+    set errors [locant::drc_errors $cell]
+    if {$errors ne ""} {
+        error "build.tcl: $cell has [llength $errors] DRC errors:\n[join $errors \n]"
+    }
+    file mkdir [file join $build mag] [file join $build gds]
+    load $cell -silent
+    cellname filepath $cell [file normalize [file join $build mag]]
+    save
+    gds write [file join $build gds $cell.gds]
+    puts "build.tcl: $cell drawn, DRC clean"
+} message]} {
+    puts stderr $message
+    exit 1
+}
+exit 0

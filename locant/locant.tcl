@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------
+# locant.tcl  package body, kit check and drawing helpers
+# ----------------------------------------------------------------------
+
+namespace eval locant {
+    variable version 0.1
+    variable dir [file dirname [info script]]
+    variable kits {sky130A sky130B}
+}
+
+source [file join $locant::dir rules.tcl]
+source [file join $locant::dir row.tcl]
+source [file join $locant::dir mirror.tcl]
+
+# ----------------------------------------------------------------------
+# Kit check
+# ----------------------------------------------------------------------
+
+proc locant::check_kit {name} {
+    variable kits
+    if {$name ni $kits} {
+        error "locant: kit $name is not supported (allowed: [join $kits {, }])"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Argument parsing
+# ----------------------------------------------------------------------
+
+# spec: option default kind range, kind one of
+#   um MIN     a length in um, MIN or more
+#   count MIN  an integer, MIN or more
+#   even MIN   an even integer, MIN or more
+#   choice     one of the words in range
+#   name       a Magic cell or net name
+proc locant::parse {caller spec arguments} {
+    set values [dict create]
+    set known {}
+    foreach {option default kind range} $spec {
+        dict set values $option $default
+        lappend known $option
+    }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {$option ni $known} {
+            error "$caller: unknown option $option (options: [join $known {, }])"
+        }
+        if {![llength $arguments]} {
+            error "$caller: option $option has no value"
+        }
+        set arguments [lassign $arguments value]
+        dict set values $option $value
+    }
+    foreach {option default kind range} $spec {
+        set value [dict get $values $option]
+        switch -- $kind {
+            um {
+                if {![string is double -strict $value] || $value < $range} {
+                    error "$caller: $option $value is out of range (allowed: [format %g $range] um or more)"
+                }
+                if {abs($value * 200.0 - round($value * 200.0)) > 1e-6} {
+                    error "$caller: $option $value is off the 0.005 um grid"
+                }
+            }
+            count - even {
+                set allowed [expr {$kind eq "even" ? "an even integer, $range or more" : "an integer, $range or more"}]
+                if {![string is integer -strict $value] || $value < $range
+                        || ($kind eq "even" && $value % 2)} {
+                    error "$caller: $option $value is out of range (allowed: $allowed)"
+                }
+            }
+            choice {
+                if {$value ni $range} {
+                    error "$caller: $option $value is out of range (allowed: [join $range {, }])"
+                }
+            }
+            name {
+                if {$value ne "" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+                    error "$caller: $option $value is out of range (allowed: letters, digits and _, not starting with a digit)"
+                }
+            }
+        }
+    }
+    return $values
+}
+
+# um to nm on the 5 nm grid
+proc locant::nm {um} {
+    set value [expr {int(round($um * 1000.0))}]
+    if {$value % 5} {
+        error "locant: $um um is off the 0.005 um grid"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------
+
+proc locant::new_cell {caller name} {
+    if {$name in [cellname list allcells]} {
+        error "$caller: cell $name already exists"
+    }
+    load $name -silent
+    units internal
+    snap internal
+    return $name
+}
+
+# Run a drawing body; on any error the half-drawn cell is deleted.
+proc locant::draw_cell {caller name body} {
+    new_cell $caller $name
+    if {[catch {uplevel 1 $body} message options]} {
+        discard $name
+        return -options $options $message
+    }
+    return $name
+}
+
+proc locant::discard {name} {
+    load locant_scratch -silent
+    catch {cellname delete $name}
+}
+
+# ----------------------------------------------------------------------
+# Painting in nm
+# ----------------------------------------------------------------------
+
+proc locant::box_nm {x1 y1 x2 y2} {
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {$value % 5} {
+            error "locant: coordinate $value nm is off the 5 nm grid"
+        }
+    }
+    box values [expr {$x1 / 5}] [expr {$y1 / 5}] [expr {$x2 / 5}] [expr {$y2 / 5}]
+}
+
+proc locant::paint {layer x1 y1 x2 y2} {
+    box_nm $x1 $y1 $x2 $y2
+    ::magic::paint $layer
+}
+
+proc locant::port {name layer x1 y1 x2 y2 index} {
+    box_nm $x1 $y1 $x2 $y2
+    ::magic::label $name c $layer
+    ::magic::port make $index
+}
+
+# ----------------------------------------------------------------------
+# DRC
+# ----------------------------------------------------------------------
+
+# Magic's full rule deck on the whole cell. Returns one line an error
+# type, "" when clean.
+proc locant::drc_errors {name} {
+    load $name -silent
+    set style [drc list style]
+    drc style drc(full)
+
+    # The first pass can miss the shape painted last, so check twice.
+    foreach pass {1 2} {
+        select top cell
+        drc check
+        drc catchup
+    }
+    set errors {}
+    foreach {why boxes} [drc listall why] {
+        lappend errors "[llength $boxes] x $why"
+    }
+    set count [drc list count total]
+    drc style $style
+    if {$count eq "" || ![string is integer -strict $count]} {
+        error "locant: Magic gave no DRC count for $name"
+    }
+    if {$count > 0 && $errors eq ""} {
+        lappend errors "$count errors with no description"
+    }
+    return $errors
+}
+
+locant::check_kit [tech name]
+locant::load_rules
+
+package provide locant $locant::version

@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------
+# rules.tcl  layout rule table for thick-oxide primitives
+# ----------------------------------------------------------------------
+#
+# Values in um. A row with a kit key is read from sky130::ruleset at
+# load time. The others are thick-oxide or metal values that the kit's
+# ruleset does not hold, cited by rule name from the SkyWater SKY130
+# design rules (Periphery rules).
+
+namespace eval locant {
+    variable rules [dict create]
+
+    # name                 kit key            value  rule
+    variable rule_table {
+        contact             contact_size       -      licon.1
+        diff_surround       diff_surround      -      licon.5c
+        poly_surround       poly_surround      -      licon.8a
+        gate_extension      gate_extension     -      poly.8
+        gate_to_diffcont    gate_to_diffcont   -      licon.11
+        diff_extension      diff_extension     -      poly.7
+        poly_spacing        poly_spacing       -      poly.2
+        li_spacing          metal_spacing      -      li.3
+        li_surround         metal_surround     -      li.5
+        metal_spacing       mmetal_spacing     -      m1.2
+        mcon                via_size           -      ct.1
+        mv_gate_length      -                  0.50   poly.13
+        mv_gate_width       -                  0.42   difftap.2
+        mv_diff_width       -                  0.29   difftap.14
+        mv_ndiff_to_ptap    -                  0.37   difftap.15b
+        mv_well_enclosure   -                  0.33   difftap.17
+        mv_ntap_enclosure   -                  0.33   difftap.19
+        polycont_to_pdiff   -                  0.235  licon.9
+        tap_surround        -                  0.12   licon.7
+        m1_mcon_surround    -                  0.06   m1.5
+        via1                -                  0.26   via.1a
+        m1_via1_surround    -                  0.03   via.5a
+        m2_via1_surround    -                  0.03   m2.5
+        nwell_width         -                  0.84   nwell.1
+    }
+}
+
+proc locant::load_rules {} {
+    variable rules
+    variable rule_table
+    if {![namespace exists ::sky130] || ![info exists ::sky130::ruleset]} {
+        error "locant: the kit's sky130::ruleset is not loaded"
+    }
+    foreach {name key value rule} $rule_table {
+        if {$key ne "-"} {
+            set value [dict get $::sky130::ruleset $key]
+        }
+        dict set rules $name [list $value $rule]
+    }
+}
+
+# value in um
+proc locant::rule_um {name} {
+    variable rules
+    return [lindex [dict get $rules $name] 0]
+}
+
+# value in nm, as the drawing code works in integer nanometres
+proc locant::rule {name} {
+    return [expr {int(round([rule_um $name] * 1000))}]
+}

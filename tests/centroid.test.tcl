@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------
+# centroid.test.tcl  tests of the centroid reader on written cases
+# ----------------------------------------------------------------------
+
+namespace eval tests {}
+
+proc tests::case {name} {
+    variable root
+    return [file join $root tests cases $name]
+}
+
+proc tests::mirror_offset {name} {
+    set devices [centroid::read_ext [case $name]]
+    return [centroid::offset $devices centroid::mirror_role reference output]
+}
+
+tests::test centroid_equal_passes {
+    lassign [mirror_offset mirror_centred.ext] dx dy exact
+    check {$exact} "offset $dx $dy"
+}
+
+tests::test centroid_output_one_step_right_fails {
+    lassign [mirror_offset mirror_output_right.ext] dx dy exact
+    check {!$exact && $dx == 0.5 && $dy == 0} "offset $dx $dy"
+}
+
+tests::test centroid_output_one_step_left_fails {
+    lassign [mirror_offset mirror_output_left.ext] dx dy exact
+    check {!$exact && $dx == -0.5 && $dy == 0} "offset $dx $dy"
+}
+
+tests::test centroid_reference_one_step_high_fails {
+    lassign [mirror_offset mirror_reference_high.ext] dx dy exact
+    check {!$exact && $dx == 0 && $dy == -0.5} "offset $dx $dy"
+}
+
+tests::test centroid_row_with_end_dummies_passes {
+    set devices [centroid::read_ext [case mirror_centred.ext]]
+    set faults [centroid::row_end_faults $devices centroid::mirror_role 1]
+    check {$faults eq ""} $faults
+}
+
+tests::test centroid_row_without_end_dummy_fails {
+    set devices [centroid::read_ext [case mirror_open_end.ext]]
+    set faults [centroid::row_end_faults $devices centroid::mirror_role 1]
+    check {[llength $faults] == 1} "faults: $faults"
+}
+
+tests::test centroid_dummy_inside_row_fails {
+    set devices [centroid::read_ext [case mirror_inner_dummy.ext]]
+    set faults [centroid::row_end_faults $devices centroid::mirror_role 1]
+    check {[string match "*dummy inside*" $faults]} "faults: $faults"
+}
+
+tests::test centroid_two_dummies_asked_fails {
+    set devices [centroid::read_ext [case mirror_centred.ext]]
+    set faults [centroid::row_end_faults $devices centroid::mirror_role 2]
+    check {[llength $faults] == 1} "faults: $faults"
+}
+
+tests::test centroid_unknown_role_fails {
+    refused {mirror_offset mirror_unknown_role.ext} "gate OUT"
+}
+
+tests::test centroid_garbled_record_fails {
+    refused {centroid::read_ext [case mirror_garbled.ext]} "line 7" "not a device record"
+}
+
+tests::test centroid_file_without_devices_fails {
+    refused {centroid::read_ext [case mirror_no_devices.ext]} "no devices"
+}
+
+tests::test centroid_missing_file_fails {
+    refused {centroid::read_ext [case mirror_absent.ext]} "cannot read"
+}

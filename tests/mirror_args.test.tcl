@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------
+# mirror_args.test.tcl  argument checks of locant::mirror
+# ----------------------------------------------------------------------
+
+namespace eval tests {}
+
+# A refused call names the argument, the value and the range, and leaves
+# the cell list as it was.
+proc tests::refused_mirror {arguments args} {
+    set before [lsort [cellname list allcells]]
+    refused [list locant::mirror {*}$arguments] {*}$args
+    set after [lsort [cellname list allcells]]
+    check {$before eq $after} "cell list changed: [lindex $after end]"
+}
+
+proc tests::accepted_mirror {arguments} {
+    set name [locant::mirror {*}$arguments]
+    set errors [locant::drc_errors $name]
+    locant::discard $name
+    check {$errors eq ""} "DRC errors in $name: $errors"
+}
+
+# ----------------------------------------------------------------------
+# Limits, just past and at
+# ----------------------------------------------------------------------
+
+tests::test mirror_refuses_w_0.41 {
+    refused_mirror {-w 0.41 -name t_w} -w 0.41 "0.42 um"
+}
+
+tests::test mirror_accepts_w_0.42 {
+    accepted_mirror {-w 0.42 -name t_w}
+}
+
+tests::test mirror_refuses_l_0.49 {
+    refused_mirror {-l 0.49 -name t_l} -l 0.49 "0.5 um"
+}
+
+tests::test mirror_accepts_l_0.5 {
+    accepted_mirror {-type p -l 0.5 -w 0.42 -name t_l}
+}
+
+tests::test mirror_refuses_zero_fingers {
+    refused_mirror {-fingers 0 -name t_f} -fingers 0 "even integer, 2 or more"
+}
+
+tests::test mirror_refuses_fractional_fingers {
+    refused_mirror {-fingers 2.5 -name t_f} -fingers 2.5 "even integer"
+}
+
+tests::test mirror_refuses_odd_fingers {
+    refused_mirror {-fingers 3 -name t_f} -fingers 3 "even integer"
+}
+
+tests::test mirror_refuses_zero_mult {
+    refused_mirror {-mult 0 -name t_m} -mult 0 "integer, 1 or more"
+}
+
+tests::test mirror_refuses_fractional_mult {
+    refused_mirror {-mult 1.5 -name t_m} -mult 1.5 "integer, 1 or more"
+}
+
+tests::test mirror_refuses_negative_dummies {
+    refused_mirror {-dummies -1 -name t_d} -dummies -1 "0 or more"
+}
+
+tests::test mirror_refuses_unknown_type {
+    refused_mirror {-type q -name t_t} -type q "n, p"
+}
+
+tests::test mirror_refuses_unknown_option {
+    refused_mirror {-width 1 -name t_o} -width "unknown option" -fingers
+}
+
+tests::test mirror_refuses_body_on_drain {
+    refused_mirror {-body OUT -name t_b} -body OUT
+}
+
+tests::test mirror_refuses_bad_name {
+    refused_mirror {-name 9cell} -name 9cell
+}
+
+# ----------------------------------------------------------------------
+# Missing or garbled argument lists
+# ----------------------------------------------------------------------
+
+tests::test mirror_refuses_missing_value {
+    refused_mirror {-type n -w} "-w has no value"
+}
+
+tests::test mirror_refuses_text_width {
+    refused_mirror {-w wide -name t_g} -w wide "0.42 um"
+}
+
+tests::test mirror_refuses_empty_width {
+    refused_mirror {-w {} -name t_g} -w "0.42 um"
+}
+
+tests::test mirror_refuses_value_without_option {
+    refused_mirror {n -w 1 -name t_g} "unknown option n"
+}
+
+tests::test mirror_refuses_off_grid_width {
+    refused_mirror {-w 1.0001 -name t_g} 1.0001 "grid"
+}
+
+tests::test mirror_refuses_existing_cell {
+    set name [locant::mirror -name t_twice]
+    set message [refused {locant::mirror -name t_twice -w 2} t_twice "already exists"]
+    set kept [expr {"t_twice" in [cellname list allcells]}]
+    locant::discard $name
+    check {$kept} "the first t_twice was removed"
+}
+
+# ----------------------------------------------------------------------
+# Wrong kit
+# ----------------------------------------------------------------------
+
+tests::test locant_refuses_nokit {
+    variable root
+    set tech [file join $root tests cases nokit.tech]
+    set script [file join $root tests cases load_locant.tcl]
+    lassign [run_command sh -c "cd '[fresh_dir nokit]' && magic -dnull -noconsole -norcfile -T '$tech' '$script' < /dev/null"] code output
+    check {[string match "*kit nokit is not supported*" $output]} "no refusal naming nokit: $output"
+    check {[regexp {load_locant: refused} $output]} "package loaded under nokit"
+}
+
+tests::test locant_loads_on_kit {
+    variable root
+    set script [file join $root tests cases load_locant.tcl]
+    lassign [run_command sh -c "cd '[fresh_dir kit]' && [magic_command] '$script' < /dev/null"] code output
+    check {[regexp {load_locant: loaded} $output]} "package did not load on the kit: $output"
+}

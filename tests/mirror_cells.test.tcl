@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------
+# mirror_cells.test.tcl  drawn geometry of the mirror test cells
+# ----------------------------------------------------------------------
+
+namespace eval tests {}
+
+# Devices of a cell as Magic extracts them from the drawing. A cell drawn
+# in this process is saved first.
+proc tests::drawn_devices {cell {path ""}} {
+    variable root
+    set dir [fresh_dir extract_$cell]
+    if {$path eq ""} {
+        load $cell -silent
+        cellname filepath $cell $dir
+        save
+        set path [file join $dir $cell.mag]
+    }
+    lassign [run_command sh -c "cd '$dir' && CELL_PATH='$path' OUT_DIR='$dir' [magic_command] '[file join $root tests extract.tcl]' < /dev/null"] code output
+    if {$code} {
+        error "extraction of $cell failed: $output"
+    }
+    return [centroid::read_ext [file join $dir $cell.ext]]
+}
+
+proc tests::count_roles {devices} {
+    set counts [dict create reference 0 output 0 dummy 0]
+    foreach device $devices {
+        dict incr counts [centroid::mirror_role $device]
+    }
+    return $counts
+}
+
+proc tests::built_mirror {cell} {
+    variable root
+    set path [file join $root build mag $cell.mag]
+    if {![file exists $path]} {
+        error "$path is missing; run make first"
+    }
+    return $path
+}
+
+source [file join $tests::root layout cells.tcl]
+
+foreach {cell call} $test_cells {
+    if {![string match mirror_* $cell]} {
+        continue
+    }
+    set fingers [dict get [lrange $call 1 end] -fingers]
+    set mult [dict get [lrange $call 1 end] -mult]
+
+    tests::test ${cell}_centroids_coincide [string map [list CELL $cell] {
+        set devices [drawn_devices CELL [built_mirror CELL]]
+        lassign [centroid::offset $devices centroid::mirror_role reference output] dx dy exact
+        check {$exact} "output centroid off by $dx, $dy"
+    }]
+
+    tests::test ${cell}_dummies_at_both_ends [string map [list CELL $cell] {
+        set devices [drawn_devices CELL [built_mirror CELL]]
+        set faults [centroid::row_end_faults $devices centroid::mirror_role 1]
+        check {$faults eq ""} $faults
+    }]
+
+    tests::test ${cell}_finger_counts [string map [list CELL $cell FINGERS $fingers MULT $mult] {
+        set counts [count_roles [drawn_devices CELL [built_mirror CELL]]]
+        set expected [dict create reference FINGERS output [expr {FINGERS * MULT}] dummy 2]
+        check {$counts eq $expected} "counts $counts, expected $expected"
+    }]
+}
+
+tests::test mirror_two_dummies_each_end {
+    set name [locant::mirror -type p -w 2 -l 1 -fingers 4 -mult 2 -dummies 2 -name t_dummies2]
+    set devices [drawn_devices $name]
+    set faults [centroid::row_end_faults $devices centroid::mirror_role 2]
+    set counts [count_roles $devices]
+    locant::discard $name
+    check {$faults eq ""} $faults
+    check {[dict get $counts dummy] == 4} "counts $counts"
+}
+
+tests::test mirror_without_dummies_keeps_centroid {
+    set name [locant::mirror -w 1 -fingers 2 -mult 3 -dummies 0 -name t_dummies0]
+    set devices [drawn_devices $name]
+    lassign [centroid::offset $devices centroid::mirror_role reference output] dx dy exact
+    set counts [count_roles $devices]
+    set errors [locant::drc_errors $name]
+    locant::discard $name
+    check {$exact} "output centroid off by $dx, $dy"
+    check {[dict get $counts dummy] == 0 && [dict get $counts output] == 6} "counts $counts"
+    check {$errors eq ""} $errors
+}
+
+tests::test mirror_separate_body_pin {
+    variable scratch
+    set name [locant::mirror -type n -w 1 -fingers 2 -mult 2 -body B -name t_body]
+    set devices [drawn_devices $name]
+    set errors [locant::drc_errors $name]
+    locant::discard $name
+    set text [fileutil::cat [file join $scratch extract_$name $name.ext]]
+    set substrates [lsort -unique [lmap device $devices {dict get $device substrate}]]
+    check {[regexp {port "B" 4} $text] && [regexp {port "S" 3} $text]} "ports B and S not both in the extraction"
+    check {$substrates eq "B"} "device bodies on $substrates"
+    check {$errors eq ""} $errors
+}

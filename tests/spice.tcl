@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------
+# spice.tcl  ngspice runs of the benches outside sign-off
+# ----------------------------------------------------------------------
+
+package require fileutil
+
+namespace eval tests {}
+
+# Deck of one bench at one corner on the given cell netlists. The header
+# stands in for the one that sign-off writes.
+proc tests::bench_deck {bench corner vdd temp netlists} {
+    global env
+    variable root
+    set library [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
+    set lines [list "* $bench at $corner" ".lib $library $corner" ".temp $temp" ".param vdd=$vdd"]
+    foreach netlist $netlists {
+        lappend lines ".include [file normalize $netlist]"
+    }
+    set body [lrange [split [fileutil::cat [file join $root bench $bench.sp]] \n] 1 end]
+    return [join [concat $lines $body] \n]
+}
+
+# Runs a deck in its own folder with one thread. Returns a dict of the
+# figures printed as "name = number"; any ngspice error fails.
+proc tests::run_deck {dir deck} {
+    file mkdir $dir
+    fileutil::writeFile [file join $dir .spiceinit] \
+        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+    fileutil::writeFile [file join $dir run.sp] $deck\n
+    set code [catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} message]
+    set log [fileutil::cat [file join $dir run.log]]
+    if {$code} {
+        error "ngspice failed in $dir: $message"
+    }
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        error "ngspice reported in $dir: $line"
+    }
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        if {![string is double -strict $value]} {
+            error "ngspice printed $name = $value in $dir"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Extracted netlists of the primitive cells, as sign-off simulates them
+proc tests::extracted {cells} {
+    variable root
+    set result [run_command sh -c "cd '$root' && signoff extract signoff/primitives.toml $cells"]
+    if {[lindex $result 0]} {
+        error "signoff extract failed: [lindex $result 1]"
+    }
+    return [lmap cell $cells {file join $root build extracted $cell.spice}]
+}

@@ -1,0 +1,47 @@
+# Locant
+
+Locant is a Tcl library of Magic layout primitives for the SkyWater SKY130 process. It draws
+matched current mirrors with dummies, common-centroid differential pairs, unit `cap_mim_m3_1`
+arrays and guard rings with an n-well or deep n-well moat, on the thick-oxide
+`nfet_g5v0d10v5` and `pfet_g5v0d10v5` devices. A two-stage 3.3 V class-AB operational amplifier
+built only from these primitives proves the library.
+
+The library is loaded inside Magic with `package require locant`, after adding `locant/` to
+`auto_path`. Each primitive is a procedure that draws one cell and returns its name.
+
+```tcl
+lappend auto_path /path/to/locant/locant
+package require locant
+locant::mirror -type n -w 2 -l 1 -fingers 4 -mult 2 -name bias_mirror
+```
+
+The primitives, their arguments and their measured figures are described in the library manual,
+`doc/primitives.rst`. The project's table of design-review findings is `doc/design_review.rst`.
+
+## Tools
+
+The tools below are needed. `.ci/run` installs the Debian packages that are missing.
+
+| Tool       | Use                                                      |
+|------------|----------------------------------------------------------|
+| Magic      | drawing, DRC at build time, extraction in tests          |
+| Netgen     | LVS, through `signoff`                                   |
+| ngspice    | testbenches                                              |
+| KLayout    | the kit's DRC deck, through `signoff`                    |
+| Tcl, tcllib | the package, the schematic script and the test runner (tcllib `fileutil`) |
+| `signoff`  | the machine's sign-off command                           |
+
+The kit is read from `$PDK_ROOT/$PDK` (`PDK` defaults to `sky130A`).
+
+## Set-up
+
+Two commands build and check everything on a fresh machine.
+
+```sh
+make        # every layout and schematic from source into build/
+make test   # the test suites, then signoff run signoff/primitives.toml
+```
+
+Only a sign-off whose last line is `SIGNOFF PASS` is signed off. A run that ends in
+`SIGNOFF OPEN` has every open item listed in `signoff/pending`, and that list is what remains
+to be done.
