@@ -58,8 +58,8 @@ proc locant::parse {caller spec arguments} {
                 if {![string is double -strict $value] || $value < $range} {
                     error "$caller: $option $value is out of range (allowed: [format %g $range] um or more)"
                 }
-                if {abs($value * 200.0 - round($value * 200.0)) > 1e-6} {
-                    error "$caller: $option $value is off the 0.005 um grid"
+                if {[catch {nm $value}]} {
+                    error "$caller: $option $value is off the [rule_um grid] um grid"
                 }
             }
             count - even {
@@ -84,11 +84,12 @@ proc locant::parse {caller spec arguments} {
     return $values
 }
 
-# um to nm on the 5 nm grid
+# um to nm, refusing a value off the manufacturing grid
 proc locant::nm {um} {
+    set grid [rule grid]
     set value [expr {int(round($um * 1000.0))}]
-    if {$value % 5} {
-        error "locant: $um um is off the 0.005 um grid"
+    if {abs($um * 1000.0 - $value) > 1e-6 || $value % $grid} {
+        error "locant: $um um is off the [rule_um grid] um grid"
     }
     return $value
 }
@@ -126,13 +127,15 @@ proc locant::discard {name} {
 # Painting in nm
 # ----------------------------------------------------------------------
 
+# Magic's internal unit is the 5 nm grid of the sky130 technology.
 proc locant::box_nm {x1 y1 x2 y2} {
+    set grid [rule grid]
     foreach value [list $x1 $y1 $x2 $y2] {
-        if {$value % 5} {
-            error "locant: coordinate $value nm is off the 5 nm grid"
+        if {$value % $grid} {
+            error "locant: coordinate $value nm is off the [rule_um grid] um grid"
         }
     }
-    box values [expr {$x1 / 5}] [expr {$y1 / 5}] [expr {$x2 / 5}] [expr {$y2 / 5}]
+    box values [expr {$x1 / $grid}] [expr {$y1 / $grid}] [expr {$x2 / $grid}] [expr {$y2 / $grid}]
 }
 
 proc locant::paint {layer x1 y1 x2 y2} {

@@ -28,7 +28,7 @@ proc locant::draw_row {type w l strips gates below} {
     # rule values
     set contact      [rule contact]
     set half         [expr {$contact / 2}]
-    set strip        [expr {2 * [rule gate_to_diffcont]}]
+    set strip        [expr {max(2 * [rule gate_to_diffcont], [rule diff_extension], [rule poly_spacing])}]
     set inset        [rule diff_surround]
     set li_over      [rule li_surround]
     set li_space     [rule li_spacing]

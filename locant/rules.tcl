@@ -5,7 +5,8 @@
 # Values in um. A row with a kit key is read from sky130::ruleset at
 # load time. The others are thick-oxide or metal values that the kit's
 # ruleset does not hold, cited by rule name from the SkyWater SKY130
-# design rules (Periphery rules).
+# design rules (Periphery rules). Names joined by + give a sum of two
+# rules, and names joined by a comma a drawn size built from both.
 
 namespace eval locant {
     variable rules [dict create]
@@ -22,20 +23,17 @@ namespace eval locant {
         li_spacing          metal_spacing      -      li.3
         li_surround         metal_surround     -      li.5
         metal_spacing       mmetal_spacing     -      m1.2
-        mcon                via_size           -      ct.1
+        grid                -                  0.005  x.1b
         mv_gate_length      -                  0.50   poly.13
         mv_gate_width       -                  0.42   difftap.2
-        mv_diff_width       -                  0.29   difftap.14
         mv_ndiff_to_ptap    -                  0.37   difftap.15b
         mv_well_enclosure   -                  0.33   difftap.17
         mv_ntap_enclosure   -                  0.33   difftap.19
-        polycont_to_pdiff   -                  0.235  licon.9
+        polycont_to_pdiff   -                  0.235  licon.9+psd.5a
         tap_surround        -                  0.12   licon.7
         m1_mcon_surround    -                  0.06   m1.5
-        via1                -                  0.26   via.1a
-        m1_via1_surround    -                  0.03   via.5a
-        m2_via1_surround    -                  0.03   m2.5
-        nwell_width         -                  0.84   nwell.1
+        via1                -                  0.26   via.1a,via.4a
+        m1_via1_surround    -                  0.03   via.5a,via.4a
     }
 }
 

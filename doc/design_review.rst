@@ -1,0 +1,116 @@
+====================
+Design review record
+====================
+
+1. Findings
+===========
+
+The plan was checked for failures in ordinary operation, limits and mode changes, and budgets,
+and a second set of cases was raised later against the specification. Each finding is one row
+below, with its failing case, severity, fix and the test or run that covers it. A part that is
+not built yet is covered by the row of ``signoff/pending`` that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Class-AB stack at ``sf_cold``. Two stacked ``pfet_g5v0d10v5`` diodes at 0.5 uA/um with
+       wells at VDD need 3.01 V, so the 5 uA sink under the stack drops into triode.
+     - high
+     - Lower stack diode and floating PMOS in their own n-wells tied to their sources. The
+       sizing script keeps each stack bottom 0.1 V above its sink's saturation voltage.
+     - Not built. ``unbuilt:opamp:sizing``, ``unbuilt:opamp:quiescent`` and
+       ``unbuilt:opamp:crossings`` (slow and cold).
+   * - 2
+     - Mirror and pair test cells without a body tie extract a floating well and fail LVS.
+     - high
+     - The row engine draws n+ or p+ tap strips above and below every row with met1 rails.
+       The mirror's body pin is ``S`` by default, or its own pin with ``-body``.
+     - Mirrors: LVS of the six mirror cells in ``signoff run signoff/primitives.toml`` and the
+       test ``mirror_separate_body_pin``. Pairs: ``unbuilt:primitives:pair_cells``.
+   * - 3
+     - With ``parasitics = "c"`` every finger is identical at DC and the matching figures print
+       numerical zero with a random sign.
+     - medium
+     - MOS cells are extracted with ``"rc"``. The ``mirror`` bench runs at 0.5 uA/um and
+       prints magnitudes, and ``mirror_mc`` is listed.
+     - Test ``mirror_bench_sees_planted_source_resistor``: 50 Ohm in one reference source moves
+       ``n_medium_error_pct`` within a factor of 2 of the hand estimate (0.037 points). Pairs:
+       ``primitives:spec:pair_*``.
+   * - 4
+     - Compensation split over both folding nodes cancels, so there is no dominant pole.
+     - medium
+     - The whole ``Cc`` returns to ``fold_out``, the output-branch NMOS cascode source.
+     - Not built. ``unbuilt:opamp:schematic`` and ``unbuilt:opamp:phase_margin``.
+   * - 5
+     - Halved ``Cc`` passes both the 55 degree margin row and the settling row at the budgeted
+       sizes.
+     - high
+     - The lowest-current search is expected to bring margin to 60 to 70 degrees, where halving
+       fails the margin row. The settling fault stays a listed miss if it is not caught.
+     - Not built. ``unbuilt:opamp:fault_compensation_halved_settling`` and
+       ``unbuilt:opamp:fault_compensation_halved_margin``.
+   * - 6
+     - A ``[[fault]]`` without ``build`` leaves the copied GDS unpatched, so the guard-ring rule
+       passes.
+     - medium
+     - Every fault entry will carry ``build = "make layout"``. The ``layout`` target exists in
+       the Makefile.
+     - Not built. ``unbuilt:opamp:fault_input_guard_ring_removed``.
+   * - 7
+     - A 1 V step steers the whole tail to one folding node and leaves its cascode with no
+       current, so ``fold_out`` loses its low impedance.
+     - medium
+     - Top sources at least 0.625 times the tail current, and slewing modelled per direction.
+     - Not built. ``unbuilt:opamp:sizing`` and ``unbuilt:opamp:settling``.
+   * - 8
+     - Variants with no configuration could never leave the pending list, and crossing misses
+       under ``opamp:spec`` keys fail in CI.
+     - high
+     - ``signoff/pending`` uses ``primitives:CHECK:ITEM`` rows for what is open and ``unbuilt:``
+       rows for parts not built. Crossing misses will stand under ``crossing:`` rows.
+     - The ``lock`` check of every sign-off run. Two stretch misses stand under ``tool:``
+       rows because sign-off takes no pending row for a stretch row.
+   * - 9
+     - Two sign-off runs started together on 2 cores overrun 60 minutes.
+     - high
+     - Sign-off runs one configuration after another, and the benches are short.
+     - Stage times of each CI run, printed by ``.ci/run`` and the Makefile.
+   * - 10
+     - The input-pair budget used the NMOS gm/Id, so gain-bandwidth and gain at 10 kHz were
+       high.
+     - medium
+     - The budget uses 12.4 1/V at ``tt`` and 10.2 1/V at ``ss_hot``.
+     - Not built. ``unbuilt:opamp:psrr_10k`` and the compensation study.
+   * - 11
+     - No bench tests the low end of the input range (VSS - 0.1 V). With folding nodes at
+       0.75 V the PMOS input device is in triode at ``ss_hot`` and ``fs_hot``, so the gain
+       collapses at that input.
+     - high
+     - The NMOS cascode bias must keep the folding nodes at or below 0.50 V at every corner,
+       which keeps the input device's gm/gds at least half its value at a 0.3 V drain.
+     - Study ``doc/studies/input_cm_low.sp`` (case held). Bench not built:
+       ``opamp:spec:dc_gain_cm_low``, the open-loop gain at 70 dB with the inputs at
+       VSS - 0.1 V and VDD - 1.75 V at every corner.
+
+2. Study of finding 11
+======================
+
+``doc/studies/input_cm_low.sp`` holds one side of the input pair (W = 30 um, L = 1 um, 15 uA,
+well tied to the source) with its drain at 0.75 V, and was run at three corners. The figures
+that decide the case are given below. The full table and the command are in
+``doc/studies/input_cm_low.txt``.
+
+=========  =========  ===========  =============  ===============================
+Corner     Vg (V)     Region       gm/gds         Highest drain, half gain (V)
+=========  =========  ===========  =============  ===============================
+tt         -0.1       saturation   34.1           0.665
+ss, 125 C  -0.1       triode       6.1            0.585
+fs, 125 C  -0.1       triode       0.78           0.500
+=========  =========  ===========  =============  ===============================
