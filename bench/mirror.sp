@@ -3,7 +3,6 @@
 * Each reference takes 0.5 uA for every um of reference gate width, and
 * each output is held at its reference's voltage. The figure is the
 * magnitude of the output-to-reference ratio error against -mult.
-* ----------------------------------------------------------------------
 
 vsupply supply 0 {vdd}
 

@@ -2,7 +2,6 @@
 * ----------------------------------------------------------------------
 * One operating point a mismatch sample. The figures are signed, so the
 * spread about the mean is the mismatch alone.
-* ----------------------------------------------------------------------
 
 vsupply supply 0 {vdd}
 

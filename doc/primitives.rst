@@ -45,8 +45,7 @@ Well               substrate            ``nwell``
 Rule values are read when the package loads. Values that the kit's Magic ruleset holds
 (``sky130::ruleset``) are taken from it. The thick-oxide and metal values that it does not hold
 are kept in ``locant/rules.tcl``, each with its rule name from the SkyWater SKY130 design rules
-(Periphery rules). The package refuses to load under any technology other than ``sky130A`` or
-``sky130B``.
+(Periphery rules). The package refuses to load under any technology other than ``sky130A``.
 
 2. Current mirror
 =================
@@ -131,9 +130,9 @@ Cell                 Call                                               Size (um
 4. Figures
 ==========
 
-The figures below come from the sign-off run of commit 526da84 on 2026-12-25 (signoff 1.6c,
-``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone). Every figure is
-measured on the extracted netlist with strap and contact resistance.
+The figures below come from the sign-off run of commit 327cb5d on 2026-12-25 (signoff 1.6c,
+``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone, 2 cores). Every
+figure is measured on the extracted netlist with strap and contact resistance.
 
 4.1 Systematic ratio error
 --------------------------

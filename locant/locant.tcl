@@ -5,7 +5,8 @@
 namespace eval locant {
     variable version 0.1
     variable dir [file dirname [info script]]
-    variable kits {sky130A sky130B}
+    variable kits {sky130A}
+    variable previous {}
 }
 
 source [file join $locant::dir rules.tcl]
@@ -99,9 +100,11 @@ proc locant::nm {um} {
 # ----------------------------------------------------------------------
 
 proc locant::new_cell {caller name} {
+    variable previous
     if {$name in [cellname list allcells]} {
         error "$caller: cell $name already exists"
     }
+    set previous [cellname list self]
     load $name -silent
     units internal
     snap internal
@@ -118,9 +121,15 @@ proc locant::draw_cell {caller name body} {
     return $name
 }
 
+# Magic will not delete the cell being edited, so the cell that was open
+# before is loaded first.
 proc locant::discard {name} {
-    load locant_scratch -silent
-    catch {cellname delete $name}
+    variable previous
+    if {$previous eq "" || $previous eq $name || $previous ni [cellname list allcells]} {
+        set previous "(UNNAMED)"
+    }
+    load $previous -silent
+    cellname delete $name
 }
 
 # ----------------------------------------------------------------------

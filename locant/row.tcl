@@ -43,9 +43,9 @@ proc locant::draw_row {type w l strips gates below} {
     set strip_x {}
     set gate_x {}
     for {set i 0} {$i < [llength $strips]} {incr i} {
-        lappend strip_x [expr {$i * $pitch + $strip / 2}]
+        lappend strip_x [on_grid [expr {$i * $pitch + $strip / 2}]]
         if {$i < [llength $gates]} {
-            lappend gate_x [expr {$i * $pitch + $strip + $l / 2}]
+            lappend gate_x [on_grid [expr {$i * $pitch + $strip + $l / 2}]]
         }
     }
     set right [expr {[llength $strips] * $strip + [llength $gates] * $l}]
@@ -62,9 +62,9 @@ proc locant::draw_row {type w l strips gates below} {
 
     # diffusion and gates
     paint [dict get $layer diff] 0 0 $right $w
-    foreach x $gate_x {
-        set x1 [expr {$x - $l / 2}]
-        set x2 [expr {$x + $l / 2}]
+    for {set i 0} {$i < [llength $gates]} {incr i} {
+        set x1 [expr {$i * $pitch + $strip}]
+        set x2 [expr {$x1 + $l}]
         paint [dict get $layer gate] $x1 0 $x2 $w
         paint poly $x1 [expr {-[rule gate_extension]}] $x2 0
         paint poly $x1 $w $x2 $poly_top
@@ -168,6 +168,13 @@ proc locant::draw_row {type w l strips gates below} {
     return [dict create strip_x $strip_x gate_x $gate_x columns $m1_columns bars $bars \
                 rails $rails verticals $verticals right $right outline $outline \
                 column_width $column]
+}
+
+# Down to the manufacturing grid. A gate of an odd number of grid steps
+# has its contacts a half step off centre.
+proc locant::on_grid {value} {
+    set grid [rule grid]
+    return [expr {$value - $value % $grid}]
 }
 
 # mcon over local interconnect and met1 already painted

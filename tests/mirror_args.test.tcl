@@ -131,3 +131,26 @@ tests::test locant_loads_on_kit {
     lassign [run_command sh -c "cd '[fresh_dir kit]' && [magic_command] '$script' < /dev/null"] code output
     check {[regexp {load_locant: loaded} $output]} "package did not load on the kit: $output"
 }
+
+# ----------------------------------------------------------------------
+# Odd grid sizes and a failure while drawing
+# ----------------------------------------------------------------------
+
+tests::test mirror_accepts_odd_grid_steps {
+    accepted_mirror {-w 0.425 -l 0.505 -fingers 4 -name t_odd}
+}
+
+tests::test mirror_drawing_failure_leaves_no_cell {
+    set before [lsort [cellname list allcells]]
+    rename ::locant::draw_row ::locant::draw_row_kept
+    proc ::locant::draw_row {args} {
+        paint m1 0 0 1000 1000
+        error "planted failure in the row engine"
+    }
+    set code [catch {locant::mirror -name t_broken} message]
+    rename ::locant::draw_row {}
+    rename ::locant::draw_row_kept ::locant::draw_row
+    set after [lsort [cellname list allcells]]
+    check {$code == 1 && [string match "*planted failure*" $message]} "no failure: $message"
+    check {$before eq $after} "cells left behind: $after"
+}
