@@ -130,7 +130,7 @@ Cell                 Call                                               Size (um
 4. Figures
 ==========
 
-The figures below come from the sign-off run of commit 327cb5d on 2026-12-25 (signoff 1.6c,
+The figures below come from the sign-off run of commit 7780321 on 2026-12-25 (signoff 1.6c,
 ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone, 2 cores). Every
 figure is measured on the extracted netlist with strap and contact resistance.
 
