@@ -41,11 +41,14 @@ proc locant::draw_row {type w l strips gates below} {
     # x positions
     set pitch [expr {$strip + $l}]
     set strip_x {}
+    set gate_left {}
     set gate_x {}
     for {set i 0} {$i < [llength $strips]} {incr i} {
         lappend strip_x [on_grid [expr {$i * $pitch + $strip / 2}]]
         if {$i < [llength $gates]} {
-            lappend gate_x [on_grid [expr {$i * $pitch + $strip + $l / 2}]]
+            set x1 [expr {$i * $pitch + $strip}]
+            lappend gate_left $x1
+            lappend gate_x [on_grid [expr {$x1 + $l / 2}]]
         }
     }
     set right [expr {[llength $strips] * $strip + [llength $gates] * $l}]
@@ -62,8 +65,7 @@ proc locant::draw_row {type w l strips gates below} {
 
     # diffusion and gates
     paint [dict get $layer diff] 0 0 $right $w
-    for {set i 0} {$i < [llength $gates]} {incr i} {
-        set x1 [expr {$i * $pitch + $strip}]
+    foreach x1 $gate_left {
         set x2 [expr {$x1 + $l}]
         paint [dict get $layer gate] $x1 0 $x2 $w
         paint poly $x1 [expr {-[rule gate_extension]}] $x2 0

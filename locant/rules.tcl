@@ -54,6 +54,9 @@ proc locant::load_rules {} {
 # value in um
 proc locant::rule_um {name} {
     variable rules
+    if {![dict exists $rules $name]} {
+        error "locant: no rule named $name in locant/rules.tcl"
+    }
     return [lindex [dict get $rules $name] 0]
 }
 

@@ -22,5 +22,5 @@ tests::test rules_refuse_missing_kit_ruleset {
 }
 
 tests::test rules_refuse_unknown_name {
-    refused {locant::rule no_such_rule} no_such_rule
+    refused {locant::rule no_such_rule} "no rule named no_such_rule"
 }
