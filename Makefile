@@ -8,7 +8,8 @@ SHELL       := /bin/bash
 PDK        ?= sky130A
 MAGIC       = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MIRRORS     = mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirror_p_medium mirror_p_large
-CELLS       = $(MIRRORS)
+PAIRS       = pair_n_small pair_n_medium pair_n_large pair_p_small pair_p_medium pair_p_large
+CELLS       = $(MIRRORS) $(PAIRS)
 SOURCES     = $(wildcard locant/*.tcl) layout/build.tcl layout/cells.tcl
 
 .PHONY: all layout netlists test tests signoff clean kit
@@ -35,10 +36,13 @@ build/gds/%.gds: $(SOURCES) | kit
 # Schematics, compared with the committed ones at sign-off
 # ----------------------------------------------------------------------
 
-netlists: $(MIRRORS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice)
 
 $(MIRRORS:%=build/netlist/%.spice) &: netlist/primitives/mirrors.tcl
 	tclsh netlist/primitives/mirrors.tcl build/netlist
+
+$(PAIRS:%=build/netlist/%.spice) &: netlist/primitives/pairs.tcl
+	tclsh netlist/primitives/pairs.tcl build/netlist
 
 # ----------------------------------------------------------------------
 # Tests, then sign-off

@@ -69,6 +69,22 @@ proc centroid::mirror_role {device} {
     error "centroid: device at [dict get $device x] [dict get $device y] has gate $gate and terminals $terminals"
 }
 
+# Role of a device in a differential pair: A, B or dummy
+proc centroid::pair_role {device} {
+    set gate [dict get $device gate]
+    set terminals [lsort [dict get $device terminals]]
+    if {$gate eq "S" && $terminals in {{S S} {DA S} {DB S}}} {
+        return dummy
+    }
+    if {$gate eq "GA" && $terminals eq {DA S}} {
+        return A
+    }
+    if {$gate eq "GB" && $terminals eq {DB S}} {
+        return B
+    }
+    error "centroid: device at [dict get $device x] [dict get $device y] has gate $gate and terminals [dict get $device terminals]"
+}
+
 # Width-weighted sums of one role: total width, sum of x w, sum of y w
 proc centroid::moments {devices role_proc role} {
     set total 0

@@ -32,17 +32,18 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - The row engine draws n+ or p+ tap strips above and below every row with met1 rails.
        The mirror's body pin is ``S`` by default, or its own pin with ``-body``.
-     - Mirrors: LVS of the six mirror cells in ``signoff run signoff/primitives.toml`` and the
-       test ``mirror_separate_body_pin``. Pairs: ``unbuilt:primitives:pair_cells``.
+     - LVS of the twelve mirror and pair cells in ``signoff run signoff/primitives.toml``, and
+       the tests ``mirror_separate_body_pin`` and ``pair_body_is_its_own_pin``.
    * - 3
      - With ``parasitics = "c"`` every finger is identical at DC and the matching figures print
        numerical zero with a random sign.
      - medium
-     - MOS cells are extracted with ``"rc"``. The ``mirror`` bench runs at 0.5 uA/um and
-       prints magnitudes, and ``mirror_mc`` is listed.
+     - MOS cells are extracted with ``"rc"``. The ``mirror`` and ``pair`` benches run at
+       0.5 uA/um and print magnitudes, and ``mirror_mc`` and ``pair_mc`` are listed.
      - Test ``mirror_bench_sees_planted_source_resistor``: 50 Ohm in one reference source moves
-       ``n_medium_error_pct`` within a factor of 2 of the hand estimate (0.037 points). Pairs:
-       ``primitives:spec:pair_*``.
+       ``n_medium_error_pct`` within a factor of 2 of the hand estimate (0.037 points). Test
+       ``pair_bench_sees_planted_source_resistor``: 50 Ohm in one side-A source of
+       ``pair_n_small`` moves its signed offset within a factor of 2 of 14.5 uV.
    * - 4
      - Compensation split over both folding nodes cancels, so there is no dominant pole.
      - medium
@@ -75,8 +76,8 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - ``signoff/pending`` uses ``primitives:CHECK:ITEM`` rows for what is open and ``unbuilt:``
        rows for parts not built. Crossing misses will stand under ``crossing:`` rows.
-     - The ``lock`` check of every sign-off run. Two stretch misses stand under ``tool:``
-       rows because sign-off takes no pending row for a stretch row.
+     - The ``lock`` check of every sign-off run. The four missed stretch rows stand under
+       ``stretch:primitives:`` rows with their best figures.
    * - 9
      - Two sign-off runs started together on 2 cores overrun 60 minutes.
      - high

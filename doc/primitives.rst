@@ -63,7 +63,7 @@ The arguments are listed below. Lengths are in microns and must lie on the 0.005
 Argument       Default    Allowed                             Meaning
 =============  =========  ==================================  =====================================
 ``-type``      ``n``      ``n``, ``p``                        ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5``
-``-w``         1          0.42 or more                        finger width
+``-w``         1          0.42 to 26.92                       finger width
 ``-l``         0.5        0.5 or more                         gate length
 ``-fingers``   2          an even integer, 2 or more          fingers of the reference device
 ``-mult``      1          an integer, 1 or more               output units per reference unit
@@ -75,7 +75,9 @@ Argument       Default    Allowed                             Meaning
 An argument outside its range, an unknown option, an option without a value and a cell name
 that already exists are refused with an error that names the argument, the value and the
 allowed range. No cell is left behind after a refusal. The finger count must be even because a
-common-centroid row needs every device to hold its fingers in pairs.
+common-centroid row needs every device to hold its fingers in pairs. The width is capped
+because body taps are drawn only above and below the row, and the kit's latch-up rules (LU.2 and
+LU.3) require every diffusion to lie within 15 um of a tap contact.
 
 2.2 Ports
 ---------
@@ -106,36 +108,124 @@ end dummy has drain, gate and source on ``S``.
 A palindrome of units does not exist when both unit counts are odd (for example 2 fingers with
 ``-mult 1``). The row then begins and ends with a single output finger, and the end dummies sit
 between ``OUT`` and ``S``. Such a dummy is a device that is held off. Its leakage adds to the
-output current and is seen at 125 °C in ``mirror_n_small`` (section 4.1).
+output current and is seen at 125 °C in ``mirror_n_small`` (section 5.1).
 
-3. Test cells
+3. Differential pair
+====================
+
+``locant::diff_pair`` draws two matched devices, side A and side B, that share one source. In
+one row the fingers run in the order ABBA ABBA, and in two rows the bottom row starts on side B
+and the top row on side A, which forms a cross-coupled quad. Both sides then share one centroid
+in x and in y. Dummies stand at every row end with their gates and sources on ``S``, and the body
+is its own pin ``B``.
+
+3.1 Arguments
+-------------
+
+The arguments are listed below. Lengths are in microns and must lie on the 0.005 um grid.
+
+=============  =========  ==================================  =====================================
+Argument       Default    Allowed                             Meaning
+=============  =========  ==================================  =====================================
+``-type``      ``n``      ``n``, ``p``                        ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5``
+``-w``         1          0.42 to 26.03                       finger width
+``-l``         0.5        0.5 or more                         gate length
+``-fingers``   2          an integer, 1 or more               fingers of each side
+``-mult``      1          an integer, 1 or more               multiplier on the fingers of a side
+``-dummies``   1          an integer, 0 or more               dummy gates at each row end
+``-rows``      1          1 or 2                              rows of fingers
+``-name``      generated  letters, digits and ``_``           cell name
+=============  =========  ==================================  =====================================
+
+Each side has ``fingers * mult`` fingers, and that number must be even, because an odd count
+has no common-centroid placement in one row and splits unevenly between two. Bad arguments are
+refused as for the mirror, with the argument, the value and the allowed range, and no cell is
+left behind. The widest finger is smaller than the mirror's because the gate straps above the
+row move the top tap further from the diffusion.
+
+3.2 Ports
+---------
+
+The ports of a pair cell are listed below. The labels sit on the middle 1 um of each strap, on
+the top row for side A and ``S`` and on the bottom row for side B.
+
+========  =====  =======================================================
+Port      Layer  Connection
+========  =====  =======================================================
+``DA``    met2   drains of side A
+``DB``    met2   drains of side B
+``GA``    met2   gates of side A (strap above the row)
+``GB``    met2   gates of side B (strap above the row)
+``S``     met2   sources and dummy gates (strap under the row)
+``B``     met1   lower tap rail, the body
+========  =====  =======================================================
+
+3.3 Finger order and straps
+---------------------------
+
+Drain strips alternate between the sides, with a source strip between each two, so every
+source strip carries one finger of each side and both sides see the same source resistance.
+A row with an even count of fingers a side is a palindrome that begins and ends on a drain
+strip of side A. With two rows, the bottom row ends on ``DB`` strips, and a count that is odd
+in each row is allowed because the second row exchanges the sides.
+
+The ``DA`` and ``DB`` straps lie in met2 over the diffusion, mirrored about its centre line,
+so each drain column reaches its strap through the same length of met1. Below a finger width
+of about 0.94 um the two drain straps do not fit over the diffusion and are placed in the
+channel under the row, below the ``S`` strap. In two rows, met1 joiners beyond the row ends
+join ``S``, ``DA`` and ``GA`` on the left and ``S``, ``DB`` and ``GB`` on the right.
+
+The drawing is not symmetric in the following respects:
+
+- In one row, side A has one drain strip more than side B, so its drain junction is larger,
+  by a quarter in ``pair_n_medium``.
+- In one row, both end dummies are drained on ``DA``. Their leakage at 125 °C is the largest
+  part of the offset of the small cells (section 5.3).
+- Below 0.94 um the drain straps lie at two depths, so their lengths differ.
+- The ``GA`` strap lies nearer the row than ``GB`` in each row.
+
+An order in units of two fingers round one drain strip (ABBA by unit) was tried on the work
+tree before commit RUN. It equalises the drain strips and leaves the dummies fully off, but
+the end source strips carry one finger's current where the others carry two. In
+``signoff run signoff/primitives.toml`` the worst offset of ``pair_n_medium`` rose from 0.18 uV
+to 15.8 uV and that of ``pair_p_medium`` from 0.29 uV to 42.5 uV, so the finger order above was
+kept.
+
+4. Test cells
 =============
 
-The six mirror test cells are drawn by ``make`` from the calls below, checked with Magic's full
-DRC rules at build time, and signed off in DRC, LVS and extraction (``parasitics = "rc"``) by
+The twelve test cells are drawn by ``make`` from the calls below, checked with Magic's full DRC
+rules at build time, and signed off in DRC, LVS and extraction (``parasitics = "rc"``) by
 ``signoff run signoff/primitives.toml``. Their schematics are written by
-``netlist/primitives/mirrors.tcl`` from a table kept apart from the drawing code.
+``netlist/primitives/mirrors.tcl`` and ``netlist/primitives/pairs.tcl`` from tables kept apart
+from the drawing code.
 
-===================  =================================================  =============  ==========
-Cell                 Call                                               Size (um)      Area (um2)
-===================  =================================================  =============  ==========
-``mirror_n_small``   ``mirror -type n -w 1 -l 0.5 -fingers 2 -mult 1``  7.04 x 4.92    34.6
-``mirror_n_medium``  ``mirror -type n -w 2 -l 1 -fingers 4 -mult 2``    20.36 x 5.92   120.5
-``mirror_n_large``   ``mirror -type n -w 5 -l 2 -fingers 8 -mult 4``    98.48 x 8.92   878.4
-``mirror_p_small``   ``mirror -type p -w 1 -l 0.5 -fingers 2 -mult 1``  7.29 x 5.15    37.5
-``mirror_p_medium``  ``mirror -type p -w 2 -l 1 -fingers 4 -mult 2``    20.61 x 6.15   126.8
-``mirror_p_large``   ``mirror -type p -w 5 -l 2 -fingers 8 -mult 4``    98.73 x 9.15   903.4
-===================  =================================================  =============  ==========
+===================  ===========================================================  =============  ==========
+Cell                 Call                                                         Size (um)      Area (um2)
+===================  ===========================================================  =============  ==========
+``mirror_n_small``   ``mirror -type n -w 1 -l 0.5 -fingers 2 -mult 1``            7.04 x 4.92    34.6
+``mirror_n_medium``  ``mirror -type n -w 2 -l 1 -fingers 4 -mult 2``              20.36 x 5.92   120.5
+``mirror_n_large``   ``mirror -type n -w 5 -l 2 -fingers 8 -mult 4``              98.48 x 8.92   878.4
+``mirror_p_small``   ``mirror -type p -w 1 -l 0.5 -fingers 2 -mult 1``            7.29 x 5.15    37.5
+``mirror_p_medium``  ``mirror -type p -w 2 -l 1 -fingers 4 -mult 2``              20.61 x 6.15   126.8
+``mirror_p_large``   ``mirror -type p -w 5 -l 2 -fingers 8 -mult 4``              98.73 x 9.15   903.4
+``pair_n_small``     ``diff_pair -type n -w 1 -l 0.5 -fingers 2 -mult 1``         7.00 x 5.81    40.7
+``pair_n_medium``    ``diff_pair -type n -w 2 -l 1 -fingers 4 -mult 2``           25.48 x 6.81   173.5
+``pair_n_large``     ``diff_pair -type n -w 5 -l 1 -fingers 8 -mult 4 -rows 2``   49.27 x 18.78  925.3
+``pair_p_small``     ``diff_pair -type p -w 1 -l 0.5 -fingers 2 -mult 1``         7.29 x 6.04    44.0
+``pair_p_medium``    ``diff_pair -type p -w 2 -l 1 -fingers 4 -mult 2``           25.77 x 7.04   181.4
+``pair_p_large``     ``diff_pair -type p -w 5 -l 1 -fingers 8 -mult 4 -rows 2``   49.27 x 19.01  936.6
+===================  ===========================================================  =============  ==========
 
-4. Figures
+5. Figures
 ==========
 
-The figures below come from the sign-off run of commit 7780321 on 2026-12-25 (signoff 1.6c,
-``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone, 2 cores). Every
-figure is measured on the extracted netlist with strap and contact resistance.
+The figures below come from the sign-off run of commit RUN on 2026-12-25 (signoff 1.6c,
+``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone). Every figure is
+measured on the extracted netlist with strap and contact resistance.
 
-4.1 Systematic ratio error
---------------------------
+5.1 Mirror ratio error
+----------------------
 
 The ``mirror`` bench (``bench/mirror.sp``) drives each reference with 0.5 uA for every um of
 reference gate width, the density of the amplifier's diode stacks and input pair, and holds
@@ -143,24 +233,15 @@ each output at its reference's voltage. The figure is the magnitude of the outpu
 ratio error against ``-mult``. The limit is 1 % at every corner. The results are given below in
 percent.
 
-===================  =======  ========  =========  =========  ========
-Cell                 tt       ss_hot    ff_cold    sf_cold    fs_hot
-===================  =======  ========  =========  =========  ========
-``mirror_n_small``   0.0025   0.0156    0.0026     0.0026     0.0086
-``mirror_n_medium``  0.0267   0.0205    0.0338     0.0334     0.0206
-``mirror_n_large``   0.0253   0.0197    0.0316     0.0315     0.0198
-``mirror_p_small``   0.0047   0.0040    0.0057     0.0050     0.0093
-``mirror_p_medium``  0.0507   0.0414    0.0601     0.0586     0.0422
-``mirror_p_large``   0.0212   0.0179    0.0250     0.0244     0.0185
-===================  =======  ========  =========  =========  ========
+MIRROR_TABLE
 
 The worst case is 0.060 % (``mirror_p_medium`` at ``ff_cold``), well inside the limit. A test
 plants 50 Ohm in one source connection of a reference finger of ``mirror_n_medium`` and checks
 that the figure rises by between half and twice the hand estimate of 0.037 percentage points,
 so the figure measures the wiring and is not numerical zero.
 
-4.2 Mismatch
-------------
+5.2 Mirror mismatch
+-------------------
 
 The ``mirror_mc`` bench (``bench/mirror_mc.sp``) runs the medium mirrors at the same density
 over 30 mismatch samples at ``tt`` and prints the signed ratio error. The stretch limit is a
@@ -177,21 +258,63 @@ The medium reference has 8 um2 of gate and the output 16 um2, and at 0.5 uA/um t
 work in moderate inversion, where gm/Id is high. Both make the ratio sensitive to threshold
 mismatch. The rows stay open in ``signoff/pending``.
 
-5. Verification
+5.3 Pair offset
+---------------
+
+The ``pair`` bench (``bench/pair.sp``) feeds each side 0.5 uA for every um of its gate width
+from the tail, the current density of the amplifier's input pair, and holds both drains at one
+voltage 0.5 V beyond the gate. The figure is the magnitude of the gate voltage GA - GB that
+makes the two drain currents equal, found by interpolation between two operating points. The
+limit is 100 uV at every corner. The results are given below in uV.
+
+PAIR_TABLE
+
+The worst case is 8.90 uV (``pair_p_small`` at ``fs_hot``). In the small cells the offset
+follows the leakage of the two end dummies on ``DA``, which is why it peaks at the hot corners.
+A test plants 50 Ohm in one source connection of a side-A finger of the extracted
+``pair_n_small`` and checks that the signed offset moves by between half and twice the hand
+estimate of 14.5 uV. The finger carries 0.5 uA, so its source rises by 25 uV, which the model
+weighs by 1 + gmb/gm = 1.16 at ``tt``, and the figure is halved because side A has two fingers.
+
+5.4 Pair mismatch
+-----------------
+
+The ``pair_mc`` bench (``bench/pair_mc.sp``) runs the medium pairs at the same bias over 30
+mismatch samples at ``tt`` and prints the signed offset. The stretch limit is a sigma of 3 mV.
+Both medium cells miss it, as listed below.
+
+=================  ===========  =======
+Cell               Sigma (mV)   Status
+=================  ===========  =======
+``pair_n_medium``  3.24         missed
+``pair_p_medium``  4.20         missed
+=================  ===========  =======
+
+Each side of a medium pair has 16 um2 of gate. Scaling by the square of the miss, the NMOS
+pair would need about 19 um2 a side and the PMOS pair about 32 um2 to meet 3 mV. With 30
+samples the sigma itself is known to about 13 %, so the NMOS miss is within the sampling
+error. The rows stay open in ``signoff/pending``.
+
+6. Verification
 ===============
 
-The checks that cover the row engine and the mirror are listed below. The test suite runs in
-``make test`` before sign-off.
+The checks that cover the row engine, the mirror and the pair are listed below. The test suite
+runs in ``make test`` before sign-off.
 
 ==============================  ==============================================================
 Check                           What it covers
 ==============================  ==============================================================
 Magic DRC at build              full rule deck on each cell, build fails on any error
 ``signoff`` drc, lvs, pex       kit KLayout deck and Magic rules, Netgen match, RC extraction
-``signoff`` spec                ``mirror`` at five corners, ``mirror_mc`` at ``tt``
-``signoff`` rebuilt             committed schematics equal the ones the script writes
-Argument tests                  each limit just past and at, garbled lists, wrong kit ``nokit``
-Geometry tests                  reference and output centroids equal, dummies at both ends and
-                                finger counts, read from Magic's extraction of the drawing
-Bench test                      planted 50 Ohm source resistor against a hand estimate
+``signoff`` spec                ``mirror`` and ``pair`` at five corners, ``mirror_mc`` and
+                                ``pair_mc`` at ``tt``
+``signoff`` rebuilt             committed schematics equal the ones the scripts write
+Argument tests                  each limit just past and at (the widest finger included),
+                                odd splits, garbled lists, wrong kit ``nokit``
+Geometry tests                  centroids of reference and output, and of side A and side B,
+                                equal in x and y, dummies at every row end, finger counts,
+                                read from Magic's extraction of the drawing
+Bench tests                     planted 50 Ohm source resistor against a hand estimate in
+                                ``mirror`` and ``pair``, planted 500 uV gate source read back
+                                by ``pair`` in both signs
 ==============================  ==============================================================

@@ -7,11 +7,13 @@ namespace eval locant {
     variable dir [file dirname [info script]]
     variable kits {sky130A}
     variable previous {}
+    variable origin {0 0}
 }
 
 source [file join $locant::dir rules.tcl]
 source [file join $locant::dir row.tcl]
 source [file join $locant::dir mirror.tcl]
+source [file join $locant::dir pair.tcl]
 
 # ----------------------------------------------------------------------
 # Kit check
@@ -137,14 +139,31 @@ proc locant::discard {name} {
 # ----------------------------------------------------------------------
 
 # Magic's internal unit is the 5 nm grid of the sky130 technology.
+# Coordinates are shifted by the origin that locant::at sets.
 proc locant::box_nm {x1 y1 x2 y2} {
+    variable origin
     set grid [rule grid]
+    lassign $origin dx dy
+    set x1 [expr {$x1 + $dx}]
+    set x2 [expr {$x2 + $dx}]
+    set y1 [expr {$y1 + $dy}]
+    set y2 [expr {$y2 + $dy}]
     foreach value [list $x1 $y1 $x2 $y2] {
         if {$value % $grid} {
             error "locant: coordinate $value nm is off the [rule_um grid] um grid"
         }
     }
     box values [expr {$x1 / $grid}] [expr {$y1 / $grid}] [expr {$x2 / $grid}] [expr {$y2 / $grid}]
+}
+
+# Run a body with every painted shape moved by dx, dy
+proc locant::at {dx dy body} {
+    variable origin
+    set kept $origin
+    set origin [list [expr {[lindex $kept 0] + $dx}] [expr {[lindex $kept 1] + $dy}]]
+    set code [catch {uplevel 1 $body} message options]
+    set origin $kept
+    return -options $options $message
 }
 
 proc locant::paint {layer x1 y1 x2 y2} {

@@ -93,6 +93,7 @@ proc locant::mirror {args} {
     set src_y  [list [expr {[lindex $out_y 0] - $space - $strap}] [expr {[lindex $out_y 0] - $space}]]
     set below  [expr {-[lindex $src_y 0] + $space}]
     set via_over [rule m1_via1_surround]
+    check_tap_reach $caller $type $w $below 0
 
     draw_cell $caller $name {
         set row [draw_row $type $w $l $strips $gates $below]

@@ -17,8 +17,9 @@ namespace eval locant {
 # also the net of the strip just outside the run (a dummy tied to its
 # outer source) is joined to that strip in local interconnect. Every other
 # bar gets a met1 strap, and the strips of the same net under the bar are
-# raised in met1 to meet it (a diode connection).
-proc locant::draw_row {type w l strips gates below} {
+# raised in met1 to meet it (a diode connection). The top tap sits at
+# least ABOVE nm over the poly-contact bars, to leave room for straps.
+proc locant::draw_row {type w l strips gates below {above 0}} {
     variable layers
     set layer [dict get $layers $type]
     if {[llength $strips] != [llength $gates] + 1} {
@@ -54,14 +55,8 @@ proc locant::draw_row {type w l strips gates below} {
     set right [expr {[llength $strips] * $strip + [llength $gates] * $l}]
 
     # y positions above the row
-    set li_top      [expr {$w - $inset + $li_over}]
-    set bar_bottom  [expr {max($li_top + $li_space + $li_over, $w + [rule polycont_to_pdiff])}]
-    set bar_top     [expr {$bar_bottom + $contact}]
-    set poly_top    [expr {$bar_top + [rule poly_surround]}]
-    set bar_li_top  [expr {$bar_top + $li_over}]
-    set top_tap     [expr {max($bar_li_top + $li_space - ($tap_over - $li_over),
-                               $w + [rule mv_ndiff_to_ptap])}]
-    set tap_height  [expr {$contact + 2 * $tap_over}]
+    set levels [row_levels $w $above]
+    dict with levels {}
 
     # diffusion and gates
     paint [dict get $layer diff] 0 0 $right $w
@@ -139,8 +134,10 @@ proc locant::draw_row {type w l strips gates below} {
     set tap_x1    [expr {[lindex $left_v 0] - $tap_over}]
     set tap_x2    [expr {[lindex $right_v 1] + $tap_over}]
     set rails {}
+    set taps {}
     foreach y1 [list [expr {-$below - $tap_height}] $top_tap] {
         set y2 [expr {$y1 + $tap_height}]
+        lappend taps [list $y1 $y2]
         set c1 [expr {$y1 + $tap_over}]
         set c2 [expr {$y2 - $tap_over}]
         paint [dict get $layer tap] $tap_x1 $y1 $tap_x2 $y2
@@ -169,7 +166,38 @@ proc locant::draw_row {type w l strips gates below} {
 
     return [dict create strip_x $strip_x gate_x $gate_x columns $m1_columns bars $bars \
                 rails $rails verticals $verticals right $right outline $outline \
-                column_width $column]
+                column_width $column taps $taps bar_y [list $bar_bottom $bar_top]]
+}
+
+# Heights above the row's diffusion, nm
+proc locant::row_levels {w {above 0}} {
+    set contact    [rule contact]
+    set li_over    [rule li_surround]
+    set li_space   [rule li_spacing]
+    set tap_over   [rule tap_surround]
+    set li_top     [expr {$w - [rule diff_surround] + $li_over}]
+    set bar_bottom [expr {max($li_top + $li_space + $li_over, $w + [rule polycont_to_pdiff])}]
+    set bar_top    [expr {$bar_bottom + $contact}]
+    set bar_li_top [expr {$bar_top + $li_over}]
+    set top_tap    [expr {max($bar_li_top + $li_space - ($tap_over - $li_over),
+                              $w + [rule mv_ndiff_to_ptap], $bar_top + $above)}]
+    return [dict create li_top $li_top bar_bottom $bar_bottom bar_top $bar_top \
+                poly_top [expr {$bar_top + [rule poly_surround]}] bar_li_top $bar_li_top \
+                top_tap $top_tap tap_height [expr {$contact + 2 * $tap_over}]]
+}
+
+# Refuses a finger width that puts the middle of the diffusion out of
+# reach of both rows of tap contacts. The kit's Magic deck measures the
+# reach from the centre line of the tap contacts. Every level above the
+# row grows with w, so the widest allowed finger follows from one call.
+proc locant::check_tap_reach {caller type w below above} {
+    set reach [rule [expr {$type eq "n" ? "ndiff_tap_reach" : "pdiff_tap_reach"}]]
+    set over [expr {[dict get [row_levels $w $above] top_tap] - $w}]
+    set inside [expr {[rule tap_surround] + [rule contact] / 2}]
+    set widest [expr {2 * ($reach - $inside) - $below - $over}]
+    if {$w > $widest} {
+        error "$caller: -w [format %g [expr {$w / 1000.0}]] is out of range (allowed: [format %g [rule_um mv_gate_width]] um to [format %g [expr {$widest / 1000.0}]] um)"
+    }
 }
 
 # Down to the manufacturing grid. A gate of an odd number of grid steps

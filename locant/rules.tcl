@@ -34,6 +34,8 @@ namespace eval locant {
         m1_mcon_surround    -                  0.06   m1.5
         via1                -                  0.26   via.1a,via.4a
         m1_via1_surround    -                  0.03   via.5a,via.4a
+        ndiff_tap_reach     -                  15.0   LU.2
+        pdiff_tap_reach     -                  15.0   LU.3
     }
 }
 

@@ -73,3 +73,44 @@ tests::test centroid_file_without_devices_fails {
 tests::test centroid_missing_file_fails {
     refused {centroid::read_ext [case mirror_absent.ext]} "cannot read"
 }
+
+# ----------------------------------------------------------------------
+# Differential pair cases
+# ----------------------------------------------------------------------
+
+proc tests::pair_offset {name} {
+    set devices [centroid::read_ext [case $name]]
+    return [centroid::offset $devices centroid::pair_role A B]
+}
+
+tests::test centroid_pair_quad_passes {
+    lassign [pair_offset pair_quad.ext] dx dy exact
+    check {$exact} "offset $dx $dy"
+    set faults [centroid::row_end_faults [centroid::read_ext [case pair_quad.ext]] centroid::pair_role 1]
+    check {$faults eq ""} $faults
+}
+
+tests::test centroid_pair_b_one_unit_right_fails {
+    lassign [pair_offset pair_b_right.ext] dx dy exact
+    check {!$exact && $dx == 0.5 && $dy == 0} "offset $dx $dy"
+}
+
+tests::test centroid_pair_b_one_unit_left_fails {
+    lassign [pair_offset pair_b_left.ext] dx dy exact
+    check {!$exact && $dx == -0.5 && $dy == 0} "offset $dx $dy"
+}
+
+tests::test centroid_pair_b_one_unit_up_fails {
+    lassign [pair_offset pair_b_up.ext] dx dy exact
+    check {!$exact && $dx == 0 && $dy == 0.25} "offset $dx $dy"
+}
+
+tests::test centroid_pair_crossed_drain_fails {
+    refused {pair_offset pair_crossed_drain.ext} "gate GA" "DB"
+}
+
+tests::test centroid_pair_row_without_end_dummy_fails {
+    set devices [centroid::read_ext [case pair_row_open_end.ext]]
+    set faults [centroid::row_end_faults $devices centroid::pair_role 1]
+    check {[llength $faults] == 1 && [string match "*y = 20*" $faults]} "faults: $faults"
+}

@@ -35,16 +35,21 @@ tests::test drc_fault_painted_last_is_found {
 
 tests::test drc_built_cells_clean {
     variable root
+    source [file join $root layout cells.tcl]
     set dirty {}
-    foreach path [lsort [glob -nocomplain -directory [file join $root build mag] mirror_*.mag]] {
-        set cell [file rootname [file tail $path]]
+    set missing {}
+    foreach cell [dict keys $test_cells] {
+        set path [file join $root build mag $cell.mag]
+        if {![file exists $path]} {
+            lappend missing $cell
+            continue
+        }
         load $path -silent
         set errors [locant::drc_errors $cell]
         if {$errors ne ""} {
             lappend dirty "$cell: $errors"
         }
     }
-    check {[llength [glob -nocomplain -directory [file join $root build mag] mirror_*.mag]] == 6} \
-        "build/mag does not hold six mirror cells; run make first"
+    check {$missing eq ""} "not in build/mag, run make first: $missing"
     check {$dirty eq ""} [join $dirty \n]
 }

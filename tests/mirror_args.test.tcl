@@ -32,6 +32,16 @@ tests::test mirror_accepts_w_0.42 {
     accepted_mirror {-w 0.42 -name t_w}
 }
 
+# The widest finger keeps the middle of the diffusion within 15 um of
+# the tap contacts (LU.2, LU.3), which the build-time DRC also checks.
+tests::test mirror_accepts_w_26.92 {
+    accepted_mirror {-type p -w 26.92 -name t_wide}
+}
+
+tests::test mirror_refuses_w_26.925 {
+    refused_mirror {-type n -w 26.925 -name t_wide} -w 26.925 "0.42 um to 26.92 um"
+}
+
 tests::test mirror_refuses_l_0.49 {
     refused_mirror {-l 0.49 -name t_l} -l 0.49 "0.5 um"
 }

@@ -30,7 +30,7 @@ proc tests::count_roles {devices} {
     return $counts
 }
 
-proc tests::built_mirror {cell} {
+proc tests::built_cell {cell} {
     variable root
     set path [file join $root build mag $cell.mag]
     if {![file exists $path]} {
@@ -49,19 +49,19 @@ foreach {cell call} $test_cells {
     set mult [dict get [lrange $call 1 end] -mult]
 
     tests::test ${cell}_centroids_coincide [string map [list CELL $cell] {
-        set devices [drawn_devices CELL [built_mirror CELL]]
+        set devices [drawn_devices CELL [built_cell CELL]]
         lassign [centroid::offset $devices centroid::mirror_role reference output] dx dy exact
         check {$exact} "output centroid off by $dx, $dy"
     }]
 
     tests::test ${cell}_dummies_at_both_ends [string map [list CELL $cell] {
-        set devices [drawn_devices CELL [built_mirror CELL]]
+        set devices [drawn_devices CELL [built_cell CELL]]
         set faults [centroid::row_end_faults $devices centroid::mirror_role 1]
         check {$faults eq ""} $faults
     }]
 
     tests::test ${cell}_finger_counts [string map [list CELL $cell FINGERS $fingers MULT $mult] {
-        set counts [count_roles [drawn_devices CELL [built_mirror CELL]]]
+        set counts [count_roles [drawn_devices CELL [built_cell CELL]]]
         set expected [dict create reference FINGERS output [expr {FINGERS * MULT}] dummy 2]
         check {$counts eq $expected} "counts $counts, expected $expected"
     }]
