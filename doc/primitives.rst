@@ -185,7 +185,7 @@ The drawing is not symmetric in the following respects:
 - The ``GA`` strap lies nearer the row than ``GB`` in each row.
 
 An order in units of two fingers round one drain strip (ABBA by unit) was tried on the work
-tree before commit RUN. It equalises the drain strips and leaves the dummies fully off, but
+tree before commit 988ff45. It equalises the drain strips and leaves the dummies fully off, but
 the end source strips carry one finger's current where the others carry two. In
 ``signoff run signoff/primitives.toml`` the worst offset of ``pair_n_medium`` rose from 0.18 uV
 to 15.8 uV and that of ``pair_p_medium`` from 0.29 uV to 42.5 uV, so the finger order above was
@@ -220,7 +220,7 @@ Cell                 Call                                                       
 5. Figures
 ==========
 
-The figures below come from the sign-off run of commit RUN on 2026-12-25 (signoff 1.6c,
+The figures below come from the sign-off run of commit 988ff45 on 2026-12-25 (signoff 1.6c,
 ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone). Every figure is
 measured on the extracted netlist with strap and contact resistance.
 
@@ -233,7 +233,16 @@ each output at its reference's voltage. The figure is the magnitude of the outpu
 ratio error against ``-mult``. The limit is 1 % at every corner. The results are given below in
 percent.
 
-MIRROR_TABLE
+===================  =======  ========  =========  =========  ========
+Cell                 tt       ss_hot    ff_cold    sf_cold    fs_hot
+===================  =======  ========  =========  =========  ========
+``mirror_n_small``   0.0025   0.0156    0.0026     0.0026     0.0086
+``mirror_n_medium``  0.0267   0.0205    0.0338     0.0334     0.0206
+``mirror_n_large``   0.0253   0.0197    0.0316     0.0315     0.0198
+``mirror_p_small``   0.0047   0.0040    0.0057     0.0050     0.0093
+``mirror_p_medium``  0.0507   0.0414    0.0601     0.0586     0.0422
+``mirror_p_large``   0.0212   0.0179    0.0250     0.0244     0.0185
+===================  =======  ========  =========  =========  ========
 
 The worst case is 0.060 % (``mirror_p_medium`` at ``ff_cold``), well inside the limit. A test
 plants 50 Ohm in one source connection of a reference finger of ``mirror_n_medium`` and checks
@@ -267,7 +276,16 @@ voltage 0.5 V beyond the gate. The figure is the magnitude of the gate voltage G
 makes the two drain currents equal, found by interpolation between two operating points. The
 limit is 100 uV at every corner. The results are given below in uV.
 
-PAIR_TABLE
+===================  =======  ========  =========  =========  ========
+Cell                 tt       ss_hot    ff_cold    sf_cold    fs_hot
+===================  =======  ========  =========  =========  ========
+``pair_n_small``     1.45     2.16      1.26       1.22       2.13
+``pair_n_medium``    0.0760   0.176     0.0651     0.0597     0.180
+``pair_n_large``     0.00388  0.00925   0.00130    0.00133    0.00999
+``pair_p_small``     3.30     3.44      3.55       3.19       8.90
+``pair_p_medium``    0.181    0.228     0.158      0.156      0.290
+``pair_p_large``     0.0228   0.0393    0.0118     0.0124     0.0418
+===================  =======  ========  =========  =========  ========
 
 The worst case is 8.90 uV (``pair_p_small`` at ``fs_hot``). In the small cells the offset
 follows the leakage of the two end dummies on ``DA``, which is why it peaks at the hot corners.
