@@ -9,10 +9,12 @@ PDK        ?= sky130A
 MAGIC       = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MIRRORS     = mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirror_p_medium mirror_p_large
 PAIRS       = pair_n_small pair_n_medium pair_n_large pair_p_small pair_p_medium pair_p_large
-CELLS       = $(MIRRORS) $(PAIRS)
+RINGS       = ring_nwell_small ring_nwell_medium ring_nwell_large \
+              ring_dnwell_small ring_dnwell_medium ring_dnwell_large
+CELLS       = $(MIRRORS) $(PAIRS) $(RINGS)
 SOURCES     = $(wildcard locant/*.tcl) layout/build.tcl layout/cells.tcl
 
-.PHONY: all layout netlists test tests signoff clean kit
+.PHONY: all layout netlists test tests signoff clean kit check-guard
 
 all: layout netlists
 
@@ -43,6 +45,28 @@ $(MIRRORS:%=build/netlist/%.spice) &: netlist/primitives/mirrors.tcl
 
 $(PAIRS:%=build/netlist/%.spice) &: netlist/primitives/pairs.tcl
 	tclsh netlist/primitives/pairs.tcl build/netlist
+
+$(RINGS:%=build/netlist/%.spice) &: netlist/primitives/rings.tcl
+	tclsh netlist/primitives/rings.tcl build/netlist
+
+# ----------------------------------------------------------------------
+# Guard-ring rule on one built ring cell: make check-guard CELL=... INNER=n|p
+# ----------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+ifeq ($(INNER),p)
+GUARD_RINGS = ntap:TAP ptap:SUB moat:MOAT
+else ifneq ($(filter ring_dnwell_%,$(CELL)),)
+GUARD_RINGS = ptap:TAP dnwell:MOAT
+else
+GUARD_RINGS = ptap:TAP moat:MOAT
+endif
+
+check-guard: build/gds/$(CELL).gds
+	@test -n "$(CELL)" -a \( "$(INNER)" = n -o "$(INNER)" = p \) \
+	  || { echo "usage: make check-guard CELL=ring_cell INNER=n|p"; exit 2; }
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/$(CELL).gds $(CELL) $(CELL)_core $(GUARD_RINGS)
 
 # ----------------------------------------------------------------------
 # Tests, then sign-off

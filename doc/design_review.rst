@@ -100,6 +100,41 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - Study ``doc/studies/input_cm_low.sp`` (case held). Bench not built:
        ``opamp:spec:dc_gain_cm_low``, the open-loop gain at 70 dB with the inputs at
        VSS - 0.1 V and VDD - 1.75 V at every corner.
+   * - 12
+     - The block's outer p+ ring and moat enclose the input pair too, so a rule that only asks
+       for closed rings round the pair passes a pair drawn with its n+ well tie alone.
+     - high
+     - A ring counts only when it encloses the named instance and no transistor outside it.
+     - Tests ``guard_ring_outer_rings_without_own_tap_ring_fails`` and
+       ``guard_ring_outer_rings_without_own_moat_fails`` on small cases, and
+       ``guard_ring_cell_nwell_medium_outer_rings_own_tap_missing_fails`` with the other
+       outer-ring tests on copies of the built ring cells.
+   * - 13
+     - A moat holds no transistor, so LVS has no device on its net. A moat with its strap left
+       out, or landed on the wrong supply, is clean in DRC and LVS.
+     - high
+     - The rule traces every ring through contacts and metal to the labelled net that it must
+       reach, and fails on no net or on another net.
+     - Tests ``guard_ring_moat_floating_fails``, ``guard_ring_moat_on_vss_fails`` and
+       ``guard_ring_moat_two_nets_fails``, and ``guard_ring_cell_*_moat_strap_cut_fails`` and
+       ``guard_ring_cell_*_moat_to_other_net_fails`` on copies of the built ring cells.
+   * - 16
+     - The input pair's n+ ring ties the pair's own n-well, which carries the common source
+       node, so a rule that demands the n+ ring reach VDD cannot be met.
+     - medium
+     - The rule takes the net of each ring as an argument (``KIND:NET``).
+     - Tests ``guard_ring_two_tap_rings_inner_wrong_fails`` and
+       ``guard_ring_two_tap_rings_outer_wrong_fails``. The amplifier's guard-ring fault is not
+       built (``unbuilt:opamp:fault_input_guard_ring_removed``).
+   * - 18
+     - ``guard_ring -inner p -mult 2 -moat nwell`` drew only the n+ well tie and the moat, so
+       the input pair's three rings would first meet DRC and LVS in the amplifier.
+     - medium
+     - With ``-inner p`` and ``-mult 2`` the primitive draws a p+ ring between the well tie and
+       the moat.
+     - DRC, LVS and extraction of ``ring_nwell_small`` and ``ring_nwell_large`` in
+       ``signoff run signoff/primitives.toml``, and tests ``guard_ring_cell_nwell_small_passes``
+       and ``guard_ring_cell_nwell_large_passes`` with all three rings required.
 
 2. Study of finding 11
 ======================

@@ -108,7 +108,7 @@ end dummy has drain, gate and source on ``S``.
 A palindrome of units does not exist when both unit counts are odd (for example 2 fingers with
 ``-mult 1``). The row then begins and ends with a single output finger, and the end dummies sit
 between ``OUT`` and ``S``. Such a dummy is a device that is held off. Its leakage adds to the
-output current and is seen at 125 °C in ``mirror_n_small`` (section 5.1).
+output current and is seen at 125 °C in ``mirror_n_small`` (section 6.1).
 
 3. Differential pair
 ====================
@@ -180,7 +180,7 @@ The drawing is not symmetric in the following respects:
 - In one row, side A has one drain strip more than side B, so its drain junction is larger,
   by a quarter in ``pair_n_medium``.
 - In one row, both end dummies are drained on ``DA``. Their leakage at 125 °C is the largest
-  part of the offset of the small cells (section 5.3).
+  part of the offset of the small cells (section 6.3).
 - Below 0.94 um the drain straps lie at two depths, so their lengths differ.
 - The ``GA`` strap lies nearer the row than ``GB`` in each row.
 
@@ -191,14 +191,99 @@ the end source strips carry one finger's current where the others carry two. In
 to 15.8 uV and that of ``pair_p_medium`` from 0.29 uV to 42.5 uV, so the finger order above was
 kept.
 
-4. Test cells
+4. Guard rings
+==============
+
+``locant::guard_ring`` draws closed rings round a rectangular opening. Each tap ring is a strip
+of thick-oxide tap with contacts along all four sides, local interconnect and a met1 ring. With
+``-mult 1`` only the tap ring of the inner type is drawn: a p+ ring to the substrate round NMOS,
+or an n+ well tie round PMOS, whose n-well then covers the whole opening so that it merges with
+the wells of the devices inside. With ``-mult 2`` a moat is added outside, as listed below.
+
+=============================  ============================================================
+Call                           Rings, from the opening outwards
+=============================  ============================================================
+``-inner n -moat nwell``       p+ ring ``TAP``, n-well moat ``MOAT`` with its n+ tap
+``-inner p -moat nwell``       n+ well tie ``TAP``, p+ substrate ring ``SUB``, n-well moat
+                               ``MOAT``
+``-inner n -moat dnwell``      p+ ring ``TAP`` that ties the isolated p-well, n-well ring
+                               ``MOAT`` over the edge of a deep n-well under the opening
+=============================  ============================================================
+
+The three rings round PMOS are the set that the amplifier's input pair needs, so that set is
+one call.
+
+4.1 Arguments
+-------------
+
+The arguments are listed below. Lengths are in microns and must lie on the 0.005 um grid.
+
+=============  =========  ==================================  =====================================
+Argument       Default    Allowed                             Meaning
+=============  =========  ==================================  =====================================
+``-w``         none       0.42 or more                        opening width
+``-l``         none       0.42 or more                        opening height
+``-fingers``   1          an integer, 1 or more               contact rows across each ring
+``-mult``      2          1 or 2                              tap ring alone, or with the moat
+``-moat``      ``nwell``  ``nwell``, ``dnwell``               kind of moat
+``-inner``     ``n``      ``n``, ``p``                        type of the devices inside, ``n`` with ``dnwell``
+``-around``    none       a cell that exists                  cell placed at the centre of the opening
+``-name``      generated  letters, digits and ``_``           cell name
+=============  =========  ==================================  =====================================
+
+With ``-around``, an omitted ``-w`` or ``-l`` is taken from the enclosed cell's bounding box,
+and a given one must be at least as large. Bad arguments are refused as for the mirror, and no
+cell is left behind. The smallest opening is the narrowest thick-oxide diffusion, 0.42 um.
+
+4.2 Ports
+---------
+
+Each ring's port is a 1 um met2 pad on the middle of its bottom side, joined to the ring's met1
+by via1. The ports are listed below.
+
+========  =====  ============================================================
+Port      Layer  Connection
+========  =====  ============================================================
+``TAP``   met2   inner tap ring (and the n-well of the opening round PMOS)
+``SUB``   met2   p+ substrate ring, with ``-inner p -mult 2`` only
+``MOAT``  met2   n-well moat, or n-well ring and deep n-well
+========  =====  ============================================================
+
+With ``-around`` each port of the enclosed cell is labelled again in the ring cell, on a copy of
+its shape, after the ring ports. A port whose name the ring cell already has (for example a body
+pin named ``TAP``) is joined to the ring through the well or substrate and is not labelled
+twice.
+
+4.3 Spacings
+------------
+
+The rings are spaced by the rules below, read from ``locant/rules.tcl``. The tap ring is
+0.24 um wider than its contact band, which is ``(2 * fingers - 1) * 0.17`` um.
+
+==========================================  ==========  ===========================
+Spacing                                     Value (um)  Rule
+==========================================  ==========  ===========================
+opening to the inner tap ring               0.50        clearance of the primitive
+n-well over an n+ tap                       0.33        difftap.19
+n+ tap in n-well to p+ tap                  0.76        difftap.20 with difftap.19
+p+ tap to n-well                            0.13        difftap.11
+n-well to n-well, thick oxide               2.00        nwell.8
+n-well over the deep n-well, inside         1.03        nwell.6
+n-well over the deep n-well, outside        0.40        nwell.5
+==========================================  ==========  ===========================
+
+Only one net may tap the substrate in a cell. Round NMOS that net is ``TAP``, which the enclosed
+devices' own p+ taps share. Round PMOS it is ``SUB``.
+
+5. Test cells
 =============
 
-The twelve test cells are drawn by ``make`` from the calls below, checked with Magic's full DRC
-rules at build time, and signed off in DRC, LVS and extraction (``parasitics = "rc"``) by
+The eighteen test cells are drawn by ``make`` from the calls below, checked with Magic's full
+DRC rules at build time, and signed off in DRC, LVS and extraction (``parasitics = "rc"``) by
 ``signoff run signoff/primitives.toml``. Their schematics are written by
-``netlist/primitives/mirrors.tcl`` and ``netlist/primitives/pairs.tcl`` from tables kept apart
-from the drawing code.
+``netlist/primitives/mirrors.tcl``, ``netlist/primitives/pairs.tcl`` and
+``netlist/primitives/rings.tcl`` from tables kept apart from the drawing code. The mirror and
+pair cells are listed first.
 
 ===================  ===========================================================  =============  ==========
 Cell                 Call                                                         Size (um)      Area (um2)
@@ -217,14 +302,31 @@ Cell                 Call                                                       
 ``pair_p_large``     ``diff_pair -type p -w 5 -l 1 -fingers 8 -mult 4 -rows 2``   49.27 x 19.01  936.6
 ===================  ===========================================================  =============  ==========
 
-5. Figures
+Each ring cell encloses a mirror, drawn first by the call in the second column with its body
+pin named ``TAP``, so LVS checks the ring, the moat and the isolated p-well against real devices
+and their wells. The ring call carries ``-around CELL_core``.
+
+======================  ===================================================================  =========================================  =============  ==========
+Cell                    Ring call                                                            Enclosed mirror                            Size (um)      Area (um2)
+======================  ===================================================================  =========================================  =============  ==========
+``ring_nwell_small``    ``guard_ring -w 10 -l 10 -fingers 1 -mult 2 -moat nwell -inner p``   ``mirror -type p -w 1 -l 0.5 -fingers 2``  18.62 x 18.62  346.7
+``ring_nwell_medium``   ``guard_ring -w 30 -l 20 -fingers 2 -mult 2 -moat nwell -inner n``   ``mirror -type n -w 2 -l 1 -fingers 4``    36.18 x 26.18  947.2
+``ring_nwell_large``    ``guard_ring -w 60 -l 40 -fingers 2 -mult 2 -moat nwell -inner p``   ``mirror -type p -w 5 -l 2 -fingers 4``    69.98 x 49.98  3497.6
+``ring_dnwell_small``   ``guard_ring -w 10 -l 10 -fingers 1 -mult 2 -moat dnwell -inner n``  ``mirror -type n -w 1 -l 0.5 -fingers 2``  15.54 x 15.54  241.5
+``ring_dnwell_medium``  ``guard_ring -w 30 -l 20 -fingers 2 -mult 2 -moat dnwell -inner n``  ``mirror -type n -w 2 -l 1 -fingers 4``    36.22 x 26.22  949.7
+``ring_dnwell_large``   ``guard_ring -w 60 -l 40 -fingers 2 -mult 2 -moat dnwell -inner n``  ``mirror -type n -w 5 -l 2 -fingers 4``    66.22 x 46.22  3060.7
+======================  ===================================================================  =========================================  =============  ==========
+
+The small enclosed mirrors have ``-mult 1`` and the others ``-mult 2``.
+
+6. Figures
 ==========
 
 The figures below come from the sign-off run of commit 988ff45 on 2026-12-25 (signoff 1.6c,
 ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone). Every figure is
 measured on the extracted netlist with strap and contact resistance.
 
-5.1 Mirror ratio error
+6.1 Mirror ratio error
 ----------------------
 
 The ``mirror`` bench (``bench/mirror.sp``) drives each reference with 0.5 uA for every um of
@@ -249,7 +351,7 @@ plants 50 Ohm in one source connection of a reference finger of ``mirror_n_mediu
 that the figure rises by between half and twice the hand estimate of 0.037 percentage points,
 so the figure measures the wiring and is not numerical zero.
 
-5.2 Mirror mismatch
+6.2 Mirror mismatch
 -------------------
 
 The ``mirror_mc`` bench (``bench/mirror_mc.sp``) runs the medium mirrors at the same density
@@ -267,7 +369,7 @@ The medium reference has 8 um2 of gate and the output 16 um2, and at 0.5 uA/um t
 work in moderate inversion, where gm/Id is high. Both make the ratio sensitive to threshold
 mismatch. The rows stay open in ``signoff/pending``.
 
-5.3 Pair offset
+6.3 Pair offset
 ---------------
 
 The ``pair`` bench (``bench/pair.sp``) feeds each side 0.5 uA for every um of its gate width
@@ -294,7 +396,7 @@ A test plants 50 Ohm in one source connection of a side-A finger of the extracte
 estimate of 14.5 uV. The finger carries 0.5 uA, so its source rises by 25 uV, which the model
 weighs by 1 + gmb/gm = 1.16 at ``tt``, and the figure is halved because side A has two fingers.
 
-5.4 Pair mismatch
+6.4 Pair mismatch
 -----------------
 
 The ``pair_mc`` bench (``bench/pair_mc.sp``) runs the medium pairs at the same bias over 30
@@ -313,10 +415,63 @@ pair would need about 19 um2 a side and the PMOS pair about 32 um2 to meet 3 mV.
 samples the sigma itself is known to about 13 %, so the NMOS miss is within the sampling
 error. The rows stay open in ``signoff/pending``.
 
-6. Verification
+7. Guard-ring rule
+==================
+
+``checks/guard_ring.py`` is the project's guard-ring rule, run with KLayout's Python module. It
+reads a GDS, finds every instance of a named cell under the top cell, and checks the rings that
+it is given, each as a kind and the net that the ring must reach. The command is given below.
+
+.. code-block:: sh
+
+   $PYTHON_EXE checks/guard_ring.py GDS TOP CELL KIND:NET [KIND:NET ...]
+   make check-guard CELL=ring_nwell_small INNER=p
+
+The ring kinds are listed below, with the GDS layers that the rule reads.
+
+==========  ===============================================================================
+Kind        Ring
+==========  ===============================================================================
+``ptap``    tap (65/44) under p+ implant (94/20), one polygon with a hole
+``ntap``    tap (65/44) under n+ implant (93/44), one polygon with a hole, in an n-well that
+            also covers the instance
+``moat``    n-well (64/20), one polygon with a hole
+``dnwell``  deep n-well (64/18) over the instance, with an n-well ring over its whole edge
+==========  ===============================================================================
+
+For every instance and every ring asked for, the rule requires the conditions below, and a
+ring of that kind that meets all of them must exist.
+
+=====================  ======================================================================
+Condition              Requirement
+=====================  ======================================================================
+Closed                 the instance's bounding box lies in one hole of the ring polygon, so
+                       a gap of one grid step opens the ring
+Own ring               no transistor outside the instance (poly over diffusion) lies in the
+                       hole, or in the deep n-well, so a ring round a whole block never
+                       stands in for the instance's own
+Connected              traced through contacts, vias and metal, the ring reaches a label of
+                       the required net
+Only its net           the ring reaches no label of another net
+=====================  ======================================================================
+
+Conductors join only where their areas overlap. An n-well joins the n+ taps inside it, and a
+deep n-well joins the n-wells over it. The substrate and the p-wells are not traced, so a p+
+ring reaches its net through its own metal. Only labels placed in the top cell name nets.
+
+The rule prints one line for each instance and ring and ends with ``guard_ring: PASS`` or
+``guard_ring: FAIL (N of M rings)``. It exits with 0 on a pass, 1 on a ring failure and 2 on
+unusable input (a missing, unreadable or garbled GDS, no such top cell, no instance of the cell,
+a malformed ring argument, or a required net with no label in the top cell).
+
+In the test run of commit RUN, every ring cell passes with the rings that its type needs, and
+``ring_nwell_small`` and ``ring_nwell_large`` pass with all three rings (``ntap:TAP``,
+``ptap:SUB``, ``moat:MOAT``).
+
+8. Verification
 ===============
 
-The checks that cover the row engine, the mirror and the pair are listed below. The test suite
+The checks that cover the primitives and the guard-ring rule are listed below. The test suite
 runs in ``make test`` before sign-off.
 
 ==============================  ==============================================================
@@ -335,4 +490,9 @@ Geometry tests                  centroids of reference and output, and of side A
 Bench tests                     planted 50 Ohm source resistor against a hand estimate in
                                 ``mirror`` and ``pair``, planted 500 uV gate source read back
                                 by ``pair`` in both signs
+Guard-ring argument tests       each limit just past and at, the smallest opening of every
+                                ring kind clean in DRC, openings from an enclosed cell
+Guard-ring rule tests           small cases written by ``tests/cases/guard_ring_cases.py``,
+                                and changed copies of the built ring cells written by
+                                ``tests/cases/ring_variants.py``, each of which must fail
 ==============================  ==============================================================

@@ -17,16 +17,28 @@ if {[catch {
         error "build.tcl: no call for cell $cell in layout/cells.tcl"
     }
     set call [dict get $test_cells $cell]
-    locant::[lindex $call 0] {*}[lrange $call 1 end] -name $cell
+    set arguments [lrange $call 1 end]
+    set drawn {}
+    if {[dict exists $arguments -around]} {
+        set inside [dict get $arguments -around]
+        set inner_call [dict get $enclosed_cells $inside]
+        locant::[lindex $inner_call 0] {*}[lrange $inner_call 1 end] -name $inside
+        lappend drawn $inside
+    }
+    locant::[lindex $call 0] {*}$arguments -name $cell
+    lappend drawn $cell
 
     set errors [locant::drc_errors $cell]
     if {$errors ne ""} {
         error "build.tcl: $cell has [llength $errors] DRC errors:\n[join $errors \n]"
     }
     file mkdir [file join $build mag] [file join $build gds]
+    foreach name $drawn {
+        load $name -silent
+        cellname filepath $name [file normalize [file join $build mag]]
+        save
+    }
     load $cell -silent
-    cellname filepath $cell [file normalize [file join $build mag]]
-    save
     gds write [file join $build gds $cell.gds]
     puts "build.tcl: $cell drawn, DRC clean"
 } message]} {

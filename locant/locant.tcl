@@ -14,6 +14,7 @@ source [file join $locant::dir rules.tcl]
 source [file join $locant::dir row.tcl]
 source [file join $locant::dir mirror.tcl]
 source [file join $locant::dir pair.tcl]
+source [file join $locant::dir guard.tcl]
 
 # ----------------------------------------------------------------------
 # Kit check
@@ -31,7 +32,8 @@ proc locant::check_kit {name} {
 # ----------------------------------------------------------------------
 
 # spec: option default kind range, kind one of
-#   um MIN     a length in um, MIN or more
+#   um MIN     a length in um, MIN or more (may stay empty where the
+#              default is empty)
 #   count MIN  an integer, MIN or more
 #   even MIN   an even integer, MIN or more
 #   choice     one of the words in range
@@ -58,6 +60,9 @@ proc locant::parse {caller spec arguments} {
         set value [dict get $values $option]
         switch -- $kind {
             um {
+                if {$value eq "" && $default eq ""} {
+                    continue
+                }
                 if {![string is double -strict $value] || $value < $range} {
                     error "$caller: $option $value is out of range (allowed: [format %g $range] um or more)"
                 }

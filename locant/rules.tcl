@@ -11,31 +11,36 @@
 namespace eval locant {
     variable rules [dict create]
 
-    # name                 kit key            value  rule
+    # name               kit key            value  rule
     variable rule_table {
-        contact             contact_size       -      licon.1
-        diff_surround       diff_surround      -      licon.5c
-        poly_surround       poly_surround      -      licon.8a
-        gate_extension      gate_extension     -      poly.8
-        gate_to_diffcont    gate_to_diffcont   -      licon.11
-        diff_extension      diff_extension     -      poly.7
-        poly_spacing        poly_spacing       -      poly.2
-        li_spacing          metal_spacing      -      li.3
-        li_surround         metal_surround     -      li.5
-        metal_spacing       mmetal_spacing     -      m1.2
-        grid                -                  0.005  x.1b
-        mv_gate_length      -                  0.50   poly.13
-        mv_gate_width       -                  0.42   difftap.2
-        mv_ndiff_to_ptap    -                  0.37   difftap.15b
-        mv_well_enclosure   -                  0.33   difftap.17
-        mv_ntap_enclosure   -                  0.33   difftap.19
-        polycont_to_pdiff   -                  0.235  licon.9+psd.5a
-        tap_surround        -                  0.12   licon.7
-        m1_mcon_surround    -                  0.06   m1.5
-        via1                -                  0.26   via.1a,via.4a
-        m1_via1_surround    -                  0.03   via.5a,via.4a
-        ndiff_tap_reach     -                  15.0   LU.2
-        pdiff_tap_reach     -                  15.0   LU.3
+        contact              contact_size       -      licon.1
+        diff_surround        diff_surround      -      licon.5c
+        poly_surround        poly_surround      -      licon.8a
+        gate_extension       gate_extension     -      poly.8
+        gate_to_diffcont     gate_to_diffcont   -      licon.11
+        diff_extension       diff_extension     -      poly.7
+        poly_spacing         poly_spacing       -      poly.2
+        li_spacing           metal_spacing      -      li.3
+        li_surround          metal_surround     -      li.5
+        metal_spacing        mmetal_spacing     -      m1.2
+        grid                 -                  0.005  x.1b
+        mv_gate_length       -                  0.50   poly.13
+        mv_gate_width        -                  0.42   difftap.2
+        mv_ndiff_to_ptap     -                  0.37   difftap.15b
+        mv_well_enclosure    -                  0.33   difftap.17
+        mv_ntap_enclosure    -                  0.33   difftap.19
+        polycont_to_pdiff    -                  0.235  licon.9+psd.5a
+        tap_surround         -                  0.12   licon.7
+        m1_mcon_surround     -                  0.06   m1.5
+        via1                 -                  0.26   via.1a,via.4a
+        m1_via1_surround     -                  0.03   via.5a,via.4a
+        ndiff_tap_reach      -                  15.0   LU.2
+        pdiff_tap_reach      -                  15.0   LU.3
+        mv_ntap_to_ptap      -                  0.76   difftap.20+difftap.19
+        ptap_to_nwell        -                  0.13   difftap.11
+        mv_nwell_spacing     -                  2.0    nwell.8
+        dnwell_nwell_inside  -                  1.03   nwell.6
+        dnwell_nwell_outside -                  0.40   nwell.5
     }
 }
 

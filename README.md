@@ -20,14 +20,15 @@ The primitives, their arguments and their measured figures are described in the 
 
 ## Tools
 
-The tools below are needed. `.ci/run` installs the Debian packages that are missing.
+The tools below are needed. `.ci/run` installs the Debian packages that are missing, and the
+`klayout` module from PyPI when `$PYTHON_EXE` (default `python3`) cannot import it.
 
 | Tool       | Use                                                      |
 |------------|----------------------------------------------------------|
 | Magic      | drawing, DRC at build time, extraction in tests          |
 | Netgen     | LVS, through `signoff`                                   |
 | ngspice    | testbenches                                              |
-| KLayout    | the kit's DRC deck, through `signoff`                    |
+| KLayout    | the kit's DRC deck, through `signoff`; its Python module (`$PYTHON_EXE`) for the guard-ring rule |
 | Tcl, tcllib | the package, the schematic script and the test runner (tcllib `fileutil`) |
 | `signoff`  | the machine's sign-off command                           |
 
@@ -41,6 +42,9 @@ Two commands build and check everything on a fresh machine.
 make        # every layout and schematic from source into build/
 make test   # the test suites, then signoff run signoff/primitives.toml
 ```
+
+The guard-ring rule runs on one built ring cell with the rings that its type needs, for example
+`make check-guard CELL=ring_nwell_small INNER=p`.
 
 Only a sign-off whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has every open item listed in `signoff/pending`, and that list is what remains
