@@ -11,7 +11,8 @@ MIRRORS     = mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirro
 PAIRS       = pair_n_small pair_n_medium pair_n_large pair_p_small pair_p_medium pair_p_large
 RINGS       = ring_nwell_small ring_nwell_medium ring_nwell_large \
               ring_dnwell_small ring_dnwell_medium ring_dnwell_large
-CELLS       = $(MIRRORS) $(PAIRS) $(RINGS)
+CAPS        = cap_small cap_medium cap_large
+CELLS       = $(MIRRORS) $(PAIRS) $(RINGS) $(CAPS)
 SOURCES     = $(wildcard locant/*.tcl) layout/build.tcl layout/cells.tcl
 
 .PHONY: all layout netlists test tests signoff clean kit check-guard
@@ -48,6 +49,9 @@ $(PAIRS:%=build/netlist/%.spice) &: netlist/primitives/pairs.tcl
 
 $(RINGS:%=build/netlist/%.spice) &: netlist/primitives/rings.tcl
 	tclsh netlist/primitives/rings.tcl build/netlist
+
+$(CAPS:%=build/netlist/%.spice) &: netlist/primitives/caps.tcl
+	tclsh netlist/primitives/caps.tcl build/netlist
 
 # ----------------------------------------------------------------------
 # Guard-ring rule on one built ring cell: make check-guard CELL=... INNER=n|p

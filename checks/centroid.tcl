@@ -139,3 +139,92 @@ proc centroid::row_end_faults {devices role_proc count} {
     }
     return $faults
 }
+
+# ----------------------------------------------------------------------
+# MIM capacitor arrays
+# ----------------------------------------------------------------------
+
+# One dict a unit: model x y w l top bottom. The position is the lower
+# left corner of the unit's MIM layer, so equal units compare directly.
+proc centroid::read_cap_ext {path} {
+    if {![file readable $path]} {
+        error "centroid: cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set units {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match "device *" $line]} {
+            continue
+        }
+        if {[catch {llength $line}] || [llength $line] < 13 || [lindex $line 1] ne "csubckt"} {
+            error "centroid: $path line $number is not a capacitor record: $line"
+        }
+        lassign [lrange $line 3 6] x y
+        set rest [lrange $line 7 end]
+        set params [dict create]
+        while {[llength $rest] && [regexp {^([a-z]+)=(.+)$} [lindex $rest 0] -> key value]} {
+            dict set params $key $value
+            set rest [lrange $rest 1 end]
+        }
+        # substrate, then name, length and attributes of each plate
+        set plates {}
+        foreach {name length attributes} [lrange $rest 1 end] {
+            lappend plates $name
+        }
+        if {![dict exists $params w] || ![dict exists $params l]
+                || ![string is integer -strict $x] || ![string is integer -strict $y]
+                || [llength $plates] != 2 || ([llength $rest] - 1) % 3} {
+            error "centroid: $path line $number is not a capacitor record: $line"
+        }
+        lappend units [dict create model [lindex $line 2] x $x y $y \
+            w [dict get $params w] l [dict get $params l] \
+            top [lindex $plates 0] bottom [lindex $plates 1]]
+    }
+    if {$units eq ""} {
+        error "centroid: $path holds no capacitors"
+    }
+    return $units
+}
+
+# Capacitor of a unit, or dummy when its top plate is on the bottom plate
+proc centroid::cap_role {unit} {
+    if {[dict get $unit top] eq [dict get $unit bottom]} {
+        return dummy
+    }
+    return [dict get $unit top]
+}
+
+# Area-weighted centroid of each capacitor against that of the whole
+# array, dummies included: cap -> {dx dy exact}, in .ext units
+proc centroid::cap_offsets {units} {
+    set sums [dict create]
+    foreach unit $units {
+        set area [expr {[dict get $unit w] * [dict get $unit l]}]
+        foreach key [list all [cap_role $unit]] {
+            set sum {0 0 0}
+            if {[dict exists $sums $key]} {
+                set sum [dict get $sums $key]
+            }
+            lassign $sum total sum_x sum_y
+            dict set sums $key [list [expr {$total + $area}] \
+                [expr {$sum_x + [dict get $unit x] * $area}] [expr {$sum_y + [dict get $unit y] * $area}]]
+        }
+    }
+    lassign [dict get $sums all] total_all x_all y_all
+    set offsets [dict create]
+    dict for {key sum} $sums {
+        if {$key in {all dummy}} {
+            continue
+        }
+        lassign $sum total sum_x sum_y
+        set dx [expr {$sum_x * $total_all - $x_all * $total}]
+        set dy [expr {$sum_y * $total_all - $y_all * $total}]
+        dict set offsets $key [list [expr {double($dx) / ($total * $total_all)}] \
+            [expr {double($dy) / ($total * $total_all)}] [expr {$dx == 0 && $dy == 0}]]
+    }
+    return $offsets
+}

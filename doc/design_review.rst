@@ -118,6 +118,24 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - Tests ``guard_ring_moat_floating_fails``, ``guard_ring_moat_on_vss_fails`` and
        ``guard_ring_moat_two_nets_fails``, and ``guard_ring_cell_*_moat_strap_cut_fails`` and
        ``guard_ring_cell_*_moat_to_other_net_fails`` on copies of the built ring cells.
+   * - 14
+     - With equal counts, equal wiring on A and B cancels whatever its size, so a 1:1 cap cell
+       shows no fixed wiring. With 4 um units and 2 fF on each capacitor, ``{A 4 B 12}`` is off
+       by 0.95 %.
+     - medium
+     - ``cap_medium`` is ``-w 4 -l 4 -fingers 4 -mult 4 -assign {A 4 B 12}`` under the 0.5 %
+       row. Every unit has a stub of one length, and every bus crosses one met3 bar.
+     - The ``cap`` bench on the extracted ``cap_medium`` in ``signoff run
+       signoff/primitives.toml``, and test ``cap_bench_sees_planted_wiring``: 2 fF on A moves
+       the figure by 1.375 points against 1.43 by hand.
+   * - 15
+     - A missed stretch row could not stand under its ``spec`` key, which sign-off refuses for a
+       row that gates nothing, so the mirror mismatch misses stood under ``tool:`` reasons.
+     - medium
+     - A missed stretch row stands as ``stretch:CONFIG:ROW`` with its best figure and run, and
+       ``tool:`` is kept for faults of ``signoff`` itself.
+     - The ``lock`` check of every sign-off run. ``signoff/pending`` holds the four medium
+       mirror and pair mismatch misses as ``stretch:primitives:`` rows.
    * - 16
      - The input pair's n+ ring ties the pair's own n-well, which carries the common source
        node, so a rule that demands the n+ ring reach VDD cannot be met.
@@ -135,6 +153,13 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - DRC, LVS and extraction of ``ring_nwell_small`` and ``ring_nwell_large`` in
        ``signoff run signoff/primitives.toml``, and tests ``guard_ring_cell_nwell_small_passes``
        and ``guard_ring_cell_nwell_large_passes`` with all three rings required.
+   * - 19
+     - With 8 um units (134 fF), 2 fF of fixed wiring on each capacitor of ``{A 4 B 12}`` gives
+       0.25 %, which passes the 0.5 % row, while on 4 um units it gives 0.95 %.
+     - medium
+     - ``cap_medium`` is drawn with 4 um units.
+     - The ``cap`` bench on the extracted ``cap_medium`` and test
+       ``cap_bench_sees_planted_wiring``.
 
 2. Study of finding 11
 ======================

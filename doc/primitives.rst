@@ -108,7 +108,7 @@ end dummy has drain, gate and source on ``S``.
 A palindrome of units does not exist when both unit counts are odd (for example 2 fingers with
 ``-mult 1``). The row then begins and ends with a single output finger, and the end dummies sit
 between ``OUT`` and ``S``. Such a dummy is a device that is held off. Its leakage adds to the
-output current and is seen at 125 °C in ``mirror_n_small`` (section 6.1).
+output current and is seen at 125 °C in ``mirror_n_small`` (section 7.1).
 
 3. Differential pair
 ====================
@@ -180,7 +180,7 @@ The drawing is not symmetric in the following respects:
 - In one row, side A has one drain strip more than side B, so its drain junction is larger,
   by a quarter in ``pair_n_medium``.
 - In one row, both end dummies are drained on ``DA``. Their leakage at 125 °C is the largest
-  part of the offset of the small cells (section 6.3).
+  part of the offset of the small cells (section 7.3).
 - Below 0.94 um the drain straps lie at two depths, so their lengths differ.
 - The ``GA`` strap lies nearer the row than ``GB`` in each row.
 
@@ -275,15 +275,88 @@ n-well over the deep n-well, outside        0.40        nwell.5
 Only one net may tap the substrate in a cell. Round NMOS that net is ``TAP``, which the enclosed
 devices' own p+ taps share. Round PMOS it is ``SUB``.
 
-5. Test cells
+5. Capacitor array
+==================
+
+``locant::cap_array`` draws an array of equal ``cap_mim_m3_1`` units in columns and rows and
+shares them between one or two capacitors, ``A`` and ``B`` in the test cells. The bottom plates
+are common (``BOT``). Each unit is a MIM rectangle on met3 with its top-plate contact and a met4
+top plate. The units of a column share one met3 strip, and the strips are joined by met3 bars
+below and above the array.
+
+Every unit of the first capacitor reaches a met4 bus in the channel to the right of its column,
+and every unit of the second a bus in the channel to its left, through stubs of one length, so
+no stub crosses a bus and each unit carries the same wiring over the bottom plate. The first
+capacitor's buses rise to a met4 header above the array and the second's fall to one below it,
+so every bus crosses one met3 bar. A dummy unit has its top plate joined to the met3 strip by
+via3 in the gap below it.
+
+5.1 Arguments
+-------------
+
+The arguments are listed below. Lengths are in microns and must lie on the 0.005 um grid.
+
+================  =========  ==================================  ==========================================
+Argument          Default    Allowed                             Meaning
+================  =========  ==================================  ==========================================
+``-w``            4          2 to 30                             unit plate width
+``-l``            4          2 to 30                             unit plate height
+``-fingers``      2          an integer, 1 or more               columns of units
+``-mult``         2          an integer, 1 or more               rows of units
+``-assign``       none       ``{NAME count ...}``, one or two    capacitors and their unit counts
+``-dummy_ring``   0          0 or 1                              a ring of dummy units round the array
+``-name``         generated  letters, digits and ``_``           cell name
+================  =========  ==================================  ==========================================
+
+The counts must add up to the units inside the dummy ring. A capacitor with an odd count takes
+the centre unit, so at most one count may be odd, and only in an array with both sides odd.
+Capacitor names are letters, digits and ``_``, distinct, and not ``D`` or ``BOT``. Bad arguments
+are refused as for the mirror, and no cell is left behind.
+
+5.2 Ports
+---------
+
+The ports of an array cell are listed below. In the schematic each unit's top plate is its first
+terminal.
+
+========  =====  ============================================================
+Port      Layer  Connection
+========  =====  ============================================================
+first     met4   top plates of the first capacitor (header above the array)
+second    met4   top plates of the second capacitor (header below the array)
+``BOT``   met3   bottom plates and dummy units (bar below the array)
+========  =====  ============================================================
+
+The capacitors are ordered by name, so ``A`` is the first.
+
+5.3 Unit placement
+------------------
+
+The units inside the dummy ring fall into sets of up to four that map onto each other under the
+two mirrorings of the array, so every capacitor built from whole sets has its centroid at the
+array centre. Where the counts allow, each capacitor takes whole sets. Without a dummy ring the
+smaller capacitor takes the sets nearest the centre, so in ``cap_medium`` the four units of
+``A`` sit at the centre and each sees the same neighbours. With a dummy ring the smaller
+capacitor takes the sets whose sides against the dummies come nearest its share, counted apart
+for the sides above and below and the sides left and right, because a dummy's top plate is on
+``BOT`` and couples to its neighbours. In ``cap_large`` each capacitor has four sides above or
+below and four sides beside the ring. Where no split into whole sets exists, as in
+``cap_small``, the units are dealt in pairs that are point-symmetric about the centre.
+
+An earlier drawing joined the strips with one bar below the array, so only the second
+capacitor's buses crossed met3, and placed ``A`` of ``cap_large`` in the two middle rows, so
+only ``B`` faced the dummies above and below. It gave 0.29 % in ``cap_small`` and ``cap_large``
+at ``tt``. The second bar and the placement by sides brought both under 0.04 %.
+
+6. Test cells
 =============
 
-The eighteen test cells are drawn by ``make`` from the calls below, checked with Magic's full
-DRC rules at build time, and signed off in DRC, LVS and extraction (``parasitics = "rc"``) by
-``signoff run signoff/primitives.toml``. Their schematics are written by
-``netlist/primitives/mirrors.tcl``, ``netlist/primitives/pairs.tcl`` and
-``netlist/primitives/rings.tcl`` from tables kept apart from the drawing code. The mirror and
-pair cells are listed first.
+The twenty-one test cells are drawn by ``make`` from the calls below, checked with Magic's full
+DRC rules at build time, and signed off in DRC, LVS and extraction by
+``signoff run signoff/primitives.toml``. The MOS cells are extracted with wire resistance
+(``parasitics = "rc"``) and the capacitor arrays with capacitance only (``"c"``). The schematics
+are written by ``netlist/primitives/mirrors.tcl``, ``pairs.tcl``, ``rings.tcl`` and ``caps.tcl``
+from tables kept apart from the drawing code. The mirror and pair cells are listed first.
 
 ===================  ===========================================================  =============  ==========
 Cell                 Call                                                         Size (um)      Area (um2)
@@ -317,16 +390,26 @@ Cell                    Ring call                                               
 ``ring_dnwell_large``   ``guard_ring -w 60 -l 40 -fingers 2 -mult 2 -moat dnwell -inner n``  ``mirror -type n -w 5 -l 2 -fingers 4``    66.22 x 46.22  3060.7
 ======================  ===================================================================  =========================================  =============  ==========
 
-The small enclosed mirrors have ``-mult 1`` and the others ``-mult 2``.
+The small enclosed mirrors have ``-mult 1`` and the others ``-mult 2``. The capacitor arrays are
+listed below. ``cap_medium`` has unequal counts with the smallest units, so wiring that does not
+grow with the unit count shows in its figure.
 
-6. Figures
+==============  ============================================================================  =============  ==========
+Cell            Call                                                                          Size (um)      Area (um2)
+==============  ============================================================================  =============  ==========
+``cap_small``   ``cap_array -w 4 -l 4 -fingers 2 -mult 2 -assign {A 2 B 2}``                  15.16 x 14.52  220.1
+``cap_medium``  ``cap_array -w 4 -l 4 -fingers 4 -mult 4 -assign {A 4 B 12}``                 29.42 x 24.20  712.0
+``cap_large``   ``cap_array -w 12 -l 12 -fingers 6 -mult 6 -dummy_ring 1 -assign {A 8 B 8}``  91.68 x 81.88  7506.8
+==============  ============================================================================  =============  ==========
+
+7. Figures
 ==========
 
 The figures below come from the sign-off run of commit 988ff45 on 2026-12-25 (signoff 1.6c,
 ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone). Every figure is
-measured on the extracted netlist with strap and contact resistance.
+measured on the extracted netlist, with strap and contact resistance in the MOS cells.
 
-6.1 Mirror ratio error
+7.1 Mirror ratio error
 ----------------------
 
 The ``mirror`` bench (``bench/mirror.sp``) drives each reference with 0.5 uA for every um of
@@ -351,7 +434,7 @@ plants 50 Ohm in one source connection of a reference finger of ``mirror_n_mediu
 that the figure rises by between half and twice the hand estimate of 0.037 percentage points,
 so the figure measures the wiring and is not numerical zero.
 
-6.2 Mirror mismatch
+7.2 Mirror mismatch
 -------------------
 
 The ``mirror_mc`` bench (``bench/mirror_mc.sp``) runs the medium mirrors at the same density
@@ -369,7 +452,7 @@ The medium reference has 8 um2 of gate and the output 16 um2, and at 0.5 uA/um t
 work in moderate inversion, where gm/Id is high. Both make the ratio sensitive to threshold
 mismatch. The rows stay open in ``signoff/pending``.
 
-6.3 Pair offset
+7.3 Pair offset
 ---------------
 
 The ``pair`` bench (``bench/pair.sp``) feeds each side 0.5 uA for every um of its gate width
@@ -396,7 +479,7 @@ A test plants 50 Ohm in one source connection of a side-A finger of the extracte
 estimate of 14.5 uV. The finger carries 0.5 uA, so its source rises by 25 uV, which the model
 weighs by 1 + gmb/gm = 1.16 at ``tt``, and the figure is halved because side A has two fingers.
 
-6.4 Pair mismatch
+7.4 Pair mismatch
 -----------------
 
 The ``pair_mc`` bench (``bench/pair_mc.sp``) runs the medium pairs at the same bias over 30
@@ -415,7 +498,25 @@ pair would need about 19 um2 a side and the PMOS pair about 32 um2 to meet 3 mV.
 samples the sigma itself is known to about 13 %, so the NMOS miss is within the sampling
 error. The rows stay open in ``signoff/pending``.
 
-7. Guard-ring rule
+7.5 Capacitor ratio
+-------------------
+
+The ``cap`` bench (``bench/cap.sp``) holds each array's bottom plate at VDD/2 with 1 V AC on it
+and every top plate at ground through a 0 V source, at 1 MHz. Each source then carries the
+current of one capacitor to the bottom plate, wiring included, and capacitance to the substrate
+does not enter. The figure is the magnitude of the error of C(A)/C(B) against the ratio of unit
+counts. The limit is 0.5 % at every corner. The results are given below in percent.
+
+CAP_TABLE
+
+The worst case is CAP_WORST. Two tests compare the bench with hand figures at ``tt``. The
+capacitance of one unit of ``cap_small``, half of its A with its wiring, is 36.44 fF against
+35.04 fF from the kit's 2.0 fF/um2 and 0.19 fF/um (4.0 % high, the limit is 10 %). With 2 fF
+planted from A to ``BOT`` in a copy of the extracted ``cap_medium``, the figure rises by 1.375
+points against 1.43 by hand (2 fF over four hand units of 35.04 fF), inside the allowed factor
+of 1.5.
+
+8. Guard-ring rule
 ==================
 
 ``checks/guard_ring.py`` is the project's guard-ring rule, run with KLayout's Python module. It
@@ -464,11 +565,11 @@ The rule prints one line for each instance and ring and ends with ``guard_ring: 
 unusable input (a missing, unreadable or garbled GDS, no such top cell, no instance of the cell,
 a malformed ring argument, or a required net with no label in the top cell).
 
-In the test run of commit RUN, every ring cell passes with the rings that its type needs, and
+In the test run of commit 1d1cd21, every ring cell passes with the rings that its type needs, and
 ``ring_nwell_small`` and ``ring_nwell_large`` pass with all three rings (``ntap:TAP``,
 ``ptap:SUB``, ``moat:MOAT``).
 
-8. Verification
+9. Verification
 ===============
 
 The checks that cover the primitives and the guard-ring rule are listed below. The test suite
@@ -479,17 +580,21 @@ Check                           What it covers
 ==============================  ==============================================================
 Magic DRC at build              full rule deck on each cell, build fails on any error
 ``signoff`` drc, lvs, pex       kit KLayout deck and Magic rules, Netgen match, RC extraction
-``signoff`` spec                ``mirror`` and ``pair`` at five corners, ``mirror_mc`` and
-                                ``pair_mc`` at ``tt``
+``signoff`` spec                ``mirror``, ``pair`` and ``cap`` at five corners, ``mirror_mc``
+                                and ``pair_mc`` at ``tt``
 ``signoff`` rebuilt             committed schematics equal the ones the scripts write
 Argument tests                  each limit just past and at (the widest finger included),
                                 odd splits, garbled lists, wrong kit ``nokit``
-Geometry tests                  centroids of reference and output, and of side A and side B,
-                                equal in x and y, dummies at every row end, finger counts,
+Geometry tests                  centroids of reference and output, of side A and side B, and
+                                of each capacitor and the array, equal in x and y, dummies at
+                                every row end and in the dummy ring, finger and unit counts,
                                 read from Magic's extraction of the drawing
 Bench tests                     planted 50 Ohm source resistor against a hand estimate in
                                 ``mirror`` and ``pair``, planted 500 uV gate source read back
                                 by ``pair`` in both signs
+Capacitor tests                 unit size just past and at 2 and 30 um, counts that do not add
+                                up, odd counts, one unit against the kit's values, planted
+                                2 fF against a hand estimate
 Guard-ring argument tests       each limit just past and at, the smallest opening of every
                                 ring kind clean in DRC, openings from an enclosed cell
 Guard-ring rule tests           small cases written by ``tests/cases/guard_ring_cases.py``,

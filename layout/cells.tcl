@@ -21,6 +21,9 @@ set test_cells {
     ring_dnwell_small  {guard_ring -w 10 -l 10 -fingers 1 -mult 2 -moat dnwell -inner n -around ring_dnwell_small_core}
     ring_dnwell_medium {guard_ring -w 30 -l 20 -fingers 2 -mult 2 -moat dnwell -inner n -around ring_dnwell_medium_core}
     ring_dnwell_large  {guard_ring -w 60 -l 40 -fingers 2 -mult 2 -moat dnwell -inner n -around ring_dnwell_large_core}
+    cap_small        {cap_array -w 4 -l 4 -fingers 2 -mult 2 -assign {A 2 B 2}}
+    cap_medium       {cap_array -w 4 -l 4 -fingers 4 -mult 4 -assign {A 4 B 12}}
+    cap_large        {cap_array -w 12 -l 12 -fingers 6 -mult 6 -dummy_ring 1 -assign {A 8 B 8}}
 }
 
 # Mirrors that the ring cells enclose, drawn first. Their body is the

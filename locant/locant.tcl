@@ -15,6 +15,7 @@ source [file join $locant::dir row.tcl]
 source [file join $locant::dir mirror.tcl]
 source [file join $locant::dir pair.tcl]
 source [file join $locant::dir guard.tcl]
+source [file join $locant::dir cap.tcl]
 
 # ----------------------------------------------------------------------
 # Kit check
@@ -32,11 +33,12 @@ proc locant::check_kit {name} {
 # ----------------------------------------------------------------------
 
 # spec: option default kind range, kind one of
-#   um MIN     a length in um, MIN or more (may stay empty where the
-#              default is empty)
+#   um RANGE   a length in um, MIN or more or MIN to MAX for a range of
+#              two (may stay empty where the default is empty)
 #   count MIN  an integer, MIN or more
 #   even MIN   an even integer, MIN or more
 #   choice     one of the words in range
+#   list       a Tcl list, checked by the caller
 #   name       a Magic cell or net name
 proc locant::parse {caller spec arguments} {
     set values [dict create]
@@ -63,8 +65,10 @@ proc locant::parse {caller spec arguments} {
                 if {$value eq "" && $default eq ""} {
                     continue
                 }
-                if {![string is double -strict $value] || $value < $range} {
-                    error "$caller: $option $value is out of range (allowed: [format %g $range] um or more)"
+                lassign $range low high
+                set allowed [expr {$high eq "" ? "[format %g $low] um or more" : "[format %g $low] um to [format %g $high] um"}]
+                if {![string is double -strict $value] || $value < $low || ($high ne "" && $value > $high)} {
+                    error "$caller: $option $value is out of range (allowed: $allowed)"
                 }
                 if {[catch {nm $value}]} {
                     error "$caller: $option $value is off the [rule_um grid] um grid"
@@ -80,6 +84,11 @@ proc locant::parse {caller spec arguments} {
             choice {
                 if {$value ni $range} {
                     error "$caller: $option $value is out of range (allowed: [join $range {, }])"
+                }
+            }
+            list {
+                if {[catch {llength $value}]} {
+                    error "$caller: $option $value is out of range (allowed: a Tcl list)"
                 }
             }
             name {

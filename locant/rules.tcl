@@ -6,7 +6,8 @@
 # load time. The others are thick-oxide or metal values that the kit's
 # ruleset does not hold, cited by rule name from the SkyWater SKY130
 # design rules (Periphery rules). Names joined by + give a sum of two
-# rules, and names joined by a comma a drawn size built from both.
+# rules, - a difference, and names joined by a comma a drawn size built
+# from both.
 
 namespace eval locant {
     variable rules [dict create]
@@ -41,6 +42,15 @@ namespace eval locant {
         mv_nwell_spacing     -                  2.0    nwell.8
         dnwell_nwell_inside  -                  1.03   nwell.6
         dnwell_nwell_outside -                  0.40   nwell.5
+        capm_spacing         -                  0.84   capm.2a
+        m3_capm_surround     -                  0.14   capm.3
+        capm_contact_inset   -                  0.08   capm.4-via3.4
+        capm_to_via3         -                  0.08   capm.5-via3.4
+        capm_to_metal3       -                  1.34   capm.11
+        via3                 -                  0.32   via3.1,via3.4
+        m4_width             -                  0.30   met4.1
+        m4_via3_surround     -                  0.005  met4.3-via3.4
+        m4_wide_spacing      -                  0.40   met4.5b
     }
 }
 

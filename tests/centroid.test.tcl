@@ -114,3 +114,56 @@ tests::test centroid_pair_row_without_end_dummy_fails {
     set faults [centroid::row_end_faults $devices centroid::pair_role 1]
     check {[llength $faults] == 1 && [string match "*y = 20*" $faults]} "faults: $faults"
 }
+
+# ----------------------------------------------------------------------
+# Capacitor arrays
+# ----------------------------------------------------------------------
+
+proc tests::cap_exact {name cap} {
+    return [lindex [dict get [centroid::cap_offsets [centroid::read_cap_ext [case $name]]] $cap] 2]
+}
+
+tests::test centroid_cap_diagonal_passes {
+    check {[cap_exact cap_diagonal.ext A] && [cap_exact cap_diagonal.ext B]} "diagonal off centre"
+}
+
+tests::test centroid_cap_a_one_step_right_fails {
+    set offsets [centroid::cap_offsets [centroid::read_cap_ext [case cap_a_right.ext]]]
+    lassign [dict get $offsets A] dx dy exact
+    check {!$exact && $dx > 0 && $dy == 0} "A offset $dx $dy"
+}
+
+tests::test centroid_cap_a_one_step_down_fails {
+    set offsets [centroid::cap_offsets [centroid::read_cap_ext [case cap_a_down.ext]]]
+    lassign [dict get $offsets A] dx dy exact
+    check {!$exact && $dx == 0 && $dy < 0} "A offset $dx $dy"
+}
+
+tests::test centroid_cap_centre_passes {
+    check {[cap_exact cap_centre.ext A] && [cap_exact cap_centre.ext B]} "centre case off centre"
+}
+
+tests::test centroid_cap_b_cornered_fails {
+    set offsets [centroid::cap_offsets [centroid::read_cap_ext [case cap_b_cornered.ext]]]
+    lassign [dict get $offsets B] dx dy exact
+    check {!$exact && $dx > 0} "B offset $dx $dy"
+}
+
+tests::test centroid_cap_ring_dummies_counted {
+    set units [centroid::read_cap_ext [case cap_ring.ext]]
+    set roles [lmap unit $units {centroid::cap_role $unit}]
+    check {[llength [lsearch -all $roles dummy]] == 8 && [lsearch -all $roles A] eq 4} "roles $roles"
+    check {[dict keys [centroid::cap_offsets $units]] eq {A}} "capacitors [dict keys [centroid::cap_offsets $units]]"
+}
+
+tests::test centroid_cap_one_plate_fails {
+    refused {centroid::read_cap_ext [case cap_one_plate.ext]} "line 8" "not a capacitor record"
+}
+
+tests::test centroid_cap_mos_record_fails {
+    refused {centroid::read_cap_ext [case pair_quad.ext]} "not a capacitor record"
+}
+
+tests::test centroid_cap_missing_file_fails {
+    refused {centroid::read_cap_ext [case cap_absent.ext]} "cannot read"
+}

@@ -4,39 +4,12 @@
 
 namespace eval tests {}
 
-# Devices of a cell as Magic extracts them from the drawing. A cell drawn
-# in this process is saved first.
-proc tests::drawn_devices {cell {path ""}} {
-    variable root
-    set dir [fresh_dir extract_$cell]
-    if {$path eq ""} {
-        load $cell -silent
-        cellname filepath $cell $dir
-        save
-        set path [file join $dir $cell.mag]
-    }
-    lassign [run_command sh -c "cd '$dir' && CELL_PATH='$path' OUT_DIR='$dir' [magic_command] '[file join $root tests extract.tcl]' < /dev/null"] code output
-    if {$code} {
-        error "extraction of $cell failed: $output"
-    }
-    return [centroid::read_ext [file join $dir $cell.ext]]
-}
-
 proc tests::count_roles {devices} {
     set counts [dict create reference 0 output 0 dummy 0]
     foreach device $devices {
         dict incr counts [centroid::mirror_role $device]
     }
     return $counts
-}
-
-proc tests::built_cell {cell} {
-    variable root
-    set path [file join $root build mag $cell.mag]
-    if {![file exists $path]} {
-        error "$path is missing; run make first"
-    }
-    return $path
 }
 
 source [file join $tests::root layout cells.tcl]

@@ -10,6 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root locant]
 source [file join $root checks centroid.tcl]
 source [file join $root tests spice.tcl]
+source [file join $root tests cells.tcl]
 
 namespace eval tests {
     variable root $::root
