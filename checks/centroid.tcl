@@ -9,23 +9,38 @@ namespace eval centroid {}
 
 # One dict a device: model x y w l substrate gate terminals
 proc centroid::read_ext {path} {
+    set devices {}
+    foreach record [records $path msubckt 3 "device record"] {
+        lassign $record model x y w l substrate terminals
+        lappend devices [dict create model $model x $x y $y w $w l $l substrate $substrate \
+            gate [lindex $terminals 0] terminals [lrange $terminals 1 2]]
+    }
+    if {$devices eq ""} {
+        error "centroid: $path holds no devices"
+    }
+    return $devices
+}
+
+# Device records of one kind with the given number of terminals, as
+# lists of model x y w l substrate terminals. A line that starts as a
+# device record and does not parse is an error that names it as what.
+proc centroid::records {path kind count what} {
     if {![file readable $path]} {
         error "centroid: cannot read $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set devices {}
+    set records {}
     set number 0
     foreach line [split $text \n] {
         incr number
         if {![string match "device *" $line]} {
             continue
         }
-        if {[catch {llength $line}] || [llength $line] < 13 || [lindex $line 1] ne "msubckt"} {
-            error "centroid: $path line $number is not a device record: $line"
+        if {[catch {llength $line}] || [llength $line] < 13 || [lindex $line 1] ne $kind} {
+            error "centroid: $path line $number is not a $what: $line"
         }
-        set model [lindex $line 2]
         lassign [lrange $line 3 6] x y
         set rest [lrange $line 7 end]
         set params [dict create]
@@ -33,24 +48,20 @@ proc centroid::read_ext {path} {
             dict set params $key $value
             set rest [lrange $rest 1 end]
         }
-        # substrate, then name, length and attributes of the gate and each terminal
+        # substrate, then name, length and attributes of each terminal
         set terminals {}
         foreach {name length attributes} [lrange $rest 1 end] {
             lappend terminals $name
         }
         if {![dict exists $params w] || ![dict exists $params l]
                 || ![string is integer -strict $x] || ![string is integer -strict $y]
-                || [llength $terminals] != 3 || ([llength $rest] - 1) % 3} {
-            error "centroid: $path line $number is not a device record: $line"
+                || [llength $terminals] != $count || ([llength $rest] - 1) % 3} {
+            error "centroid: $path line $number is not a $what: $line"
         }
-        lappend devices [dict create model $model x $x y $y \
-            w [dict get $params w] l [dict get $params l] substrate [lindex $rest 0] \
-            gate [lindex $terminals 0] terminals [lrange $terminals 1 2]]
+        lappend records [list [lindex $line 2] $x $y [dict get $params w] [dict get $params l] \
+            [lindex $rest 0] $terminals]
     }
-    if {$devices eq ""} {
-        error "centroid: $path holds no devices"
-    }
-    return $devices
+    return $records
 }
 
 # Role of a device in a mirror: reference, output or dummy
@@ -147,41 +158,10 @@ proc centroid::row_end_faults {devices role_proc count} {
 # One dict a unit: model x y w l top bottom. The position is the lower
 # left corner of the unit's MIM layer, so equal units compare directly.
 proc centroid::read_cap_ext {path} {
-    if {![file readable $path]} {
-        error "centroid: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set units {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![string match "device *" $line]} {
-            continue
-        }
-        if {[catch {llength $line}] || [llength $line] < 13 || [lindex $line 1] ne "csubckt"} {
-            error "centroid: $path line $number is not a capacitor record: $line"
-        }
-        lassign [lrange $line 3 6] x y
-        set rest [lrange $line 7 end]
-        set params [dict create]
-        while {[llength $rest] && [regexp {^([a-z]+)=(.+)$} [lindex $rest 0] -> key value]} {
-            dict set params $key $value
-            set rest [lrange $rest 1 end]
-        }
-        # substrate, then name, length and attributes of each plate
-        set plates {}
-        foreach {name length attributes} [lrange $rest 1 end] {
-            lappend plates $name
-        }
-        if {![dict exists $params w] || ![dict exists $params l]
-                || ![string is integer -strict $x] || ![string is integer -strict $y]
-                || [llength $plates] != 2 || ([llength $rest] - 1) % 3} {
-            error "centroid: $path line $number is not a capacitor record: $line"
-        }
-        lappend units [dict create model [lindex $line 2] x $x y $y \
-            w [dict get $params w] l [dict get $params l] \
+    foreach record [records $path csubckt 2 "capacitor record"] {
+        lassign $record model x y w l substrate plates
+        lappend units [dict create model $model x $x y $y w $w l $l \
             top [lindex $plates 0] bottom [lindex $plates 1]]
     }
     if {$units eq ""} {

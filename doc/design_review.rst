@@ -83,7 +83,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - Sign-off runs one configuration after another, and the benches are short.
      - Stage times of each CI run, printed by ``.ci/run`` and the Makefile. The run of commit
-       988ff45 on 2 cores took 13 s for layout, 75 s for the tests and 20 s for sign-off.
+       ce8bb9c on 2 cores took 26 s for layout, 139 s for the tests and 33 s for sign-off.
    * - 10
      - The input-pair budget used the NMOS gm/Id, so gain-bandwidth and gain at 10 kHz were
        high.

@@ -405,7 +405,7 @@ Cell            Call                                                            
 7. Figures
 ==========
 
-The figures below come from the sign-off run of commit 988ff45 on 2026-12-25 (signoff 1.6c,
+The figures below come from the sign-off run of commit ce8bb9c on 2026-12-25 (signoff 1.6c,
 ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone). Every figure is
 measured on the extracted netlist, with strap and contact resistance in the MOS cells.
 
@@ -507,9 +507,15 @@ current of one capacitor to the bottom plate, wiring included, and capacitance t
 does not enter. The figure is the magnitude of the error of C(A)/C(B) against the ratio of unit
 counts. The limit is 0.5 % at every corner. The results are given below in percent.
 
-CAP_TABLE
+===================  =======  ========  =========  =========  ========
+Cell                 tt       ss_hot    ff_cold    sf_cold    fs_hot
+===================  =======  ========  =========  =========  ========
+``cap_small``        0.0320   0.0277    0.0373     0.0320     0.0320
+``cap_medium``       0.0558   0.0482    0.0650     0.0558     0.0558
+``cap_large``        0.0258   0.0229    0.0292     0.0258     0.0258
+===================  =======  ========  =========  =========  ========
 
-The worst case is CAP_WORST. Two tests compare the bench with hand figures at ``tt``. The
+The worst case is 0.0650 % (``cap_medium`` at ``ff_cold``). Two tests compare the bench with hand figures at ``tt``. The
 capacitance of one unit of ``cap_small``, half of its A with its wiring, is 36.44 fF against
 35.04 fF from the kit's 2.0 fF/um2 and 0.19 fF/um (4.0 % high, the limit is 10 %). With 2 fF
 planted from A to ``BOT`` in a copy of the extracted ``cap_medium``, the figure rises by 1.375
