@@ -15,7 +15,7 @@ CAPS        = cap_small cap_medium cap_large
 CELLS       = $(MIRRORS) $(PAIRS) $(RINGS) $(CAPS)
 SOURCES     = $(wildcard locant/*.tcl) layout/build.tcl layout/cells.tcl
 
-.PHONY: all layout netlists test tests signoff clean kit check-guard
+.PHONY: all layout netlists tables sizes op amplifier test tests signoff clean kit check-guard
 
 all: layout netlists
 
@@ -54,6 +54,51 @@ $(CAPS:%=build/netlist/%.spice) &: netlist/primitives/caps.tcl
 	tclsh netlist/primitives/caps.tcl build/netlist
 
 # ----------------------------------------------------------------------
+# gm/Id tables, one ngspice run a device, corner and length
+# ----------------------------------------------------------------------
+
+TABLE_DEVICES = nfet pfet
+TABLE_CORNERS = tt ss_hot ff_cold sf_cold fs_hot
+TABLE_LENGTHS = 0.5 1 2 4
+table_file    = sizing/tables/$(1)_$(2)_l$(subst .,p,$(3)).tbl
+TABLES        = $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),\
+                  $(foreach l,$(TABLE_LENGTHS),$(call table_file,$(d),$(c),$(l)))))
+
+tables: $(TABLES)
+
+define table_rule
+$(call table_file,$(1),$(2),$(3)): sizing/characterise.tcl signoff/opamp.limits.toml | kit
+	@tclsh sizing/characterise.tcl $(1) $(2) $(3) $$@
+endef
+
+$(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),$(foreach l,$(TABLE_LENGTHS),\
+  $(eval $(call table_rule,$(d),$(c),$(l))))))
+
+# ----------------------------------------------------------------------
+# Amplifier sizes and operating point
+# ----------------------------------------------------------------------
+
+sizes:
+	tclsh sizing/size_opamp.tcl netlist/opamp_sizes.spice
+
+op:
+	tclsh sizing/op_report.tcl doc/opamp_op.txt
+
+# The committed sizes must be what the script writes, and the operating
+# point must meet its checks at every corner.
+amplifier: | kit
+	@mkdir -p build/log
+	@start=$$(date +%s); \
+	tclsh sizing/size_opamp.tcl build/opamp_sizes.spice > build/log/sizes.log 2>&1 \
+	  || { cat build/log/sizes.log; exit 1; }; \
+	cmp -s build/opamp_sizes.spice netlist/opamp_sizes.spice \
+	  || { echo "netlist/opamp_sizes.spice differs from what make sizes writes"; exit 1; }; \
+	tclsh sizing/op_report.tcl build/opamp_op.txt > build/log/op.log 2>&1 \
+	  || { cat build/log/op.log; exit 1; }; \
+	grep -E '^(corner|worst)' build/opamp_op.txt; \
+	echo "stage amplifier: $$(( $$(date +%s) - start )) s"
+
+# ----------------------------------------------------------------------
 # Guard-ring rule on one built ring cell: make check-guard CELL=... INNER=n|p
 # ----------------------------------------------------------------------
 
@@ -76,7 +121,7 @@ check-guard: build/gds/$(CELL).gds
 # Tests, then sign-off
 # ----------------------------------------------------------------------
 
-test: tests signoff
+test: tests amplifier signoff
 
 tests: all
 	@mkdir -p build/log
@@ -85,7 +130,7 @@ tests: all
 	grep -E '^(pass|FAIL|miss|listed|tests:)' build/log/tests.log || cat build/log/tests.log; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: tests
+signoff: tests amplifier
 	@start=$$(date +%s); \
 	signoff run signoff/primitives.toml 2>&1 | tee build/log/signoff.log; \
 	status=$$?; echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status

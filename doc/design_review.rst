@@ -25,8 +25,10 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - Lower stack diode and floating PMOS in their own n-wells tied to their sources. The
        sizing script keeps each stack bottom 0.1 V above its sink's saturation voltage.
-     - Not built. ``unbuilt:opamp:sizing``, ``unbuilt:opamp:quiescent`` and
-       ``unbuilt:opamp:crossings`` (slow and cold).
+     - The headroom checks of ``sizing/size_opamp.tcl`` at the five corners, and the
+       operating point of ``make op``: the stack bottom sits 0.218 V over its sink's
+       saturation voltage at ``sf_cold``. Not built: ``unbuilt:opamp:sizing``,
+       ``unbuilt:opamp:quiescent`` and ``unbuilt:opamp:crossings`` (slow and cold).
    * - 2
      - Mirror and pair test cells without a body tie extract a floating well and fail LVS.
      - high
@@ -69,7 +71,9 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        current, so ``fold_out`` loses its low impedance.
      - medium
      - Top sources at least 0.625 times the tail current, and slewing modelled per direction.
-     - Not built. ``unbuilt:opamp:sizing`` and ``unbuilt:opamp:settling``.
+     - The top sources carry 0.7 of the tail, and ``sizing/size_opamp.tcl`` fails under 0.625
+       (test ``sizing_top_fraction_limit``). Not built: slewing per direction in
+       ``unbuilt:opamp:sizing``, and ``unbuilt:opamp:settling``.
    * - 8
      - Variants with no configuration could never leave the pending list, and crossing misses
        under ``opamp:spec`` keys fail in CI.
@@ -97,7 +101,9 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - The NMOS cascode bias must keep the folding nodes at or below 0.50 V at every corner,
        which keeps the input device's gm/gds at least half its value at a 0.3 V drain.
-     - Study ``doc/studies/input_cm_low.sp`` (case held). Bench not built:
+     - Study ``doc/studies/input_cm_low.sp`` (case held), and the operating point of
+       ``make op``, where both folding nodes lie between 0.25 V and 0.31 V at the five
+       corners. Bench not built:
        ``opamp:spec:dc_gain_cm_low``, the open-loop gain at 70 dB with the inputs at
        VSS - 0.1 V and VDD - 1.75 V at every corner.
    * - 12
