@@ -130,10 +130,16 @@ tests: all
 	grep -E '^(pass|FAIL|miss|listed|tests:)' build/log/tests.log || cat build/log/tests.log; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# The two sign-off runs go one after the other, so they never share the
+# cores.
 signoff: tests amplifier
 	@start=$$(date +%s); \
 	signoff run signoff/primitives.toml 2>&1 | tee build/log/signoff.log; \
-	status=$$?; echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	primitives=$$?; echo "stage signoff primitives: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	signoff run signoff/opamp.toml 2>&1 | tee build/log/signoff_opamp.log; \
+	opamp=$$?; echo "stage signoff opamp: $$(( $$(date +%s) - start )) s"; \
+	exit $$(( primitives || opamp ))
 
 clean:
 	rm -rf build

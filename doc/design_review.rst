@@ -150,6 +150,16 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - Tests ``guard_ring_two_tap_rings_inner_wrong_fails`` and
        ``guard_ring_two_tap_rings_outer_wrong_fails``. The amplifier's guard-ring fault is not
        built (``unbuilt:opamp:fault_input_guard_ring_removed``).
+   * - 17
+     - The gain-of-2 network returns to VSS, so at DC it forces the output to twice the input:
+       -0.2 V with the inputs at -0.1 V, and above the supply at the top of the range. The
+       output device leaves saturation and the gain rows at the range ends fail by the
+       bench's own doing.
+     - high
+     - In ``bench/ac_cm.sp`` the lower 100 kOhm returns to a bench source at
+       2 Vcm - VDD/2, so the output sits at VDD/2, and the bench prints the level reached.
+     - The ``ac_cm`` bench in ``signoff run signoff/opamp.toml`` at the five corners
+       (SPEC_RUN17).
    * - 18
      - ``guard_ring -inner p -mult 2 -moat nwell`` drew only the n+ well tie and the moat, so
        the input pair's three rings would first meet DRC and LVS in the amplifier.
@@ -166,6 +176,16 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - ``cap_medium`` is drawn with 4 um units.
      - The ``cap`` bench on the extracted ``cap_medium`` and test
        ``cap_bench_sees_planted_wiring``.
+   * - 20
+     - With no layout, a stretch row gates nothing, so a pending row under its ``spec`` key is
+       refused, and a saturation miss under a new key is neither a sign-off item nor a row that
+       the locked list allows.
+     - medium
+     - Only binding rows and the two rows of the input range stand under ``opamp:spec:`` keys,
+       a missed stretch row stands as ``stretch:opamp:ROW``, and a saturation miss would keep
+       ``unbuilt:opamp:schematic`` open with the device, corner and margin.
+     - The ``lock`` check and ``signoff run signoff/opamp.toml``, which ends in SIGNOFF OPEN
+       (SPEC_RUN20). ``make op`` finds every transistor saturated with 100 mV or more.
 
 2. Study of finding 11
 ======================

@@ -1,0 +1,218 @@
+# ----------------------------------------------------------------------
+# bench_measure.test.tcl  amplifier benches against behavioural models
+# ----------------------------------------------------------------------
+
+namespace eval tests {}
+
+proc tests::model {name} {
+    variable root
+    return [file join $root tests cases $name.spice]
+}
+
+# Runs BENCH, a name under bench/ or the path of a .sp file, at tt, 3.3 V
+# and 27 C, in a run folder named after the first netlist and the bench.
+# Every name in NAMES must be among the printed figures.
+proc tests::bench_figures {bench netlists names} {
+    set label [file rootname [file tail [lindex $netlists 0]]]_[file rootname [file tail $bench]]
+    set dir [fresh_dir $label]
+
+    # bench_deck appends .sp to a path under bench/, and file join starts
+    # over at an absolute part, so a copy elsewhere goes in without .sp.
+    if {[file extension $bench] eq ".sp"} {
+        set bench [file rootname [file normalize $bench]]
+    }
+    set figures [run_deck $dir [bench_deck $bench tt 3.3 27 $netlists]]
+
+    set missing [lmap name $names {
+        if {[dict exists $figures $name]} continue
+        set name
+    }]
+    if {[llength $missing]} {
+        error "[file tail $bench] printed no [join $missing {, }] in $dir"
+    }
+    return $figures
+}
+
+proc tests::settling_hand_ns {tau_ns} {
+    return [expr {$tau_ns * log(1000)}]
+}
+
+# Margin of T0 / ((1 + s tau1)(1 + s tau2)) in degrees. The crossover is
+# found by bisection on a log scale of angular frequency.
+proc tests::two_pole_margin_deg {loop_gain tau1 tau2} {
+    set low  1.0
+    set high 1e12
+    for {set i 0} {$i < 100} {incr i} {
+        set omega [expr {sqrt($low * $high)}]
+        set magnitude [expr {$loop_gain / sqrt((1 + ($omega * $tau1) ** 2) * (1 + ($omega * $tau2) ** 2))}]
+        if {$magnitude > 1} {
+            set low $omega
+        } else {
+            set high $omega
+        }
+    }
+    return [expr {180 - (atan($omega * $tau1) + atan($omega * $tau2)) * 180 / acos(-1)}]
+}
+
+# ----------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------
+
+# 100 kOhm and 1 pF, tau = 100 ns, so 690.8 ns to 0.1 %
+tests::test bench_step_single_pole {
+    set figures [bench_figures step [list [model bench_pole_690]] {settling_ns rise_ns fall_ns}]
+    set hand [settling_hand_ns 100]
+    set settling [dict get $figures settling_ns]
+    check {abs($settling / $hand - 1) <= 0.02} "settling $settling ns against $hand ns"
+}
+
+# tau = 143.317 ns and 146.212 ns settle in 990 ns and 1010 ns on either
+# edge, one each side of the 1000 ns limit.
+tests::test bench_step_passes_at_990_ns {
+    set figures [bench_figures step [list [model bench_pole_990]] {settling_ns rise_ns fall_ns}]
+    check {[dict get $figures settling_ns] < 1000} \
+        "settling [dict get $figures settling_ns] ns (rise [dict get $figures rise_ns], fall [dict get $figures fall_ns]) against [settling_hand_ns 143.317] ns"
+}
+
+tests::test bench_step_fails_at_1010_ns {
+    set figures [bench_figures step [list [model bench_pole_1010]] {settling_ns rise_ns fall_ns}]
+    check {[dict get $figures settling_ns] > 1000} \
+        "settling [dict get $figures settling_ns] ns against [settling_hand_ns 146.212] ns"
+}
+
+# The falling band is centred on the output just before the fall less
+# 2 V, as the specification defines it, so what the rising edge has left
+# to settle at 1299 ns, r = 2 exp(-1199 ns / tau), carries into the fall:
+# t = tau ln((2 - r) / (0.002 - r)). tau = 139.262 ns and 141.438 ns give
+# 990 ns and 1010 ns on the falling edge.
+proc tests::carried_fall_ns {tau_ns} {
+    set r [expr {2 * exp(-1199.0 / $tau_ns)}]
+    return [expr {$tau_ns * log((2 - $r) / (0.002 - $r))}]
+}
+
+tests::test bench_step_carried_fall_passes_at_990_ns {
+    set figures [bench_figures step [list [model bench_carry_990]] {settling_ns rise_ns fall_ns}]
+    set hand [carried_fall_ns 139.262]
+    set settling [dict get $figures settling_ns]
+    check {abs($settling / $hand - 1) <= 0.02} "settling $settling ns against $hand ns"
+    check {$settling < 1000} "settling $settling ns"
+}
+
+tests::test bench_step_carried_fall_fails_at_1010_ns {
+    set figures [bench_figures step [list [model bench_carry_1010]] {settling_ns rise_ns fall_ns}]
+    set hand [carried_fall_ns 141.438]
+    set settling [dict get $figures settling_ns]
+    check {abs($settling / $hand - 1) <= 0.02} "settling $settling ns against $hand ns"
+    check {$settling > 1000} "settling $settling ns"
+}
+
+# 1 pF charged through 100 kOhm and discharged through 60 kOhm, then the
+# other way round: 690.8 ns on the slow edge, 414.5 ns on the fast one.
+tests::test bench_step_takes_slower_edge {
+    set slow [settling_hand_ns 100]
+    set fast [settling_hand_ns 60]
+    foreach {name rise fall} [list bench_rise_slow $slow $fast bench_fall_slow $fast $slow] {
+        set figures [bench_figures step [list [model $name]] {settling_ns rise_ns fall_ns}]
+        foreach figure {settling_ns rise_ns fall_ns} hand [list $slow $rise $fall] {
+            set value [dict get $figures $figure]
+            check {abs($value / $hand - 1) <= 0.02} "$name $figure $value ns against $hand ns"
+        }
+    }
+}
+
+tests::test bench_step_gain_error_never_settles {
+    set figures [bench_figures step [list [model bench_gain_error]] {settling_ns}]
+    check {[dict get $figures settling_ns] > 1000} "settling [dict get $figures settling_ns] ns with a 10 mV error"
+}
+
+tests::test bench_step_ripple_never_settles {
+    set figures [bench_figures step [list [model bench_ripple]] {settling_ns}]
+    check {[dict get $figures settling_ns] > 1000} "settling [dict get $figures settling_ns] ns with 5 mV of ripple"
+}
+
+# ----------------------------------------------------------------------
+# Loop gain and supply rejection
+# ----------------------------------------------------------------------
+
+# A0 = 1e4 with time constants of 1.6 ms and 0.2 us. T = A/2 crosses at
+# 436 kHz with 61.3 degrees of margin.
+tests::test bench_ac_two_pole {
+    set figures [bench_figures ac [list [model bench_two_pole]] {dc_gain_db phase_margin_deg}]
+    set margin [two_pole_margin_deg 5e3 1.6e-3 0.2e-6]
+    set gain   [expr {20 * log10(1e4)}]
+    check {abs([dict get $figures phase_margin_deg] - $margin) <= 1} \
+        "margin [dict get $figures phase_margin_deg] deg against $margin deg"
+    check {abs([dict get $figures dc_gain_db] - $gain) <= 0.1} \
+        "gain [dict get $figures dc_gain_db] dB against $gain dB"
+}
+
+# g = 0.002 from VDD to the output, 20 log10(2 / g) = 60 dB at every
+# frequency
+tests::test bench_psrr_flat_supply_gain {
+    set figures [bench_figures psrr [list [model bench_supply_gain]] {psrr_10k_db psrr_1m_db}]
+    set hand [expr {20 * log10(2 / 0.002)}]
+    foreach figure {psrr_10k_db psrr_1m_db} {
+        check {abs([dict get $figures $figure] - $hand) <= 0.5} "$figure [dict get $figures $figure] dB against $hand dB"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Output swing
+# ----------------------------------------------------------------------
+
+# Clipped at VSS + 0.10 V and VDD - 0.15 V behind 1 Ohm. The 10 kOhm
+# load moves each level by under 0.2 mV.
+tests::test bench_swing_clamped {
+    set figures [bench_figures swing [list [model bench_clamp]] {headroom_low_mv headroom_high_mv}]
+    foreach figure {headroom_low_mv headroom_high_mv} hand {100 150} {
+        check {abs([dict get $figures $figure] - $hand) <= 5} "$figure [dict get $figures $figure] mV against $hand mV"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Quiescent current, offset, input range
+# ----------------------------------------------------------------------
+
+# 33 kOhm across the supply draws 100 uA, and the bench adds 5 uA for IBIAS
+tests::test bench_iq_ideal {
+    set figures [bench_figures iq [list [model bench_ideal]] {supply_ua}]
+    set hand [expr {3.3 / 33e3 * 1e6 + 5}]
+    check {abs([dict get $figures supply_ua] - $hand) <= 0.5} "supply [dict get $figures supply_ua] uA against $hand uA"
+}
+
+tests::test bench_offset_reads_model_offset {
+    set figures [bench_figures offset [list [model bench_offset]] {offset_mv}]
+    check {abs([dict get $figures offset_mv] - 1.5) <= 0.05} "offset [dict get $figures offset_mv] mV against 1.5 mV"
+}
+
+# A0 = 1e5 leaves each output 33 uV under VDD/2
+tests::test bench_ac_cm_ideal {
+    set names {out_low_v out_high_v dc_gain_low_db dc_gain_high_db}
+    set figures [bench_figures ac_cm [list [model bench_ideal]] $names]
+    foreach figure {out_low_v out_high_v} {
+        check {abs([dict get $figures $figure] - 1.65) <= 1e-3} "$figure [dict get $figures $figure] V against 1.65 V"
+    }
+    foreach figure {dc_gain_low_db dc_gain_high_db} {
+        check {abs([dict get $figures $figure] - 100) <= 0.1} "$figure [dict get $figures $figure] dB against 100 dB"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Missing figures
+# ----------------------------------------------------------------------
+
+tests::test bench_figures_refuses_missing_figure {
+    variable root
+    set dir [fresh_dir bench_missing_figure]
+    set text [fileutil::cat [file join $root bench step.sp]]
+    set short [regsub -line {^echo "fall_ns = .*\n} $text ""]
+    check {$short ne $text} "no fall_ns echo in bench/step.sp"
+    set copy [file join $dir step_short.sp]
+    fileutil::writeFile $copy $short
+    refused {bench_figures $copy [list [model bench_ideal]] {settling_ns rise_ns fall_ns}} "printed no fall_ns"
+}
+
+tests::test bench_figures_returns_all_present {
+    set figures [bench_figures step [list [model bench_ideal]] {settling_ns rise_ns fall_ns}]
+    check {[dict size $figures] == 3} "figures $figures"
+}
