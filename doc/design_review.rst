@@ -87,7 +87,9 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - Sign-off runs one configuration after another, and the benches are short.
      - Stage times of each CI run, printed by ``.ci/run`` and the Makefile. The run of commit
-       ce8bb9c on 2 cores took 26 s for layout, 139 s for the tests and 33 s for sign-off.
+       0b1b6d0 on 2 cores took 19 s for layout, 185 s for the tests, 18 s for the amplifier's
+       sizes and operating point, 32 s for the primitives' sign-off and 17 s for the
+       amplifier's.
    * - 10
      - The input-pair budget used the NMOS gm/Id, so gain-bandwidth and gain at 10 kHz were
        high.
@@ -159,7 +161,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - In ``bench/ac_cm.sp`` the lower 100 kOhm returns to a bench source at
        2 Vcm - VDD/2, so the output sits at VDD/2, and the bench prints the level reached.
      - The ``ac_cm`` bench in ``signoff run signoff/opamp.toml`` at the five corners
-       (SPEC_RUN17).
+       (run of commit 0b1b6d0: both outputs at VDD/2 and the gain 92.4 dB or more).
    * - 18
      - ``guard_ring -inner p -mult 2 -moat nwell`` drew only the n+ well tie and the moat, so
        the input pair's three rings would first meet DRC and LVS in the amplifier.
@@ -185,7 +187,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        a missed stretch row stands as ``stretch:opamp:ROW``, and a saturation miss would keep
        ``unbuilt:opamp:schematic`` open with the device, corner and margin.
      - The ``lock`` check and ``signoff run signoff/opamp.toml``, which ends in SIGNOFF OPEN
-       (SPEC_RUN20). ``make op`` finds every transistor saturated with 100 mV or more.
+       (run of commit 0b1b6d0). ``make op`` finds every transistor saturated with 100 mV or more.
 
 2. Study of finding 11
 ======================

@@ -165,14 +165,27 @@ Bench        Conditions
 ===========  ===================================================================================
 
 The figures of each row at each corner are given below, with the worst corner and its margin
-to the limit. They come from the sign-off run of commit SPEC_RUN in CI.
+to the limit. They come from the sign-off run of commit 0b1b6d0 in CI.
 
-SPEC_TABLE
+===================  ========  ========  ========  ========  ========  ========  =====  ==================
+Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit   Worst (margin)
+===================  ========  ========  ========  ========  ========  ========  =====  ==================
+``dc_gain``          >= 70     97.4      93.6      100.9     100.6     93.4      dB     fs_hot (23.4)
+``phase_margin``     >= 55     92.4      93.3      91.4      91.8      93.0      deg    ff_cold (36.4)
+``settling``         <= 1000   488.2     617.2     399.2     463.2     533.2     ns     ss_hot (382.8)
+``psrr_10k``         >= 60     91.8      88.7      88.9      93.0      89.7      dB     ss_hot (28.7)
+``swing_high``       <= 250    14.4      19.5      10.9      12.0      18.0      mV     ss_hot (230.5)
+``swing_low``        <= 250    8.1       12.4      5.9       5.7       12.5      mV     fs_hot (237.5)
+``quiescent``        <= 250    189.5     189.2     191.1     178.5     199.0     uA     fs_hot (51.0)
+``dc_gain_cm_low``   >= 70     97.0      92.9      100.6     100.4     92.4      dB     fs_hot (22.4)
+``dc_gain_cm_high``  >= 70     97.5      93.7      101.0     100.7     93.5      dB     fs_hot (23.5)
+``psrr_1m``          >= 30     52.6      49.8      49.8      53.8      50.7      dB     ff_cold (19.8)
+===================  ========  ========  ========  ========  ========  ========  =====  ==================
 
 Every binding row and both rows of the input range are met at every corner on the schematic.
 The narrowest margin in proportion to its limit is the quiescent current at ``fs_hot``. The
 phase margin of 91 degrees or more leaves room for the lower-current sizing of section 5.2 of
-the plan, which is not written yet. The offset row (a stretch row) reads a sigma of SPEC_OFFSET mV
+the plan, which is not written yet. The offset row (a stretch row) reads a sigma of 10.3 mV
 against 2 mV. On the schematic one mismatch sample covers all fingers of a device, which
 overstates the spread, and the row stands as ``stretch:opamp:offset_sigma``.
 
