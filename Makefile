@@ -15,7 +15,7 @@ CAPS        = cap_small cap_medium cap_large
 CELLS       = $(MIRRORS) $(PAIRS) $(RINGS) $(CAPS)
 SOURCES     = $(wildcard locant/*.tcl) layout/build.tcl layout/cells.tcl
 
-.PHONY: all layout netlists tables sizes op amplifier test tests signoff clean kit check-guard
+.PHONY: all layout netlists tables sizes op studies amplifier test tests signoff clean kit check-guard
 
 all: layout netlists
 
@@ -83,6 +83,9 @@ sizes:
 
 op:
 	tclsh sizing/op_report.tcl doc/opamp_op.txt
+
+studies:
+	tclsh sizing/studies.tcl
 
 # The committed sizes must be what the script writes, and the operating
 # point must meet its checks at every corner.

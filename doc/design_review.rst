@@ -26,9 +26,9 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - Lower stack diode and floating PMOS in their own n-wells tied to their sources. The
        sizing script keeps each stack bottom 0.1 V above its sink's saturation voltage.
      - The headroom checks of ``sizing/size_opamp.tcl`` at the five corners, and the
-       operating point of ``make op``: the stack bottom sits 0.218 V over its sink's
-       saturation voltage at ``sf_cold``. Not built: ``unbuilt:opamp:sizing``,
-       ``unbuilt:opamp:quiescent`` and ``unbuilt:opamp:crossings`` (slow and cold).
+       operating point of ``make op``: the stack bottom sits 0.242 V over its sink's
+       saturation voltage at ``sf_cold`` in the searched design. Not built:
+       ``unbuilt:opamp:crossings`` (slow and cold).
    * - 2
      - Mirror and pair test cells without a body tie extract a floating well and fail LVS.
      - high
@@ -57,8 +57,10 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - The lowest-current search is expected to bring margin to 60 to 70 degrees, where halving
        fails the margin row. The settling fault stays a listed miss if it is not caught.
-     - Not built. ``unbuilt:opamp:fault_compensation_halved_settling`` and
-       ``unbuilt:opamp:fault_compensation_halved_margin``.
+     - The two ``[[fault]]`` entries of ``signoff/opamp.toml`` and ``doc/studies/halved_cc.rst``.
+       The search stopped at the swing row with 83 degrees of margin or more, and with ``Cc``
+       halved the least margin is 56.5 degrees (``ff_cold``), so neither fault is caught. Both
+       stand under ``opamp:faults:`` rows with this analysis.
    * - 6
      - A ``[[fault]]`` without ``build`` leaves the copied GDS unpatched, so the guard-ring rule
        passes.
@@ -72,8 +74,8 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - medium
      - Top sources at least 0.625 times the tail current, and slewing modelled per direction.
      - The top sources carry 0.7 of the tail, and ``sizing/size_opamp.tcl`` fails under 0.625
-       (test ``sizing_top_fraction_limit``). Not built: slewing per direction in
-       ``unbuilt:opamp:sizing``, and ``unbuilt:opamp:settling``.
+       (test ``sizing_top_fraction_limit``). The sizing model slews each edge at its own
+       current, and the ``step`` bench runs both edges.
    * - 8
      - Variants with no configuration could never leave the pending list, and crossing misses
        under ``opamp:spec`` keys fail in CI.

@@ -54,18 +54,7 @@ proc op::devices {netlist} {
 }
 
 proc op::run_corner {corner spec devices} {
-    global env
     variable root
-    lassign $spec process vdd temp
-    set dir [file join $root build op $corner]
-    file delete -force $dir
-    file mkdir $dir
-    set library [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
-    set handle [open [file join $root bench op.sp]]
-    set body [split [string trim [read $handle]] \n]
-    close $handle
-    set lines [list "* op at $corner" ".lib $library $process" ".temp $temp" ".param vdd=$vdd" \
-        ".include [file join $root netlist opamp.spice]"]
     set printing {}
     foreach device $devices {
         lassign $device path model
@@ -74,32 +63,8 @@ proc op::run_corner {corner spec devices} {
             lappend printing "print $vector\[$value\]"
         }
     }
-    foreach line [lrange $body 1 end] {
-        if {[string trim $line] eq ".endc"} {
-            lappend lines {*}$printing
-        }
-        lappend lines $line
-    }
-    set handle [open [file join $dir .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=8"
-    close $handle
-    set handle [open [file join $dir run.sp] w]
-    puts $handle [join $lines \n]
-    close $handle
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} message]} {
-        error "op_report: ngspice failed at $corner: $message (see $dir/run.log)"
-    }
-    set handle [open [file join $dir run.log]]
-    set log [read $handle]
-    close $handle
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
-        error "op_report: ngspice at $corner: $line"
-    }
-    set values [dict create]
-    foreach {- name value} [regexp -all -inline -line {^\s*(\S+)\s+=\s+(\S+)\s*$} $log] {
-        dict set values [string tolower $name] $value
-    }
-    return $values
+    return [sizing::simulate op [file join $root netlist opamp.spice] $corner $spec \
+        [file join $root build op] $printing]
 }
 
 # Region of one device from its operating point

@@ -7,11 +7,6 @@ namespace eval tests {}
 source [file join $tests::root sizing size_opamp.tcl]
 source [file join $tests::root sizing design.tcl]
 
-proc tests::sizing_corners {} {
-    variable root
-    return [sizing::corners [file join $root signoff opamp.limits.toml]]
-}
-
 # ----------------------------------------------------------------------
 # Widths against a direct simulation
 # ----------------------------------------------------------------------

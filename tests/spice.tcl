@@ -54,3 +54,9 @@ proc tests::extracted {cells} {
     }
     return [lmap cell $cells {file join $root build extracted $cell.spice}]
 }
+
+# Corners of the amplifier's limits, through the sizing script's reader
+proc tests::sizing_corners {} {
+    variable root
+    return [sizing::corners [file join $root signoff opamp.limits.toml]]
+}

@@ -1,0 +1,151 @@
+# ----------------------------------------------------------------------
+# model.test.tcl  the small-signal model and the sizing search
+# ----------------------------------------------------------------------
+
+namespace eval tests {}
+
+source [file join $tests::root sizing size_opamp.tcl]
+source [file join $tests::root sizing design.tcl]
+
+# One node, 100 kOhm and 1 pF, driven through its own conductance
+proc tests::single_pole {} {
+    return [dict create nodes {out} g [dict create out 1e-5] c [dict create out 1e-12] \
+        gm {} input [dict create out 1e-5]]
+}
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
+# Branch currents and Cc units of the committed sizes, from its header
+proc tests::committed_currents {} {
+    set header [committed_header]
+    set currents $::design::currents
+    foreach key {leg stack tail top output} {
+        if {![regexp "$key (\\S+) uA" $header -> value]} {
+            error "netlist/opamp_sizes.spice names no $key current"
+        }
+        dict set currents $key [expr {$value * 1e-6}]
+    }
+    return $currents
+}
+
+proc tests::committed_units {} {
+    variable root
+    set text [fileutil::cat [file join $root netlist opamp_sizes.spice]]
+    if {![regexp {n_cc\s+=\s+(\d+)} $text -> units]} {
+        error "netlist/opamp_sizes.spice has no n_cc"
+    }
+    return $units
+}
+
+proc tests::committed_header {} {
+    variable root
+    return [join [lrange [split [fileutil::cat [file join $root netlist opamp_sizes.spice]] \n] 0 3] \n]
+}
+
+# ----------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------
+
+tests::test model_single_pole_settles_in_tau_ln_1000 {
+    lassign [model::polynomials [single_pole] out 1e7] numerator denominator
+    set terms [model::step_terms $numerator $denominator 1e7]
+    set settling [model::settling $terms 2.0 2.0 0.002 1.2e-6 0.5e-9]
+    set hand [expr {100e-9 * log(1000)}]
+    check {abs($settling / $hand - 1) < 0.01} "settling $settling s against $hand s"
+}
+
+# A second-order loop of damping 0.4 overshoots by exp(-pi zeta /
+# sqrt(1 - zeta^2)), 25.4 %.
+tests::test model_two_pole_overshoot {
+    set zeta 0.4
+    set omega 1e7
+    set terms [model::step_terms {1.0} [list 1.0 [expr {2 * $zeta}] 1.0] $omega]
+    set peak 0.0
+    for {set t 0.0} {$t < 2e-6} {set t [expr {$t + 1e-9}]} {
+        set peak [expr {max($peak, [model::step_value $terms $t])}]
+    }
+    set hand [expr {exp(-acos(-1) * $zeta / sqrt(1 - $zeta * $zeta))}]
+    set overshoot [expr {$peak - 1.0}]
+    check {abs($overshoot / $hand - 1) < 0.01} "overshoot $overshoot against $hand"
+}
+
+# A single pole slews at 1 V/us, so a 2 V step ramps for 2 us less the
+# time constant before it follows the exponential: 1.9 us plus tau ln(1000)
+# from the error it then has, 0.1 V.
+tests::test model_slewing_shifts_the_response {
+    lassign [model::polynomials [single_pole] out 1e7] numerator denominator
+    set terms [model::step_terms $numerator $denominator 1e7]
+    set settling [model::settling $terms 2.0 2.0 0.002 5e-6 0.5e-9 1e6]
+    set hand [expr {1.9e-6 + 100e-9 * log(0.1 / 0.002)}]
+    check {abs($settling / $hand - 1) < 0.02} "settling $settling s against $hand s"
+}
+
+# ----------------------------------------------------------------------
+# Phase margin against ngspice
+# ----------------------------------------------------------------------
+
+# The committed amplifier at tt: the model's margin against the ac bench
+tests::test model_phase_margin_against_ngspice {
+    variable root
+    set corners [sizing_corners]
+    set units [committed_units]
+    set currents [committed_currents]
+    set kept $::design::currents
+    set ::design::currents $currents
+    try {
+        set result [sizing::size $corners]
+        set predicted [dict get [sizing::predict $result tt \
+            [sizing::corner_cc $units tt [dict get $corners tt]]] margin]
+    } finally {
+        set ::design::currents $kept
+    }
+    set netlist [file join $root netlist opamp.spice]
+    set figures [run_deck [fresh_dir model_margin] [bench_deck ac tt 3.3 27 [list $netlist]]]
+    set simulated [dict get $figures phase_margin_deg]
+    check {abs($predicted - $simulated) <= 3} "model $predicted degrees, ngspice $simulated degrees"
+}
+
+# ----------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------
+
+tests::test model_search_picks_lower_current_in_both_orders {
+    set corners [sizing_corners]
+    set low [list [committed_currents] [committed_units]]
+    set high [list [dict replace [committed_currents] output 48e-6] [committed_units]]
+    foreach order [list [list $low $high] [list $high $low]] {
+        lassign [sizing::pick $order $corners] picked
+        check {$picked eq $low} "picked [lindex $picked 0]"
+    }
+}
+
+tests::test model_refuses_just_past_targets {
+    set fine [dict create rise 800e-9 fall 800e-9 margin 70]
+    check {[sizing::refusal tt $fine] eq ""} "a fine prediction refused"
+    set target $::design::settling_target
+    check {[sizing::refusal tt [dict replace $fine fall [expr {$target + 0.1e-9}]]] ne ""} "settling just past passed"
+    check {[sizing::refusal tt [dict replace $fine rise [expr {$target - 0.1e-9}]]] eq ""} "settling just inside refused"
+    set margin $::design::margin_target
+    check {[sizing::refusal tt [dict replace $fine margin [expr {$margin - 0.01}]]] ne ""} "margin just past passed"
+    check {[sizing::refusal tt [dict replace $fine margin [expr {$margin + 0.01}]]] eq ""} "margin just inside refused"
+}
+
+# ----------------------------------------------------------------------
+# Kit values
+# ----------------------------------------------------------------------
+
+# The kit's MIM area capacitance is 2.0 fF/um2 nominal, 2.23 high and 1.78
+# low.
+tests::test model_mim_factor_from_kit {
+    check {abs([sizing::mim_factor high] - 1.115) < 1e-6} "high [sizing::mim_factor high]"
+    check {abs([sizing::mim_factor low] - 0.89) < 1e-6} "low [sizing::mim_factor low]"
+    check {[sizing::mim_factor nominal] == 1.0} "nominal [sizing::mim_factor nominal]"
+    refused {sizing::mim_factor typical} "not high, low or nominal"
+}
+
+tests::test model_mismatch_coefficients_from_kit {
+    check {[sizing::mismatch_coefficient nfet] == 8.2e-3} "nfet [sizing::mismatch_coefficient nfet]"
+    check {[sizing::mismatch_coefficient pfet] == 1.2e-2} "pfet [sizing::mismatch_coefficient pfet]"
+}

@@ -46,7 +46,10 @@ make test   # the test suites, then signoff run signoff/primitives.toml
 The amplifier is sized from gm/Id tables of the kit's devices. `make tables` remakes the
 tables in `sizing/tables` (40 ngspice runs, spread over the cores with `make -j`), `make sizes`
 writes `netlist/opamp_sizes.spice` from them, and `make op` writes the operating point at the
-five corners to `doc/opamp_op.txt`. The amplifier's datasheet is `doc/opamp.rst`.
+five corners to `doc/opamp_op.txt`. `make sizes` searches the branch currents and the
+compensation capacitor for the lowest quiescent current, with a small-signal model and at
+most 200 ngspice runs, and `make studies` writes the three design studies in `doc/studies/`.
+The amplifier's datasheet is `doc/opamp.rst`.
 
 The guard-ring rule runs on one built ring cell with the rings that its type needs, for example
 `make check-guard CELL=ring_nwell_small INNER=p`.
