@@ -89,8 +89,8 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - Sign-off runs one configuration after another, and the benches are short.
      - Stage times of each CI run, printed by ``.ci/run`` and the Makefile. The run of commit
-       0b1b6d0 on 2 cores took 19 s for layout, 185 s for the tests, 18 s for the amplifier's
-       sizes and operating point, 32 s for the primitives' sign-off and 17 s for the
+       15a95fb on 2 cores took 30 s for layout, 206 s for the tests, 23 s for the amplifier's
+       sizes and operating point, 28 s for the primitives' sign-off and 26 s for the
        amplifier's.
    * - 10
      - The input-pair budget used the NMOS gm/Id, so gain-bandwidth and gain at 10 kHz were

@@ -104,7 +104,7 @@ and ``Cc`` in units) in order of quiescent current, and keeps the first whose mo
 within 850 ns with 60 degrees of margin at every corner and meets the operating-point checks.
 ngspice then confirms each such candidate with the ``step``, ``ac``, ``swing`` and ``psrr``
 benches at the five corners, at most 200 runs in all. In the run of ``make sizes`` on commit
-SIZES_RUN, the model screened 8 candidates and ngspice ran 24 times: the 33.1 uA candidate (6 uA
+15a95fb, the model screened 8 candidates and ngspice ran 24 times: the 33.1 uA candidate (6 uA
 of output current) missed the swing row at ``ss_hot`` by 1.8 mV, and the 35.1 uA candidate was
 confirmed. The search floors (a 4 uA tail, two units of ``Cc``, 2.5 uA legs) are the designer's,
 with their reasons in ``sizing/design.tcl``. The model's prediction is compared with ngspice in
@@ -146,7 +146,7 @@ common-centroid pair primitive needs.
 ``make op`` runs ``bench/op.sp`` once at each corner, with the amplifier as a unity-gain
 follower at 1.0 V, a 10 pF load and 5 uA into ``IBIAS``, and writes ``doc/opamp_op.txt`` with
 every transistor's region, current, \|Vds\|, \|Vdsat\| and margin. The figures below are from
-the run of ``make op`` on commit SIZES_RUN.
+the run of ``make op`` on commit 15a95fb.
 
 =======  =======  ======  =======  =========  ================  ================
 Corner   VDD (V)  Supply  Output   Folding    VDD stack bottom  Least margin (V)
@@ -191,13 +191,26 @@ Bench        Conditions
 ===========  ===================================================================================
 
 The figures of each row at each corner are given below, with the worst corner and its margin
-to the limit. They come from the sign-off run of commit SPEC_RUN in CI.
+to the limit. They come from the sign-off run of commit 15a95fb in CI.
 
-SPEC_TABLE
+===================  ========  ========  ========  ========  ========  ========  =====  ==================
+Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit   Worst (margin)
+===================  ========  ========  ========  ========  ========  ========  =====  ==================
+``dc_gain``          >= 70     87.5      82.7      91.9      90.7      83.4      dB     ss_hot (12.7)
+``phase_margin``     >= 55     85.5      87.7      82.9      84.8      86.4      deg    ff_cold (27.9)
+``settling``         <= 1000   441.8     575.8     349.2     407.8     491.8     ns     ss_hot (424.2)
+``psrr_10k``         >= 60     92.8      89.0      90.6      93.3      91.2      dB     ss_hot (29.0)
+``swing_high``       <= 250    146.3     192.2     113.2     124.4     178.9     mV     ss_hot (57.8)
+``swing_low``        <= 250    83.6      125.8     61.1      59.1      126.7     mV     fs_hot (123.3)
+``quiescent``        <= 250    36.5      35.8      37.9      36.0      37.1      uA     ff_cold (212.1)
+``dc_gain_cm_low``   >= 70     90.6      85.6      94.7      93.2      86.5      dB     ss_hot (15.6)
+``dc_gain_cm_high``  >= 70     85.0      80.8      89.3      89.1      80.0      dB     fs_hot (10.0)
+``psrr_1m``          >= 30     53.2      49.8      50.8      54.4      51.4      dB     ss_hot (19.8)
+===================  ========  ========  ========  ========  ========  ========  =====  ==================
 
 Every binding row and both rows of the input range are met at every corner on the schematic.
 The row nearest its limit is the high output swing at ``ss_hot``, which is the row that stopped
-the lowest-current search. The offset row (a stretch row) reads a sigma of SPEC_OFFSET mV against
+the lowest-current search. The offset row (a stretch row) reads a sigma of 17.0 mV against
 2 mV and stands as ``stretch:opamp:offset_sigma``. On the schematic one mismatch sample covers
 all fingers of an instance, which overstates the spread (section 5).
 
@@ -223,8 +236,8 @@ The input offset is predicted from the kit's threshold mismatch coefficients (8.
 NMOS and 12 mV um for the PMOS device) over the area of the pair, the folding sinks and the top
 mirror, each referred to the input by its transconductance over the pair's. With one mismatch
 draw for all fingers of a schematic instance, as in the Monte Carlo of the schematic, the
-prediction is SPEC_PREDICTED mV at ``tt`` against SPEC_OFFSET mV from the 30 samples of the
-``offset`` bench. With one draw a finger, as the layout will have, it is SPEC_FINGER mV.
+prediction is 14.7 mV at ``tt`` against 17.0 mV from the 30 samples of the
+``offset`` bench. With one draw a finger, as the layout will have, it is 11.9 mV.
 
 6. Checks
 =========

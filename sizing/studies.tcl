@@ -187,8 +187,8 @@ proc studies::main {} {
         [table {Corner "PM full (deg)" "PM halved (deg)" "Two-pole (deg)" "Model (deg)" "Settling full (ns)" "Settling halved (ns)"} $rows] \
         [list "" "Halving Cc doubles the slew rate and the loop bandwidth, so the halved amplifier" \
         "settles faster at every corner and the settling fault cannot be caught. The two-pole" \
-        "analysis overstates the halved margin, because the mirror and output-gate poles lie" \
-        "near the doubled crossover. The least halved margin is [format %.1f [lindex $least 0]] degrees, at" \
+        "analysis gives a higher halved margin than ngspice at every corner, so more than the" \
+        "two poles act near the doubled crossover. The least halved margin is [format %.1f [lindex $least 0]] degrees, at" \
         "``[lindex $least 1]``, so against the 55 degree row the margin fault is\
  [expr {[lindex $least 0] < 55 ? "caught" : "not caught"}]."]]
     puts "ngspice runs $sizing::runs"
