@@ -152,7 +152,7 @@ tests::test sizing_garbled_table_fails {
     fileutil::writeFile [file join $dir bad_row.tbl] [join [lreplace $lines 5 5 "12.0 3e-7 oops 1e-15 1.1 0.1"] \n]
     refused {sizing::read_table [file join $dir bad_row.tbl]} "line 6" "six numbers"
 
-    fileutil::writeFile [file join $dir no_header.tbl] [join [lreplace $lines 0 0 "# written by hand"] \n]
+    fileutil::writeFile [file join $dir no_header.tbl] [join [lreplace $lines 0 0 "# a table from elsewhere"] \n]
     refused {sizing::read_table [file join $dir no_header.tbl]} "line 1"
 
     set swapped [lreplace $lines 4 5 [lindex $lines 5] [lindex $lines 4]]
