@@ -97,7 +97,7 @@ proc op::worst {items} {
     return $worst
 }
 
-# The plan's budget for the supply and reference current at tt, uA
+# Budget for the supply and reference current at tt, uA
 proc op::budget {supply} {
     if {$supply > 200} {
         return "supply current $supply uA at tt is over the 200 uA budget"

@@ -152,7 +152,7 @@ proc studies::main {} {
         "=========================" \
         "Study: compensation point" \
         "=========================" "" \
-        "The three compensation options of the plan are compared below on the committed sizes," \
+        "The three compensation options are compared below on the committed sizes," \
         "with the same total capacitance. In the first, Cc is split in two halves from the output" \
         "to each output gate. The third adds a 27 fF MIM capacitor from the output to the" \
         "output branch's PMOS cascode source." ""] \

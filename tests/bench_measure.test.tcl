@@ -81,7 +81,7 @@ tests::test bench_step_fails_at_1010_ns {
 }
 
 # The falling band is centred on the output just before the fall less
-# 2 V, as the specification defines it, so what the rising edge has left
+# 2 V, as the step bench defines it, so what the rising edge has left
 # to settle at 1299 ns, r = 2 exp(-1199 ns / tau), carries into the fall:
 # t = tau ln((2 - r) / (0.002 - r)). tau = 139.262 ns and 141.438 ns give
 # 990 ns and 1010 ns on the falling edge.

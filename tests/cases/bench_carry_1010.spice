@@ -1,4 +1,4 @@
-* bench_carry_1010.spice  single-pole gain of 2, the specification's figure 1010 ns
+* bench_carry_1010.spice  single-pole gain of 2, the step bench's figure 1010 ns
 * ----------------------------------------------------------------------
 
 .subckt opamp VDD VSS INP INN OUT IBIAS

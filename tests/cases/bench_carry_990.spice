@@ -1,4 +1,4 @@
-* bench_carry_990.spice  single-pole gain of 2, the specification's figure 990 ns
+* bench_carry_990.spice  single-pole gain of 2, the step bench's figure 990 ns
 * ----------------------------------------------------------------------
 
 .subckt opamp VDD VSS INP INN OUT IBIAS

@@ -40,7 +40,8 @@ Two commands build and check everything on a fresh machine.
 
 ```sh
 make        # every layout and schematic from source into build/
-make test   # the test suites, then signoff run signoff/primitives.toml
+make test   # the test suites, the amplifier's sizes and operating point, then
+            # signoff run signoff/primitives.toml and signoff/opamp.toml in turn
 ```
 
 The amplifier is sized from gm/Id tables of the kit's devices. `make tables` remakes the
