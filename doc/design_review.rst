@@ -27,7 +27,8 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        sizing script keeps each stack bottom 0.1 V above its sink's saturation voltage.
      - The headroom checks of ``sizing/size_opamp.tcl`` at the five corners, and the
        operating point of ``make op``: the stack bottom sits 0.242 V over its sink's
-       saturation voltage at ``sf_cold`` in the searched design. Not built:
+       saturation voltage at ``sf_cold`` in the searched design (run of commit 15a95fb).
+       Not built:
        ``unbuilt:opamp:crossings`` (slow and cold).
    * - 2
      - Mirror and pair test cells without a body tie extract a floating well and fail LVS.
@@ -59,7 +60,8 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        fails the margin row. The settling fault stays a listed miss if it is not caught.
      - The two ``[[fault]]`` entries of ``signoff/opamp.toml`` and ``doc/studies/halved_cc.rst``.
        The search stopped at the swing row with 83 degrees of margin or more, and with ``Cc``
-       halved the least margin is 56.5 degrees (``ff_cold``), so neither fault is caught. Both
+       halved the least margin is 56.5 degrees (``ff_cold``, study on the tree of commit
+       61df059), so neither fault is caught. Both
        stand under ``opamp:faults:`` rows with this analysis.
    * - 6
      - A ``[[fault]]`` without ``build`` leaves the copied GDS unpatched, so the guard-ring rule
@@ -137,7 +139,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        row. Every unit has a stub of one length, and every bus crosses one met3 bar.
      - The ``cap`` bench on the extracted ``cap_medium`` in ``signoff run
        signoff/primitives.toml``, and test ``cap_bench_sees_planted_wiring``: 2 fF on A moves
-       the figure by 1.375 points against 1.43 by hand.
+       the figure by 1.375 points against 1.43 by hand (tests on the tree of commit ce8bb9c).
    * - 15
      - A missed stretch row could not stand under its ``spec`` key, which sign-off refuses for a
        row that gates nothing, so the mirror mismatch misses stood under ``tool:`` reasons.

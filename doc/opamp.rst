@@ -218,7 +218,8 @@ all fingers of an instance, which overstates the spread (section 5).
 ==========
 
 The three studies of the plan are kept in ``doc/studies/`` and written by ``make studies``
-(``sizing/studies.tcl``), each with the commit it ran on. Their findings are summarised below.
+(``sizing/studies.tcl``), each with the commit it ran on. Their findings, from the run on the
+tree of commit 61df059, are summarised below.
 
 =================  =============================================================================
 Study              Finding
@@ -236,8 +237,9 @@ The input offset is predicted from the kit's threshold mismatch coefficients (8.
 NMOS and 12 mV um for the PMOS device) over the area of the pair, the folding sinks and the top
 mirror, each referred to the input by its transconductance over the pair's. With one mismatch
 draw for all fingers of a schematic instance, as in the Monte Carlo of the schematic, the
-prediction is 14.7 mV at ``tt`` against 17.0 mV from the 30 samples of the
-``offset`` bench. With one draw a finger, as the layout will have, it is 11.9 mV.
+prediction is 14.7 mV at ``tt`` against 17.0 mV from the 30 samples of the ``offset`` bench.
+With one draw a finger, as the layout will have, it is 11.9 mV. Both predictions come from
+``make sizes`` and the Monte Carlo from the sign-off run, of commit 15a95fb.
 
 6. Checks
 =========

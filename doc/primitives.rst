@@ -345,8 +345,9 @@ below and four sides beside the ring. Where no split into whole sets exists, as 
 
 An earlier drawing joined the strips with one bar below the array, so only the second
 capacitor's buses crossed met3, and placed ``A`` of ``cap_large`` in the two middle rows, so
-only ``B`` faced the dummies above and below. It gave 0.29 % in ``cap_small`` and ``cap_large``
-at ``tt``. The second bar and the placement by sides brought both under 0.04 %.
+only ``B`` faced the dummies above and below. In ``signoff sim`` of the ``cap`` bench on the
+work tree before commit ce8bb9c it gave 0.29 % in ``cap_small`` and ``cap_large`` at ``tt``. The
+second bar and the placement by sides brought both under 0.04 % (section 7.5).
 
 6. Test cells
 =============
@@ -515,8 +516,9 @@ Cell                 tt       ss_hot    ff_cold    sf_cold    fs_hot
 ``cap_large``        0.0258   0.0229    0.0292     0.0258     0.0258
 ===================  =======  ========  =========  =========  ========
 
-The worst case is 0.0650 % (``cap_medium`` at ``ff_cold``). Two tests compare the bench with hand figures at ``tt``. The
-capacitance of one unit of ``cap_small``, half of its A with its wiring, is 36.44 fF against
+The worst case is 0.0650 % (``cap_medium`` at ``ff_cold``). Two tests compare the bench with
+hand figures at ``tt``, and the figures below are from the tests on the tree of commit ce8bb9c.
+The capacitance of one unit of ``cap_small``, half of its A with its wiring, is 36.44 fF against
 35.04 fF from the kit's 2.0 fF/um2 and 0.19 fF/um (4.0 % high, the limit is 10 %). With 2 fF
 planted from A to ``BOT`` in a copy of the extracted ``cap_medium``, the figure rises by 1.375
 points against 1.43 by hand (2 fF over four hand units of 35.04 fF), inside the allowed factor
