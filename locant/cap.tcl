@@ -294,22 +294,18 @@ proc locant::cap_pairs {caller columns rows counts} {
         error "$caller: -assign gives [join $odd { and }] an odd count, which cannot be placed common-centroid in a $columns x $rows array (allowed: even counts, and one odd count where both sides are odd)"
     }
 
+    # each unit of the first half with its mirror image through the centre
     set pairs {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set mirror [list [expr {$columns - 1 - $column}] [expr {$rows - 1 - $row}]]
-            if {[list $column $row] eq $mirror} {
-                continue
-            }
-            if {[lsearch -exact $pairs [list $mirror [list $column $row]]] < 0} {
-                lappend pairs [list [list $column $row] $mirror]
-            }
-        }
+    set units [expr {$columns * $rows}]
+    for {set index 0} {2 * $index + 1 < $units} {incr index} {
+        set column [expr {$index % $columns}]
+        set row [expr {$index / $columns}]
+        lappend pairs [list [list $column $row] [list [expr {$columns - 1 - $column}] [expr {$rows - 1 - $row}]]]
     }
     set pairs [lsort -command [list locant::cap_pair_outward $columns $rows] $pairs]
 
     set placed [dict create]
-    set given [dict create]
+    set given [dict map {cap count} $counts {expr 0}]
     if {[llength $odd]} {
         dict set placed $odd [list [list [expr {$columns / 2}] [expr {$rows / 2}]]]
     }
@@ -319,7 +315,7 @@ proc locant::cap_pairs {caller columns rows counts} {
         incr number
         set best ""
         dict for {cap count} $counts {
-            set share [expr {($count / 2) * $number / double($total) - [dict get [dict merge [dict create $cap 0] $given] $cap]}]
+            set share [expr {($count / 2) * $number / double($total) - [dict get $given $cap]}]
             if {$best eq "" || $share > $best_share} {
                 set best $cap
                 set best_share $share

@@ -32,7 +32,8 @@ proc locant::guard_ring {args} {
         if {$around ni [cellname list allcells]} {
             error "$caller: -around $around is out of range (allowed: a cell that exists)"
         }
-        set size [cell_size $around]
+        lassign [cell_box $around] x1 y1 x2 y2
+        set size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     }
     foreach option {-w -l} index {0 1} {
         set value [dict get $values $option]
@@ -102,16 +103,10 @@ proc locant::guard_ring {args} {
         # enclosed cell at the centre, its ports brought up
         if {$around ne ""} {
             lassign $size width height
-            place_cell $around [on_grid [expr {($w - $width) / 2}]] [on_grid [expr {($l - $height) / 2}]] $index
+            place_cell $around [list $x1 $y1] [on_grid [expr {($w - $width) / 2}]] [on_grid [expr {($l - $height) / 2}]] $index
         }
     }
     return $name
-}
-
-# Width and height of a cell, nm
-proc locant::cell_size {name} {
-    lassign [cell_box $name] x1 y1 x2 y2
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 # Bounding box of a cell in its own frame, nm
@@ -167,13 +162,13 @@ proc locant::tap_ring {type w l inner width port index} {
     port $port m2 $x1 $y1 $x2 $y2 $index
 }
 
-# An instance of name with its lower left corner at x, y, and each of its
-# ports labelled again in the open cell on a copy of the port's shape. A
+# An instance of name, whose own lower left corner is corner, placed with
+# that corner at x, y, and each of its ports labelled again in the open cell on a copy of the port's shape. A
 # port whose name the open cell already has is joined through the wells
 # and substrate, not brought up twice.
-proc locant::place_cell {name x y index} {
+proc locant::place_cell {name corner x y index} {
     set grid [rule grid]
-    lassign [cell_box $name] x1 y1
+    lassign $corner x1 y1
     set dx [expr {$x - $x1}]
     set dy [expr {$y - $y1}]
     set open [cellname list self]

@@ -175,7 +175,7 @@ proc locant::at {dx dy body} {
     variable origin
     set kept $origin
     set origin [list [expr {[lindex $kept 0] + $dx}] [expr {[lindex $kept 1] + $dy}]]
-    set code [catch {uplevel 1 $body} message options]
+    catch {uplevel 1 $body} message options
     set origin $kept
     return -options $options $message
 }

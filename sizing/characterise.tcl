@@ -22,83 +22,17 @@ proc fail {message} {
 # Limits file
 # ----------------------------------------------------------------------
 
-proc toml_value {text} {
-    if {[regexp {^"([^"\\]*)"$} $text -> string]} {
-        return $string
-    }
-    if {$text in {true false}} {
-        return $text
-    }
-    if {[regexp {^[+-]?[0-9]+(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $text]} {
-        return $text
-    }
-    error "value $text"
-}
-
-# Reads the subset of TOML the limits files use: comments, [[table]]
-# headers and key = value with strings, numbers and booleans. Returns a
-# list of table name and dict pairs, in file order.
-proc read_limits {path} {
-    if {![file isfile $path]} {
-        fail "no limits file at $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-
-    set tables {}
-    set current [dict create]
-    set table {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[([A-Za-z0-9_-]+)\]\]\s*(#.*)?$} $line -> name]} {
-            if {$table ne ""} {
-                lappend tables $table $current
-            }
-            set table $name
-            set current [dict create]
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*("[^"]*"|[^\s#]+)\s*(#.*)?$} $line -> key text]
-            || [catch {toml_value $text} value]} {
-            fail "$path:$number: cannot read '$line'"
-        }
-        if {[dict exists $current $key]} {
-            fail "$path:$number: $key given twice"
-        }
-        dict set current $key $value
-    }
-    if {$table ne ""} {
-        lappend tables $table $current
-    }
-    return $tables
-}
+source [file join $root sizing limits.tcl]
 
 proc find_corner {path name} {
-    set names {}
-    foreach {table fields} [read_limits $path] {
-        if {$table ne "corner"} {
-            continue
-        }
-        foreach key {name process temp} {
-            if {![dict exists $fields $key]} {
-                fail "$path: a corner has no $key"
-            }
-        }
-        if {![string is double -strict [dict get $fields temp]]} {
-            fail "$path: corner [dict get $fields name] has temp [dict get $fields temp]"
-        }
-        lappend names [dict get $fields name]
-        if {[dict get $fields name] eq $name} {
-            return $fields
-        }
+    if {[catch {limits::corners $path} corners]} {
+        fail $corners
     }
-    fail "unknown corner $name, $path has: [join $names {, }]"
+    if {![dict exists $corners $name]} {
+        fail "unknown corner $name, $path has: [join [dict keys $corners] {, }]"
+    }
+    lassign [dict get $corners $name] process vdd temp
+    return [dict create name $name process $process temp $temp]
 }
 
 # ----------------------------------------------------------------------

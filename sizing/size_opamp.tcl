@@ -29,6 +29,8 @@ namespace eval sizing {
     variable run_limit 200
 }
 
+source [file join $sizing::root sizing limits.tcl]
+
 # ----------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------
@@ -158,38 +160,8 @@ proc sizing::verdict {what corner value sense limit} {
 # name -> {process vdd temp cap res} from the [[corner]] blocks of a
 # limits file, cap and res nominal where the block names none
 proc sizing::corners {path} {
-    if {![file readable $path]} {
-        error "sizing: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set corners [dict create]
-    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
-        set start [lindex $block 1]
-        set rest [string range $text [expr {$start + 1}] end]
-        set end [string first "\[\[" $rest]
-        if {$end >= 0} {
-            set rest [string range $rest 0 [expr {$end - 1}]]
-        }
-        set fields [dict create]
-        foreach line [split $rest \n] {
-            if {[regexp {^\s*(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
-                dict set fields $key $value
-            }
-        }
-        foreach key {name process vdd temp} {
-            if {![dict exists $fields $key]} {
-                error "sizing: a corner in $path has no $key"
-            }
-        }
-        set cap [expr {[dict exists $fields cap] ? [dict get $fields cap] : "nominal"}]
-        set res [expr {[dict exists $fields res] ? [dict get $fields res] : "nominal"}]
-        dict set corners [dict get $fields name] \
-            [list [dict get $fields process] [dict get $fields vdd] [dict get $fields temp] $cap $res]
-    }
-    if {![dict size $corners]} {
-        error "sizing: $path holds no corner"
+    if {[catch {limits::corners $path} corners]} {
+        error "sizing: $corners"
     }
     return $corners
 }
@@ -353,9 +325,19 @@ proc sizing::size {corners} {
 # Sizes file
 # ----------------------------------------------------------------------
 
+# Fingers of a device of the given total width. A side of the
+# common-centroid pair holds its fingers in pairs.
+proc sizing::fingers {name width} {
+    variable finger_limit
+    set count [expr {max(1, int(ceil($width / $finger_limit - 1e-9)))}]
+    if {$name eq "pair" && $count % 2} {
+        incr count
+    }
+    return $count
+}
+
 # Width, length and finger count of every device, and the Cc array
 proc sizing::sizes_text {result units} {
-    variable finger_limit
     set lengths [dict create pcas 2 ncas 2]
     dict for {name spec} [devices] {
         dict set lengths $name [lindex [dict get $::design::groups [lindex $spec 0]] 2]
@@ -367,17 +349,35 @@ proc sizing::sizes_text {result units} {
             [expr {[dict get $c top] * 1e6}] [expr {[dict get $c output] * 1e6}] $units] \
         "* W is the finger width and NF the finger count, um"]
     dict for {name width} [dict get $result widths] {
-        set fingers [expr {max(1, int(ceil($width / $finger_limit - 1e-9)))}]
-        if {$name eq "pair" && $fingers % 2} {
-            # a side of a common-centroid row holds its fingers in pairs
-            incr fingers
-        }
+        set fingers [fingers $name $width]
         set finger [expr {round($width / $fingers / 0.01) * 0.01}]
         lappend lines [format ".param %-18s = %7.2f  %-18s = %5g  %-18s = %3d" \
             w_$name $finger l_$name [dict get $lengths $name] nf_$name $fingers]
     }
     lappend lines [format ".param %-18s = %7.2f  %-18s = %5d" w_cc $::design::cc_unit n_cc $units]
     return [join $lines \n]\n
+}
+
+# Branch currents and Cc units that a sizes file records in its header,
+# as {currents units}
+proc sizing::committed {path} {
+    if {![file readable $path]} {
+        error "sizing: cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set currents $::design::currents
+    foreach key {leg stack tail top output} {
+        if {![regexp "$key (\\S+) uA" $text -> value]} {
+            error "sizing: $path names no $key current"
+        }
+        dict set currents $key [expr {$value * 1e-6}]
+    }
+    if {![regexp {Cc (\d+) units} $text -> units]} {
+        error "sizing: $path names no Cc"
+    }
+    return [list $currents $units]
 }
 
 # ----------------------------------------------------------------------
@@ -417,11 +417,7 @@ proc sizing::offset_sigma {result corner per} {
         lassign [dict get $::design::groups $group] device - length
         set width [dict get $widths $name]
         if {$per eq "instance"} {
-            set fingers [expr {max(1, int(ceil($width / $sizing::finger_limit - 1e-9)))}]
-            if {$name eq "pair" && $fingers % 2} {
-                incr fingers
-            }
-            set width [expr {$width / $fingers}]
+            set width [expr {$width / [fingers $name $width]}]
         }
         set sigma [expr {[mismatch_coefficient $device] / sqrt($width * $length)}]
         set gain [expr {[dict get $points $name gm_id] * $current / $gm_pair}]
@@ -517,6 +513,23 @@ proc sizing::candidate_netlist {result units folder} {
     return [file join $folder opamp.spice]
 }
 
+# Figure, sense and limit of each confirmation: the design's settling and
+# margin targets, and the swing, PSRR and gain rows of the limits file
+proc sizing::confirm_limits {} {
+    variable root
+    set limits [list settling_ns max [expr {$::design::settling_target * 1e9}] \
+        phase_margin_deg min $::design::margin_target]
+    set path [file join $root signoff opamp.limits.toml]
+    foreach row {swing_high swing_low psrr_10k dc_gain} {
+        if {[catch {limits::row $path $row} fields]} {
+            error "sizing: $fields"
+        }
+        set sense [expr {[dict exists $fields min] ? "min" : "max"}]
+        lappend limits [lindex [split [dict get $fields figure] .] 1] $sense [dict get $fields $sense]
+    }
+    return $limits
+}
+
 # ngspice figures of a candidate at every corner: corner -> figures, and
 # the reason it fails a target or ""
 proc sizing::confirm {result units corners folder} {
@@ -530,15 +543,12 @@ proc sizing::confirm {result units corners folder} {
             set found [dict merge $found [simulate $bench $netlist $corner $spec $folder]]
         }
         dict set figures $corner $found
-        foreach {name sense limit} [list settling_ns max [expr {$::design::settling_target * 1e9}] \
-                phase_margin_deg min $::design::margin_target headroom_high_mv max 250 headroom_low_mv max 250 \
-                psrr_10k_db min 60 dc_gain_db min 70] {
+        foreach {name sense limit} [confirm_limits] {
             if {![dict exists $found $name]} {
                 error "sizing: ngspice printed no $name at $corner"
             }
-            set value [dict get $found $name]
-            if {($sense eq "max" && $value > $limit) || ($sense eq "min" && $value < $limit)} {
-                set reason [format "%s %s %.4g in ngspice" $corner $name $value]
+            set reason [verdict "$name in ngspice" $corner [dict get $found $name] $sense $limit]
+            if {$reason ne ""} {
                 break
             }
         }

@@ -13,25 +13,6 @@ namespace eval studies {
     variable folder [file join $sizing::root build studies]
 }
 
-# Branch currents and Cc units that the committed sizes file records
-proc studies::committed {} {
-    variable root
-    set handle [open [file join $root netlist opamp_sizes.spice]]
-    set text [read $handle]
-    close $handle
-    set currents $::design::currents
-    foreach key {leg stack tail top output} {
-        if {![regexp "$key (\\S+) uA" $text -> value]} {
-            error "studies: netlist/opamp_sizes.spice names no $key current"
-        }
-        dict set currents $key [expr {$value * 1e-6}]
-    }
-    if {![regexp {Cc (\d+) units} $text -> units]} {
-        error "studies: netlist/opamp_sizes.spice names no Cc"
-    }
-    return [list $currents $units]
-}
-
 # A copy of the schematic with its sizes, text replaced by the given map
 proc studies::variant {name map} {
     variable root
@@ -96,7 +77,7 @@ proc studies::main {} {
     source [file join $root sizing design.tcl]
     file delete -force $folder
     set corners [sizing::corners [file join $root signoff opamp.limits.toml]]
-    lassign [committed] currents units
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents units
     set ::design::currents $currents
     set result [sizing::size $corners]
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]

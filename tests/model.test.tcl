@@ -7,41 +7,20 @@ namespace eval tests {}
 source [file join $tests::root sizing size_opamp.tcl]
 source [file join $tests::root sizing design.tcl]
 
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
 # One node, 100 kOhm and 1 pF, driven through its own conductance
 proc tests::single_pole {} {
     return [dict create nodes {out} g [dict create out 1e-5] c [dict create out 1e-12] \
         gm {} input [dict create out 1e-5]]
 }
 
-# ----------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------
-
 # Branch currents and Cc units of the committed sizes, from its header
-proc tests::committed_currents {} {
-    set header [committed_header]
-    set currents $::design::currents
-    foreach key {leg stack tail top output} {
-        if {![regexp "$key (\\S+) uA" $header -> value]} {
-            error "netlist/opamp_sizes.spice names no $key current"
-        }
-        dict set currents $key [expr {$value * 1e-6}]
-    }
-    return $currents
-}
-
-proc tests::committed_units {} {
+proc tests::committed {} {
     variable root
-    set text [fileutil::cat [file join $root netlist opamp_sizes.spice]]
-    if {![regexp {n_cc\s+=\s+(\d+)} $text -> units]} {
-        error "netlist/opamp_sizes.spice has no n_cc"
-    }
-    return $units
-}
-
-proc tests::committed_header {} {
-    variable root
-    return [join [lrange [split [fileutil::cat [file join $root netlist opamp_sizes.spice]] \n] 0 3] \n]
+    return [sizing::committed [file join $root netlist opamp_sizes.spice]]
 }
 
 # ----------------------------------------------------------------------
@@ -90,8 +69,7 @@ tests::test model_slewing_shifts_the_response {
 tests::test model_phase_margin_against_ngspice {
     variable root
     set corners [sizing_corners]
-    set units [committed_units]
-    set currents [committed_currents]
+    lassign [committed] currents units
     set kept $::design::currents
     set ::design::currents $currents
     try {
@@ -113,8 +91,9 @@ tests::test model_phase_margin_against_ngspice {
 
 tests::test model_search_picks_lower_current_in_both_orders {
     set corners [sizing_corners]
-    set low [list [committed_currents] [committed_units]]
-    set high [list [dict replace [committed_currents] output 48e-6] [committed_units]]
+    set low [committed]
+    lassign $low currents units
+    set high [list [dict replace $currents output 48e-6] $units]
     foreach order [list [list $low $high] [list $high $low]] {
         lassign [sizing::pick $order $corners] picked
         check {$picked eq $low} "picked [lindex $picked 0]"

@@ -227,7 +227,9 @@ tests::test tables_refuses_missing_limits_file {
     variable root
     set tree [fresh_dir tables_no_limits]
     file mkdir [file join $tree sizing]
-    file copy [file join $root sizing characterise.tcl] [file join $tree sizing]
+    foreach script {characterise.tcl limits.tcl} {
+        file copy [file join $root sizing $script] [file join $tree sizing]
+    }
     refused_table {nfet tt 1} -script [file join $tree sizing characterise.tcl] \
         "no limits file" opamp.limits.toml
 }
@@ -236,7 +238,9 @@ tests::test tables_refuses_unreadable_limits_line {
     variable root
     set tree [fresh_dir tables_bad_limits]
     file mkdir [file join $tree sizing] [file join $tree signoff]
-    file copy [file join $root sizing characterise.tcl] [file join $tree sizing]
+    foreach script {characterise.tcl limits.tcl} {
+        file copy [file join $root sizing $script] [file join $tree sizing]
+    }
     set text [fileutil::cat [file join $root signoff opamp.limits.toml]]
     set text [string map {"vdd     = 3.3" "vdd     = \[3.3, 3.0\]"} $text]
     fileutil::writeFile [file join $tree signoff opamp.limits.toml] $text
