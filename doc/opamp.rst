@@ -288,6 +288,6 @@ Test                                      What it covers
 
 The layout is not drawn, so no row is signed off on an extracted netlist, and every row stands
 in ``signoff/pending``. Neither halved-capacitor fault is caught (section 5), and both stand in
-``signoff/pending`` under their ``opamp:faults:`` keys. The bias mirrors have up to six outputs of different ratios, which
-``locant::mirror`` (one reference and one output) cannot draw as one cell, so in this schematic
-they are kit transistors and not subcircuits of the mirror form.
+``signoff/pending`` under their ``opamp:faults:`` keys. The bias mirrors have up to six outputs
+of different ratios, which ``locant::mirror`` (one reference and one output) cannot draw as one
+cell, so in this schematic they are kit transistors and not subcircuits of the mirror form.

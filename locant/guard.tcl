@@ -163,9 +163,10 @@ proc locant::tap_ring {type w l inner width port index} {
 }
 
 # An instance of name, whose own lower left corner is corner, placed with
-# that corner at x, y, and each of its ports labelled again in the open cell on a copy of the port's shape. A
-# port whose name the open cell already has is joined through the wells
-# and substrate, not brought up twice.
+# that corner at x, y, and each of its ports labelled again in the open
+# cell on a copy of the port's shape. A port whose name the open cell
+# already has is joined through the wells and substrate, not brought up
+# twice.
 proc locant::place_cell {name corner x y index} {
     set grid [rule grid]
     lassign $corner x1 y1

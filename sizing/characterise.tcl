@@ -23,6 +23,7 @@ proc fail {message} {
 # ----------------------------------------------------------------------
 
 source [file join $root sizing limits.tcl]
+source [file join $root sizing ngspice.tcl]
 
 proc find_corner {path name} {
     if {[catch {limits::corners $path} corners]} {
@@ -115,25 +116,12 @@ set deck [list \
     ".endc" \
     ".end"]
 
-set handle [open [file join $run_dir run.sp] w]
-puts $handle [join $deck \n]
-close $handle
-set handle [open [file join $run_dir .spiceinit] w]
-puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10"
-close $handle
-
 # ----------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------
 
-if {[catch {exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $run_dir}]} {
-    fail "ngspice failed, see [file join $run_dir run.log]"
-}
-set handle [open [file join $run_dir run.log]]
-set log [read $handle]
-close $handle
-if {[regexp -line {^.*(Error|error:).*$} $log line]} {
-    fail "ngspice reported '[string trim $line]' in [file join $run_dir run.log]"
+if {[catch {ngspice::run $run_dir [join $deck \n]} message]} {
+    fail "$message, see [file join $run_dir run.log]"
 }
 
 # ----------------------------------------------------------------------

@@ -120,15 +120,21 @@ proc model::system {network s} {
     return [list $matrix $rhs]
 }
 
-# Transfer from the input to node out at complex frequency s
-proc model::transfer {network out s} {
+# Determinants of the system with the column of node out replaced by the
+# right-hand side, and of the system itself (Cramer's rule)
+proc model::cramer {network out s} {
     lassign [system $network $s] matrix rhs
     set column [lsearch -exact [dict get $network nodes] $out]
-    set numerator $matrix
+    set replaced $matrix
     for {set i 0} {$i < [llength $matrix]} {incr i} {
-        lset numerator $i $column [lindex $rhs $i]
+        lset replaced $i $column [lindex $rhs $i]
     }
-    return [div [det $numerator] [det $matrix]]
+    return [list [det $replaced] [det $matrix]]
+}
+
+# Transfer from the input to node out at complex frequency s
+proc model::transfer {network out s} {
+    return [div {*}[cramer $network $out $s]]
 }
 
 # Coefficients (lowest power first) of numerator and denominator of the
@@ -136,19 +142,14 @@ proc model::transfer {network out s} {
 proc model::polynomials {network out omega} {
     set count [llength [dict get $network nodes]]
     set points [expr {2 * $count + 2}]
-    set column [lsearch -exact [dict get $network nodes] $out]
     set numerator_samples {}
     set denominator_samples {}
     for {set k 0} {$k < $points} {incr k} {
         set angle [expr {2 * acos(-1) * $k / $points}]
         set s [list [expr {$omega * cos($angle)}] [expr {$omega * sin($angle)}]]
-        lassign [system $network $s] matrix rhs
-        set replaced $matrix
-        for {set i 0} {$i < $count} {incr i} {
-            lset replaced $i $column [lindex $rhs $i]
-        }
-        lappend numerator_samples [det $replaced]
-        lappend denominator_samples [det $matrix]
+        lassign [cramer $network $out $s] numerator denominator
+        lappend numerator_samples $numerator
+        lappend denominator_samples $denominator
     }
     set result {}
     foreach samples [list $numerator_samples $denominator_samples] {
@@ -309,8 +310,8 @@ proc model::settling {terms height ideal band stop grid {rate ""}} {
 # ----------------------------------------------------------------------
 
 # Phase margin of the loop gain (the transfer times beta), degrees, and
-# the crossover frequency in Hz. The phase is followed up from the lowest
-# frequency, so it needs no unwrapping.
+# the crossover frequency in Hz. The phase is unwrapped point by point
+# up from the lowest frequency.
 proc model::phase_margin {network out beta {low 1.0} {high 1e10}} {
     set previous ""
     set turn 0.0

@@ -53,12 +53,16 @@ proc op::devices {netlist} {
     return $found
 }
 
+# ngspice vector of a device's operating point
+proc op::vector {path model} {
+    return "@m.x1.$path.m$model"
+}
+
 proc op::run_corner {corner spec devices} {
     variable root
     set printing {}
     foreach device $devices {
-        lassign $device path model
-        set vector "@m.x1.$path.m$model"
+        set vector [vector {*}$device]
         foreach value {id vds vgs vdsat vth} {
             lappend printing "print $vector\[$value\]"
         }
@@ -125,7 +129,7 @@ proc op::main {report} {
         lappend out [format "  %-14s %-10s %10s %9s %9s %9s" device region id_ua vds vdsat margin]
         foreach device $devices {
             lassign $device path model
-            set vector "@m.x1.$path.m$model"
+            set vector [vector $path $model]
             set op [dict create]
             foreach value {id vds vgs vdsat vth} {
                 set key [string tolower "$vector\[$value\]"]

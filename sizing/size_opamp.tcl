@@ -30,6 +30,7 @@ namespace eval sizing {
 }
 
 source [file join $sizing::root sizing limits.tcl]
+source [file join $sizing::root sizing ngspice.tcl]
 
 # ----------------------------------------------------------------------
 # Tables
@@ -469,7 +470,6 @@ proc sizing::simulate {bench netlist corner spec folder {extra {}}} {
     incr runs
     set dir [file join $folder $bench.$corner]
     file delete -force $dir
-    file mkdir $dir
     set handle [open [file join $root bench $bench.sp]]
     set body {}
     foreach line [lrange [split [read $handle] \n] 1 end] {
@@ -480,20 +480,8 @@ proc sizing::simulate {bench netlist corner spec folder {extra {}}} {
     }
     close $handle
     set deck [join [list "* $bench at $corner" [corner_header $spec] ".include $netlist" {*}$body] \n]
-    set handle [open [file join $dir run.sp] w]
-    puts $handle $deck
-    close $handle
-    set handle [open [file join $dir .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=8"
-    close $handle
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} message]} {
-        error "sizing: ngspice failed in $dir: $message"
-    }
-    set handle [open [file join $dir run.log]]
-    set log [read $handle]
-    close $handle
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
-        error "sizing: ngspice in $dir: $line"
+    if {[catch {ngspice::run $dir $deck} log]} {
+        error "sizing: $log"
     }
     set values [dict create]
     foreach {- name value} [regexp -all -inline -line {^\s*(\S+)\s+=\s+(\S+)\s*$} $log] {
@@ -559,6 +547,31 @@ proc sizing::confirm {result units corners folder} {
     return [list $figures $reason]
 }
 
+# Confirmation of one candidate that the model passes, for the search:
+# its ngspice figures and the reason it fails or "", with a line printed.
+# It refuses to start when its runs could pass the run limit.
+proc sizing::confirm_candidate {corners folder candidate evaluation} {
+    variable runs
+    variable run_limit
+    variable tried
+    if {$runs + 20 > $run_limit} {
+        error "sizing: the next confirmation would pass $run_limit ngspice runs"
+    }
+    lassign $candidate currents units
+    set kept $::design::currents
+    set ::design::currents $currents
+    try {
+        lassign [confirm [dict get $evaluation result] $units $corners \
+            [file join $folder candidate[incr tried]]] figures reason
+    } finally {
+        set ::design::currents $kept
+    }
+    puts [format "candidate %d: tail %.1f uA, output %.1f uA, %d units, %.1f uA: %s" $tried \
+        [expr {[dict get $currents tail] * 1e6}] [expr {[dict get $currents output] * 1e6}] $units \
+        [expr {[quiescent $currents] * 1e6}] [expr {$reason eq "" ? "confirmed" : $reason}]]
+    return [list $figures $reason]
+}
+
 # ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
@@ -566,7 +579,6 @@ proc sizing::confirm {result units corners folder} {
 proc sizing::main {arguments} {
     variable root
     variable runs
-    variable run_limit
     source [file join $root sizing design.tcl]
     set out [expr {[llength $arguments] ? [lindex $arguments 0] : [file join $root netlist opamp_sizes.spice]}]
     set corners [corners [file join $root signoff opamp.limits.toml]]
@@ -574,33 +586,9 @@ proc sizing::main {arguments} {
     file delete -force $folder
 
     # lowest current first: the model screens, ngspice confirms
-    set evaluations 0
-    set chosen ""
-    set tried 0
-    foreach candidate [candidates] {
-        incr evaluations
-        set evaluation [evaluate $candidate $corners]
-        if {[dict get $evaluation reason] ne ""} {
-            continue
-        }
-        if {$runs + 20 > $run_limit} {
-            error "sizing: the next confirmation would pass $run_limit ngspice runs"
-        }
-        lassign $candidate currents units
-        set ::design::currents $currents
-        lassign [confirm [dict get $evaluation result] $units $corners [file join $folder candidate[incr tried]]] figures reason
-        puts [format "candidate %d: tail %.1f uA, output %.1f uA, %d units, %.1f uA: %s" $tried \
-            [expr {[dict get $currents tail] * 1e6}] [expr {[dict get $currents output] * 1e6}] $units \
-            [expr {[quiescent $currents] * 1e6}] [expr {$reason eq "" ? "confirmed" : $reason}]]
-        if {$reason eq ""} {
-            set chosen [list $candidate $evaluation $figures]
-            break
-        }
-    }
-    if {$chosen eq ""} {
-        error "sizing: no candidate of $evaluations meets the targets"
-    }
-    lassign $chosen candidate evaluation figures
+    variable tried 0
+    lassign [pick [candidates] $corners [list sizing::confirm_candidate $corners $folder]] \
+        candidate evaluation evaluations figures
     lassign $candidate currents units
     set result [dict get $evaluation result]
     set ::design::currents $currents
@@ -755,8 +743,8 @@ proc sizing::quiescent {currents} {
         + [dict get $c tail] + 2 * [dict get $c top] + [dict get $c output]}]
 }
 
-# Candidates as {currents units}, lowest quiescent current first, then
-# fewest units
+# Candidates as {currents units}, in the order of the design's lists;
+# pick orders them
 proc sizing::candidates {} {
     set list {}
     foreach leg $::design::search_leg {
@@ -774,7 +762,7 @@ proc sizing::candidates {} {
             }
         }
     }
-    return [order $list]
+    return $list
 }
 
 proc sizing::order {candidates} {
@@ -842,16 +830,27 @@ proc sizing::corner_order {a b} {
     return [expr {$ra - $rb}]
 }
 
-# The first candidate, in order, that meets every target at every corner,
-# as {candidate evaluation evaluations}
-proc sizing::pick {candidates corners} {
+# The first candidate, in order of quiescent current, that meets every
+# target at every corner in the model and that confirm, when given,
+# confirms. confirm is called with the candidate and its evaluation and
+# returns {figures reason}, reason "" for a pass. Returns {candidate
+# evaluation evaluations figures}.
+proc sizing::pick {candidates corners {confirm ""}} {
     set count 0
     foreach candidate [order $candidates] {
         incr count
         set evaluation [evaluate $candidate $corners]
-        if {[dict get $evaluation reason] eq ""} {
-            return [list $candidate $evaluation $count]
+        if {[dict get $evaluation reason] ne ""} {
+            continue
         }
+        set figures {}
+        if {$confirm ne ""} {
+            lassign [{*}$confirm $candidate $evaluation] figures reason
+            if {$reason ne ""} {
+                continue
+            }
+        }
+        return [list $candidate $evaluation $count $figures]
     }
     error "sizing: no candidate of $count meets the targets"
 }

@@ -141,8 +141,12 @@ proc studies::main {} {
         [list "" "The schematic keeps cascoded Miller compensation to ``fold_out``, which is referred" \
         "to VSS and leaves the mirror branch without a capacitor."]]
 
-    # halved Cc
-    set halved [variant halved [list "m={n_cc}" "m={n_cc/2}"]]
+    # halved Cc, by the patch of the sign-off faults
+    set halved [variant halved {}]
+    set patch [file join $root tests faults compensation_halved.patch]
+    if {[catch {exec patch --quiet -d [file dirname $halved] -p2 -i $patch} message]} {
+        error "studies: $patch does not apply: $message"
+    }
     set rows {}
     set least {}
     dict for {corner spec} $corners {

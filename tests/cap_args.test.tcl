@@ -4,19 +4,8 @@
 
 namespace eval tests {}
 
-proc tests::refused_cap {arguments args} {
-    set before [lsort [cellname list allcells]]
-    refused [list locant::cap_array {*}$arguments] {*}$args
-    set after [lsort [cellname list allcells]]
-    check {$before eq $after} "cell list changed: [lindex $after end]"
-}
-
-proc tests::accepted_cap {arguments} {
-    set name [locant::cap_array {*}$arguments]
-    set errors [locant::drc_errors $name]
-    locant::discard $name
-    check {$errors eq ""} "DRC errors in $name: $errors"
-}
+interp alias {} tests::refused_cap {} tests::refused_call locant::cap_array
+interp alias {} tests::accepted_cap {} tests::accepted_call locant::cap_array
 
 # ----------------------------------------------------------------------
 # Unit size, just past and at
@@ -136,16 +125,5 @@ tests::test cap_refuses_existing_cell {
 }
 
 tests::test cap_drawing_failure_leaves_no_cell {
-    set before [lsort [cellname list allcells]]
-    rename ::locant::cap_grid ::locant::cap_grid_kept
-    proc ::locant::cap_grid {args} {
-        paint m3 0 0 1000 1000
-        error "planted failure in the unit grid"
-    }
-    set code [catch {locant::cap_array -assign {A 2 B 2} -name t_cap_broken} message]
-    rename ::locant::cap_grid {}
-    rename ::locant::cap_grid_kept ::locant::cap_grid
-    set after [lsort [cellname list allcells]]
-    check {$code == 1 && [string match "*planted failure*" $message]} "no failure: $message"
-    check {$before eq $after} "cells left behind: $after"
+    drawing_failure_leaves_no_cell port m3 {locant::cap_array -assign {A 2 B 2} -name t_cap_broken}
 }

@@ -16,13 +16,7 @@ proc tests::drawn_units {cell} {
     return [centroid::read_cap_ext [cell_ext $cell [built_cell $cell]]]
 }
 
-proc tests::unit_counts {units} {
-    set counts [dict create]
-    foreach unit $units {
-        dict incr counts [centroid::cap_role $unit]
-    }
-    return $counts
-}
+interp alias {} tests::unit_counts {} tests::count_roles centroid::cap_role {}
 
 proc tests::all_centred {units} {
     set off {}

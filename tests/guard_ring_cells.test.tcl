@@ -6,17 +6,23 @@ namespace eval tests {}
 
 source [file join $tests::root layout cells.tcl]
 
-# Rings a cell needs, as make check-guard passes them
+# Rings a cell needs, read from the command that make check-guard runs
+# for the cell's inner type, so the tests run the rings that the target
+# passes
 proc tests::guard_ring_cell_rings {cell} {
     global test_cells
-    set options [lrange [dict get $test_cells $cell] 1 end]
-    if {[dict get $options -inner] eq "p"} {
-        return {ntap:TAP ptap:SUB moat:MOAT}
+    variable root
+    set inner [dict get [lrange [dict get $test_cells $cell] 1 end] -inner]
+    lassign [run_command make -s -n --no-print-directory -C $root check-guard CELL=$cell INNER=$inner] code output
+    if {$code} {
+        error "make -n check-guard CELL=$cell INNER=$inner failed: $output"
     }
-    if {[dict get $options -moat] eq "dnwell"} {
-        return {ptap:TAP dnwell:MOAT}
+    set words [regexp -all -inline {\S+} [lsearch -inline -regexp [split $output \n] {checks/guard_ring\.py}]]
+    set at [lsearch -exact $words ${cell}_core]
+    if {$at < 0 || $at == [llength $words] - 1} {
+        error "make check-guard CELL=$cell INNER=$inner runs no guard_ring.py with rings on ${cell}_core: $output"
     }
-    return {ptap:TAP moat:MOAT}
+    return [lrange $words $at+1 end]
 }
 
 proc tests::guard_ring_cell_gds {cell} {
@@ -87,6 +93,27 @@ foreach {cell call} $test_cells {
     tests::test guard_ring_cell_[string range $cell 5 end]_passes [string map [list CELL $cell] {
         guard_ring_cell_expect [guard_ring_cell_gds CELL] CELL {}
     }]
+}
+
+# The rings that each kind of cell must have: round PMOS the well tie,
+# the substrate ring and the moat; round NMOS the tap ring and the
+# n-well moat or the deep n-well with its n-well ring.
+tests::test guard_ring_cell_make_passes_the_rings_of_its_type {
+    global test_cells
+    set wrong {}
+    foreach {cell call} $test_cells {
+        if {![string match ring_* $cell]} {
+            continue
+        }
+        set options [lrange $call 1 end]
+        set expected [expr {[dict get $options -inner] eq "p" ? {ntap:TAP ptap:SUB moat:MOAT}
+            : [dict get $options -moat] eq "dnwell" ? {ptap:TAP dnwell:MOAT} : {ptap:TAP moat:MOAT}}]
+        set rings [guard_ring_cell_rings $cell]
+        if {$rings ne $expected} {
+            lappend wrong "$cell: $rings, expected $expected"
+        }
+    }
+    check {$wrong eq ""} [join $wrong "; "]
 }
 
 tests::test guard_ring_cell_nwell_small_as_nmos_fails {

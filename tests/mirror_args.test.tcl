@@ -4,21 +4,8 @@
 
 namespace eval tests {}
 
-# A refused call names the argument, the value and the range, and leaves
-# the cell list as it was.
-proc tests::refused_mirror {arguments args} {
-    set before [lsort [cellname list allcells]]
-    refused [list locant::mirror {*}$arguments] {*}$args
-    set after [lsort [cellname list allcells]]
-    check {$before eq $after} "cell list changed: [lindex $after end]"
-}
-
-proc tests::accepted_mirror {arguments} {
-    set name [locant::mirror {*}$arguments]
-    set errors [locant::drc_errors $name]
-    locant::discard $name
-    check {$errors eq ""} "DRC errors in $name: $errors"
-}
+interp alias {} tests::refused_mirror {} tests::refused_call locant::mirror
+interp alias {} tests::accepted_mirror {} tests::accepted_call locant::mirror
 
 # ----------------------------------------------------------------------
 # Limits, just past and at
@@ -151,16 +138,5 @@ tests::test mirror_accepts_odd_grid_steps {
 }
 
 tests::test mirror_drawing_failure_leaves_no_cell {
-    set before [lsort [cellname list allcells]]
-    rename ::locant::draw_row ::locant::draw_row_kept
-    proc ::locant::draw_row {args} {
-        paint m1 0 0 1000 1000
-        error "planted failure in the row engine"
-    }
-    set code [catch {locant::mirror -name t_broken} message]
-    rename ::locant::draw_row {}
-    rename ::locant::draw_row_kept ::locant::draw_row
-    set after [lsort [cellname list allcells]]
-    check {$code == 1 && [string match "*planted failure*" $message]} "no failure: $message"
-    check {$before eq $after} "cells left behind: $after"
+    drawing_failure_leaves_no_cell draw_row m1 {locant::mirror -name t_broken}
 }

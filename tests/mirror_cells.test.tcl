@@ -4,13 +4,7 @@
 
 namespace eval tests {}
 
-proc tests::count_roles {devices} {
-    set counts [dict create reference 0 output 0 dummy 0]
-    foreach device $devices {
-        dict incr counts [centroid::mirror_role $device]
-    }
-    return $counts
-}
+interp alias {} tests::mirror_roles {} tests::count_roles centroid::mirror_role {reference output dummy}
 
 source [file join $tests::root layout cells.tcl]
 
@@ -34,7 +28,7 @@ foreach {cell call} $test_cells {
     }]
 
     tests::test ${cell}_finger_counts [string map [list CELL $cell FINGERS $fingers MULT $mult] {
-        set counts [count_roles [drawn_devices CELL [built_cell CELL]]]
+        set counts [mirror_roles [drawn_devices CELL [built_cell CELL]]]
         set expected [dict create reference FINGERS output [expr {FINGERS * MULT}] dummy 2]
         check {$counts eq $expected} "counts $counts, expected $expected"
     }]
@@ -44,7 +38,7 @@ tests::test mirror_two_dummies_each_end {
     set name [locant::mirror -type p -w 2 -l 1 -fingers 4 -mult 2 -dummies 2 -name t_dummies2]
     set devices [drawn_devices $name]
     set faults [centroid::row_end_faults $devices centroid::mirror_role 2]
-    set counts [count_roles $devices]
+    set counts [mirror_roles $devices]
     locant::discard $name
     check {$faults eq ""} $faults
     check {[dict get $counts dummy] == 4} "counts $counts"
@@ -54,7 +48,7 @@ tests::test mirror_without_dummies_keeps_centroid {
     set name [locant::mirror -w 1 -fingers 2 -mult 3 -dummies 0 -name t_dummies0]
     set devices [drawn_devices $name]
     lassign [centroid::offset $devices centroid::mirror_role reference output] dx dy exact
-    set counts [count_roles $devices]
+    set counts [mirror_roles $devices]
     set errors [locant::drc_errors $name]
     locant::discard $name
     check {$exact} "output centroid off by $dx, $dy"

@@ -4,19 +4,8 @@
 
 namespace eval tests {}
 
-proc tests::refused_pair {arguments args} {
-    set before [lsort [cellname list allcells]]
-    refused [list locant::diff_pair {*}$arguments] {*}$args
-    set after [lsort [cellname list allcells]]
-    check {$before eq $after} "cell list changed: [lindex $after end]"
-}
-
-proc tests::accepted_pair {arguments} {
-    set name [locant::diff_pair {*}$arguments]
-    set errors [locant::drc_errors $name]
-    locant::discard $name
-    check {$errors eq ""} "DRC errors in $name: $errors"
-}
+interp alias {} tests::refused_pair {} tests::refused_call locant::diff_pair
+interp alias {} tests::accepted_pair {} tests::accepted_call locant::diff_pair
 
 # ----------------------------------------------------------------------
 # Limits, just past and at
@@ -134,17 +123,5 @@ tests::test pair_refuses_existing_cell {
 }
 
 tests::test pair_drawing_failure_leaves_no_cell {
-    set before [lsort [cellname list allcells]]
-    rename ::locant::pair_straps ::locant::pair_straps_kept
-    proc ::locant::pair_straps {args} {
-        paint m2 0 0 1000 1000
-        error "planted failure in the strap router"
-    }
-    set code [catch {locant::diff_pair -rows 2 -name t_pair_broken} message]
-    rename ::locant::pair_straps {}
-    rename ::locant::pair_straps_kept ::locant::pair_straps
-    set after [lsort [cellname list allcells]]
-    check {$code == 1 && [string match "*planted failure*" $message]} "no failure: $message"
-    check {$before eq $after} "cells left behind: $after"
-    check {$locant::origin eq {0 0}} "origin left at $locant::origin"
+    drawing_failure_leaves_no_cell pair_straps m2 {locant::diff_pair -rows 2 -name t_pair_broken}
 }

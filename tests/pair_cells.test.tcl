@@ -4,13 +4,7 @@
 
 namespace eval tests {}
 
-proc tests::count_pair_roles {devices} {
-    set counts [dict create A 0 B 0 dummy 0]
-    foreach device $devices {
-        dict incr counts [centroid::pair_role $device]
-    }
-    return $counts
-}
+interp alias {} tests::count_pair_roles {} tests::count_roles centroid::pair_role {A B dummy}
 
 # Devices of a pair drawn in this process, with its DRC errors, after
 # which the cell is removed

@@ -4,19 +4,8 @@
 
 namespace eval tests {}
 
-proc tests::refused_ring {arguments args} {
-    set before [lsort [cellname list allcells]]
-    refused [list locant::guard_ring {*}$arguments] {*}$args
-    set after [lsort [cellname list allcells]]
-    check {$before eq $after} "cell list changed: [lindex $after end]"
-}
-
-proc tests::accepted_ring {arguments} {
-    set name [locant::guard_ring {*}$arguments]
-    set errors [locant::drc_errors $name]
-    locant::discard $name
-    check {$errors eq ""} "DRC errors in $name: $errors"
-}
+interp alias {} tests::refused_ring {} tests::refused_call locant::guard_ring
+interp alias {} tests::accepted_ring {} tests::accepted_call locant::guard_ring
 
 # A small NMOS mirror to put in a ring, 6.63 x 4.49 um
 proc tests::ring_content {} {
@@ -153,17 +142,5 @@ tests::test ring_refuses_existing_cell {
 }
 
 tests::test ring_drawing_failure_leaves_no_cell {
-    set before [lsort [cellname list allcells]]
-    rename ::locant::tap_ring ::locant::tap_ring_kept
-    proc ::locant::tap_ring {args} {
-        paint m2 0 0 1000 1000
-        error "planted failure in the tap ring"
-    }
-    set code [catch {locant::guard_ring -w 5 -l 5 -name t_ring_broken} message]
-    rename ::locant::tap_ring {}
-    rename ::locant::tap_ring_kept ::locant::tap_ring
-    set after [lsort [cellname list allcells]]
-    check {$code == 1 && [string match "*planted failure*" $message]} "no failure: $message"
-    check {$before eq $after} "cells left behind: $after"
-    check {$locant::origin eq {0 0}} "origin left at $locant::origin"
+    drawing_failure_leaves_no_cell tap_ring m2 {locant::guard_ring -w 5 -l 5 -name t_ring_broken}
 }

@@ -9,6 +9,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root locant]
 source [file join $root checks centroid.tcl]
+source [file join $root sizing ngspice.tcl]
 source [file join $root tests spice.tcl]
 source [file join $root tests cells.tcl]
 

@@ -20,21 +20,11 @@ proc tests::bench_deck {bench corner vdd temp netlists} {
     return [join [concat $lines $body] \n]
 }
 
-# Runs a deck in its own folder with one thread. Returns a dict of the
-# figures printed as "name = number"; any ngspice error fails.
+# Runs a deck in its own folder through the sizing scripts' runner.
+# Returns a dict of the figures printed as "name = number"; any ngspice
+# error fails.
 proc tests::run_deck {dir deck} {
-    file mkdir $dir
-    fileutil::writeFile [file join $dir .spiceinit] \
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
-    fileutil::writeFile [file join $dir run.sp] $deck\n
-    set code [catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} message]
-    set log [fileutil::cat [file join $dir run.log]]
-    if {$code} {
-        error "ngspice failed in $dir: $message"
-    }
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
-        error "ngspice reported in $dir: $line"
-    }
+    set log [ngspice::run $dir $deck]
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         if {![string is double -strict $value]} {

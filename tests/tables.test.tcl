@@ -227,7 +227,7 @@ tests::test tables_refuses_missing_limits_file {
     variable root
     set tree [fresh_dir tables_no_limits]
     file mkdir [file join $tree sizing]
-    foreach script {characterise.tcl limits.tcl} {
+    foreach script {characterise.tcl limits.tcl ngspice.tcl} {
         file copy [file join $root sizing $script] [file join $tree sizing]
     }
     refused_table {nfet tt 1} -script [file join $tree sizing characterise.tcl] \
@@ -238,7 +238,7 @@ tests::test tables_refuses_unreadable_limits_line {
     variable root
     set tree [fresh_dir tables_bad_limits]
     file mkdir [file join $tree sizing] [file join $tree signoff]
-    foreach script {characterise.tcl limits.tcl} {
+    foreach script {characterise.tcl limits.tcl ngspice.tcl} {
         file copy [file join $root sizing $script] [file join $tree sizing]
     }
     set text [fileutil::cat [file join $root signoff opamp.limits.toml]]

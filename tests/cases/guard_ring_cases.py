@@ -7,21 +7,9 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell":  (64, 20),
-    "dnwell": (64, 18),
-    "diff":   (65, 20),
-    "tap":    (65, 44),
-    "poly":   (66, 20),
-    "licon":  (66, 44),
-    "li":     (67, 20),
-    "mcon":   (67, 44),
-    "met1":   (68, 20),
-    "via":    (68, 44),
-    "met2":   (69, 20),
-    "nsdm":   (93, 44),
-    "psdm":   (94, 20),
-}
+# no __pycache__ under tests/cases
+sys.dont_write_bytecode = True
+from sky130_layers import LAYERS
 
 TAP_WIDTH  = 0.41
 RING_GAP   = 0.5
