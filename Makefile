@@ -67,7 +67,8 @@ TABLES        = $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),\
 tables: $(TABLES)
 
 define table_rule
-$(call table_file,$(1),$(2),$(3)): sizing/characterise.tcl signoff/opamp.limits.toml | kit
+$(call table_file,$(1),$(2),$(3)): sizing/characterise.tcl sizing/limits.tcl sizing/ngspice.tcl \
+  signoff/opamp.limits.toml | kit
 	@tclsh sizing/characterise.tcl $(1) $(2) $(3) $$@
 endef
 

@@ -61,8 +61,8 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - The two ``[[fault]]`` entries of ``signoff/opamp.toml`` and ``doc/studies/halved_cc.rst``.
        The search stopped at the swing row with 83 degrees of margin or more, and with ``Cc``
        halved the least margin is 56.5 degrees (``ff_cold``, study on the tree of commit
-       61df059), so neither fault is caught. Both
-       stand under ``opamp:faults:`` rows with this analysis.
+       33726fb), so neither fault is caught. Both stand under ``opamp:faults:`` rows with this
+       analysis.
    * - 6
      - A ``[[fault]]`` without ``build`` leaves the copied GDS unpatched, so the guard-ring rule
        passes.

@@ -219,7 +219,7 @@ all fingers of an instance, which overstates the spread (section 5).
 
 The three studies of the plan are kept in ``doc/studies/`` and written by ``make studies``
 (``sizing/studies.tcl``), each with the commit it ran on. Their findings, from the run on the
-tree of commit 61df059, are summarised below.
+tree of commit 33726fb, are summarised below.
 
 =================  =============================================================================
 Study              Finding
