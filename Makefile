@@ -41,16 +41,16 @@ build/gds/%.gds: $(SOURCES) | kit
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
-$(MIRRORS:%=build/netlist/%.spice) &: netlist/primitives/mirrors.tcl
+$(MIRRORS:%=build/netlist/%.spice) &: netlist/primitives/mirrors.tcl netlist/primitives/write.tcl
 	tclsh netlist/primitives/mirrors.tcl build/netlist
 
-$(PAIRS:%=build/netlist/%.spice) &: netlist/primitives/pairs.tcl
+$(PAIRS:%=build/netlist/%.spice) &: netlist/primitives/pairs.tcl netlist/primitives/write.tcl
 	tclsh netlist/primitives/pairs.tcl build/netlist
 
-$(RINGS:%=build/netlist/%.spice) &: netlist/primitives/rings.tcl
+$(RINGS:%=build/netlist/%.spice) &: netlist/primitives/rings.tcl netlist/primitives/write.tcl
 	tclsh netlist/primitives/rings.tcl build/netlist
 
-$(CAPS:%=build/netlist/%.spice) &: netlist/primitives/caps.tcl
+$(CAPS:%=build/netlist/%.spice) &: netlist/primitives/caps.tcl netlist/primitives/write.tcl
 	tclsh netlist/primitives/caps.tcl build/netlist
 
 # ----------------------------------------------------------------------

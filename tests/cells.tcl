@@ -4,9 +4,10 @@
 
 namespace eval tests {}
 
-proc tests::built_cell {cell} {
+# A view of a cell that make built, mag or gds
+proc tests::built_cell {cell {view mag}} {
     variable root
-    set path [file join $root build mag $cell.mag]
+    set path [file join $root build $view $cell.$view]
     if {![file exists $path]} {
         error "$path is missing; run make first"
     }

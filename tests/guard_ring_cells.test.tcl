@@ -25,15 +25,6 @@ proc tests::guard_ring_cell_rings {cell} {
     return [lrange $words $at+1 end]
 }
 
-proc tests::guard_ring_cell_gds {cell} {
-    variable root
-    set path [file join $root build gds $cell.gds]
-    if {![file exists $path]} {
-        error "$path is missing; run make first"
-    }
-    return $path
-}
-
 proc tests::guard_ring_cell_variant {cell variant {source ""}} {
     variable root
     variable guard_ring_cell_folder
@@ -41,7 +32,7 @@ proc tests::guard_ring_cell_variant {cell variant {source ""}} {
         set guard_ring_cell_folder [fresh_dir guard_ring_cells]
     }
     if {$source eq ""} {
-        set source [guard_ring_cell_gds $cell]
+        set source [built_cell $cell gds]
     }
     set stem [file rootname [file tail $source]]
     set target [file join $guard_ring_cell_folder ${stem}_$variant.gds]
@@ -91,7 +82,7 @@ foreach {cell call} $test_cells {
         continue
     }
     tests::test guard_ring_cell_[string range $cell 5 end]_passes [string map [list CELL $cell] {
-        guard_ring_cell_expect [guard_ring_cell_gds CELL] CELL {}
+        guard_ring_cell_expect [built_cell CELL gds] CELL {}
     }]
 }
 
@@ -118,18 +109,18 @@ tests::test guard_ring_cell_make_passes_the_rings_of_its_type {
 
 tests::test guard_ring_cell_nwell_small_as_nmos_fails {
     set cell ring_nwell_small
-    guard_ring_cell_expect [guard_ring_cell_gds $cell] $cell \
+    guard_ring_cell_expect [built_cell $cell gds] $cell \
         {"ptap:TAP  fail: reaches SUB, not TAP"} {ptap:TAP moat:MOAT}
 }
 
 tests::test guard_ring_cell_nwell_medium_as_pmos_fails {
     set cell ring_nwell_medium
-    guard_ring_cell_expect [guard_ring_cell_gds $cell] $cell \
+    guard_ring_cell_expect [built_cell $cell gds] $cell \
         {"ntap:TAP  fail: no closed ntap ring in its n-well encloses the instance"} {ntap:TAP moat:MOAT}
 }
 
 tests::test guard_ring_cell_missing_gds_asks_for_make {
-    refused {guard_ring_cell_gds ring_nwell_absent} "ring_nwell_absent.gds is missing" "run make first"
+    refused {built_cell ring_nwell_absent gds} "ring_nwell_absent.gds is missing" "run make first"
 }
 
 # ----------------------------------------------------------------------

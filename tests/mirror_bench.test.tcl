@@ -4,30 +4,6 @@
 
 namespace eval tests {}
 
-# Puts a resistor in series with the source of the first device whose
-# gate and one terminal are on net prefix DRAIN. Returns the new text.
-proc tests::plant_source_resistor {text drain ohms} {
-    set lines {}
-    set planted 0
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {!$planted && [string match X* [lindex $fields 0]] && [string match IN* [lindex $fields 2]]
-                && ([string match $drain* [lindex $fields 1]] || [string match $drain* [lindex $fields 3]])} {
-            set index [expr {[string match S* [lindex $fields 1]] ? 1 : 3}]
-            set node [lindex $fields $index]
-            lset fields $index planted_source
-            lappend lines [join $fields] "Rplanted planted_source $node $ohms"
-            set planted 1
-            continue
-        }
-        lappend lines $line
-    }
-    if {!$planted} {
-        error "no device with gate IN and drain $drain to plant on"
-    }
-    return [join $lines \n]
-}
-
 # A 50 Ohm resistor in one source strap of a reference finger of
 # mirror_n_medium. The finger carries 1 uA (0.5 uA/um, W = 2 um), so its
 # gate-source voltage falls by 50 uV. In weak inversion gm/Id is
@@ -43,7 +19,7 @@ tests::test mirror_bench_sees_planted_source_resistor {
     set dir [fresh_dir mirror_planted]
     set medium [lindex $netlists 1]
     set copy [file join $dir mirror_n_medium.spice]
-    fileutil::writeFile $copy [plant_source_resistor [fileutil::cat $medium] IN 50]\n
+    fileutil::writeFile $copy [plant_source_resistor [fileutil::cat $medium] IN IN 50]\n
     set planted [run_deck $dir [bench_deck mirror tt 3.3 27 [lreplace $netlists 1 1 $copy]]]
 
     check {[dict size $base] == 6 && [dict size $planted] == 6} "figures missing: $base / $planted"
@@ -56,5 +32,5 @@ tests::test mirror_bench_sees_planted_source_resistor {
 }
 
 tests::test mirror_plant_without_target_fails {
-    refused {plant_source_resistor "X0 a b c d model" IN 50} "no device"
+    refused {plant_source_resistor "X0 a b c d model" IN IN 50} "no device"
 }

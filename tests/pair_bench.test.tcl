@@ -30,36 +30,6 @@ proc tests::plant_pair_gate_source {text gate volts} {
     return [join $lines \n]
 }
 
-# Puts a resistor in series with the source, the terminal on an S net, of
-# the first device whose gate is on net prefix GATE. Returns the new text.
-proc tests::plant_pair_source_resistor {text gate ohms} {
-    set lines {}
-    set planted 0
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {!$planted && [string match X* [lindex $fields 0]] && [string match $gate* [lindex $fields 2]]} {
-            set index 0
-            if {[string match S* [lindex $fields 1]]} {
-                set index 1
-            } elseif {[string match S* [lindex $fields 3]]} {
-                set index 3
-            }
-            if {$index} {
-                set node [lindex $fields $index]
-                lset fields $index planted_source
-                lappend lines [join $fields] "Rplanted planted_source $node $ohms"
-                set planted 1
-                continue
-            }
-        }
-        lappend lines $line
-    }
-    if {!$planted} {
-        error "no device with gate $gate and a source on S to plant on"
-    }
-    return [join $lines \n]
-}
-
 proc tests::pair_schematics {} {
     variable root
     variable bench_pairs
@@ -129,7 +99,7 @@ tests::test pair_plant_without_target_fails {
     variable root
     set text [fileutil::cat [file join $root tests cases pair_dummies_only.spice]]
     refused {plant_pair_gate_source $text GA 500u} "no device"
-    refused {plant_pair_source_resistor $text GA 50} "no device"
+    refused {plant_source_resistor $text GA DA 50} "no device"
 }
 
 # ----------------------------------------------------------------------
@@ -151,7 +121,7 @@ tests::test pair_bench_sees_planted_source_resistor {
     set dir [fresh_dir pair_bench_resistor]
     set small [lindex $netlists 0]
     set copy [file join $dir pair_n_small.spice]
-    fileutil::writeFile $copy [plant_pair_source_resistor [fileutil::cat $small] GA 50]\n
+    fileutil::writeFile $copy [plant_source_resistor [fileutil::cat $small] GA DA 50]\n
     set planted [run_deck $dir [bench_deck pair tt 3.3 27 [lreplace $netlists 0 0 $copy]]]
 
     check {[dict size $base] == 12 && [dict size $planted] == 12} "figures missing: $base / $planted"

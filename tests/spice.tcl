@@ -50,3 +50,30 @@ proc tests::sizing_corners {} {
     variable root
     return [sizing::corners [file join $root signoff opamp.limits.toml]]
 }
+
+# Puts a resistor in series with the source, the terminal on an S net, of
+# the first device whose gate is on net prefix GATE and whose other
+# channel terminal is on net prefix DRAIN. Returns the new text.
+proc tests::plant_source_resistor {text gate drain ohms} {
+    set lines {}
+    set planted 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {!$planted && [string match X* [lindex $fields 0]] && [string match $gate* [lindex $fields 2]]} {
+            foreach index {1 3} other {3 1} {
+                if {[string match S* [lindex $fields $index]] && [string match $drain* [lindex $fields $other]]} {
+                    set node [lindex $fields $index]
+                    lset fields $index planted_source
+                    set line [join [list [join $fields] "Rplanted planted_source $node $ohms"] \n]
+                    set planted 1
+                    break
+                }
+            }
+        }
+        lappend lines $line
+    }
+    if {!$planted} {
+        error "no device with gate $gate, drain $drain and a source on S to plant on"
+    }
+    return [join $lines \n]
+}
