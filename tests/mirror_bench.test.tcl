@@ -13,15 +13,7 @@ namespace eval tests {}
 # and twice that.
 tests::test mirror_bench_sees_planted_source_resistor {
     set cells {mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirror_p_medium mirror_p_large}
-    set netlists [extracted $cells]
-    set base [run_deck [fresh_dir mirror_base] [bench_deck mirror tt 3.3 27 $netlists]]
-
-    set dir [fresh_dir mirror_planted]
-    set medium [lindex $netlists 1]
-    set copy [file join $dir mirror_n_medium.spice]
-    fileutil::writeFile $copy [plant_source_resistor [fileutil::cat $medium] IN IN 50]\n
-    set planted [run_deck $dir [bench_deck mirror tt 3.3 27 [lreplace $netlists 1 1 $copy]]]
-
+    lassign [planted_source_figures mirror $cells mirror_n_medium IN IN] base planted
     check {[dict size $base] == 6 && [dict size $planted] == 6} "figures missing: $base / $planted"
     set rise [expr {[dict get $planted n_medium_error_pct] - [dict get $base n_medium_error_pct]}]
     set hand [expr {29.8 * 1e-6 * 50 / 4 * 100}]

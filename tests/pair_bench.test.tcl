@@ -115,15 +115,7 @@ tests::test pair_plant_without_target_fails {
 # (gm R near 5e-4) is negligible.
 tests::test pair_bench_sees_planted_source_resistor {
     variable bench_pairs
-    set netlists [extracted $bench_pairs]
-    set base [run_deck [fresh_dir pair_bench_extracted] [bench_deck pair tt 3.3 27 $netlists]]
-
-    set dir [fresh_dir pair_bench_resistor]
-    set small [lindex $netlists 0]
-    set copy [file join $dir pair_n_small.spice]
-    fileutil::writeFile $copy [plant_source_resistor [fileutil::cat $small] GA DA 50]\n
-    set planted [run_deck $dir [bench_deck pair tt 3.3 27 [lreplace $netlists 0 0 $copy]]]
-
+    lassign [planted_source_figures pair $bench_pairs pair_n_small GA DA] base planted
     check {[dict size $base] == 12 && [dict size $planted] == 12} "figures missing: $base / $planted"
     set rise [expr {[dict get $planted n_small_signed_uv] - [dict get $base n_small_signed_uv]}]
     set hand [expr {25 * 1.16 / 2}]

@@ -77,3 +77,17 @@ proc tests::plant_source_resistor {text gate drain ohms} {
     }
     return [join $lines \n]
 }
+
+# Figures of a bench at tt on the extracted cells, and again with 50 Ohm
+# planted by plant_source_resistor in a copy of one of them, as {base
+# planted}
+proc tests::planted_source_figures {bench cells cell gate drain} {
+    set netlists [extracted $cells]
+    set base [run_deck [fresh_dir ${bench}_base] [bench_deck $bench tt 3.3 27 $netlists]]
+    set index [lsearch -exact $cells $cell]
+    set dir [fresh_dir ${bench}_planted]
+    set copy [file join $dir $cell.spice]
+    fileutil::writeFile $copy [plant_source_resistor [fileutil::cat [lindex $netlists $index]] $gate $drain 50]\n
+    set planted [run_deck $dir [bench_deck $bench tt 3.3 27 [lreplace $netlists $index $index $copy]]]
+    return [list $base $planted]
+}
