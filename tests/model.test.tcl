@@ -100,6 +100,28 @@ tests::test model_search_picks_lower_current_in_both_orders {
     }
 }
 
+# A confirmation takes up to 20 runs, so the search refuses one from 181
+# runs on and starts one at 180. The one started runs at tt alone.
+tests::test model_confirmation_run_limit {
+    set corners [sizing_corners]
+    set candidate [committed]
+    set kept_runs $::sizing::runs
+    set ::sizing::tried 0
+    try {
+        set evaluation [sizing::evaluate $candidate $corners]
+        set ::sizing::runs 181
+        refused {sizing::confirm_candidate $corners [fresh_dir model_run_limit] $candidate $evaluation} \
+            "would pass 200 ngspice runs"
+        set ::sizing::runs 180
+        set tt [dict create tt [dict get $corners tt]]
+        lassign [sizing::confirm_candidate $tt [fresh_dir model_run_limit] $candidate $evaluation] figures reason
+        set after $::sizing::runs
+    } finally {
+        set ::sizing::runs $kept_runs
+    }
+    check {$reason eq "" && $after == 184} "reason '$reason', $after runs after the confirmation"
+}
+
 tests::test model_refuses_just_past_targets {
     set fine [dict create rise 800e-9 fall 800e-9 margin 70]
     check {[sizing::refusal tt $fine] eq ""} "a fine prediction refused"
