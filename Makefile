@@ -7,12 +7,15 @@ SHELL       := /bin/bash
 
 PDK        ?= sky130A
 MAGIC       = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-MIRRORS     = mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirror_p_medium mirror_p_large
+MIRRORS     = mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirror_p_medium mirror_p_large \
+              mirror_n_multi_small mirror_p_multi_medium mirror_n_multi_large
 PAIRS       = pair_n_small pair_n_medium pair_n_large pair_p_small pair_p_medium pair_p_large
 RINGS       = ring_nwell_small ring_nwell_medium ring_nwell_large \
-              ring_dnwell_small ring_dnwell_medium ring_dnwell_large
+              ring_dnwell_small ring_dnwell_medium ring_dnwell_large \
+              ring_tap_n_small ring_tap_p_medium ring_tap_wells_large
 CAPS        = cap_small cap_medium cap_large
-CELLS       = $(MIRRORS) $(PAIRS) $(RINGS) $(CAPS)
+DEVICES     = device_n_small device_n_medium device_n_large device_p_small device_p_medium device_p_large
+CELLS       = $(MIRRORS) $(PAIRS) $(RINGS) $(CAPS) $(DEVICES)
 SOURCES     = $(wildcard locant/*.tcl) layout/build.tcl layout/cells.tcl
 
 .PHONY: all layout netlists tables sizes op studies amplifier test tests signoff clean kit check-guard
@@ -52,6 +55,9 @@ $(RINGS:%=build/netlist/%.spice) &: netlist/primitives/rings.tcl netlist/primiti
 
 $(CAPS:%=build/netlist/%.spice) &: netlist/primitives/caps.tcl netlist/primitives/write.tcl
 	tclsh netlist/primitives/caps.tcl build/netlist
+
+$(DEVICES:%=build/netlist/%.spice) &: netlist/primitives/devices.tcl netlist/primitives/write.tcl
+	tclsh netlist/primitives/devices.tcl build/netlist
 
 # ----------------------------------------------------------------------
 # gm/Id tables, one ngspice run a device, corner and length
@@ -108,7 +114,11 @@ amplifier: | kit
 
 PYTHON_EXE ?= python3
 
-ifeq ($(INNER),p)
+ifneq ($(filter ring_tap_wells_%,$(CELL)),)
+GUARD_RINGS = ptap:SUB
+else ifneq ($(filter ring_tap_%,$(CELL)),)
+GUARD_RINGS = $(if $(filter p,$(INNER)),ntap:TAP,ptap:TAP)
+else ifeq ($(INNER),p)
 GUARD_RINGS = ntap:TAP ptap:SUB moat:MOAT
 else ifneq ($(filter ring_dnwell_%,$(CELL)),)
 GUARD_RINGS = ptap:TAP dnwell:MOAT

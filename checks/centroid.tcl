@@ -64,7 +64,8 @@ proc centroid::records {path kind count what} {
     return $records
 }
 
-# Role of a device in a mirror: reference, output or dummy
+# Role of a device in a mirror: reference, output or dummy, or the
+# output's net (OUT1, OUT2 ...) in a mirror with several outputs
 proc centroid::mirror_role {device} {
     set gate [dict get $device gate]
     set terminals [dict get $device terminals]
@@ -77,7 +78,24 @@ proc centroid::mirror_role {device} {
     if {$gate eq "IN" && "OUT" in $terminals && "IN" ni $terminals} {
         return output
     }
+    set drain [lsearch -inline -not -exact $terminals S]
+    if {$gate eq "IN" && "S" in $terminals && [regexp {^OUT[1-9][0-9]*$} $drain]} {
+        return $drain
+    }
     error "centroid: device at [dict get $device x] [dict get $device y] has gate $gate and terminals $terminals"
+}
+
+# Role of a finger in a single-device cell: device or dummy
+proc centroid::device_role {device} {
+    set gate [dict get $device gate]
+    set terminals [lsort [dict get $device terminals]]
+    if {$gate eq "S" && $terminals eq {S S}} {
+        return dummy
+    }
+    if {$gate eq "G" && $terminals eq {D S}} {
+        return device
+    }
+    error "centroid: device at [dict get $device x] [dict get $device y] has gate $gate and terminals [dict get $device terminals]"
 }
 
 # Role of a device in a differential pair: A, B or dummy

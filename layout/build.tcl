@@ -8,6 +8,22 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root locant]
 
+# Draw a cell after the cells that its call names in -around or -cells
+proc draw {cell} {
+    global calls drawn
+    set call [dict get $calls $cell]
+    set arguments [lrange $call 1 end]
+    foreach option {-around -cells} {
+        if {[dict exists $arguments $option]} {
+            foreach part [dict get $arguments $option] {
+                draw $part
+            }
+        }
+    }
+    locant::[lindex $call 0] {*}$arguments -name $cell
+    lappend drawn $cell
+}
+
 if {[catch {
     package require locant
     source [file join $root layout cells.tcl]
@@ -16,17 +32,9 @@ if {[catch {
     if {![dict exists $test_cells $cell]} {
         error "build.tcl: no call for cell $cell in layout/cells.tcl"
     }
-    set call [dict get $test_cells $cell]
-    set arguments [lrange $call 1 end]
+    set calls [dict merge $part_cells $enclosed_cells $test_cells]
     set drawn {}
-    if {[dict exists $arguments -around]} {
-        set inside [dict get $arguments -around]
-        set inner_call [dict get $enclosed_cells $inside]
-        locant::[lindex $inner_call 0] {*}[lrange $inner_call 1 end] -name $inside
-        lappend drawn $inside
-    }
-    locant::[lindex $call 0] {*}$arguments -name $cell
-    lappend drawn $cell
+    draw $cell
 
     set errors [locant::drc_errors $cell]
     if {$errors ne ""} {

@@ -160,7 +160,11 @@ proc locant::cap_grid {caller columns rows ring assign} {
     set units [expr {$inner_columns * $inner_rows}]
     set total [tcl::mathop::+ {*}[dict values $counts]]
     if {$total != $units} {
-        error "$caller: -assign {$assign} gives $total units (allowed: exactly the $units units of a $inner_columns x $inner_rows array inside the dummies)"
+        set array "a $inner_columns x $inner_rows array"
+        if {$ring} {
+            set array "$array inside the dummy ring"
+        }
+        error "$caller: -assign {$assign} gives [plural $total unit] (allowed: exactly the $units units of $array)"
     }
 
     # sets of units under both mirrorings, innermost first

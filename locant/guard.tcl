@@ -14,16 +14,21 @@ proc locant::guard_ring {args} {
         -mult    2     choice {1 2} \
         -moat    nwell choice {nwell dnwell} \
         -inner   n     choice {n p} \
+        -wells   ring  choice {ring own} \
         -around  {}    name   {} \
         -name    {}    name   {}] $args]
     set fingers [dict get $values -fingers]
     set mult    [dict get $values -mult]
     set moat    [dict get $values -moat]
     set inner   [dict get $values -inner]
+    set wells   [dict get $values -wells]
     set around  [dict get $values -around]
     set name    [dict get $values -name]
     if {$moat eq "dnwell" && $inner eq "p"} {
         error "$caller: -inner p is out of range with -moat dnwell (allowed: n, as a deep n-well isolates NMOS only)"
+    }
+    if {$wells eq "own" && ($inner ne "p" || $mult != 1)} {
+        error "$caller: -wells own is out of range with -inner $inner -mult $mult (allowed: only with -inner p -mult 1, a p+ ring round PMOS cells that keep their own wells)"
     }
 
     # opening, from the arguments or the enclosed cell
@@ -34,6 +39,10 @@ proc locant::guard_ring {args} {
         }
         lassign [cell_box $around] x1 y1 x2 y2
         set size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        set inner_wells [instance_wells $around]
+        if {$wells eq "own"} {
+            check_well_spacing $caller $around $inner_wells
+        }
     }
     foreach option {-w -l} index {0 1} {
         set value [dict get $values $option]
@@ -55,6 +64,18 @@ proc locant::guard_ring {args} {
         set name [string map {. p} "ring_${moat}_${inner}_w[expr {$w / 1000.0}]_l[expr {$l / 1000.0}]_f${fingers}_m${mult}"]
     }
 
+    # n-wells inside, in the opening's frame
+    set offset {0 0}
+    set inside_wells {}
+    if {$around ne ""} {
+        set offset [list [on_grid [expr {($w - [lindex $size 0]) / 2}]] [on_grid [expr {($l - [lindex $size 1]) / 2}]]]
+        foreach item $inner_wells {
+            lassign $item instance wx1 wy1 wx2 wy2
+            lappend inside_wells [list [expr {$wx1 - $x1 + [lindex $offset 0]}] [expr {$wy1 - $y1 + [lindex $offset 1]}] \
+                                       [expr {$wx2 - $x1 + [lindex $offset 0]}] [expr {$wy2 - $y1 + [lindex $offset 1]}]]
+        }
+    }
+
     # ring widths and gaps, nm
     set tap_over  [rule tap_surround]
     set band      [expr {(2 * $fingers - 1) * [rule contact]}]
@@ -68,11 +89,16 @@ proc locant::guard_ring {args} {
         set index 0
         set inside [expr {$inner eq "n" ? "p" : "n"}]
 
-        # tap ring of the inner type, in an n-well round PMOS
+        # tap ring of the inner type, in an n-well round PMOS, or a p+
+        # ring alone round PMOS cells that keep their own wells
         set edge $clearance
-        tap_ring $inside $w $l $edge $tap TAP [incr index]
+        if {$wells eq "own"} {
+            tap_ring p $w $l $edge $tap SUB [incr index]
+        } else {
+            tap_ring $inside $w $l $edge $tap TAP [incr index]
+        }
         set edge [expr {$edge + $tap}]
-        if {$inner eq "p"} {
+        if {$inner eq "p" && $wells eq "ring"} {
             set well [expr {$edge + $well_over}]
             paint nwell [expr {-$well}] [expr {-$well}] [expr {$w + $well}] [expr {$l + $well}]
         }
@@ -86,6 +112,14 @@ proc locant::guard_ring {args} {
                 set moat_in [expr {max($well + $well_gap, $edge + max($ptap_gap - $well_over, [rule ptap_to_nwell]))}]
             } else {
                 set moat_in [expr {$edge + max($ptap_gap - $well_over, [rule ptap_to_nwell])}]
+            }
+
+            # The moat is pushed out to keep nwell.8 from every n-well of
+            # the enclosed cell, which the ring does not tie.
+            foreach box $inside_wells {
+                lassign $box wx1 wy1 wx2 wy2
+                set nearest [expr {min($wx1, $wy1, $w - $wx2, $l - $wy2)}]
+                set moat_in [expr {max($moat_in, $well_gap - $nearest)}]
             }
 
             # moat: n-well ring with its n+ tap, over the deep n-well's edge
@@ -103,22 +137,84 @@ proc locant::guard_ring {args} {
         # enclosed cell at the centre, its ports brought up
         if {$around ne ""} {
             lassign $size width height
-            place_cell $around [list $x1 $y1] [on_grid [expr {($w - $width) / 2}]] [on_grid [expr {($l - $height) / 2}]] $index
+            place_cell $around [list $x1 $y1] {*}$offset $index
         }
     }
     return $name
 }
 
-# Bounding box of a cell in its own frame, nm
-proc locant::cell_box {name} {
+# n-well boxes in a cell, one {source x1 y1 x2 y2} for its own paint and
+# one for each instance, in the cell's frame, nm. Each instance's box is
+# the bounding box of its cell's own n-well paint, one level down, and
+# instances are taken as placed unrotated.
+proc locant::instance_wells {name} {
     set grid [rule grid]
     set open [cellname list self]
     load $name -silent
-    select top cell
-    set box [lmap value [box values] {expr {$value * $grid}}]
+    # Magic's selection of an instance is lost once another cell has been
+    # loaded, so every instance is read before any cell is.
+    set placed [list [list $name $name {0 0 0 0}]]
+    foreach instance [lsort [cellname list childinst $name]] {
+        select clear
+        select cell $instance
+        set box [lmap value [select bbox] {expr {$value * $grid}}]
+        lappend placed [list $instance [instance list celldef $instance] $box]
+    }
     select clear
+    set wells {}
+    foreach item $placed {
+        lassign $item source cell box
+        set dx 0
+        set dy 0
+        if {$source ne $name} {
+            lassign [cell_box $cell] cx1 cy1
+            set dx [expr {[lindex $box 0] - $cx1}]
+            set dy [expr {[lindex $box 1] - $cy1}]
+        }
+        set found [well_box $cell]
+        if {$found eq ""} {
+            continue
+        }
+        lassign $found x1 y1 x2 y2
+        lappend wells [list $source [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
     load $open -silent
-    return $box
+    return $wells
+}
+
+# Bounding box of a cell's own n-well paint, nm, or ""
+proc locant::well_box {cell} {
+    set grid [rule grid]
+    lassign [cell_box $cell] x1 y1 x2 y2
+    load $cell -silent
+    box values [expr {$x1 / $grid}] [expr {$y1 / $grid}] [expr {$x2 / $grid}] [expr {$y2 / $grid}]
+    select clear
+    select area nwell
+    set layers [lindex [what -list] 0]
+    set found [select bbox]
+    select clear
+    if {"nwell" ni $layers} {
+        return ""
+    }
+    return [lmap value $found {expr {$value * $grid}}]
+}
+
+# Separate n-wells inside the ring must stand nwell.8 apart, as the ring
+# cannot tell their nets. Wells that touch or overlap are one.
+proc locant::check_well_spacing {caller around wells} {
+    set least [rule mv_nwell_spacing]
+    for {set i 0} {$i < [llength $wells]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $wells]} {incr j} {
+            lassign [lindex $wells $i] name_a ax1 ay1 ax2 ay2
+            lassign [lindex $wells $j] name_b bx1 by1 bx2 by2
+            set gap_x [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+            set gap_y [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+            set gap [expr {hypot($gap_x, $gap_y)}]
+            if {$gap > 0 && $gap < $least} {
+                error "$caller: -around $around has the n-wells of $name_a and $name_b [format %g [expr {$gap / 1000.0}]] um apart (allowed: [format %g [rule_um mv_nwell_spacing]] um or more, nwell.8, or one well)"
+            }
+        }
+    }
 }
 
 # Four sides of a ring from offset inner to offset outer
@@ -160,59 +256,4 @@ proc locant::tap_ring {type w l inner width port index} {
     paint m2 $x1 $y1 $x2 $y2
     paint via1 [expr {$x1 + $via_over}] [expr {$y1 + $via_over}] [expr {$x2 - $via_over}] [expr {$y2 - $via_over}]
     port $port m2 $x1 $y1 $x2 $y2 $index
-}
-
-# An instance of name, whose own lower left corner is corner, placed with
-# that corner at x, y, and each of its ports labelled again in the open
-# cell on a copy of the port's shape. A port whose name the open cell
-# already has is joined through the wells and substrate, not brought up
-# twice.
-proc locant::place_cell {name corner x y index} {
-    set grid [rule grid]
-    lassign $corner x1 y1
-    set dx [expr {$x - $x1}]
-    set dy [expr {$y - $y1}]
-    set open [cellname list self]
-
-    load $name -silent
-    set ports {}
-    foreach label [port_names] {
-        findlabel $label
-        set shape [lmap value [box values] {expr {$value * $grid}}]
-        select area label
-        set layer [setlabel layer]
-        select clear
-        lappend ports [list $label $layer $shape]
-    }
-    load $open -silent
-    set taken [port_names]
-
-    variable origin
-    lassign $origin ox oy
-    box values [expr {($x + $ox) / $grid}] [expr {($y + $oy) / $grid}] \
-               [expr {($x + $ox) / $grid}] [expr {($y + $oy) / $grid}]
-    getcell $name
-    foreach item $ports {
-        lassign $item label layer shape
-        if {$label in $taken} {
-            continue
-        }
-        lassign $shape sx1 sy1 sx2 sy2
-        set shape [list [expr {$sx1 + $dx}] [expr {$sy1 + $dy}] [expr {$sx2 + $dx}] [expr {$sy2 + $dy}]]
-        paint $layer {*}$shape
-        port $label $layer {*}$shape [incr index]
-    }
-}
-
-# Port names of the cell just loaded, in index order. Magic's port queries
-# read the cell that the box is in, so the box is moved there first.
-proc locant::port_names {} {
-    box values 0 0 0 0
-    set names {}
-    set number [::magic::port first]
-    while {$number >= 0} {
-        lappend names [::magic::port $number name]
-        set number [::magic::port $number next]
-    }
-    return $names
 }

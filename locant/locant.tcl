@@ -13,7 +13,9 @@ namespace eval locant {
 source [file join $locant::dir rules.tcl]
 source [file join $locant::dir row.tcl]
 source [file join $locant::dir mirror.tcl]
+source [file join $locant::dir device.tcl]
 source [file join $locant::dir pair.tcl]
+source [file join $locant::dir place.tcl]
 source [file join $locant::dir guard.tcl]
 source [file join $locant::dir cap.tcl]
 
@@ -109,6 +111,11 @@ proc locant::nm {um} {
         error "locant: $um um is off the [rule_um grid] um grid"
     }
     return $value
+}
+
+# "1 finger", "2 fingers"
+proc locant::plural {count word} {
+    return [expr {$count == 1 ? "$count $word" : "$count ${word}s"}]
 }
 
 # ----------------------------------------------------------------------

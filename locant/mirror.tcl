@@ -23,35 +23,86 @@ proc locant::palindrome {a count_a b count_b} {
     return [concat $side $centre [lreverse $side]]
 }
 
-# Strip and gate nets of a mirror row. Rows end on source strips where the
-# unit counts allow, so the dummies are shorted. Otherwise a single output
-# finger stands at each end and the dummies sit between OUT and S.
-proc locant::mirror_pattern {fingers mult dummies} {
-    set units_ref [expr {$fingers / 2}]
-    set units_out [expr {$fingers * $mult / 2}]
-    set order [palindrome IN $units_ref OUT $units_out]
-    set strips {}
-    set gates {}
-    if {$order ne ""} {
-        lappend strips S
-        foreach drain $order {
-            lappend strips $drain S
-            lappend gates IN IN
+# Order of drain units for several roles, each a name and a unit count.
+# One half of the row is filled by always taking the role furthest behind
+# its share, and the other half mirrors it, so every role's centroid is
+# the row's centre. Returns "" when more than one count is odd.
+proc locant::palindrome_of {roles} {
+    set odd {}
+    set half {}
+    set total 0
+    foreach {role count} $roles {
+        if {$count % 2} {
+            lappend odd $role
         }
-    } else {
-        set order [palindrome IN $units_ref OUT [expr {$units_out - 1}]]
-        lappend strips OUT S
-        lappend gates IN
-        foreach drain $order {
-            lappend strips $drain S
-            lappend gates IN IN
-        }
-        lappend strips OUT
-        lappend gates IN
+        dict set half $role [expr {$count / 2}]
+        incr total [expr {$count / 2}]
     }
-    set strips [concat [lrepeat $dummies S] $strips [lrepeat $dummies S]]
-    set gates [concat [lrepeat $dummies S] $gates [lrepeat $dummies S]]
+    if {[llength $odd] > 1} {
+        return ""
+    }
+    set placed [dict map {role count} $half {set count 0}]
+    set side {}
+    for {set position 1} {$position <= $total} {incr position} {
+        set best ""
+        dict for {role count} $half {
+            set behind [expr {double($position) * $count / $total - [dict get $placed $role]}]
+            if {[dict get $placed $role] < $count && ($best eq "" || $behind > $most + 1e-9)} {
+                set best $role
+                set most $behind
+            }
+        }
+        lappend side $best
+        dict incr placed $best
+    }
+    return [concat $side $odd [lreverse $side]]
+}
+
+# Strips and gates of two-finger units in the given drain order, source
+# strips between them and dummies at both ends
+proc locant::mirror_strips {order dummies} {
+    set strips S
+    set gates {}
+    foreach drain $order {
+        lappend strips $drain S
+        lappend gates IN IN
+    }
+    return [list [concat [lrepeat $dummies S] $strips [lrepeat $dummies S]] \
+                 [concat [lrepeat $dummies S] $gates [lrepeat $dummies S]]]
+}
+
+# Strip and gate nets of a mirror row of one output. Rows end on source
+# strips where the unit counts allow, so the dummies are shorted.
+# Otherwise a single output finger stands at each end and the dummies sit
+# between OUT and S.
+proc locant::mirror_pattern {units_ref units_out dummies} {
+    set order [palindrome IN $units_ref OUT $units_out]
+    if {$order ne ""} {
+        return [mirror_strips $order $dummies]
+    }
+    set order [palindrome IN $units_ref OUT [expr {$units_out - 1}]]
+    lassign [mirror_strips $order 0] strips gates
+    set strips [concat [lrepeat $dummies S] OUT $strips OUT [lrepeat $dummies S]]
+    set gates [concat [lrepeat $dummies S] IN $gates IN [lrepeat $dummies S]]
     return [list $strips $gates]
+}
+
+# Two-finger units of each output, from its ratio to the reference
+proc locant::mirror_units {caller fingers ratios outputs} {
+    set units {}
+    foreach ratio $ratios output $outputs {
+        set allowed "ratios that give each output a whole number of two-finger units, 1 or more"
+        if {![string is double -strict $ratio] || $ratio <= 0} {
+            error "$caller: -mult $ratio is out of range (allowed: $allowed)"
+        }
+        set exact [expr {$ratio * $fingers / 2.0}]
+        set count [expr {round($exact)}]
+        if {abs($exact - $count) > 1e-9 || $count < 1} {
+            error "$caller: -mult $ratio gives $output [plural [format %g $exact] {two-finger unit}] against the reference's [expr {$fingers / 2}] (allowed: $allowed)"
+        }
+        lappend units $count
+    }
+    return $units
 }
 
 proc locant::mirror {args} {
@@ -61,7 +112,7 @@ proc locant::mirror {args} {
         -w       1  um     [rule_um mv_gate_width] \
         -l       0.5 um    [rule_um mv_gate_length] \
         -fingers 2  even   2 \
-        -mult    1  count  1 \
+        -mult    1  list   {} \
         -dummies 1  count  0 \
         -body    S  name   {} \
         -name    {} name   {}] $args]
@@ -73,84 +124,68 @@ proc locant::mirror {args} {
     set w       [nm [dict get $values -w]]
     set l       [nm [dict get $values -l]]
     set name    [dict get $values -name]
+
+    # outputs and their units
+    if {[llength $mult] == 0} {
+        error "$caller: -mult {} is out of range (allowed: a ratio or a list of ratios, one an output)"
+    }
+    set outputs OUT
+    if {[llength $mult] > 1} {
+        set outputs {}
+        for {set k 1} {$k <= [llength $mult]} {incr k} {
+            lappend outputs OUT$k
+        }
+    }
+    set units [mirror_units $caller $fingers $mult $outputs]
+    set units_ref [expr {$fingers / 2}]
+    if {[llength $mult] == 1} {
+        set pattern [mirror_pattern $units_ref $units $dummies]
+    } else {
+        set roles [list IN $units_ref]
+        foreach output $outputs count $units {
+            lappend roles $output $count
+        }
+        set order [palindrome_of $roles]
+        if {$order eq ""} {
+            set odd {}
+            foreach {role count} $roles {
+                if {$count % 2} {
+                    lappend odd $role
+                }
+            }
+            set named [expr {[llength $odd] > 2 ? "[join [lrange $odd 0 end-1] {, }] and [lindex $odd end]" : [join $odd { and }]}]
+            error "$caller: -mult {$mult} with -fingers $fingers gives odd unit counts to $named, which cannot be placed with a common centroid (allowed: at most one of the reference and the outputs with an odd number of two-finger units)"
+        }
+        set pattern [mirror_strips $order $dummies]
+    }
+    lassign $pattern strips gates
+
     if {$body eq ""} {
         set body S
     }
-    if {$body in {IN OUT}} {
-        error "$caller: -body $body is out of range (allowed: S or a net other than IN and OUT)"
+    if {$body in [concat IN $outputs]} {
+        error "$caller: -body $body is out of range (allowed: S or a net other than IN and [join $outputs {, }])"
     }
     if {$name eq ""} {
-        set name [string map {. p} "mirror_${type}_w[dict get $values -w]_l[dict get $values -l]_f${fingers}_m${mult}"]
+        set name [string map {. p} "mirror_${type}_w[dict get $values -w]_l[dict get $values -l]_f${fingers}_m[join $mult _]"]
     }
 
-    lassign [mirror_pattern $fingers $mult $dummies] strips gates
-
-    # strap region under the row
-    set gap    300
-    set strap  500
-    set space  300
-    set out_y  [list [expr {-$gap - $strap}] [expr {-$gap}]]
-    set src_y  [list [expr {[lindex $out_y 0] - $space - $strap}] [expr {[lindex $out_y 0] - $space}]]
-    set below  [expr {-[lindex $src_y 0] + $space}]
-    set via_over [rule m1_via1_surround]
+    # straps under the row, outputs nearest
+    lassign [strap_levels [expr {[llength $outputs] + 1}]] levels below
     check_tap_reach $caller $type $w $below 0
 
     draw_cell $caller $name {
         set row [draw_row $type $w $l $strips $gates $below]
-        set columns [dict get $row columns]
+        set straps [draw_straps $row $strips $outputs $levels $body]
 
-        # drain and source columns down to their straps
-        set out_x {}
-        set src_x {}
-        foreach net $strips column $columns {
-            lassign $column x1 y1 x2 y2
-            switch -- $net {
-                OUT {
-                    paint m1 $x1 [lindex $out_y 0] $x2 $y2
-                    lappend out_x $x1 $x2
-                }
-                S {
-                    paint m1 $x1 [lindex $src_y 0] $x2 $y2
-                    lappend src_x $x1 $x2
-                }
-            }
-        }
-        set out_strap [list [expr {min(0, [tcl::mathfunc::min {*}$out_x] - 200)}] [lindex $out_y 0] \
-                            [expr {max([dict get $row right], [tcl::mathfunc::max {*}$out_x] + 200)}] [lindex $out_y 1]]
-        if {$body eq "S"} {
-            set verticals [dict get $row verticals]
-            set src_strap [list [lindex $verticals 0 0] [lindex $src_y 0] \
-                                [lindex $verticals 1 2] [lindex $src_y 1]]
-        } else {
-            set src_strap [list [lindex $out_strap 0] [lindex $src_y 0] [lindex $out_strap 2] [lindex $src_y 1]]
-        }
-        paint m2 {*}$out_strap
-        paint m2 {*}$src_strap
-
-        # vias where a column meets its own strap
-        foreach net $strips column $columns {
-            lassign $column x1 y1 x2 y2
-            switch -- $net {
-                OUT { set y $out_y }
-                S   { set y $src_y }
-                default { continue }
-            }
-            paint via1 $x1 [expr {[lindex $y 0] + $via_over}] $x2 [expr {[lindex $y 1] - $via_over}]
-        }
-        if {$body eq "S"} {
-            foreach vertical [dict get $row verticals] {
-                lassign $vertical x1 y1 x2 y2
-                paint via1 $x1 [expr {[lindex $src_y 0] + $via_over}] $x2 [expr {[lindex $src_y 1] - $via_over}]
-            }
-        }
-
-        # ports
         set bar [lindex [dict get $row bars] 0]
-        port IN  m1 {*}[lrange $bar 1 4] 1
-        port OUT m2 {*}$out_strap 2
-        port S   m2 {*}$src_strap 3
+        set index 0
+        port IN m1 {*}[lrange $bar 1 4] [incr index]
+        foreach net [concat $outputs S] {
+            port $net m2 {*}[dict get $straps $net] [incr index]
+        }
         if {$body ne "S"} {
-            port $body m1 {*}[lindex [dict get $row rails] 0] 4
+            port $body m1 {*}[lindex [dict get $row rails] 0] [incr index]
         }
     }
     return $name

@@ -61,7 +61,7 @@ proc locant::diff_pair {args} {
     set name    [dict get $values -name]
     set side    [expr {$fingers * $mult}]
     if {$side % 2} {
-        error "$caller: -fingers $fingers with -mult $mult gives $side fingers a side, which cannot be placed common-centroid (allowed: -fingers times -mult even)"
+        error "$caller: -fingers $fingers with -mult $mult gives [plural $side finger] a side, which cannot be placed common-centroid (allowed: -fingers times -mult even)"
     }
     if {$name eq ""} {
         set name [string map {. p} "pair_${type}_w[dict get $values -w]_l[dict get $values -l]_f${fingers}_m${mult}_r${rows}"]

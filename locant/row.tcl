@@ -207,6 +207,87 @@ proc locant::on_grid {value} {
     return [expr {$value - $value % $grid}]
 }
 
+# ----------------------------------------------------------------------
+# Straps under a row
+# ----------------------------------------------------------------------
+
+# m2 strap levels under the row, nearest first, as {y1 y2} each, and the
+# depth that they take below the diffusion
+proc locant::strap_levels {count} {
+    set gap   300
+    set strap 500
+    set space 300
+    set levels {}
+    set y [expr {-$gap}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend levels [list [expr {$y - $strap}] $y]
+        set y [expr {$y - $strap - $space}]
+    }
+    return [list $levels [expr {-$y}]]
+}
+
+# Drain straps in the order of nets and the source strap S below them,
+# each column joined to its own strap by via1. The source strap spans the
+# tap verticals when the body is S, so the taps tie the body to the
+# source. Returns a dict from net to its strap.
+proc locant::draw_straps {row strips nets levels body} {
+    set via_over [rule m1_via1_surround]
+    set columns  [dict get $row columns]
+    set depth    [dict create]
+    foreach net [concat $nets S] level $levels {
+        dict set depth $net $level
+    }
+
+    # columns down to their straps
+    set reach [dict create]
+    foreach net $strips column $columns {
+        if {![dict exists $depth $net]} {
+            continue
+        }
+        lassign $column x1 y1 x2 y2
+        paint m1 $x1 [lindex [dict get $depth $net] 0] $x2 $y2
+        dict lappend reach $net $x1 $x2
+    }
+
+    set straps [dict create]
+    foreach net $nets {
+        set xs [dict get $reach $net]
+        dict set straps $net [list [expr {min(0, [tcl::mathfunc::min {*}$xs] - 200)}] \
+            [lindex [dict get $depth $net] 0] \
+            [expr {max([dict get $row right], [tcl::mathfunc::max {*}$xs] + 200)}] \
+            [lindex [dict get $depth $net] 1]]
+    }
+    lassign [dict get $depth S] y1 y2
+    if {$body eq "S"} {
+        set verticals [dict get $row verticals]
+        dict set straps S [list [lindex $verticals 0 0] $y1 [lindex $verticals 1 2] $y2]
+    } else {
+        set first [dict get $straps [lindex $nets 0]]
+        dict set straps S [list [lindex $first 0] $y1 [lindex $first 2] $y2]
+    }
+    dict for {net strap} $straps {
+        paint m2 {*}$strap
+    }
+
+    # vias where a column meets its own strap
+    foreach net $strips column $columns {
+        if {![dict exists $depth $net]} {
+            continue
+        }
+        lassign $column x1 y1 x2 y2
+        lassign [dict get $depth $net] sy1 sy2
+        paint via1 $x1 [expr {$sy1 + $via_over}] $x2 [expr {$sy2 - $via_over}]
+    }
+    if {$body eq "S"} {
+        lassign [dict get $depth S] sy1 sy2
+        foreach vertical [dict get $row verticals] {
+            lassign $vertical x1 y1 x2 y2
+            paint via1 $x1 [expr {$sy1 + $via_over}] $x2 [expr {$sy2 - $via_over}]
+        }
+    }
+    return $straps
+}
+
 # mcon over local interconnect and met1 already painted
 proc locant::mcon {x1 y1 x2 y2} {
     paint mcon $x1 $y1 $x2 $y2

@@ -48,7 +48,8 @@ tests::test cap_refuses_l_30.01 {
 # ----------------------------------------------------------------------
 
 tests::test cap_refuses_counts_short {
-    refused_cap {-fingers 4 -mult 4 -assign {A 4 B 11} -name t_cap} "15 units" "exactly the 16 units"
+    set message [refused_cap {-fingers 4 -mult 4 -assign {A 4 B 11} -name t_cap} "15 units" "exactly the 16 units"]
+    check {![string match -nocase "*dumm*" $message]} "dummies named without a ring: $message"
 }
 
 tests::test cap_refuses_counts_over {
@@ -56,7 +57,12 @@ tests::test cap_refuses_counts_over {
 }
 
 tests::test cap_refuses_counts_with_ring_taken {
-    refused_cap {-fingers 6 -mult 6 -dummy_ring 1 -assign {A 18 B 18} -name t_cap} "36 units" "16 units of a 4 x 4 array"
+    refused_cap {-fingers 6 -mult 6 -dummy_ring 1 -assign {A 18 B 18} -name t_cap} "36 units" "16 units of a 4 x 4 array inside the dummy ring"
+}
+
+tests::test cap_refuses_one_unit_of_one {
+    set message [refused_cap {-fingers 1 -mult 2 -assign {A 1} -name t_cap} "gives 1 unit " "exactly the 2 units"]
+    check {![string match "*1 units*" $message]} "plural of one: $message"
 }
 
 tests::test cap_refuses_odd_count_in_even_array {

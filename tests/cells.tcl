@@ -53,12 +53,13 @@ proc tests::count_roles {role_proc roles devices} {
 # ----------------------------------------------------------------------
 
 # A refused call names the argument, the value and the range, and leaves
-# the cell list as it was.
+# the cell list as it was. Returns the message.
 proc tests::refused_call {command arguments args} {
     set before [lsort [cellname list allcells]]
-    refused [list $command {*}$arguments] {*}$args
+    set message [refused [list $command {*}$arguments] {*}$args]
     set after [lsort [cellname list allcells]]
     check {$before eq $after} "cell list changed: [lindex $after end]"
+    return $message
 }
 
 proc tests::accepted_call {command arguments} {

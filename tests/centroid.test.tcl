@@ -29,6 +29,34 @@ tests::test centroid_output_one_step_left_fails {
     check {!$exact && $dx == -0.5 && $dy == 0} "offset $dx $dy"
 }
 
+# Mirrors with several outputs: each output against the reference
+tests::test centroid_multi_outputs_centred_pass {
+    set devices [centroid::read_ext [case mirror_multi_centred.ext]]
+    foreach output {OUT1 OUT2} {
+        lassign [centroid::offset $devices centroid::mirror_role reference $output] dx dy exact
+        check {$exact} "$output offset $dx $dy"
+    }
+}
+
+tests::test centroid_multi_output_one_unit_right_fails {
+    set devices [centroid::read_ext [case mirror_multi_out2_right.ext]]
+    lassign [centroid::offset $devices centroid::mirror_role reference OUT2] dx dy exact
+    check {!$exact && $dx == 20 && $dy == 0} "OUT2 offset $dx $dy"
+    lassign [centroid::offset $devices centroid::mirror_role reference OUT1] dx dy exact
+    check {!$exact && $dx == 10 && $dy == 0} "OUT1 offset $dx $dy"
+}
+
+tests::test centroid_multi_output_roles {
+    set devices [centroid::read_ext [case mirror_multi_centred.ext]]
+    set roles [lsort -unique [lmap device $devices {centroid::mirror_role $device}]]
+    check {$roles eq {OUT1 OUT2 dummy reference}} "roles $roles"
+}
+
+tests::test centroid_multi_output_zero_refused {
+    set device [dict create x 0 y 0 gate IN terminals {OUT0 S}]
+    refused {centroid::mirror_role $device} "gate IN" "OUT0"
+}
+
 tests::test centroid_reference_one_step_high_fails {
     lassign [mirror_offset mirror_reference_high.ext] dx dy exact
     check {!$exact && $dx == 0 && $dy == -0.5} "offset $dx $dy"

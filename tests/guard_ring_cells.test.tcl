@@ -88,7 +88,9 @@ foreach {cell call} $test_cells {
 
 # The rings that each kind of cell must have: round PMOS the well tie,
 # the substrate ring and the moat; round NMOS the tap ring and the
-# n-well moat or the deep n-well with its n-well ring.
+# n-well moat or the deep n-well with its n-well ring. With -mult 1 only
+# the tap ring is drawn, and round PMOS cells that keep their own wells
+# it is the substrate ring.
 tests::test guard_ring_cell_make_passes_the_rings_of_its_type {
     global test_cells
     set wrong {}
@@ -96,9 +98,17 @@ tests::test guard_ring_cell_make_passes_the_rings_of_its_type {
         if {![string match ring_* $cell]} {
             continue
         }
-        set options [lrange $call 1 end]
-        set expected [expr {[dict get $options -inner] eq "p" ? {ntap:TAP ptap:SUB moat:MOAT}
-            : [dict get $options -moat] eq "dnwell" ? {ptap:TAP dnwell:MOAT} : {ptap:TAP moat:MOAT}}]
+        set options [dict merge {-moat nwell -wells ring} [lrange $call 1 end]]
+        set inner [dict get $options -inner]
+        if {[dict get $options -wells] eq "own"} {
+            set expected ptap:SUB
+        } elseif {[dict get $options -mult] == 1} {
+            set expected [expr {$inner eq "p" ? "ntap:TAP" : "ptap:TAP"}]
+        } elseif {$inner eq "p"} {
+            set expected {ntap:TAP ptap:SUB moat:MOAT}
+        } else {
+            set expected [expr {[dict get $options -moat] eq "dnwell" ? {ptap:TAP dnwell:MOAT} : {ptap:TAP moat:MOAT}}]
+        }
         set rings [guard_ring_cell_rings $cell]
         if {$rings ne $expected} {
             lappend wrong "$cell: $rings, expected $expected"

@@ -50,11 +50,11 @@ tests::test mirror_refuses_odd_fingers {
 }
 
 tests::test mirror_refuses_zero_mult {
-    refused_mirror {-mult 0 -name t_m} -mult 0 "integer, 1 or more"
+    refused_mirror {-mult 0 -name t_m} -mult 0 "whole number of two-finger units"
 }
 
 tests::test mirror_refuses_fractional_mult {
-    refused_mirror {-mult 1.5 -name t_m} -mult 1.5 "integer, 1 or more"
+    refused_mirror {-mult 1.5 -name t_m} -mult 1.5 "1.5 two-finger units" "whole number"
 }
 
 tests::test mirror_refuses_negative_dummies {

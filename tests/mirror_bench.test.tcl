@@ -12,9 +12,10 @@ namespace eval tests {}
 # 0.037 percentage points. The planted figure must rise by between half
 # and twice that.
 tests::test mirror_bench_sees_planted_source_resistor {
-    set cells {mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirror_p_medium mirror_p_large}
+    set cells {mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirror_p_medium mirror_p_large
+               mirror_n_multi_small mirror_p_multi_medium mirror_n_multi_large}
     lassign [planted_source_figures mirror $cells mirror_n_medium IN IN] base planted
-    check {[dict size $base] == 6 && [dict size $planted] == 6} "figures missing: $base / $planted"
+    check {[dict size $base] == 16 && [dict size $planted] == 16} "figures missing: $base / $planted"
     set rise [expr {[dict get $planted n_medium_error_pct] - [dict get $base n_medium_error_pct]}]
     set hand [expr {29.8 * 1e-6 * 50 / 4 * 100}]
     check {$rise >= 0.5 * $hand && $rise <= 2 * $hand} "rise $rise against hand estimate $hand"

@@ -8,17 +8,32 @@ interp alias {} tests::mirror_roles {} tests::count_roles centroid::mirror_role 
 
 source [file join $tests::root layout cells.tcl]
 
+# Outputs of a mirror call and the fingers of each, from its -mult
+proc tests::mirror_outputs {fingers mult} {
+    if {[llength $mult] == 1} {
+        return [list output [expr {$fingers * $mult}]]
+    }
+    set outputs {}
+    set k 0
+    foreach ratio $mult {
+        lappend outputs OUT[incr k] [expr {round($fingers * $ratio)}]
+    }
+    return $outputs
+}
+
 foreach {cell call} $test_cells {
     if {![string match mirror_* $cell]} {
         continue
     }
     set fingers [dict get [lrange $call 1 end] -fingers]
-    set mult [dict get [lrange $call 1 end] -mult]
+    set outputs [tests::mirror_outputs $fingers [dict get [lrange $call 1 end] -mult]]
 
-    tests::test ${cell}_centroids_coincide [string map [list CELL $cell] {
+    tests::test ${cell}_centroids_coincide [string map [list CELL $cell OUTPUTS [list [dict keys $outputs]]] {
         set devices [drawn_devices CELL [built_cell CELL]]
-        lassign [centroid::offset $devices centroid::mirror_role reference output] dx dy exact
-        check {$exact} "output centroid off by $dx, $dy"
+        foreach output OUTPUTS {
+            lassign [centroid::offset $devices centroid::mirror_role reference $output] dx dy exact
+            check {$exact} "$output centroid off by $dx, $dy"
+        }
     }]
 
     tests::test ${cell}_dummies_at_both_ends [string map [list CELL $cell] {
@@ -27,9 +42,9 @@ foreach {cell call} $test_cells {
         check {$faults eq ""} $faults
     }]
 
-    tests::test ${cell}_finger_counts [string map [list CELL $cell FINGERS $fingers MULT $mult] {
-        set counts [mirror_roles [drawn_devices CELL [built_cell CELL]]]
-        set expected [dict create reference FINGERS output [expr {FINGERS * MULT}] dummy 2]
+    tests::test ${cell}_finger_counts [string map [list CELL $cell FINGERS $fingers OUTPUTS [list $outputs]] {
+        set expected [dict merge [dict create reference FINGERS] OUTPUTS [dict create dummy 2]]
+        set counts [count_roles centroid::mirror_role [dict keys $expected] [drawn_devices CELL [built_cell CELL]]]
         check {$counts eq $expected} "counts $counts, expected $expected"
     }]
 }

@@ -67,7 +67,8 @@ tests::test pair_refuses_three_rows {
 
 # one finger a side, and three, cannot share a centroid
 tests::test pair_refuses_one_finger_a_side {
-    refused_pair {-fingers 1 -mult 1 -name t_split} -fingers 1 -mult "1 fingers a side" "even"
+    set message [refused_pair {-fingers 1 -mult 1 -name t_split} -fingers 1 -mult "1 finger a side" "even"]
+    check {![string match "*1 fingers*" $message]} "plural of one: $message"
 }
 
 tests::test pair_refuses_odd_split_in_two_rows {

@@ -113,6 +113,140 @@ tests::test ring_brings_up_enclosed_ports {
 }
 
 # ----------------------------------------------------------------------
+# n-wells inside the ring
+# ----------------------------------------------------------------------
+
+# A small PMOS device, 7.71 x 6.15 um, whose n-well is its bounding box
+proc tests::ring_pmos {name {body S}} {
+    if {$name ni [cellname list allcells]} {
+        locant::device -type p -w 2 -l 1 -fingers 2 -body $body -name $name
+    }
+    return $name
+}
+
+# Two PMOS devices side by side with their wells space um apart, the
+# second on body net B
+proc tests::ring_two_wells {space name} {
+    set cells [list [ring_pmos t_ring_pmos] [ring_pmos t_ring_pmos_b B]]
+    return [locant::place_row -space $space -cells $cells \
+        -ports {{D D1 G G1 S S1} {D D2 G G2 S S2}} -name $name]
+}
+
+# Both moats once drew their n-well ring 1.34 um from the n-well of a
+# PMOS cell inside, which failed nwell.8 in the composed cell.
+tests::test ring_moat_keeps_nwell_spacing_from_pmos_inside {
+    set content [ring_pmos t_ring_pmos]
+    foreach moat {dnwell nwell} {
+        accepted_ring [list -mult 2 -moat $moat -inner n -around $content -name t_ring]
+    }
+}
+
+tests::test ring_moat_keeps_nwell_spacing_with_opening_given {
+    set content [ring_pmos t_ring_pmos]
+    accepted_ring [list -w 7.71 -l 6.15 -mult 2 -moat dnwell -inner n -around $content -name t_ring]
+}
+
+tests::test ring_wells_own_accepts_wells_2.0_apart {
+    set row [ring_two_wells 2.0 t_wells_2p0]
+    set name [locant::guard_ring -mult 1 -inner p -wells own -around $row -name t_ring_wells]
+    set errors [locant::drc_errors $name]
+    load $name -silent
+    set ports [locant::port_names]
+    set own [locant::well_box $name]
+    locant::discard $name
+    locant::discard $row
+    check {$errors eq ""} "DRC errors: $errors"
+    check {$ports eq {SUB D1 G1 S1 D2 G2 S2 B}} "ports $ports"
+    check {$own eq ""} "the ring drew an n-well: $own"
+}
+
+tests::test ring_wells_own_refuses_wells_1.995_apart {
+    set row [ring_two_wells 1.995 t_wells_1p995]
+    set code [catch {refused_ring [list -mult 1 -inner p -wells own -around $row -name t_ring] \
+        "n-wells of" "1.995 um apart" "nwell.8"} message]
+    locant::discard $row
+    check {!$code} $message
+}
+
+tests::test ring_wells_own_accepts_one_well_near_nmos {
+    set nmos [locant::device -type n -w 2 -l 1 -fingers 2 -name t_ring_nmos]
+    set row [locant::place_row -space 0.5 -cells [list [ring_pmos t_ring_pmos] $nmos] \
+        -ports {{D D1 G G1 S S1} {D D2 G G2 S S2}} -name t_wells_mixed]
+    set code [catch {accepted_ring [list -mult 1 -inner p -wells own -around $row -name t_ring]} message]
+    locant::discard $row
+    locant::discard $nmos
+    check {!$code} $message
+}
+
+tests::test ring_refuses_wells_own_round_nmos {
+    refused_ring {-w 5 -l 5 -inner n -wells own -name t_ring} -wells own "-inner p -mult 1"
+}
+
+tests::test ring_refuses_wells_own_with_moat {
+    refused_ring {-w 5 -l 5 -inner p -mult 2 -wells own -name t_ring} -wells own "-inner p -mult 1"
+}
+
+tests::test ring_refuses_unknown_wells {
+    refused_ring {-w 5 -l 5 -wells shared -name t_ring} -wells shared "ring, own"
+}
+
+# Separate wells in both orders, straight and across a corner
+tests::test ring_well_spacing_limits {
+    set cases {
+        {{a 0 0 1000 1000} {b 2995 0 4000 1000}}  1
+        {{b 2995 0 4000 1000} {a 0 0 1000 1000}}  1
+        {{a 0 0 1000 1000} {b 3000 0 4000 1000}}  0
+        {{b 0 3000 1000 4000} {a 0 0 1000 1000}}  0
+        {{a 0 0 1000 1000} {b 2400 2400 3000 3000}}  1
+        {{a 0 0 1000 1000} {b 2500 2500 3000 3000}}  0
+        {{a 0 0 1000 1000} {b 1000 0 2000 1000}}  0
+        {{a 0 0 1000 1000} {b 500 500 2000 2000} {c 4000 0 5000 1000}}  0
+    }
+    foreach {wells refused} $cases {
+        set code [catch {locant::check_well_spacing t_caller t_cell $wells} message]
+        check {$code == $refused} "wells $wells: $message"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Rows of cells
+# ----------------------------------------------------------------------
+
+tests::test place_row_refuses_shared_port_names {
+    set cells [list [ring_pmos t_ring_pmos] [ring_pmos t_ring_pmos_b B]]
+    set before [lsort [cellname list allcells]]
+    refused {locant::place_row -cells $cells -name t_row} "port D of t_ring_pmos_b" "a rename in -ports"
+    check {[lsort [cellname list allcells]] eq $before} "cell left behind"
+}
+
+tests::test place_row_refuses_missing_cell {
+    refused {locant::place_row -cells {t_no_such_cell} -name t_row} -cells t_no_such_cell "cells that exist"
+}
+
+tests::test place_row_refuses_empty_cells {
+    refused {locant::place_row -cells {} -name t_row} -cells "one or more"
+}
+
+tests::test place_row_refuses_garbled_ports {
+    refused {locant::place_row -cells [list [ring_pmos t_ring_pmos]] -ports {{D}} -name t_row} "-ports entry" "pairs"
+}
+
+tests::test place_row_refuses_extra_ports {
+    refused {locant::place_row -cells [list [ring_pmos t_ring_pmos]] -ports {{} {}} -name t_row} "2 entries for 1 cell"
+}
+
+tests::test place_row_refuses_negative_space {
+    refused {locant::place_row -cells [list [ring_pmos t_ring_pmos]] -space -0.005 -name t_row} -space -0.005 "0 um or more"
+}
+
+tests::test place_row_places_at_space {
+    set row [ring_two_wells 2.5 t_row_space]
+    set wells [locant::instance_wells $row]
+    locant::discard $row
+    check {$wells eq {{t_ring_pmos_0 0 0 7710 6150} {t_ring_pmos_b_0 10210 0 17920 6150}}} "wells $wells"
+}
+
+# ----------------------------------------------------------------------
 # Garbled input
 # ----------------------------------------------------------------------
 

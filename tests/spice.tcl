@@ -38,7 +38,7 @@ proc tests::run_deck {dir deck} {
 # Extracted netlists of the primitive cells, as sign-off simulates them
 proc tests::extracted {cells} {
     variable root
-    set result [run_command sh -c "cd '$root' && signoff extract signoff/primitives.toml $cells"]
+    set result [run_command sh -c "cd '$root' && signoff extract signoff/primitives.toml [join $cells]"]
     if {[lindex $result 0]} {
         error "signoff extract failed: [lindex $result 1]"
     }
