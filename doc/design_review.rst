@@ -51,7 +51,11 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - Compensation split over both folding nodes cancels, so there is no dominant pole.
      - medium
      - The whole ``Cc`` returns to ``fold_out``, the output-branch NMOS cascode source.
-     - Not built. ``unbuilt:opamp:schematic`` and ``unbuilt:opamp:phase_margin``.
+     - ``netlist/opamp.spice`` returns ``xcc`` to ``fold_out``, and the ``phase_margin`` row
+       holds on the schematic at the five corners, worst 82.9 deg at ``ff_cold`` (sign-off run
+       of commit 15a95fb). ``doc/studies/compensation.rst`` (tree of commit 33726fb) gives
+       85.5 deg and 442 ns at ``tt`` against 49.1 deg and 628 ns for Cc split to both output
+       gates.
    * - 5
      - Halved ``Cc`` passes both the 55 degree margin row and the settling row at the budgeted
        sizes.
@@ -192,6 +196,25 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        ``unbuilt:opamp:schematic`` open with the device, corner and margin.
      - The ``lock`` check and ``signoff run signoff/opamp.toml``, which ends in SIGNOFF OPEN
        (run of commit 0b1b6d0). ``make op`` finds every transistor saturated with 100 mV or more.
+   * - 21
+     - The mirror counts outputs in whole reference units, so the bias legs at half the 5 uA
+       reference would round up to 5 uA, and the top sources would fall to 0.5 of the tail.
+     - high
+     - ``mirror -mult`` takes a list of ratios, below one included, with every output in whole
+       two-finger units and every centroid on the reference's.
+     - ``mirror_n_multi_large`` (ratios 0.5, 0.5, 0.5, 1, 1) through drc, lvs, pex and its own
+       1 % rows at five corners, worst 0.115 % (sign-off run of commit ISSUE16), and the
+       centroid and refusal tests of ``tests/mirror_cells.test.tcl`` and
+       ``tests/mirror_args.test.tcl``. The whole-unit search stands as
+       ``unbuilt:opamp:whole_fingers``.
+   * - 24
+     - No test cell signed off a single device, a mirror with several outputs or a ring with
+       ``-mult 1``, so the amplifier would meet them first.
+     - medium
+     - Twelve test cells: six ``device`` cells, three mirrors with several outputs and three
+       ``-mult 1`` rings, one round two PMOS cells on different wells.
+     - ``signoff run signoff/primitives.toml`` with 33 cells through drc, lvs and pex, SIGNOFF
+       PASS (run of commit ISSUE16).
 
 2. Study of finding 11
 ======================

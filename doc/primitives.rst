@@ -50,9 +50,9 @@ are kept in ``locant/rules.tcl``, each with its rule name from the SkyWater SKY1
 2. Current mirror
 =================
 
-``locant::mirror`` draws a reference device and an output device in one row, with dummies at
-both row ends. The reference is diode connected. Reference and output fingers are interleaved
-so that both groups have the same centroid.
+``locant::mirror`` draws a reference device and one or more output devices in one row, with
+dummies at both row ends. The reference is diode connected. Reference and output fingers are
+interleaved so that every group has the same centroid.
 
 2.1 Arguments
 -------------
@@ -66,7 +66,8 @@ Argument       Default    Allowed                             Meaning
 ``-w``         1          0.42 to 26.92                       finger width
 ``-l``         0.5        0.5 or more                         gate length
 ``-fingers``   2          an even integer, 2 or more          fingers of the reference device
-``-mult``      1          an integer, 1 or more               output units per reference unit
+``-mult``      1          ratios giving whole units           output units per reference unit, or
+                                                                  a list of ratios, one an output
 ``-dummies``   1          an integer, 0 or more               dummy gates at each row end
 ``-body``      ``S``      ``S`` or a net name                 body net, the source by default
 ``-name``      generated  letters, digits and ``_``           cell name
@@ -75,7 +76,9 @@ Argument       Default    Allowed                             Meaning
 An argument outside its range, an unknown option, an option without a value and a cell name
 that already exists are refused with an error that names the argument, the value and the
 allowed range. No cell is left behind after a refusal. The finger count must be even because a
-common-centroid row needs every device to hold its fingers in pairs. The width is capped
+common-centroid row needs every device to hold its fingers in pairs. For the same reason every
+output must come to a whole number of two-finger units, so a ratio below one is allowed where
+it does (``-fingers 8 -mult 0.5`` gives an output of two units against a reference of four). The width is capped
 because body taps are drawn only above and below the row, and the kit's latch-up rules (LU.2 and
 LU.3) require every diffusion to lie within 15 um of a tap contact.
 
@@ -89,13 +92,15 @@ level.
 Port      Layer  Connection
 ========  =====  =======================================================
 ``IN``    met1   reference drain and every active gate (the gate strap)
-``OUT``   met2   output drains (strap under the row)
+``OUT``   met2   output drains (strap under the row), with one ratio
+``OUTk``  met2   drains of output k (a strap each), with a list of ratios
 ``S``     met2   sources and dummy gates (strap under the row)
 body      met1   lower tap rail, only when ``-body`` names another net
 ========  =====  =======================================================
 
-With the default ``-body``, both tap rails are joined to the ``S`` strap by via1 at the row
-ends, so ``S`` is also the body pin.
+With a list of ratios the output straps lie under the row in the order of the list, ``OUT1``
+nearest, and the ``S`` strap below them. With the default ``-body``, both tap rails are joined to
+the ``S`` strap by via1 at the row ends, so ``S`` is also the body pin.
 
 2.3 Finger order
 ----------------
@@ -108,9 +113,65 @@ end dummy has drain, gate and source on ``S``.
 A palindrome of units does not exist when both unit counts are odd (for example 2 fingers with
 ``-mult 1``). The row then begins and ends with a single output finger, and the end dummies sit
 between ``OUT`` and ``S``. Such a dummy is a device that is held off. Its leakage adds to the
-output current and is seen at 125 °C in ``mirror_n_small`` (section 7.1).
+output current and is seen at 125 °C in ``mirror_n_small`` (section 8.1).
 
-3. Differential pair
+With a list of ratios, such as ``-mult {1 1 2}``, the reference and every output are placed
+as units in one palindrome, so each output's centroid lies on the reference's. One half of the
+row is filled by taking, at each place, the group that is furthest behind its share, and the
+other half mirrors it. At most one group may then have an odd number of units, which takes the
+centre. A list that gives two or more groups an odd count is refused with that reason and is
+never drawn off centre. The row begins and ends on a source strip, so both dummies are shorted.
+A single ratio draws the same row as before the list form existed.
+
+3. Single device
+================
+
+``locant::device`` draws one transistor of ``fingers * mult`` fingers in one row, with the
+sources on every other strip, dummies at both row ends and body taps above and below. It draws
+the lone devices of the amplifier (cascodes, bias diodes, class-AB and output devices), which
+the schematic and the layout script then wire as they need.
+
+3.1 Arguments
+-------------
+
+The arguments are listed below. Lengths are in microns and must lie on the 0.005 um grid.
+
+=============  =========  ==================================  =====================================
+Argument       Default    Allowed                             Meaning
+=============  =========  ==================================  =====================================
+``-type``      ``n``      ``n``, ``p``                        ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5``
+``-w``         1          0.42 to 26.92                       finger width
+``-l``         0.5        0.5 or more                         gate length
+``-fingers``   2          an integer, 1 or more               fingers of one unit device
+``-mult``      1          an integer, 1 or more               unit devices
+``-dummies``   1          an integer, 0 or more               dummy gates at each row end
+``-body``      ``S``      ``S`` or a net other than D and G   body net, the source by default
+``-name``      generated  letters, digits and ``_``           cell name
+=============  =========  ==================================  =====================================
+
+``fingers * mult`` must be even, so the row begins and ends on a source strip and both dummies
+are shorted to ``S``. Bad arguments are refused as for the mirror, and no cell is left behind.
+The straps under the row are the mirror's, so the widest finger is the same.
+
+3.2 Ports
+---------
+
+The ports of a device cell are listed below.
+
+========  =====  =======================================================
+Port      Layer  Connection
+========  =====  =======================================================
+``D``     met2   drains (strap under the row)
+``G``     met1   every active gate (the gate strap)
+``S``     met2   sources and dummy gates (strap under the row)
+body      met1   lower tap rail, only when ``-body`` names another net
+========  =====  =======================================================
+
+With the default ``-body`` the tap rails are joined to the ``S`` strap at the row ends. A PMOS
+device keeps its own n-well round the row and its taps, so devices whose bodies are on
+different nets can stand in one row of cells, 2.0 um apart (nwell.8).
+
+4. Differential pair
 ====================
 
 ``locant::diff_pair`` draws two matched devices, side A and side B, that share one source. In
@@ -119,7 +180,7 @@ and the top row on side A, which forms a cross-coupled quad. Both sides then sha
 in x and in y. Dummies stand at every row end with their gates and sources on ``S``, and the body
 is its own pin ``B``.
 
-3.1 Arguments
+4.1 Arguments
 -------------
 
 The arguments are listed below. Lengths are in microns and must lie on the 0.005 um grid.
@@ -143,7 +204,7 @@ refused as for the mirror, with the argument, the value and the allowed range, a
 left behind. The widest finger is smaller than the mirror's because the gate straps above the
 row move the top tap further from the diffusion.
 
-3.2 Ports
+4.2 Ports
 ---------
 
 The ports of a pair cell are listed below. The labels sit on the middle 1 um of each strap, on
@@ -160,7 +221,7 @@ Port      Layer  Connection
 ``B``     met1   lower tap rail, the body
 ========  =====  =======================================================
 
-3.3 Finger order and straps
+4.3 Finger order and straps
 ---------------------------
 
 Drain strips alternate between the sides, with a source strip between each two, so every
@@ -180,7 +241,7 @@ The drawing is not symmetric in the following respects:
 - In one row, side A has one drain strip more than side B, so its drain junction is larger,
   by a quarter in ``pair_n_medium``.
 - In one row, both end dummies are drained on ``DA``. Their leakage at 125 °C is the largest
-  part of the offset of the small cells (section 7.3).
+  part of the offset of the small cells (section 8.3).
 - Below 0.94 um the drain straps lie at two depths, so their lengths differ.
 - The ``GA`` strap lies nearer the row than ``GB`` in each row.
 
@@ -191,14 +252,17 @@ the end source strips carry one finger's current where the others carry two. In
 to 15.8 uV and that of ``pair_p_medium`` from 0.29 uV to 42.5 uV, so the finger order above was
 kept.
 
-4. Guard rings
+5. Guard rings
 ==============
 
 ``locant::guard_ring`` draws closed rings round a rectangular opening. Each tap ring is a strip
 of thick-oxide tap with contacts along all four sides, local interconnect and a met1 ring. With
-``-mult 1`` only the tap ring of the inner type is drawn: a p+ ring to the substrate round NMOS,
-or an n+ well tie round PMOS, whose n-well then covers the whole opening so that it merges with
-the wells of the devices inside. With ``-mult 2`` a moat is added outside, as listed below.
+``-mult 1`` only the tap ring of the inner type is drawn: a p+ ring ``TAP`` to the substrate
+round NMOS, or an n+ well tie ``TAP`` round PMOS, whose n-well then covers the whole opening so
+that it merges with the wells of the devices inside. Round PMOS cells whose wells are on
+different nets, ``-inner p -wells own`` draws a p+ substrate ring ``SUB`` alone and no n-well, and
+each cell keeps its own well and n+ taps. With ``-mult 2`` a moat is added outside, as listed
+below.
 
 =============================  ============================================================
 Call                           Rings, from the opening outwards
@@ -213,7 +277,7 @@ Call                           Rings, from the opening outwards
 The three rings round PMOS are the set that the amplifier's input pair needs, so that set is
 one call.
 
-4.1 Arguments
+5.1 Arguments
 -------------
 
 The arguments are listed below. Lengths are in microns and must lie on the 0.005 um grid.
@@ -227,6 +291,8 @@ Argument       Default    Allowed                             Meaning
 ``-mult``      2          1 or 2                              tap ring alone, or with the moat
 ``-moat``      ``nwell``  ``nwell``, ``dnwell``               kind of moat
 ``-inner``     ``n``      ``n``, ``p``                        type of the devices inside, ``n`` with ``dnwell``
+``-wells``     ``ring``   ``ring``, ``own``                   one n-well under the ring, or the cells' own;
+                                                              ``own`` with ``-inner p -mult 1`` only
 ``-around``    none       a cell that exists                  cell placed at the centre of the opening
 ``-name``      generated  letters, digits and ``_``           cell name
 =============  =========  ==================================  =====================================
@@ -235,7 +301,7 @@ With ``-around``, an omitted ``-w`` or ``-l`` is taken from the enclosed cell's 
 and a given one must be at least as large. Bad arguments are refused as for the mirror, and no
 cell is left behind. The smallest opening is the narrowest thick-oxide diffusion, 0.42 um.
 
-4.2 Ports
+5.2 Ports
 ---------
 
 Each ring's port is a 1 um met2 pad on the middle of its bottom side, joined to the ring's met1
@@ -245,7 +311,7 @@ by via1. The ports are listed below.
 Port      Layer  Connection
 ========  =====  ============================================================
 ``TAP``   met2   inner tap ring (and the n-well of the opening round PMOS)
-``SUB``   met2   p+ substrate ring, with ``-inner p -mult 2`` only
+``SUB``   met2   p+ substrate ring, with ``-inner p -mult 2`` or ``-wells own``
 ``MOAT``  met2   n-well moat, or n-well ring and deep n-well
 ========  =====  ============================================================
 
@@ -254,7 +320,7 @@ its shape, after the ring ports. A port whose name the ring cell already has (fo
 pin named ``TAP``) is joined to the ring through the well or substrate and is not labelled
 twice.
 
-4.3 Spacings
+5.3 Spacings
 ------------
 
 The rings are spaced by the rules below, read from ``locant/rules.tcl``. The tap ring is
@@ -275,7 +341,37 @@ n-well over the deep n-well, outside        0.40        nwell.5
 Only one net may tap the substrate in a cell. Round NMOS that net is ``TAP``, which the enclosed
 devices' own p+ taps share. Round PMOS it is ``SUB``.
 
-5. Capacitor array
+An n-well inside the enclosed cell that the ring does not tie, such as a PMOS cell's well inside
+a ring round NMOS, keeps 2.0 um from the moat (nwell.8). The moat is moved out as far as that
+needs, whether the opening comes from ``-around`` or is given. With ``-wells own`` the n-wells of
+the enclosed cell's instances must stand 2.0 um apart or touch, because the ring cannot tell
+their nets, and a call that breaks this is refused naming nwell.8 and both instances. The wells
+are read one level down, as the bounding box of each instance's own n-well paint, and the
+instances are taken as placed unrotated.
+
+5.4 Rows of cells
+-----------------
+
+``locant::place_row -cells {A B ...} -space UM -ports {{D D1 G G1} ...} -name NAME`` places drawn
+cells from left to right with their bottoms level and ``-space`` um (2.0 by default) between
+their bounding boxes, which is the well spacing for PMOS device cells. Each cell's ports are
+labelled again in the row cell, renamed by the cell's entry in ``-ports``, and two ports may not
+share a name. ``ring_tap_wells_large`` encloses such a row of two PMOS devices.
+
+5.5 Supplies of a block inside a ring
+-------------------------------------
+
+A ring ties its well or the substrate, and every row inside has its own taps, but neither joins
+the sources of the block. Sign-off's LVS counts a source that reaches its net only through a
+well or the substrate as open, so a block whose sources are on the ring's net must reach the
+ring's port pad in metal. The pad is a 1 um met2 square on the middle of the ring's bottom side,
+and a met2 wire from the block's source port to it is enough. The block's pin is then named as
+the ring's net (``TAP``, ``SUB`` or ``MOAT``), either by the block's call (``-body TAP``) or by a
+rename when it is placed, and ``-around`` labels it once, on the ring's pad. The block's pins
+therefore carry the ring's net names. In the ring test cells only the body pins are named so,
+and the sources stay on their own pins.
+
+6. Capacitor array
 ==================
 
 ``locant::cap_array`` draws an array of equal ``cap_mim_m3_1`` units in columns and rows and
@@ -291,7 +387,7 @@ capacitor's buses rise to a met4 header above the array and the second's fall to
 so every bus crosses one met3 bar. A dummy unit has its top plate joined to the met3 strip by
 via3 in the gap below it.
 
-5.1 Arguments
+6.1 Arguments
 -------------
 
 The arguments are listed below. Lengths are in microns and must lie on the 0.005 um grid.
@@ -313,7 +409,7 @@ the centre unit, so at most one count may be odd, and only in an array with both
 Capacitor names are letters, digits and ``_``, distinct, and not ``D`` or ``BOT``. Bad arguments
 are refused as for the mirror, and no cell is left behind.
 
-5.2 Ports
+6.2 Ports
 ---------
 
 The ports of an array cell are listed below. In the schematic each unit's top plate is its first
@@ -329,7 +425,7 @@ second    met4   top plates of the second capacitor (header below the array)
 
 The capacitors are ordered by name, so ``A`` is the first.
 
-5.3 Unit placement
+6.3 Unit placement
 ------------------
 
 The units inside the dummy ring fall into sets of up to four that map onto each other under the
@@ -347,17 +443,17 @@ An earlier drawing joined the strips with one bar below the array, so only the s
 capacitor's buses crossed met3, and placed ``A`` of ``cap_large`` in the two middle rows, so
 only ``B`` faced the dummies above and below. In ``signoff sim`` of the ``cap`` bench on the
 work tree before commit ce8bb9c it gave 0.29 % in ``cap_small`` and ``cap_large`` at ``tt``. The
-second bar and the placement by sides brought both under 0.04 % (section 7.5).
+second bar and the placement by sides brought both under 0.04 % (section 8.5).
 
-6. Test cells
+7. Test cells
 =============
 
-The twenty-one test cells are drawn by ``make`` from the calls below, checked with Magic's full
+The thirty-three test cells are drawn by ``make`` from the calls below, checked with Magic's full
 DRC rules at build time, and signed off in DRC, LVS and extraction by
 ``signoff run signoff/primitives.toml``. The MOS cells are extracted with wire resistance
 (``parasitics = "rc"``) and the capacitor arrays with capacitance only (``"c"``). The schematics
-are written by ``netlist/primitives/mirrors.tcl``, ``pairs.tcl``, ``rings.tcl`` and ``caps.tcl``
-from tables kept apart from the drawing code. The mirror and pair cells are listed first.
+are written by ``netlist/primitives/mirrors.tcl``, ``devices.tcl``, ``pairs.tcl``, ``rings.tcl``
+and ``caps.tcl`` from tables kept apart from the drawing code. The mirror and pair cells are listed first.
 
 ===================  ===========================================================  =============  ==========
 Cell                 Call                                                         Size (um)      Area (um2)
@@ -403,14 +499,42 @@ Cell            Call                                                            
 ``cap_large``   ``cap_array -w 12 -l 12 -fingers 6 -mult 6 -dummy_ring 1 -assign {A 8 B 8}``  91.68 x 81.88  7506.8
 ==============  ============================================================================  =============  ==========
 
-7. Figures
+The twelve cells below were added for the amplifier's groups: single devices at three sizes of
+each type, mirrors with several outputs (``mirror_n_multi_large`` has the bias ratios, three
+outputs at half the reference), and rings with ``-mult 1``.
+
+=========================  ==================================================================  =============  ==========
+Cell                       Call                                                                Size (um)      Area (um2)
+=========================  ==================================================================  =============  ==========
+``device_n_small``         ``device -type n -w 1 -l 0.5 -fingers 2 -mult 1``                   5.46 x 4.92    26.9
+``device_n_medium``        ``device -type n -w 4 -l 1 -fingers 2 -mult 3 -body B``             12.62 x 7.92   100.0
+``device_n_large``         ``device -type n -w 8 -l 2 -fingers 4 -mult 4``                     43.52 x 11.92  518.8
+``device_p_small``         ``device -type p -w 1 -l 0.5 -fingers 2 -mult 1``                   5.71 x 5.15    29.4
+``device_p_medium``        ``device -type p -w 4 -l 1 -fingers 2 -mult 3 -body B``             12.87 x 8.15   104.9
+``device_p_large``         ``device -type p -w 8 -l 2 -fingers 4 -mult 4``                     43.77 x 12.15  531.8
+``mirror_n_multi_small``   ``mirror -type n -w 1 -l 0.5 -fingers 4 -mult {1 1}``               13.36 x 5.72   76.4
+``mirror_p_multi_medium``  ``mirror -type p -w 2 -l 1 -fingers 4 -mult {1 1 2}``               30.93 x 7.75   239.7
+``mirror_n_multi_large``   ``mirror -type n -w 4 -l 2 -fingers 8 -mult {0.5 0.5 0.5 1 1}``     89.32 x 11.12  993.2
+``ring_tap_n_small``       ``guard_ring -w 10 -l 10 -fingers 1 -mult 1 -inner n``              12.25 x 12.22  149.7
+``ring_tap_p_medium``      ``guard_ring -w 30 -l 20 -fingers 2 -mult 1 -inner p``              33.16 x 23.16  768.0
+``ring_tap_wells_large``   ``guard_ring -w 60 -l 40 -fingers 2 -mult 1 -inner p -wells own``   62.87 x 42.87  2695.2
+=========================  ==================================================================  =============  ==========
+
+``ring_tap_n_small`` encloses ``mirror -type n -w 1 -l 0.5 -fingers 2`` and ``ring_tap_p_medium``
+encloses ``mirror -type p -w 2 -l 1 -fingers 4 -mult 2``, each with its body pin on ``TAP``.
+``ring_tap_wells_large`` encloses a row (``place_row -space 2.0``) of two
+``device -type p -w 8 -l 2 -fingers 4 -mult 2`` cells, the first with ``-body VDD`` and the
+second with ``-body B``, whose ports come up as ``D1``, ``G1``, ``S1``, ``VDD``, ``D2``, ``G2``,
+``S2`` and ``B``.
+
+8. Figures
 ==========
 
 The figures below come from the sign-off run of commit ce8bb9c on 2026-12-25 (signoff 1.6c,
 ``signoff run signoff/primitives.toml`` inside ``.ci/run`` on a clean clone). Every figure is
 measured on the extracted netlist, with strap and contact resistance in the MOS cells.
 
-7.1 Mirror ratio error
+8.1 Mirror ratio error
 ----------------------
 
 The ``mirror`` bench (``bench/mirror.sp``) drives each reference with 0.5 uA for every um of
@@ -430,12 +554,34 @@ Cell                 tt       ss_hot    ff_cold    sf_cold    fs_hot
 ``mirror_p_large``   0.0212   0.0179    0.0250     0.0244     0.0185
 ===================  =======  ========  =========  =========  ========
 
-The worst case is 0.060 % (``mirror_p_medium`` at ``ff_cold``), well inside the limit. A test
+The worst case is 0.060 % (``mirror_p_medium`` at ``ff_cold``), well inside the limit.
+
+The mirrors with several outputs run at the density of the amplifier's bias mirrors, 0.76 uA
+for every um of reference gate width for NMOS and 0.37 uA/um for PMOS, and every output is
+held to 1 % against its own ratio at every corner, as the project's own rows. The figures
+below, in percent, are from the sign-off run of commit SIGNOFF16.
+
+==============================  =======  =======  =======  =======  =======
+Output                          tt       ss_hot   ff_cold  sf_cold  fs_hot
+==============================  =======  =======  =======  =======  =======
+``mirror_n_multi_small`` OUT1   0.0674   0.0528   0.0837   0.0841   0.0526
+``mirror_n_multi_small`` OUT2   0.0634   0.0498   0.0787   0.0791   0.0496
+``mirror_p_multi_medium`` OUT1  0.0052   0.0042   0.0062   0.0060   0.0043
+``mirror_p_multi_medium`` OUT2  0.0123   0.0100   0.0147   0.0144   0.0102
+``mirror_p_multi_medium`` OUT3  0.0498   0.0404   0.0593   0.0580   0.0410
+``mirror_n_multi_large`` OUT1   0.0810   0.0632   0.1008   0.1001   0.0635
+``mirror_n_multi_large`` OUT2   0.0283   0.0221   0.0351   0.0349   0.0222
+``mirror_n_multi_large`` OUT3   0.0347   0.0270   0.0431   0.0428   0.0271
+``mirror_n_multi_large`` OUT4   0.0236   0.0183   0.0294   0.0292   0.0184
+``mirror_n_multi_large`` OUT5   0.0927   0.0722   0.1155   0.1147   0.0726
+==============================  =======  =======  =======  =======  =======
+
+The worst output is OUT5 of ``mirror_n_multi_large``, 0.115 % at ``ff_cold``. A test
 plants 50 Ohm in one source connection of a reference finger of ``mirror_n_medium`` and checks
 that the figure rises by between half and twice the hand estimate of 0.037 percentage points,
 so the figure measures the wiring and is not numerical zero.
 
-7.2 Mirror mismatch
+8.2 Mirror mismatch
 -------------------
 
 The ``mirror_mc`` bench (``bench/mirror_mc.sp``) runs the medium mirrors at the same density
@@ -453,7 +599,7 @@ The medium reference has 8 um2 of gate and the output 16 um2, and at 0.5 uA/um t
 work in moderate inversion, where gm/Id is high. Both make the ratio sensitive to threshold
 mismatch. The rows stay open in ``signoff/pending``.
 
-7.3 Pair offset
+8.3 Pair offset
 ---------------
 
 The ``pair`` bench (``bench/pair.sp``) feeds each side 0.5 uA for every um of its gate width
@@ -480,7 +626,7 @@ A test plants 50 Ohm in one source connection of a side-A finger of the extracte
 estimate of 14.5 uV. The finger carries 0.5 uA, so its source rises by 25 uV, which the model
 weighs by 1 + gmb/gm = 1.16 at ``tt``, and the figure is halved because side A has two fingers.
 
-7.4 Pair mismatch
+8.4 Pair mismatch
 -----------------
 
 The ``pair_mc`` bench (``bench/pair_mc.sp``) runs the medium pairs at the same bias over 30
@@ -499,7 +645,7 @@ pair would need about 19 um2 a side and the PMOS pair about 32 um2 to meet 3 mV.
 samples the sigma itself is known to about 13 %, so the NMOS miss is within the sampling
 error. The rows stay open in ``signoff/pending``.
 
-7.5 Capacitor ratio
+8.5 Capacitor ratio
 -------------------
 
 The ``cap`` bench (``bench/cap.sp``) holds each array's bottom plate at VDD/2 with 1 V AC on it
@@ -524,7 +670,7 @@ planted from A to ``BOT`` in a copy of the extracted ``cap_medium``, the figure 
 points against 1.43 by hand (2 fF over four hand units of 35.04 fF), inside the allowed factor
 of 1.5.
 
-8. Guard-ring rule
+9. Guard-ring rule
 ==================
 
 ``checks/guard_ring.py`` is the project's guard-ring rule, run with KLayout's Python module. It
@@ -575,10 +721,12 @@ a malformed ring argument, or a required net with no label in the top cell).
 
 In the test run of commit 1d1cd21, every ring cell passes with the rings that its type needs, and
 ``ring_nwell_small`` and ``ring_nwell_large`` pass with all three rings (``ntap:TAP``,
-``ptap:SUB``, ``moat:MOAT``).
+``ptap:SUB``, ``moat:MOAT``). The ``-mult 1`` cells pass with their one ring in the test run of
+commit ad56d60: ``ptap:TAP`` for ``ring_tap_n_small``, ``ntap:TAP`` for ``ring_tap_p_medium``
+and ``ptap:SUB`` for ``ring_tap_wells_large``.
 
-9. Verification
-===============
+10. Verification
+================
 
 The checks that cover the primitives and the guard-ring rule are listed below. The test suite
 runs in ``make test`` before sign-off.
@@ -589,14 +737,20 @@ Check                           What it covers
 Magic DRC at build              full rule deck on each cell, build fails on any error
 ``signoff`` drc, lvs, pex       kit KLayout deck and Magic rules, Netgen match, RC extraction
 ``signoff`` spec                ``mirror``, ``pair`` and ``cap`` at five corners, ``mirror_mc``
-                                and ``pair_mc`` at ``tt``
+                                and ``pair_mc`` at ``tt``, each output of the three mirrors
+                                with several outputs against its own 1 % row
 ``signoff`` rebuilt             committed schematics equal the ones the scripts write
 Argument tests                  each limit just past and at (the widest finger included),
-                                odd splits, garbled lists, wrong kit ``nokit``
+                                odd splits, odd ``device`` products, ratios that do not come
+                                to whole units and lists with two odd groups, garbled lists,
+                                wrong kit ``nokit``
 Geometry tests                  centroids of reference and output, of side A and side B, and
                                 of each capacitor and the array, equal in x and y, dummies at
                                 every row end and in the dummy ring, finger and unit counts,
-                                read from Magic's extraction of the drawing
+                                the centroid of every output of a mirror with several
+                                outputs, and the body net of each device cell, read from
+                                Magic's extraction of the drawing. A single ratio draws the
+                                device records of the mirror before the list form
 Bench tests                     planted 50 Ohm source resistor against a hand estimate in
                                 ``mirror`` and ``pair``, planted 500 uV gate source read back
                                 by ``pair`` in both signs
@@ -604,7 +758,10 @@ Capacitor tests                 unit size just past and at 2 and 30 um, counts t
                                 up, odd counts, one unit against the kit's values, planted
                                 2 fF against a hand estimate
 Guard-ring argument tests       each limit just past and at, the smallest opening of every
-                                ring kind clean in DRC, openings from an enclosed cell
+                                ring kind clean in DRC, openings from an enclosed cell, a
+                                PMOS cell inside an NMOS ring with either moat, and wells of
+                                a ``-wells own`` row 1.995 um apart (refused) and 2.0 um
+                                apart (clean)
 Guard-ring rule tests           small cases written by ``tests/cases/guard_ring_cases.py``,
                                 and changed copies of the built ring cells written by
                                 ``tests/cases/ring_variants.py``, each of which must fail

@@ -152,7 +152,7 @@ foreach {cell call} {
 } {
     tests::test mirror_single_ratio_unchanged_${cell} [string map [list CELL $cell CALL $call] {
         variable root
-        set name [locant::mirror CALL -name CELL]
+        set name [locant::mirror CALL -name t_CELL_before]
         set path [cell_ext $name]
         locant::discard $name
         set drawn [lsearch -all -inline -glob [split [fileutil::cat $path] \n] "device *"]
