@@ -205,8 +205,8 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - ``mirror_n_multi_large`` (ratios 0.5, 0.5, 0.5, 1, 1) through drc, lvs, pex and its own
        1 % rows at five corners, worst 0.115 % (sign-off run of commit ISSUE16), and the
        centroid and refusal tests of ``tests/mirror_cells.test.tcl`` and
-       ``tests/mirror_args.test.tcl``. The whole-unit search stands as
-       ``unbuilt:opamp:whole_fingers``.
+       ``tests/mirror_list.test.tcl``. The search in whole units stands open under
+       ``unbuilt:opamp:sizing``.
    * - 24
      - No test cell signed off a single device, a mirror with several outputs or a ring with
        ``-mult 1``, so the amplifier would meet them first.
