@@ -203,7 +203,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - ``mirror -mult`` takes a list of ratios, below one included, with every output in whole
        two-finger units and every centroid on the reference's.
      - ``mirror_n_multi_large`` (ratios 0.5, 0.5, 0.5, 1, 1) through drc, lvs, pex and its own
-       1 % rows at five corners, worst 0.115 % (sign-off run of commit ISSUE16), and the
+       1 % rows at five corners, worst 0.115 % (sign-off run of commit 0e786e9), and the
        centroid and refusal tests of ``tests/mirror_cells.test.tcl`` and
        ``tests/mirror_list.test.tcl``. The search in whole units stands open under
        ``unbuilt:opamp:sizing``.
@@ -214,7 +214,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - Twelve test cells: six ``device`` cells, three mirrors with several outputs and three
        ``-mult 1`` rings, one round two PMOS cells on different wells.
      - ``signoff run signoff/primitives.toml`` with 33 cells through drc, lvs and pex, SIGNOFF
-       PASS (run of commit ISSUE16).
+       PASS (run of commit 0e786e9).
 
 2. Study of finding 11
 ======================

@@ -559,7 +559,7 @@ The worst case is 0.060 % (``mirror_p_medium`` at ``ff_cold``), well inside the 
 The mirrors with several outputs run at the density of the amplifier's bias mirrors, 0.76 uA
 for every um of reference gate width for NMOS and 0.37 uA/um for PMOS, and every output is
 held to 1 % against its own ratio at every corner, as the project's own rows. The figures
-below, in percent, are from the sign-off run of commit SIGNOFF16.
+below, in percent, are from the sign-off run of commit 0e786e9.
 
 ==============================  =======  =======  =======  =======  =======
 Output                          tt       ss_hot   ff_cold  sf_cold  fs_hot
