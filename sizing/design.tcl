@@ -15,9 +15,6 @@ namespace eval ::design {
         output   84e-6
     }
 
-    # unit MIM plate of the Cc array, um
-    variable cc_unit 11
-
     # device groups: type, gm/Id (1/V) at the corner that binds it, L (um).
     # Members of one group share a current density, so mirrors copy.
     variable groups {
@@ -30,30 +27,66 @@ namespace eval ::design {
         nstack    {nfet 10  1}
     }
 
-    # Saturation margin wanted under each cascode, V
+    # cascode bias diodes: type and L (um). The NMOS diode is 4 um long
+    # so that its two fingers stay 0.42 um wide or more at the leg current.
+    variable diodes {
+        pcas  {pfet 2}
+        ncas  {nfet 4}
+    }
+
+    # Margin over Vdsat that the cascode bias diodes leave under the top
+    # sources and the tail source, V. The tables hold no body effect, and
+    # with 0.25 V ngspice finds 0.120 V under the top sources and 0.134 V
+    # under the tail source at sf_cold (make op, doc/opamp_op.txt), over
+    # the 0.05 V saturation check.
     variable cascode_margin 0.25
 
-    # Folding nodes: lowest margin over the sinks' Vdsat, V
+    # Margin over Vdsat at the folding nodes, V. With 0.20 V ngspice finds
+    # 0.139 V under the folding sinks at fs_hot (doc/opamp_op.txt).
     variable fold_margin 0.20
 }
 
 namespace eval ::design {
-    # search space of the time-domain sizing: tail, output and bias-leg
-    # currents (A, a leg current also feeds each class-AB stack) and Cc in
-    # units. The floors are the designer's: the pair gets at least 2 uA a
-    # side, 2 units (0.5 pF) keep Cc at least eight times the model's
-    # capacitance at the nodes it joins, and legs under 2.5 uA need bias
-    # diodes narrower than the kit's 0.42 um. The output current has no
-    # floor: the swing row sets it.
-    variable search_tail   {4e-6 5e-6 6e-6 8e-6 10e-6 12e-6 15e-6 20e-6 30e-6}
-    variable search_output {6e-6 8e-6 10e-6 12e-6 16e-6 24e-6 48e-6 84e-6}
-    variable search_units  {2 3 4 6 8 12 16}
+    # Cells of the layout and the devices that each draws (Locant
+    # architecture, section 4.2): a mirror's reference, its fixed outputs
+    # and its searched outputs, or the device of each side of a pair.
+    # Every other device is a cell of its own.
+    variable cells {
+        nmirror  {mirror nbias {pbias_sink pcas_sink pstack_sink} {sink sink}}
+        pmirror  {mirror pbias {ncas_source nstack_source} {tail}}
+        pair     {pair pair}
+        top      {pair top}
+    }
+
+    # Search space. The tail and the folding sinks are counted in whole
+    # units of their mirrors; the legs are half or all of the reference.
+    # The output current has no floor: the swing row sets it.
     variable search_leg    {2.5e-6 5e-6}
+    variable search_tail   {1 64}
+    variable search_sink   {2 32}
+    variable search_output {6e-6 8e-6 10e-6 12e-6 16e-6 24e-6 48e-6 84e-6}
 
-    # top sources as a fraction of the tail
-    variable top_fraction  0.7
+    # Cc is four square MIM units, two by two inside a ring of twelve
+    # dummies. The search takes the side of the unit, um, in 0.25 um steps
+    # between these ends, inside the cap array's 2 um to 30 um plates.
+    variable cc_units      4
+    variable search_cc     {3.0 9.0 0.25}
 
-    # targets at every corner, with margin to the 1000 ns and 55 degree rows
+    # Settling target of the model and of the ngspice confirmation: the
+    # 1000 ns row less 15 % for wiring, which neither models. The model's
+    # own error is left to the confirmation, which holds ngspice to the
+    # same target.
     variable settling_target 850e-9
-    variable margin_target   60
+
+    # Margin targets. ngspice must keep the 55 degree row plus 3.0 degrees
+    # lost to wiring, an estimate until the layout's extraction measures
+    # it. The model must keep that plus its own error, the most that it
+    # read above ngspice over the five corners. On the committed design it
+    # reads 5.5 to 6.5 degrees below ngspice (doc/studies/prediction.rst),
+    # so the error is -5.5 degrees.
+    variable margin_row      55
+    variable margin_wiring   3.0
+    variable margin_model    -5.5
+    variable confirm_margin  [expr {$margin_row + $margin_wiring}]
+    variable margin_target   [expr {$confirm_margin + $margin_model}]
 }

@@ -17,9 +17,10 @@ proc limits::value {text} {
     error "value $text"
 }
 
-# Reads the subset of TOML the limits files use: comments, [[table]]
-# headers and key = value with strings, numbers and booleans. Returns a
-# list of table name and dict pairs, in file order.
+# Reads the subset of TOML the limits and sign-off files use: comments,
+# [[table]] and [table] headers and key = value with strings, numbers,
+# booleans and one-line arrays, an array kept as its text. Returns a list
+# of table name and dict pairs, in file order.
 proc limits::read {path} {
     if {![file isfile $path]} {
         error "no limits file at $path"
@@ -38,7 +39,8 @@ proc limits::read {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[([A-Za-z0-9_-]+)\]\]\s*(#.*)?$} $line -> name]} {
+        if {[regexp {^\[\[([A-Za-z0-9_-]+)\]\]\s*(#.*)?$} $line -> name]
+                || [regexp {^\[([A-Za-z0-9_-]+)\]\s*(#.*)?$} $line -> name]} {
             if {$table ne ""} {
                 lappend tables $table $current
             }
@@ -46,7 +48,9 @@ proc limits::read {path} {
             set current [dict create]
             continue
         }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*("[^"]*"|[^\s#]+)\s*(#.*)?$} $line -> key text]
+        if {[regexp {^([A-Za-z0-9_-]+)\s*=\s*(\[[^\]\[]*\])\s*(#.*)?$} $line -> key text]} {
+            set value $text
+        } elseif {![regexp {^([A-Za-z0-9_-]+)\s*=\s*("[^"]*"|[^\s#]+)\s*(#.*)?$} $line -> key text]
             || [catch {value $text} value]} {
             error "$path:$number: cannot read '$line'"
         }

@@ -27,6 +27,9 @@ namespace eval sizing {
     # ngspice runs of the search, and their limit
     variable runs      0
     variable run_limit 200
+
+    # benches of a confirmation, run at every corner
+    variable confirm_benches {step ac swing psrr ac_cm}
 }
 
 source [file join $sizing::root sizing limits.tcl]
@@ -201,17 +204,12 @@ proc sizing::devices {} {
         nout          [list nstack   [dict get $c output]]]
 }
 
-# Sizes and the operating point at every corner. Returns a dict with
-# widths (device -> um), bound (group -> corner), points (corner ->
-# device -> op), nodes (corner -> node -> V) and failures (lines).
-proc sizing::size {corners} {
-    set groups $::design::groups
-    set devices [devices]
-
-    # group densities at the binding corner
+# Densities (A/um) of the device groups at the corner that binds each,
+# as {densities bound}
+proc sizing::group_densities {corners} {
     set densities [dict create]
     set bound [dict create]
-    dict for {group spec} $groups {
+    dict for {group spec} $::design::groups {
         lassign $spec device gm_id length
         set demands [dict create]
         foreach corner [dict keys $corners] {
@@ -221,30 +219,137 @@ proc sizing::size {corners} {
         dict set densities $group [expr {1.0 / $width}]
         dict set bound $group $corner
     }
-    set widths [dict create]
-    dict for {name spec} $devices {
-        lassign $spec group current
-        dict set widths $name [expr {$current / [dict get $densities $group]}]
+    return [list $densities $bound]
+}
+
+# Finger width on the 0.01 um grid of the sizes file, up or down
+proc sizing::on_grid {width direction} {
+    set steps [expr {$width * 100.0}]
+    set steps [expr {$direction eq "up" ? ceil($steps - 1e-6) : floor($steps + 1e-6)}]
+    return [expr {$steps / 100.0}]
+}
+
+# Reference fingers, unit current (A) and finger width (um) of a mirror
+# cell. The reference takes the most fingers that give each fixed output
+# an even number of two-finger units, so the palindrome's one odd group
+# is left to the searched outputs, and that keep the finger at the
+# narrowest width or wider at the group's density.
+proc sizing::mirror_unit {cell densities} {
+    variable narrowest
+    lassign [dict get $::design::cells $cell] form reference fixed
+    set devices [devices]
+    lassign [dict get $devices $reference] group current
+    set density [dict get $densities $group]
+    for {set fingers 64} {$fingers >= 2} {incr fingers -2} {
+        set finger [expr {$current / ($fingers * $density)}]
+        if {$finger < $narrowest} {
+            continue
+        }
+        set even 1
+        foreach member $fixed {
+            set units [expr {$fingers / 2.0 * [lindex [dict get $devices $member] 1] / $current}]
+            if {abs($units - round($units)) > 1e-6 || round($units) % 2} {
+                set even 0
+            }
+        }
+        if {$even} {
+            return [list $fingers [expr {2.0 * $current / $fingers}] [on_grid $finger up]]
+        }
+    }
+    error "sizing: no reference of $cell gives its fixed outputs even units at [format %.3g $narrowest] um fingers or wider"
+}
+
+# Whole two-finger units of a current, "" when it is not whole
+proc sizing::whole_units {current unit} {
+    set units [expr {$current / $unit}]
+    if {abs($units - round($units)) > 1e-6 * max(1.0, $units)} {
+        return ""
+    }
+    return [expr {int(round($units))}]
+}
+
+# Finger width and fingers of a device of its own or a pair side: an
+# even count of fingers no wider than finger_limit, the width rounded in
+# the direction that keeps the device's target
+proc sizing::even_fingers {width direction} {
+    variable finger_limit
+    set fingers [expr {2 * max(1, int(ceil($width / (2.0 * $finger_limit) - 1e-9)))}]
+    return [list [on_grid [expr {$width / $fingers}] $direction] $fingers]
+}
+
+# Sizes and the operating point at every corner, for the sizes as drawn.
+# Returns a dict with drawn (device -> {finger fingers}), widths (device
+# -> um, all fingers), units (mirror cell -> {fingers unit finger}),
+# bound (group -> corner), points (corner -> device -> op), nodes (corner
+# -> node -> V) and failures (lines).
+proc sizing::size {corners} {
+    set groups $::design::groups
+    set devices [devices]
+    lassign [group_densities $corners] densities bound
+    set failures {}
+
+    # mirrors in whole units of their reference's unit
+    set drawn [dict create]
+    set units [dict create]
+    dict for {cell spec} $::design::cells {
+        lassign $spec form reference fixed searched
+        if {$form ne "mirror"} {
+            continue
+        }
+        lassign [mirror_unit $cell $densities] fingers unit finger
+        dict set units $cell [list $fingers $unit $finger]
+        set odd {}
+        foreach member [concat $reference $fixed $searched] {
+            set current [lindex [dict get $devices $member] 1]
+            set count [whole_units $current $unit]
+            if {$count eq ""} {
+                lappend failures [format "%s: %s carries %.4g uA, %.4g units of %.4g uA (allowed: whole units)" \
+                    $cell $member [expr {$current * 1e6}] [expr {$current / $unit}] [expr {$unit * 1e6}]]
+                set count [expr {max(1, int(round($current / $unit)))}]
+            }
+            if {$count % 2} {
+                lappend odd $member
+            }
+            dict set drawn $member [list $finger [expr {2 * $count}]]
+        }
+        if {[llength $odd] > 1} {
+            lappend failures "$cell: [join $odd {, }] have odd unit counts (allowed: one group, for a palindrome)"
+        }
     }
 
-    # operating points of the group members
+    # every other device from its group's density, rounded up so that it
+    # keeps at least its gm/Id
+    dict for {name spec} $devices {
+        if {[dict exists $drawn $name]} {
+            continue
+        }
+        lassign $spec group current
+        dict set drawn $name [even_fingers [expr {$current / [dict get $densities $group]}] up]
+    }
+
+    # operating points of the drawn devices
+    set widths [dict create]
     set points [dict create]
-    foreach corner [dict keys $corners] {
-        dict for {name spec} $devices {
-            lassign $spec group current
-            lassign [dict get $groups $group] device - length
-            dict set points $corner $name [at_density $device $corner $length [dict get $densities $group]]
+    dict for {name spec} $devices {
+        lassign $spec group current
+        lassign [dict get $drawn $name] finger fingers
+        dict set widths $name [expr {$finger * $fingers}]
+        lassign [dict get $groups $group] device - length
+        foreach corner [dict keys $corners] {
+            dict set points $corner $name [at_density $device $corner $length [expr {$current / ($finger * $fingers)}]]
         }
     }
 
     # cascode bias diodes: each one's |Vgs| must cover its cascode and the
-    # device under it with the margin, at every corner
+    # device under it with the margin, at every corner, so the narrowest
+    # demand binds and the drawn width is rounded down
     set margin $::design::cascode_margin
     set leg [dict get $::design::currents leg]
-    foreach {diode device length cascode under extra} {
-        pcas  pfet 2 top_cascode top  0
-        ncas  nfet 2 cascode     sink fold
+    foreach {diode cascode under extra} {
+        pcas  top_cascode top  0
+        ncas  cascode     sink fold
     } {
+        lassign [dict get $::design::diodes $diode] device length
         set demands [dict create]
         foreach corner [dict keys $corners] {
             set vgs [expr {[dict get $points $corner $cascode vgs] + [dict get $points $corner $under vdsat]}]
@@ -255,16 +360,16 @@ proc sizing::size {corners} {
             }
             dict set demands $corner [expr {$leg / [density_at_vgs $device $corner $length $vgs]}]
         }
-        lassign [binding $demands] corner width
-        dict set widths $diode $width
-        dict set bound $diode $corner
+        set narrowest_demand [lsort -real -stride 2 -index 1 $demands]
+        dict set bound $diode [lindex $narrowest_demand 0]
+        dict set drawn $diode [even_fingers [lindex $narrowest_demand 1] down]
+        lassign [dict get $drawn $diode] finger fingers
+        dict set widths $diode [expr {$finger * $fingers}]
         foreach corner [dict keys $corners] {
-            dict set points $corner $diode [at_density $device $corner $length [expr {$leg / $width}]]
+            dict set points $corner $diode [at_density $device $corner $length [expr {$leg / ($finger * $fingers)}]]
         }
     }
-
     # node voltages and checks
-    set failures {}
     set nodes [dict create]
     set input $sizing::input_level
     dict for {corner spec} $corners {
@@ -311,56 +416,55 @@ proc sizing::size {corners} {
             [expr {$vdd - [dict get $v vab_n] - [dict get $p nstack_source vdsat]}] min $sizing::stack_margin]
         lappend failures [verdict "folding node" $corner [dict get $v fold] max $sizing::fold_limit]
     }
-    dict for {name width} $widths {
-        lappend failures [verdict "$name width (um)" all $width min $sizing::narrowest]
+    dict for {name size} $drawn {
+        lappend failures [verdict "$name finger (um)" all [lindex $size 0] min $sizing::narrowest]
     }
     set c $::design::currents
     lappend failures [verdict "top source over tail" all \
         [expr {[dict get $c top] / double([dict get $c tail])}] min $sizing::top_fraction]
 
-    return [dict create widths $widths bound $bound points $points nodes $nodes \
-        failures [lsearch -all -inline -not $failures ""]]
+    return [dict create drawn $drawn widths $widths units $units bound $bound points $points \
+        nodes $nodes failures [lsearch -all -inline -not $failures ""]]
 }
 
 # ----------------------------------------------------------------------
 # Sizes file
 # ----------------------------------------------------------------------
 
-# Fingers of a device of the given total width. A side of the
-# common-centroid pair holds its fingers in pairs.
-proc sizing::fingers {name width} {
-    variable finger_limit
-    set count [expr {max(1, int(ceil($width / $finger_limit - 1e-9)))}]
-    if {$name eq "pair" && $count % 2} {
-        incr count
-    }
-    return $count
+# Capacitance of Cc, F, with a unit of the given side, um, at nominal MIM
+proc sizing::cc_of {side} {
+    return [expr {$::design::cc_units * (2.0 * $side * $side + 0.19 * 4 * $side) * 1e-15}]
 }
 
-# Width, length and finger count of every device, and the Cc array
-proc sizing::sizes_text {result units} {
-    set lengths [dict create pcas 2 ncas 2]
+# Finger width, length and finger count of every device, and the Cc array
+proc sizing::sizes_text {result side} {
+    set lengths [dict map {diode spec} $::design::diodes {lindex $spec 1}]
     dict for {name spec} [devices] {
         dict set lengths $name [lindex [dict get $::design::groups [lindex $spec 0]] 2]
     }
     set c $::design::currents
     set lines [list "* generated by sizing/size_opamp.tcl from sizing/design.tcl and sizing/tables; do not edit" \
-        [format "* currents: leg %g uA, stack %g uA, tail %g uA, top %g uA, output %g uA; Cc %d units" \
+        [format "* currents: leg %g uA, stack %g uA, tail %g uA, top %g uA, output %g uA; Cc side %g um" \
             [expr {[dict get $c leg] * 1e6}] [expr {[dict get $c stack] * 1e6}] [expr {[dict get $c tail] * 1e6}] \
-            [expr {[dict get $c top] * 1e6}] [expr {[dict get $c output] * 1e6}] $units] \
-        "* W is the finger width and NF the finger count, um"]
-    dict for {name width} [dict get $result widths] {
-        set fingers [fingers $name $width]
-        set finger [expr {round($width / $fingers / 0.01) * 0.01}]
+            [expr {[dict get $c top] * 1e6}] [expr {[dict get $c output] * 1e6}] $side]]
+    dict for {cell spec} [dict get $result units] {
+        lassign $spec fingers unit finger
+        lappend lines [format "* %s: reference of %d fingers, %g uA a two-finger unit" $cell $fingers [expr {$unit * 1e6}]]
+    }
+    lappend lines "* W is the finger width and NF the finger count, um"
+    dict for {name size} [dict get $result drawn] {
+        lassign $size finger fingers
         lappend lines [format ".param %-18s = %7.2f  %-18s = %5g  %-18s = %3d" \
             w_$name $finger l_$name [dict get $lengths $name] nf_$name $fingers]
     }
-    lappend lines [format ".param %-18s = %7.2f  %-18s = %5d" w_cc $::design::cc_unit n_cc $units]
+    set across [expr {int(round(sqrt($::design::cc_units)))}]
+    lappend lines [format ".param %-18s = %7.2f  %-18s = %5d  %-18s = %3d" w_cc $side n_cc $::design::cc_units \
+        n_cc_dummy [expr {($across + 2) * ($across + 2) - $::design::cc_units}]]
     return [join $lines \n]\n
 }
 
-# Branch currents and Cc units that a sizes file records in its header,
-# as {currents units}
+# Branch currents and the Cc side that a sizes file records in its
+# header, as {currents side}
 proc sizing::committed {path} {
     if {![file readable $path]} {
         error "sizing: cannot read $path"
@@ -375,10 +479,105 @@ proc sizing::committed {path} {
         }
         dict set currents $key [expr {$value * 1e-6}]
     }
-    if {![regexp {Cc (\d+) units} $text -> units]} {
-        error "sizing: $path names no Cc"
+    if {![regexp {Cc side (\S+) um} $text -> side] || ![string is double -strict $side]} {
+        error "sizing: $path names no Cc side"
     }
-    return [list $currents $units]
+    return [list $currents $side]
+}
+
+# The .param values of a sizes file, name -> number
+proc sizing::read_sizes {path} {
+    if {![file readable $path]} {
+        error "sizing: cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set params [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match .param* $line]} {
+            continue
+        }
+        set pairs [regexp -all -inline {(\S+)\s*=\s*(\S+)} [string range $line 6 end]]
+        if {![llength $pairs]} {
+            error "sizing: $path line $number holds no name = value"
+        }
+        foreach {- name value} $pairs {
+            if {![string is double -strict $value]} {
+                error "sizing: $path line $number: $name = $value is not a number"
+            }
+            dict set params $name $value
+        }
+    }
+    return $params
+}
+
+# Refuses a sizes file that a primitive could not draw, naming the cell
+# and the rule: mirror members share the reference's finger and length,
+# every device holds whole two-finger units, a mirror has at most one
+# group of an odd unit count, and a pair side an even finger count.
+proc sizing::check_sizes {path} {
+    set params [read_sizes $path]
+    set names [concat [dict keys [devices]] pcas ncas]
+    foreach name $names {
+        foreach key [list w_$name l_$name nf_$name] {
+            if {![dict exists $params $key]} {
+                error "sizing: $path names no $key"
+            }
+        }
+    }
+    set placed {}
+    dict for {cell spec} $::design::cells {
+        lassign $spec form reference fixed searched
+        if {$form eq "pair"} {
+            set fingers [dict get $params nf_$reference]
+            if {$fingers != round($fingers) || int($fingers) % 2} {
+                error "sizing: $path, cell $cell: [format %g $fingers] fingers a side cannot be placed common-centroid (diff_pair: fingers times mult even)"
+            }
+            lappend placed $reference
+            continue
+        }
+        set odd {}
+        foreach member [concat $reference $fixed $searched] {
+            foreach key {w l} {
+                if {[dict get $params ${key}_$member] != [dict get $params ${key}_$reference]} {
+                    error "sizing: $path, cell $cell: ${key}_$member differs from ${key}_$reference (mirror: one finger width and length)"
+                }
+            }
+            set fingers [dict get $params nf_$member]
+            if {$fingers != round($fingers) || int($fingers) % 2} {
+                error "sizing: $path, cell $cell: $member has [format %g $fingers] fingers, not whole two-finger units (mirror: every output in whole units)"
+            }
+            if {int($fingers) / 2 % 2} {
+                lappend odd $member
+            }
+            lappend placed $member
+        }
+        if {[llength $odd] > 1} {
+            error "sizing: $path, cell $cell: [join $odd {, }] have odd unit counts (mirror: at most one odd group in the palindrome)"
+        }
+    }
+    foreach name $names {
+        if {$name in $placed} {
+            continue
+        }
+        set fingers [dict get $params nf_$name]
+        if {$fingers != round($fingers) || int($fingers) % 2} {
+            error "sizing: $path, cell $name: [format %g $fingers] fingers (device: fingers times mult even)"
+        }
+    }
+    foreach key {w_cc n_cc n_cc_dummy} {
+        if {![dict exists $params $key]} {
+            error "sizing: $path names no $key"
+        }
+    }
+    set side [dict get $params w_cc]
+    if {$side < 2 || $side > 30} {
+        error "sizing: $path: Cc unit side [format %g $side] um (cap_array: 2 um to 30 um)"
+    }
+    return $params
 }
 
 # ----------------------------------------------------------------------
@@ -418,7 +617,7 @@ proc sizing::offset_sigma {result corner per} {
         lassign [dict get $::design::groups $group] device - length
         set width [dict get $widths $name]
         if {$per eq "instance"} {
-            set width [expr {$width / [fingers $name $width]}]
+            set width [lindex [dict get $result drawn $name] 0]
         }
         set sigma [expr {[mismatch_coefficient $device] / sqrt($width * $length)}]
         set gain [expr {[dict get $points $name gm_id] * $current / $gm_pair}]
@@ -491,43 +690,49 @@ proc sizing::simulate {bench netlist corner spec folder {extra {}}} {
 }
 
 # Netlist of a candidate in a folder of its own, with its sizes file
-proc sizing::candidate_netlist {result units folder} {
+proc sizing::candidate_netlist {result side folder} {
     variable root
     file mkdir $folder
     set handle [open [file join $folder opamp_sizes.spice] w]
-    puts -nonewline $handle [sizes_text $result $units]
+    puts -nonewline $handle [sizes_text $result $side]
     close $handle
     file copy -force [file join $root netlist opamp.spice] [file join $folder opamp.spice]
     return [file join $folder opamp.spice]
 }
 
 # Figure, sense and limit of each confirmation: the design's settling and
-# margin targets, and the swing, PSRR and gain rows of the limits file
+# margin targets, the swing, PSRR and gain rows of the limits file, and
+# the project's gain rows at the ends of the input range
 proc sizing::confirm_limits {} {
     variable root
     set limits [list settling_ns max [expr {$::design::settling_target * 1e9}] \
-        phase_margin_deg min $::design::margin_target]
-    set path [file join $root signoff opamp.limits.toml]
-    foreach row {swing_high swing_low psrr_10k dc_gain} {
-        if {[catch {limits::row $path $row} fields]} {
-            error "sizing: $fields"
+        phase_margin_deg min $::design::confirm_margin]
+    foreach {file rows} {
+        opamp.limits.toml {swing_high swing_low psrr_10k dc_gain}
+        opamp.toml        {dc_gain_cm_low dc_gain_cm_high}
+    } {
+        foreach row $rows {
+            if {[catch {limits::row [file join $root signoff $file] $row} fields]} {
+                error "sizing: $fields"
+            }
+            set sense [expr {[dict exists $fields min] ? "min" : "max"}]
+            lappend limits [lindex [split [dict get $fields figure] .] 1] $sense [dict get $fields $sense]
         }
-        set sense [expr {[dict exists $fields min] ? "min" : "max"}]
-        lappend limits [lindex [split [dict get $fields figure] .] 1] $sense [dict get $fields $sense]
     }
     return $limits
 }
 
 # ngspice figures of a candidate at every corner: corner -> figures, and
 # the reason it fails a target or ""
-proc sizing::confirm {result units corners folder} {
-    set netlist [candidate_netlist $result $units $folder]
+proc sizing::confirm {result side corners folder} {
+    variable confirm_benches
+    set netlist [candidate_netlist $result $side $folder]
     set figures [dict create]
     set reason ""
     foreach corner [lsort -command sizing::corner_order [dict keys $corners]] {
         set spec [dict get $corners $corner]
         set found [dict create]
-        foreach bench {step ac swing psrr} {
+        foreach bench $confirm_benches {
             set found [dict merge $found [simulate $bench $netlist $corner $spec $folder]]
         }
         dict set figures $corner $found
@@ -554,20 +759,23 @@ proc sizing::confirm_candidate {corners folder candidate evaluation} {
     variable runs
     variable run_limit
     variable tried
-    if {$runs + 20 > $run_limit} {
+    variable confirm_benches
+    set need [expr {[llength $confirm_benches] * 5}]
+    if {$runs + $need > $run_limit} {
         error "sizing: the next confirmation would pass $run_limit ngspice runs"
     }
-    lassign $candidate currents units
+    lassign $candidate currents side
     set kept $::design::currents
     set ::design::currents $currents
     try {
-        lassign [confirm [dict get $evaluation result] $units $corners \
+        lassign [confirm [dict get $evaluation result] $side $corners \
             [file join $folder candidate[incr tried]]] figures reason
     } finally {
         set ::design::currents $kept
     }
-    puts [format "candidate %d: tail %.1f uA, output %.1f uA, %d units, %.1f uA: %s" $tried \
-        [expr {[dict get $currents tail] * 1e6}] [expr {[dict get $currents output] * 1e6}] $units \
+    puts [format "candidate %d: tail %.4g uA, top %.4g uA, output %.4g uA, Cc side %g um, %.4g uA: %s" $tried \
+        [expr {[dict get $currents tail] * 1e6}] [expr {[dict get $currents top] * 1e6}] \
+        [expr {[dict get $currents output] * 1e6}] $side \
         [expr {[quiescent $currents] * 1e6}] [expr {$reason eq "" ? "confirmed" : $reason}]]
     return [list $figures $reason]
 }
@@ -587,27 +795,28 @@ proc sizing::main {arguments} {
 
     # lowest current first: the model screens, ngspice confirms
     variable tried 0
-    lassign [pick [candidates] $corners [list sizing::confirm_candidate $corners $folder]] \
+    lassign [pick [candidates $corners] $corners [list sizing::confirm_candidate $corners $folder]] \
         candidate evaluation evaluations figures
-    lassign $candidate currents units
+    lassign $candidate currents side
     set result [dict get $evaluation result]
     set ::design::currents $currents
     puts "model evaluations $evaluations, ngspice runs $runs"
+    puts [format "Cc: four units of %g um, %.3f pF nominal" $side [expr {[cc_of $side] * 1e12}]]
 
-    puts "widths (um) and the corner that binds each group:"
-    dict for {name width} [dict get $result widths] {
+    puts "finger widths (um), fingers and the corner that binds each group:"
+    dict for {name size} [dict get $result drawn] {
         set group [expr {[dict exists [devices] $name] ? [lindex [dict get [devices] $name] 0] : $name}]
-        puts [format "  %-14s %8.2f  %s" $name $width [dict get [dict get $result bound] $group]]
+        puts [format "  %-14s %6.2f %4d  %s" $name {*}$size [dict get [dict get $result bound] $group]]
     }
 
     puts "predicted against ngspice, and the model with Cc halved:"
     puts [format "  %-8s %8s %8s %8s %8s %8s %8s %10s %10s" corner pm pm_sim rise fall settle_sim cc_pF pm_half settle_half]
     dict for {corner spec} $corners {
-        set cc [corner_cc $units $corner $spec]
+        set cc [corner_cc $side $corner $spec]
         set p [predict $result $corner $cc]
         set half [predict $result $corner [expr {$cc / 2}]]
         set f [dict get $figures $corner]
-        puts [format "  %-8s %8.1f %8.1f %8.0f %8.0f %8.0f %8.2f %10.1f %10.0f" $corner \
+        puts [format "  %-8s %8.1f %8.1f %8.0f %8.0f %8.0f %8.3f %10.1f %10.0f" $corner \
             [dict get $p margin] [dict get $f phase_margin_deg] \
             [expr {[dict get $p rise] * 1e9}] [expr {[dict get $p fall] * 1e9}] [dict get $f settling_ns] \
             [expr {$cc * 1e12}] [dict get $half margin] \
@@ -618,8 +827,9 @@ proc sizing::main {arguments} {
         [expr {[offset_sigma $result tt instance] * 1e3}] [expr {[offset_sigma $result tt finger] * 1e3}]]
 
     set handle [open $out w]
-    puts -nonewline $handle [sizes_text $result $units]
+    puts -nonewline $handle [sizes_text $result $side]
     close $handle
+    check_sizes $out
 
     set failures [dict get $result failures]
     if {[llength $failures]} {
@@ -632,7 +842,6 @@ proc sizing::main {arguments} {
     puts "every check met at [dict size $corners] corners"
     return 0
 }
-
 
 # ----------------------------------------------------------------------
 # Small-signal model of the gain-of-2 loop
@@ -730,12 +939,6 @@ proc sizing::predict {result corner cc} {
 # Search
 # ----------------------------------------------------------------------
 
-# Nominal capacitance of one unit of the Cc array, F
-proc sizing::unit_cc {} {
-    set side $::design::cc_unit
-    return [expr {(2.0 * $side * $side + 0.19 * 4 * $side) * 1e-15}]
-}
-
 # Supply and reference current of a set of branch currents, A
 proc sizing::quiescent {currents} {
     set c $currents
@@ -743,36 +946,89 @@ proc sizing::quiescent {currents} {
         + [dict get $c tail] + 2 * [dict get $c top] + [dict get $c output]}]
 }
 
-# Candidates as {currents units}, in the order of the design's lists;
-# pick orders them
-proc sizing::candidates {} {
+# Unit currents of the tail and of the folding sinks, A, as {tail sink}
+proc sizing::search_units {currents densities} {
+    set kept $::design::currents
+    set ::design::currents $currents
+    try {
+        lassign [mirror_unit pmirror $densities] - tail_unit
+        lassign [mirror_unit nmirror $densities] - sink_unit
+    } finally {
+        set ::design::currents $kept
+    }
+    return [list $tail_unit $sink_unit]
+}
+
+# Currents with the tail and the folding sinks moved down or up to whole
+# units of their mirrors, the sinks in pairs of units. The top sources
+# carry the sinks' current less half the tail.
+proc sizing::round_units {currents corners direction} {
+    lassign [group_densities $corners] densities
+    lassign [search_units $currents $densities] tail_unit sink_unit
+    set tail [dict get $currents tail]
+    set sink [expr {[dict get $currents top] + $tail / 2.0}]
+    set tail [expr {$tail_unit * [whole $direction [expr {$tail / $tail_unit}]]}]
+    set sink [expr {2 * $sink_unit * [whole $direction [expr {$sink / (2 * $sink_unit)}]]}]
+    dict set currents tail $tail
+    dict set currents top [expr {$sink - $tail / 2.0}]
+    return $currents
+}
+
+proc sizing::whole {direction value} {
+    return [expr {$direction eq "up" ? int(ceil($value - 1e-9)) : int(floor($value + 1e-9))}]
+}
+
+# Branch currents to search, in whole units of the mirrors that carry
+# them: the tail in units of the PMOS bias mirror, the folding sinks in
+# pairs of units of the NMOS bias mirror (two equal outputs, so an odd
+# count would give the palindrome two odd groups). The top sources carry
+# the sink less half the tail and must be 0.625 of the tail or more.
+proc sizing::candidates {corners} {
+    variable top_fraction
+    lassign [group_densities $corners] densities
+    lassign $::design::search_tail tail_low tail_high
+    lassign $::design::search_sink sink_low sink_high
+    set kept $::design::currents
     set list {}
-    foreach leg $::design::search_leg {
-        foreach tail $::design::search_tail {
-            foreach output $::design::search_output {
-                foreach units $::design::search_units {
-                    set currents $::design::currents
-                    dict set currents leg $leg
-                    dict set currents stack $leg
-                    dict set currents tail $tail
-                    dict set currents top [expr {$::design::top_fraction * $tail}]
-                    dict set currents output $output
-                    lappend list [list $currents $units]
+    try {
+        foreach leg $::design::search_leg {
+            dict set ::design::currents leg $leg
+            dict set ::design::currents stack $leg
+            lassign [search_units $::design::currents $densities] tail_unit sink_unit
+            for {set tail_units $tail_low} {$tail_units <= $tail_high} {incr tail_units} {
+                set tail [expr {$tail_units * $tail_unit}]
+                for {set sink_units $sink_low} {$sink_units <= $sink_high} {incr sink_units 2} {
+                    set top [expr {$sink_units * $sink_unit - $tail / 2.0}]
+                    if {$top < $top_fraction * $tail - 1e-12} {
+                        continue
+                    }
+                    foreach output $::design::search_output {
+                        set currents $::design::currents
+                        dict set currents tail $tail
+                        dict set currents top $top
+                        dict set currents output $output
+                        lappend list $currents
+                    }
                 }
             }
         }
+    } finally {
+        set ::design::currents $kept
     }
     return $list
 }
 
+# Candidates by quiescent current, then by tail and output current
 proc sizing::order {candidates} {
     return [lsort -command {apply {{a b} {
-        set qa [sizing::quiescent [lindex $a 0]]
-        set qb [sizing::quiescent [lindex $b 0]]
-        if {abs($qa - $qb) > 1e-12} {
-            return [expr {$qa < $qb ? -1 : 1}]
+        foreach key {quiescent tail output} {
+            set va [expr {$key eq "quiescent" ? [sizing::quiescent $a] : [dict get $a $key]}]
+            set vb [expr {$key eq "quiescent" ? [sizing::quiescent $b] : [dict get $b $key]}]
+            if {abs($va - $vb) > 1e-12} {
+                return [expr {$va < $vb ? -1 : 1}]
+            }
         }
-        return [expr {[lindex $a 1] - [lindex $b 1]}]
+        return 0
     }}} $candidates]
 }
 
@@ -788,38 +1044,20 @@ proc sizing::refusal {corner prediction} {
     return ""
 }
 
-# Cc at a corner, F
-proc sizing::corner_cc {units corner spec} {
+# Cc at a corner with a unit of the given side, F
+proc sizing::corner_cc {side corner spec} {
     lassign $spec process vdd temp cap
-    return [expr {$units * [unit_cc] * [mim_factor $cap]}]
+    return [expr {[cc_of $side] * [mim_factor $cap]}]
 }
 
-# Sizes and predictions of one candidate, with the reason it fails or ""
-proc sizing::evaluate {candidate corners} {
-    lassign $candidate currents units
-    set kept $::design::currents
-    set ::design::currents $currents
-    try {
-        set result [size $corners]
-        set reason ""
-        if {[llength [dict get $result failures]]} {
-            set reason "headroom: [lindex [dict get $result failures] 0]"
-        }
-        set predictions [dict create]
-        if {$reason eq ""} {
-            foreach corner [lsort -command [list sizing::corner_order] [dict keys $corners]] {
-                set prediction [predict $result $corner [corner_cc $units $corner [dict get $corners $corner]]]
-                dict set predictions $corner $prediction
-                set reason [refusal $corner $prediction]
-                if {$reason ne ""} {
-                    break
-                }
-            }
-        }
-    } finally {
-        set ::design::currents $kept
+# Sides of the Cc unit that the search tries, um, smallest first
+proc sizing::cc_sides {} {
+    lassign $::design::search_cc low high step
+    set sides {}
+    for {set i 0} {$low + $i * $step <= $high + 1e-9} {incr i} {
+        lappend sides [expr {round(($low + $i * $step) * 1000) / 1000.0}]
     }
-    return [dict create result $result predictions $predictions reason $reason]
+    return $sides
 }
 
 # The slow corners settle last, so they are tried first
@@ -830,19 +1068,136 @@ proc sizing::corner_order {a b} {
     return [expr {$ra - $rb}]
 }
 
-# The first candidate, in order of quiescent current, that meets every
-# target at every corner in the model and that confirm, when given,
-# confirms. confirm is called with the candidate and its evaluation and
-# returns {figures reason}, reason "" for a pass. Returns {candidate
-# evaluation evaluations figures}.
+# Least phase margin over the corners with Cc of the given side
+proc sizing::least_margin {result side corners} {
+    set least ""
+    dict for {corner spec} $corners {
+        set open [network $result $corner [corner_cc $side $corner $spec] 0.0]
+        set margin [lindex [model::phase_margin $open out 0.5] 0]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+        }
+    }
+    return $least
+}
+
+# Predictions at every corner with Cc of the given side, slow corners
+# first, stopping at the first refusal or once the settling passes
+# slowest: {predictions worst reason}
+proc sizing::predict_side {result side corners {slowest ""}} {
+    set predictions [dict create]
+    set worst 0.0
+    foreach corner [lsort -command sizing::corner_order [dict keys $corners]] {
+        set prediction [predict $result $corner [corner_cc $side $corner [dict get $corners $corner]]]
+        dict set predictions $corner $prediction
+        set worst [expr {max($worst, [dict get $prediction rise], [dict get $prediction fall])}]
+        set reason [refusal $corner $prediction]
+        if {$reason ne ""} {
+            return [list $predictions $worst $reason]
+        }
+        if {$slowest ne "" && $worst >= $slowest} {
+            return [list $predictions $worst "slower than a smaller side"]
+        }
+    }
+    return [list $predictions $worst ""]
+}
+
+# The side, among measured ones {side least_margin worst reason}, that
+# keeps the margin target with no refusal and settles fastest at its worst
+# corner, a smaller side winning a tie; "" when none does
+proc sizing::best_side {measured} {
+    set best ""
+    foreach item $measured {
+        lassign $item side margin worst reason
+        if {$reason ne "" || $margin < $::design::margin_target} {
+            continue
+        }
+        lassign $best best_side - best_worst
+        if {$best eq "" || $worst < $best_worst - 1e-12
+                || (abs($worst - $best_worst) <= 1e-12 && $side < $best_side)} {
+            set best $item
+        }
+    }
+    return [lindex $best 0]
+}
+
+# The Cc choice for sized currents, by best_side over the sides that keep
+# the margin target at every corner with its MIM setting. Settling is
+# taken to fall and then rise as Cc grows, so the sides are walked from
+# the smallest and the walk stops two sides after the fastest so far.
+# Returns {side predictions reason evaluations}, side "" when no side
+# passes.
+proc sizing::choose_cc {result corners} {
+    set evaluations 0
+    set measured {}
+    set predictions [dict create]
+    set reason "no Cc side keeps $::design::margin_target degrees"
+    set since 0
+    foreach side [cc_sides] {
+        set margin [least_margin $result $side $corners]
+        if {$margin < $::design::margin_target} {
+            continue
+        }
+        incr evaluations
+        set best [best_side $measured]
+        set slowest [expr {$best eq "" ? "" : [lindex [lsearch -inline -exact -index 0 $measured $best] 2]}]
+        lassign [predict_side $result $side $corners $slowest] found worst why
+        lappend measured [list $side $margin $worst $why]
+        dict set predictions $side $found
+        if {$why ne "" && $best eq ""} {
+            set reason $why
+        }
+        if {[best_side $measured] ne $side && $best ne "" && [incr since] >= 2} {
+            break
+        }
+        if {[best_side $measured] eq $side} {
+            set since 0
+        }
+    }
+    set side [best_side $measured]
+    if {$side eq ""} {
+        return [list "" {} $reason $evaluations]
+    }
+    return [list $side [dict get $predictions $side] "" $evaluations]
+}
+
+# Sizes and predictions of one set of currents, with its Cc side and the
+# reason it fails or ""
+proc sizing::evaluate {currents corners} {
+    set kept $::design::currents
+    set ::design::currents $currents
+    try {
+        set result [size $corners]
+        set side ""
+        set predictions {}
+        set evaluations 0
+        if {[llength [dict get $result failures]]} {
+            set reason "headroom: [lindex [dict get $result failures] 0]"
+        } else {
+            lassign [choose_cc $result $corners] side predictions reason evaluations
+        }
+    } finally {
+        set ::design::currents $kept
+    }
+    return [dict create result $result side $side predictions $predictions reason $reason \
+        evaluations $evaluations]
+}
+
+# The first set of currents, in order of quiescent current, that meets
+# every target at every corner in the model with its chosen Cc and that
+# confirm, when given, confirms. confirm is called with {currents side}
+# and the evaluation and returns {figures reason}, reason "" for a pass.
+# Returns {{currents side} evaluation evaluations figures}, evaluations
+# counting the sets of currents and Cc sides that the model judged.
 proc sizing::pick {candidates corners {confirm ""}} {
     set count 0
-    foreach candidate [order $candidates] {
-        incr count
-        set evaluation [evaluate $candidate $corners]
+    foreach currents [order $candidates] {
+        set evaluation [evaluate $currents $corners]
+        incr count [expr {max(1, [dict get $evaluation evaluations])}]
         if {[dict get $evaluation reason] ne ""} {
             continue
         }
+        set candidate [list $currents [dict get $evaluation side]]
         set figures {}
         if {$confirm ne ""} {
             lassign [{*}$confirm $candidate $evaluation] figures reason
@@ -852,7 +1207,7 @@ proc sizing::pick {candidates corners {confirm ""}} {
         }
         return [list $candidate $evaluation $count $figures]
     }
-    error "sizing: no candidate of $count meets the targets"
+    error "sizing: no candidate of [llength $candidates] meets the targets"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -13,8 +13,9 @@ namespace eval studies {
     variable folder [file join $sizing::root build studies]
 }
 
-# A copy of the schematic with its sizes, text replaced by the given map
-proc studies::variant {name map} {
+# A copy of the schematic with its sizes, text replaced by the given
+# maps, one for the schematic and one for the sizes
+proc studies::variant {name map {sizes_map {}}} {
     variable root
     variable folder
     set dir [file join $folder $name]
@@ -29,7 +30,16 @@ proc studies::variant {name map} {
     set handle [open [file join $dir opamp.spice] w]
     puts -nonewline $handle $changed
     close $handle
-    file copy -force [file join $root netlist opamp_sizes.spice] [file join $dir opamp_sizes.spice]
+    set handle [open [file join $root netlist opamp_sizes.spice]]
+    set sizes [read $handle]
+    close $handle
+    set changed [string map $sizes_map $sizes]
+    if {$sizes_map ne "" && $changed eq $sizes} {
+        error "studies: variant $name changes no size"
+    }
+    set handle [open [file join $dir opamp_sizes.spice] w]
+    puts -nonewline $handle $changed
+    close $handle
     return [file join $dir opamp.spice]
 }
 
@@ -77,7 +87,7 @@ proc studies::main {} {
     source [file join $root sizing design.tcl]
     file delete -force $folder
     set corners [sizing::corners [file join $root signoff opamp.limits.toml]]
-    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents units
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side
     set ::design::currents $currents
     set result [sizing::size $corners]
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
@@ -86,14 +96,14 @@ proc studies::main {} {
 
     # prediction
     set rows {}
-    foreach corner {tt ss_hot} {
-        set p [sizing::predict $result $corner [sizing::corner_cc $units $corner [dict get $corners $corner]]]
+    foreach corner [dict keys $corners] {
+        set p [sizing::predict $result $corner [sizing::corner_cc $side $corner [dict get $corners $corner]]]
         set f [figures {ac step} $baseline $corner $corners baseline]
         set predicted [expr {max([dict get $p rise], [dict get $p fall]) * 1e9}]
         set simulated [dict get $f settling_ns]
         lappend rows [list $corner \
             [format %.1f [dict get $p margin]] [format %.1f [dict get $f phase_margin_deg]] \
-            [format %+.1f [expr {([dict get $p margin] / [dict get $f phase_margin_deg] - 1) * 100}]] \
+            [format %+.1f [expr {[dict get $p margin] - [dict get $f phase_margin_deg]}]] \
             [format %.0f $predicted] [format %.0f $simulated] \
             [format %+.1f [expr {($predicted / $simulated - 1) * 100}]]]
     }
@@ -103,9 +113,9 @@ proc studies::main {} {
         "=====================================" "" \
         "The sizing script's model of the gain-of-2 loop (poles and residues of the linear" \
         "response, slewing per edge from the tail current over Cc) is compared below with the" \
-        "``ac`` and ``step`` benches run by ngspice on the committed schematic. The gap is the" \
-        "prediction over the simulation, less one." ""] \
-        [table {Corner "PM model (deg)" "PM ngspice (deg)" "Gap (%)" "Settling model (ns)" "Settling ngspice (ns)" "Gap (%)"} $rows] \
+        "``ac`` and ``step`` benches run by ngspice on the committed schematic. The margin gap is" \
+        "the model less ngspice, and the settling gap the model over ngspice, less one." ""] \
+        [table {Corner "PM model (deg)" "PM ngspice (deg)" "Gap (deg)" "Settling model (ns)" "Settling ngspice (ns)" "Gap (%)"} $rows] \
         [list "" "The model takes junction capacitance as half the gate capacitance of each device," \
         "because the tables hold gate capacitance only, and it joins both output gates into one" \
         "node. It is used to screen candidates, and each pick is confirmed in ngspice."]]
@@ -141,7 +151,10 @@ proc studies::main {} {
         [list "" "The schematic keeps cascoded Miller compensation to ``fold_out``, which is referred" \
         "to VSS and leaves the mirror branch without a capacitor."]]
 
-    # halved Cc, by the patch of the sign-off faults
+    # halved Cc, by the patch of the sign-off faults, against the rows
+    set limits [file join $root signoff opamp.limits.toml]
+    set settling_row [dict get [limits::row $limits settling] max]
+    set margin_row [dict get [limits::row $limits phase_margin] min]
     set halved [variant halved {}]
     set patch [file join $root tests faults compensation_halved.patch]
     if {[catch {exec patch --quiet -d [file dirname $halved] -p2 -i $patch} message]} {
@@ -149,20 +162,32 @@ proc studies::main {} {
     }
     set rows {}
     set least {}
+    set slowest {}
+    set faster 0
+    set two_pole_higher 0
     dict for {corner spec} $corners {
         set full [figures {ac step} $baseline $corner $corners baseline]
         set half [figures {ac step} $halved $corner $corners halved]
-        set model [sizing::predict $result $corner [expr {[sizing::corner_cc $units $corner $spec] / 2}]]
+        if {[dict get $half settling_ns] < [dict get $full settling_ns]} {
+            incr faster
+        }
+        if {$slowest eq "" || [dict get $half settling_ns] > [lindex $slowest 0]} {
+            set slowest [list [dict get $half settling_ns] $corner]
+        }
+        set model [sizing::predict $result $corner [expr {[sizing::corner_cc $side $corner $spec] / 2}]]
         set margin [dict get $full phase_margin_deg]
         set two_pole [expr {90 - atan(2 * tan((90 - $margin) * acos(-1) / 180)) * 180 / acos(-1)}]
         if {$least eq "" || [dict get $half phase_margin_deg] < [lindex $least 0]} {
             set least [list [dict get $half phase_margin_deg] $corner]
         }
+        if {$two_pole > [dict get $half phase_margin_deg]} {
+            incr two_pole_higher
+        }
         lappend rows [list $corner [format %.1f $margin] [format %.1f [dict get $half phase_margin_deg]] \
             [format %.1f $two_pole] [format %.1f [dict get $model margin]] \
             [format %.0f [dict get $full settling_ns]] [format %.0f [dict get $half settling_ns]]]
     }
-    write [file join $root doc studies halved_cc.rst] [concat [list $generated "" \
+    set halved_lines [concat [list $generated "" \
         "===========================" \
         "Study: compensation halved" \
         "===========================" "" \
@@ -170,12 +195,48 @@ proc studies::main {} {
         "full-Cc margin as 90 degrees less the angle of the output pole at crossover, and" \
         "doubles the crossover. The model column is the sizing script's prediction." ""] \
         [table {Corner "PM full (deg)" "PM halved (deg)" "Two-pole (deg)" "Model (deg)" "Settling full (ns)" "Settling halved (ns)"} $rows] \
-        [list "" "Halving Cc doubles the slew rate and the loop bandwidth, so the halved amplifier" \
-        "settles faster at every corner and the settling fault cannot be caught. The two-pole" \
-        "analysis gives a higher halved margin than ngspice at every corner, so more than the" \
-        "two poles act near the doubled crossover. The least halved margin is [format %.1f [lindex $least 0]] degrees, at" \
-        "``[lindex $least 1]``, so against the 55 degree row the margin fault is\
- [expr {[lindex $least 0] < 55 ? "caught" : "not caught"}]."]]
+        [list "" "With Cc halved the amplifier settles faster than with the whole Cc at $faster of the\
+ [dict size $corners] corners." \
+        "The slowest halved settling is [format %.0f [lindex $slowest 0]] ns, at ``[lindex $slowest 1]``, so against the\
+ $settling_row ns row the settling" \
+        "fault is [expr {[lindex $slowest 0] > $settling_row ? "caught" : "not caught"}]. The two-pole analysis gives a\
+ higher halved margin than ngspice at $two_pole_higher" \
+        "of the corners. The least halved margin is [format %.1f [lindex $least 0]] degrees, at ``[lindex $least 1]``, so\
+ against the" \
+        "$margin_row degree row the margin fault is [expr {[lindex $least 0] < $margin_row ? "caught" : "not caught"}]."]]
+
+    # Cc from the value before the whole-finger sizes down to half the
+    # present one, by the side of its four units
+    set params [sizing::read_sizes [file join $root netlist opamp_sizes.spice]]
+    set present [expr {[sizing::cc_of [dict get $params w_cc]] * 1e15}]
+    set before 500.7
+    set values [list $before 400 300 200 $present [expr {0.75 * $present}] [expr {0.5 * $present}]]
+    set line [format ".param %-18s = %7.2f" w_cc [dict get $params w_cc]]
+    set margins {}
+    set settlings {}
+    foreach value $values {
+        set unit_side [expr {round((sqrt(0.5776 + 2.0 * $value) - 0.76) / 4.0 * 200) / 200.0}]
+        set name [format "cc_%03.0f" $value]
+        set netlist [variant $name {} [list $line [format ".param %-18s = %7.3f" w_cc $unit_side]]]
+        set margin_row [list [format %.3f [expr {[sizing::cc_of $unit_side] * 1e12}]] $unit_side]
+        set settling_row $margin_row
+        foreach corner [dict keys $corners] {
+            set f [figures {ac step} $netlist $corner $corners $name]
+            lappend margin_row [format %.1f [dict get $f phase_margin_deg]]
+            lappend settling_row [format %.0f [dict get $f settling_ns]]
+        }
+        lappend margins $margin_row
+        lappend settlings $settling_row
+    }
+    set header [concat {"Cc (pF)" "Side (um)"} [dict keys $corners]]
+    write [file join $root doc studies halved_cc.rst] [concat $halved_lines [list "" \
+        "Sweep of Cc" \
+        "===========" "" \
+        "The schematic is run at the five corners with Cc set by the side of its four units," \
+        "from 0.5 pF, the value before the sizes were whole fingers, down to half the present" \
+        "value of [format %.3f [expr {$present / 1000}]] pF. Cc is given at nominal MIM, and each corner runs with its" \
+        "own MIM setting. The phase margin in degrees is given below." ""] \
+        [table $header $margins] [list "" "The settling of the 2 V step in ns is given below." ""] [table $header $settlings]]
     puts "ngspice runs $sizing::runs"
 }
 

@@ -17,7 +17,7 @@ proc tests::single_pole {} {
         gm {} input [dict create out 1e-5]]
 }
 
-# Branch currents and Cc units of the committed sizes, from its header
+# Branch currents and Cc side of the committed sizes, from its header
 proc tests::committed {} {
     variable root
     return [sizing::committed [file join $root netlist opamp_sizes.spice]]
@@ -69,13 +69,13 @@ tests::test model_slewing_shifts_the_response {
 tests::test model_phase_margin_against_ngspice {
     variable root
     set corners [sizing_corners]
-    lassign [committed] currents units
+    lassign [committed] currents side
     set kept $::design::currents
     set ::design::currents $currents
     try {
         set result [sizing::size $corners]
         set predicted [dict get [sizing::predict $result tt \
-            [sizing::corner_cc $units tt [dict get $corners tt]]] margin]
+            [sizing::corner_cc $side tt [dict get $corners tt]]] margin]
     } finally {
         set ::design::currents $kept
     }
@@ -91,35 +91,37 @@ tests::test model_phase_margin_against_ngspice {
 
 tests::test model_search_picks_lower_current_in_both_orders {
     set corners [sizing_corners]
-    set low [committed]
-    lassign $low currents units
-    set high [list [dict replace $currents output 48e-6] $units]
+    lassign [committed] low side
+    set high [dict replace $low output 48e-6]
     foreach order [list [list $low $high] [list $high $low]] {
         lassign [sizing::pick $order $corners] picked
-        check {$picked eq $low} "picked [lindex $picked 0]"
+        lassign $picked currents picked_side
+        check {$currents eq $low && $picked_side == $side} "picked $picked"
     }
 }
 
-# A confirmation takes up to 20 runs, so the search refuses one from 181
-# runs on and starts one at 180. The one started runs at tt alone.
+# A confirmation takes up to 25 runs, five benches at five corners, so the
+# search refuses one from 176 runs on and starts one at 175. The one
+# started runs at tt alone.
 tests::test model_confirmation_run_limit {
     set corners [sizing_corners]
-    set candidate [committed]
+    lassign [committed] currents side
     set kept_runs $::sizing::runs
     set ::sizing::tried 0
     try {
-        set evaluation [sizing::evaluate $candidate $corners]
-        set ::sizing::runs 181
+        set evaluation [sizing::evaluate $currents $corners]
+        set candidate [list $currents $side]
+        set ::sizing::runs 176
         refused {sizing::confirm_candidate $corners [fresh_dir model_run_limit] $candidate $evaluation} \
             "would pass 200 ngspice runs"
-        set ::sizing::runs 180
+        set ::sizing::runs 175
         set tt [dict create tt [dict get $corners tt]]
         lassign [sizing::confirm_candidate $tt [fresh_dir model_run_limit] $candidate $evaluation] figures reason
         set after $::sizing::runs
     } finally {
         set ::sizing::runs $kept_runs
     }
-    check {$reason eq "" && $after == 184} "reason '$reason', $after runs after the confirmation"
+    check {$reason eq "" && $after == 180} "reason '$reason', $after runs after the confirmation"
 }
 
 tests::test model_refuses_just_past_targets {

@@ -40,8 +40,10 @@ tests::test op_supply_matches_device_sum {
     regexp {corner tt .*?supply (\S+) uA} $text -> supply
     set block [lindex [regexp -inline {corner tt [^\n]*\n(.*?)\n\n} $text] 1]
     set sum 5.0
-    foreach device {xmb3 xmb5 xmb6 xm3 xm9 xm10 xmd1 xms2 xmpo} {
-        check {[regexp -line "^\\s+$device\\s+\\S+(?: weak)?\\s+(\\S+)" $block -> id]} "no $device at tt"
+    foreach device {xpmirror.xref xpmirror.xout1 xpmirror.xout2 xpmirror.xout3 xmb5.xd
+                    xtop.xa xtop.xb xmd1.xd xmpo.xd} {
+        set pattern [string map {. \\.} $device]
+        check {[regexp -line "^\\s+$pattern\\s+\\S+(?: weak)?\\s+(\\S+)" $block -> id]} "no $device at tt"
         set sum [expr {$sum + $id}]
     }
     check {abs($sum / $supply - 1) < 0.005} "devices $sum uA against supply $supply uA"

@@ -163,3 +163,203 @@ tests::test sizing_garbled_table_fails {
 tests::test sizing_value_outside_table_fails {
     refused {sizing::density_at pfet tt 1 200} "outside the table"
 }
+
+# ----------------------------------------------------------------------
+# Whole units
+# ----------------------------------------------------------------------
+
+# Committed currents with the tail at tail_units of the PMOS mirror's
+# unit, the sinks unchanged
+proc tests::tail_at {tail_units} {
+    variable root
+    set corners [sizing_corners]
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side
+    lassign [sizing::group_densities $corners] densities
+    lassign [sizing::search_units $currents $densities] tail_unit
+    set sink [expr {[dict get $currents top] + [dict get $currents tail] / 2.0}]
+    set tail [expr {$tail_units * $tail_unit}]
+    dict set currents tail $tail
+    dict set currents top [expr {$sink - $tail / 2.0}]
+    return [list $currents $side]
+}
+
+# Sizes, failures and the model's refusal at a fixed Cc side
+proc tests::judge {currents side} {
+    set corners [sizing_corners]
+    set kept $::design::currents
+    set ::design::currents $currents
+    try {
+        set result [sizing::size $corners]
+        set reason ""
+        if {![llength [dict get $result failures]]} {
+            lassign [sizing::predict_side $result $side $corners] - - reason
+        }
+    } finally {
+        set ::design::currents $kept
+    }
+    return [list [dict get $result failures] $reason]
+}
+
+# A tail of 4.5 units lies between two counts. As it stands the mirror
+# cannot draw it; rounded down it keeps every target at the committed Cc,
+# and rounded up the larger pair transconductance costs margin at
+# ff_cold, the corner of the lowest MIM.
+tests::test sizing_rounding_between_counts {
+    lassign [tail_at 4.5] currents side
+    lassign [judge $currents $side] failures reason
+    check {[lsearch -glob $failures "pmirror: tail carries * 4.5 units of *whole units*"] >= 0} "exact tail passed: $failures"
+
+    set down [sizing::round_units $currents [sizing_corners] down]
+    lassign [judge $down $side] failures reason
+    check {$failures eq "" && $reason eq ""} "rounded down: $failures $reason"
+
+    set up [sizing::round_units $currents [sizing_corners] up]
+    lassign [judge $up $side] failures reason
+    check {$failures eq "" && [string match "ff_cold has * degrees of margin" $reason]} "rounded up: $failures '$reason'"
+    check {[dict get $up tail] > [dict get $down tail]} "rounding went the same way"
+}
+
+# Two equal sinks with an odd unit count each give the NMOS mirror two
+# odd groups.
+tests::test sizing_sinks_odd_units_fail {
+    variable root
+    set corners [sizing_corners]
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side
+    lassign [sizing::group_densities $corners] densities
+    lassign [sizing::search_units $currents $densities] - sink_unit
+    dict set currents top [expr {3 * $sink_unit - [dict get $currents tail] / 2.0}]
+    lassign [judge $currents $side] failures
+    check {[lsearch -glob $failures "nmirror: sink, sink have odd unit counts*"] >= 0} "failures $failures"
+}
+
+# The reference of each bias mirror against the rule: the most fingers
+# that give the fixed outputs even units at 0.42 um or wider
+tests::test sizing_mirror_reference_fingers {
+    variable root
+    set corners [sizing_corners]
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents
+    lassign [sizing::group_densities $corners] densities
+    set kept $::design::currents
+    set ::design::currents $currents
+    try {
+        foreach cell {nmirror pmirror} {
+            lassign [sizing::mirror_unit $cell $densities] fingers unit finger
+            lassign [dict get $::design::cells $cell] - reference
+            lassign [dict get [sizing::devices] $reference] group current
+            set density [dict get $densities $group]
+            check {$current / ($fingers * $density) >= 0.42} "$cell: $fingers fingers under 0.42 um"
+            set more [expr {$fingers + 2}]
+            set wider [expr {$current / ($more * $density)}]
+            set even [expr {$more % 4 == 0 && ($cell ne "nmirror" || $more % 8 == 0)}]
+            check {$wider < 0.42 || !$even} "$cell: $more fingers would also do"
+        }
+    } finally {
+        set ::design::currents $kept
+    }
+}
+
+# ----------------------------------------------------------------------
+# Cc choice
+# ----------------------------------------------------------------------
+
+tests::test sizing_cc_takes_faster_side_in_both_orders {
+    set target $::design::margin_target
+    set a [list 4.0 [expr {$target + 5}] 500e-9 ""]
+    set b [list 4.5 [expr {$target + 9}] 480e-9 ""]
+    check {[sizing::best_side [list $a $b]] eq "4.5"} "[sizing::best_side [list $a $b]]"
+    check {[sizing::best_side [list $b $a]] eq "4.5"} "[sizing::best_side [list $b $a]]"
+}
+
+# Equal current, margins just either side of the target: the faster side
+# misses it and the slower one is taken.
+tests::test sizing_cc_margins_straddle_target {
+    set target $::design::margin_target
+    set under [list 3.5 [expr {$target - 0.01}] 400e-9 ""]
+    set over [list 3.75 [expr {$target + 0.01}] 450e-9 ""]
+    check {[sizing::best_side [list $under $over]] eq "3.75"} "[sizing::best_side [list $under $over]]"
+    check {[sizing::best_side [list $over $under]] eq "3.75"} "[sizing::best_side [list $over $under]]"
+    check {[sizing::best_side [list $under]] eq ""} "a side under the target taken"
+}
+
+tests::test sizing_cc_tie_takes_smaller_side {
+    set target $::design::margin_target
+    set small [list 4.0 [expr {$target + 1}] 450e-9 ""]
+    set large [list 4.25 [expr {$target + 2}] 450e-9 ""]
+    check {[sizing::best_side [list $large $small]] eq "4.0"} "[sizing::best_side [list $large $small]]"
+    check {[sizing::best_side [list $small $large]] eq "4.0"} "[sizing::best_side [list $small $large]]"
+}
+
+tests::test sizing_cc_refused_side_not_taken {
+    set target $::design::margin_target
+    set refused [list 3.0 [expr {$target + 3}] 300e-9 "ss_hot settles in 900 ns"]
+    set kept [list 3.25 [expr {$target + 4}] 700e-9 ""]
+    check {[sizing::best_side [list $refused $kept]] eq "3.25"} "[sizing::best_side [list $refused $kept]]"
+}
+
+# ----------------------------------------------------------------------
+# Sizes files that a primitive cannot draw
+# ----------------------------------------------------------------------
+
+# A copy of the committed sizes file with one parameter's value replaced
+proc tests::sizes_with {name value} {
+    variable root
+    set text [fileutil::cat [file join $root netlist opamp_sizes.spice]]
+    set changed [regsub "($name\\s*=\\s*)\\S+" $text "\\1$value"]
+    check {$changed ne $text} "no $name in the sizes file"
+    set path [file join [fresh_dir sizes_$name] opamp_sizes.spice]
+    fileutil::writeFile $path $changed
+    return $path
+}
+
+tests::test sizing_sizes_committed_pass {
+    variable root
+    sizing::check_sizes [file join $root netlist opamp_sizes.spice]
+}
+
+tests::test sizing_sizes_output_not_whole_units_refused {
+    refused {sizing::check_sizes [sizes_with nf_pcas_sink 3]} "cell nmirror" "pcas_sink has 3 fingers" "whole two-finger units"
+}
+
+tests::test sizing_sizes_odd_pair_split_refused {
+    refused {sizing::check_sizes [sizes_with nf_pair 3]} "cell pair" "3 fingers a side" "fingers times mult even"
+}
+
+tests::test sizing_sizes_two_odd_groups_refused {
+    refused {sizing::check_sizes [sizes_with nf_sink 6]} "cell nmirror" "sink, sink have odd unit counts"
+}
+
+tests::test sizing_sizes_mirror_finger_differs_refused {
+    refused {sizing::check_sizes [sizes_with w_sink 0.90]} "cell nmirror" "w_sink differs from w_nbias"
+}
+
+tests::test sizing_sizes_odd_device_refused {
+    refused {sizing::check_sizes [sizes_with nf_pout 3]} "cell pout" "3 fingers" "fingers times mult even"
+}
+
+tests::test sizing_sizes_cc_side_refused {
+    refused {sizing::check_sizes [sizes_with w_cc 1.99]} "Cc unit side 1.99 um" "2 um to 30 um"
+}
+
+tests::test sizing_sizes_garbled_refused {
+    refused {sizing::check_sizes [sizes_with nf_top two]} "nf_top = two is not a number"
+}
+
+tests::test sizing_sizes_missing_refused {
+    refused {sizing::check_sizes [file join [fresh_dir sizes_none] absent.spice]} "cannot read"
+}
+
+# ----------------------------------------------------------------------
+# Limits and sign-off files
+# ----------------------------------------------------------------------
+
+tests::test limits_reads_rows_of_the_signoff_file {
+    variable root
+    set row [limits::row [file join $root signoff opamp.toml] dc_gain_cm_low]
+    check {[dict get $row min] == 70 && [dict get $row figure] eq "ac_cm.dc_gain_low_db"} "row $row"
+}
+
+tests::test limits_refuses_array_over_lines {
+    set path [file join [fresh_dir limits_array] broken.toml]
+    fileutil::writeFile $path "\[library\]\ncells = \[\"a\",\n  \"b\"\]\n"
+    refused {limits::read $path} "broken.toml:2" "cannot read"
+}
