@@ -26,8 +26,9 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - Lower stack diode and floating PMOS in their own n-wells tied to their sources. The
        sizing script keeps each stack bottom 0.1 V above its sink's saturation voltage.
      - The headroom checks of ``sizing/size_opamp.tcl`` at the five corners, and the
-       operating point of ``make op``: the stack bottom sits 0.242 V over its sink's
-       saturation voltage at ``sf_cold`` in the searched design (run of commit 15a95fb).
+       operating point of ``make op``: the stack bottom sits 0.274 V over its sink's
+       saturation voltage at ``sf_cold`` in the whole-finger design (run on the tree of
+       commit 8afc7d2).
        Not built:
        ``unbuilt:opamp:crossings`` (slow and cold).
    * - 2
@@ -52,9 +53,9 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - medium
      - The whole ``Cc`` returns to ``fold_out``, the output-branch NMOS cascode source.
      - ``netlist/opamp.spice`` returns ``xcc`` to ``fold_out``, and the ``phase_margin`` row
-       holds on the schematic at the five corners, worst 82.9 deg at ``ff_cold`` (sign-off run
-       of commit 15a95fb). ``doc/studies/compensation.rst`` (tree of commit 33726fb) gives
-       85.5 deg and 442 ns at ``tt`` against 49.1 deg and 628 ns for Cc split to both output
+       holds on the schematic at the five corners, worst 68.1 deg at ``ff_cold`` (sign-off run
+       on the tree of commit 8afc7d2). ``doc/studies/compensation.rst`` (same tree) gives
+       72.9 deg and 485 ns at ``tt`` against 53.0 deg and 773 ns for Cc split to both output
        gates.
    * - 5
      - Halved ``Cc`` passes both the 55 degree margin row and the settling row at the budgeted
@@ -62,11 +63,11 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - The lowest-current search is expected to bring margin to 60 to 70 degrees, where halving
        fails the margin row. The settling fault stays a listed miss if it is not caught.
-     - The two ``[[fault]]`` entries of ``signoff/opamp.toml`` and ``doc/studies/halved_cc.rst``.
-       The search stopped at the swing row with 83 degrees of margin or more, and with ``Cc``
-       halved the least margin is 56.5 degrees (``ff_cold``, study on the tree of commit
-       33726fb), so neither fault is caught. Both stand under ``opamp:faults:`` rows with this
-       analysis.
+     - The two ``[[fault]]`` entries of ``signoff/opamp.toml`` and ``doc/studies/halved_cc.rst``
+       (tree of commit 8afc7d2). With ``Cc`` chosen as finding 25 says (0.140 pF), halving it
+       leaves 41.5 to 52.5 degrees at the five corners, so the margin fault is caught. The
+       halved amplifier settles faster at every corner (379 ns to 508 ns), so the settling
+       fault is not caught and stands under its ``opamp:faults:`` row with the analysis.
    * - 6
      - A ``[[fault]]`` without ``build`` leaves the copied GDS unpatched, so the guard-ring rule
        passes.
@@ -79,8 +80,9 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        current, so ``fold_out`` loses its low impedance.
      - medium
      - Top sources at least 0.625 times the tail current, and slewing modelled per direction.
-     - The top sources carry 0.7 of the tail, and ``sizing/size_opamp.tcl`` fails under 0.625
-       (test ``sizing_top_fraction_limit``). The sizing model slews each edge at its own
+     - The top sources carry 2.2 times the tail in the whole-finger design, and
+       ``sizing/size_opamp.tcl`` fails under 0.625 (test ``sizing_top_fraction_limit``), with
+       the candidates of the search held to it. The sizing model slews each edge at its own
        current, and the ``step`` bench runs both edges.
    * - 8
      - Variants with no configuration could never leave the pending list, and crossing misses
@@ -95,8 +97,8 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - Sign-off runs one configuration after another, and the benches are short.
      - Stage times of each CI run, printed by ``.ci/run`` and the Makefile. The run of commit
-       15a95fb on 2 cores took 30 s for layout, 206 s for the tests, 23 s for the amplifier's
-       sizes and operating point, 28 s for the primitives' sign-off and 26 s for the
+       09c7164 on 2 cores took 39 s for layout, 325 s for the tests, 37 s for the amplifier's
+       sizes and operating point, 46 s for the primitives' sign-off and 37 s for the
        amplifier's.
    * - 10
      - The input-pair budget used the NMOS gm/Id, so gain-bandwidth and gain at 10 kHz were
@@ -205,8 +207,10 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - ``mirror_n_multi_large`` (ratios 0.5, 0.5, 0.5, 1, 1) through drc, lvs, pex and its own
        1 % rows at five corners, worst 0.115 % (sign-off run of commit 0e786e9), and the
        centroid and refusal tests of ``tests/mirror_cells.test.tcl`` and
-       ``tests/mirror_list.test.tcl``. The search in whole units stands open under
-       ``unbuilt:opamp:sizing``.
+       ``tests/mirror_list.test.tcl``. The sizing searches the tail and the sinks in whole
+       units of the two bias mirrors, and ``make op`` reruns the operating-point checks on the
+       rounded sizes at five corners: every transistor saturated, least margin 0.120 V (run on
+       the tree of commit 8afc7d2).
    * - 24
      - No test cell signed off a single device, a mirror with several outputs or a ring with
        ``-mult 1``, so the amplifier would meet them first.
@@ -215,6 +219,18 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        ``-mult 1`` rings, one round two PMOS cells on different wells.
      - ``signoff run signoff/primitives.toml`` with 33 cells through drc, lvs and pex, SIGNOFF
        PASS (run of commit 0e786e9).
+   * - 25
+     - The plan argued for a smaller ``Cc`` from the halved-capacitor verdict, and a 60 degree
+       target at typical MIM left ``ff_cold`` near 56.5 degrees before wiring.
+     - medium
+     - ``Cc`` is chosen for the fastest worst-corner settling among the sides that keep the
+       margin target at every corner with its MIM setting. The target is the 55 degree row,
+       3.0 degrees for wiring and the model's measured error (-5.4 degrees), and ngspice
+       confirms 58 degrees. The faults are reported as they fall.
+     - ``sizing::choose_cc`` and ``sizing::best_side`` with the tests ``sizing_cc_*``, the run of
+       ``make sizes`` (0.140 pF, least margin 68.1 degrees at ``ff_cold`` in ngspice) and the
+       sweep of ``Cc`` in ``doc/studies/halved_cc.rst`` (tree of commit 8afc7d2). The extracted
+       netlist's wiring loss is not measured yet, because the layout is not drawn.
 
 2. Study of finding 11
 ======================

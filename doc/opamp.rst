@@ -31,45 +31,50 @@ Pin        Direction  Description
 ---------------
 
 The PMOS pair (``xpair``) sits in an n-well tied to its common source node ``tail``, so its
-threshold does not move with the input level. A cascoded PMOS source (``XM3``, ``XM4``) feeds
-the tail. ``INP`` drives the side that folds into ``fold_out``, the output branch, and ``INN``
-the side that folds into ``fold_m``, the mirror branch. Each folding node carries an NMOS sink
-(``XM5``, ``XM6``) and an NMOS cascode (``XM7``, ``XM8``).
+threshold does not move with the input level. The tail is fed by the third output of the PMOS
+bias mirror (``xpmirror``) through the cascode ``XM4``. ``INP`` drives the side that folds into
+``fold_out``, the output branch, and ``INN`` the side that folds into ``fold_m``, the mirror
+branch. Each folding node carries an NMOS sink, an output of the NMOS bias mirror
+(``xnmirror``), and an NMOS cascode (``XM7``, ``XM8``).
 
-The top of the summing stage is a cascoded PMOS mirror (``XM9`` to ``XM12``) whose gates are
-taken from the drain of the mirror-branch cascode. Below it, the mirror branch holds a floating
-current source (``XMFP``, ``XMFN``) and the output branch holds the class-AB control pair
-(``XMABP``, ``XMABN``) between the two output gates ``gp`` and ``gn``. Both pairs are biased by
-two reference stacks of diodes, one referred to VDD (``XMD1``, ``XMD2``) and one to VSS
-(``XMD3``, ``XMD4``). Each output device and its control transistor form a translinear loop
-with one stack, which sets the quiescent current of the output devices ``XMPO`` and ``XMNO``.
-The lower PMOS diode ``XMD2`` and the PMOS transistors of both floating pairs sit in n-wells
-tied to their sources, so the VDD-referred stack keeps its headroom at ``sf_cold``.
+The top of the summing stage is a cascoded PMOS mirror, the pair-form cell ``xtop`` with its
+gates joined and the cascodes ``XM11`` and ``XM12``, whose gates are taken from the drain of
+the mirror-branch cascode. Below it, the mirror branch holds a floating current source
+(``XMFP``, ``XMFN``) and the output branch holds the class-AB control pair (``XMABP``,
+``XMABN``) between the two output gates ``gp`` and ``gn``. Both pairs are biased by two
+reference stacks of diodes, one referred to VDD (``XMD1``, ``XMD2``) and one to VSS (``XMD3``,
+``XMD4``). Each output device and its control transistor form a translinear loop with one
+stack, which sets the quiescent current of the output devices ``XMPO`` and ``XMNO``. The lower
+PMOS diode ``XMD2`` and the PMOS transistors of both floating pairs sit in n-wells tied to their
+sources, so the VDD-referred stack keeps its headroom at ``sf_cold``.
 
-The top sources carry 2.8 uA each against a 4 uA tail, 0.7 of the tail, so each folding
-cascode keeps current when the whole tail is steered to its side during slewing.
+The top sources carry 2.03 uA each against a 0.94 uA tail, 2.2 times the tail, so each
+folding cascode keeps current when the whole tail is steered to its side during slewing.
 
 1.3 Bias
 --------
 
-All bias comes from ``IBIAS`` through the NMOS diode ``XMB1``. Three legs of 2.5 uA each make
-the PMOS source bias ``pbias`` (``XMB2``, ``XMB3``), the PMOS cascode bias ``pcas`` (``XMB4``,
-``XMB5``) and the NMOS cascode bias ``ncas`` (``XMB6``, ``XMB7``). The cascode bias diodes are
-narrow devices whose gate voltage covers the cascode and the saturation voltage of the device
-under it with a margin. ``ncas`` holds both folding nodes between 0.25 V and 0.30 V at the five
-corners (section 3), under the 0.5 V that keeps the input devices saturated with the inputs at
-VSS - 0.1 V. Two more legs of 2.5 uA feed the class-AB reference stacks.
+All bias comes from ``IBIAS`` through the reference of the NMOS bias mirror ``xnmirror``. Its
+five outputs carry 2.5 uA each: the PMOS source bias ``pbias``, which is the reference of the
+PMOS bias mirror ``xpmirror``, the PMOS cascode bias ``pcas`` into the diode ``XMB5``, the
+VDD-referred class-AB stack, and the two folding sinks. The PMOS bias mirror gives 2.5 uA to
+the NMOS cascode bias ``ncas`` (diode ``XMB7``) and to the VSS-referred stack, and 0.94 uA to
+the tail. The cascode bias diodes are narrow devices whose gate voltage covers the cascode and
+the saturation voltage of the device under it with a margin. ``ncas`` holds both folding nodes
+between 0.28 V and 0.36 V at the five corners (section 3), under the 0.5 V that keeps the input
+devices saturated with the inputs at VSS - 0.1 V.
 
 1.4 Compensation
 ----------------
 
 The compensation capacitor ``Cc`` is cascoded Miller compensation from ``OUT`` to ``fold_out``,
 the source of the output-branch NMOS cascode, a node referred to VSS. The mirror-branch folding
-node carries no capacitor. ``Cc`` is subcircuit ``opamp_cc``: 2 units of ``cap_mim_m3_1``,
-11 um x 11 um, about 0.5 pF, with the top plates on ``fold_out`` and the bottom plates on
-``OUT``, so the bottom plate's capacitance to the substrate loads the output and not the
-folding node. The compensation study (section 5) compares this choice with the plan's two
-other options.
+node carries no capacitor. ``Cc`` is subcircuit ``opamp_cc`` in the form of the cap array: four
+units of ``cap_mim_m3_1``, 4 um x 4 um, two by two inside a ring of twelve dummy units on the
+bottom plate, 0.140 pF at nominal MIM. The top plates are on ``fold_out`` and the bottom plates
+on ``OUT``, so the bottom plate's capacitance to the substrate loads the output and not the
+folding node. The compensation study (section 5) compares this choice with the plan's two other
+options.
 
 2. Sizes
 ========
@@ -79,14 +84,26 @@ other options.
 
 ``sizing/characterise.tcl`` writes gm/Id tables from ngspice DC sweeps of a 10 um device at
 each corner and at L = 0.5, 1, 2 and 4 um (``make tables``). For a given set of branch currents,
-``sizing/size_opamp.tcl`` sizes every device from these tables. Devices of one group share a
-current density, so mirrors copy by width. Each group's density is the one that gives its gm/Id
-target at the corner that asks for the widest device, and the same width gives a higher gm/Id at
-the other corners. The two cascode bias diodes are sized at the corner that asks for the
-narrowest device. The script then checks at every corner the saturation margin of every device
-(at least 50 mV), the class-AB stack bottoms (0.1 V over the sink's saturation voltage), the
-folding nodes (at most 0.5 V), the top sources (at least 0.625 of the tail) and the narrowest
-width (0.42 um).
+``sizing/size_opamp.tcl`` sizes every device from these tables in the form that its Locant cell
+can draw. Each device group has a gm/Id target, and its density is the one that gives that
+target at the corner that asks for the widest device.
+
+A bias mirror is one ``mirror`` cell with several outputs, so all its members share one finger
+width and one length, and every member holds a whole number of two-finger units. The reference
+takes the most fingers that give the fixed outputs (the legs) an even number of units while
+each finger stays 0.42 um wide or more at the group's density, and the finger is that width
+rounded up to 0.01 um. The tail and the folding sinks are searched in whole units of their
+mirror, the sinks in pairs of units, because they are two equal outputs and a palindrome takes
+one group of an odd count at most. Every other device is a cell of its own with an even finger
+count, at most 10 um a finger, its finger width rounded up so that it keeps its gm/Id. The two
+cascode bias diodes are sized at the corner that asks for the narrowest device and rounded down.
+
+The operating points, the checks and the model then use the drawn sizes. The script checks at
+every corner the saturation margin of every device (at least 50 mV), the class-AB stack bottoms
+(0.1 V over the sink's saturation voltage), the folding nodes (at most 0.5 V), the top sources
+(at least 0.625 of the tail), the narrowest finger (0.42 um), whole units in both mirrors and
+one odd group a mirror. ``sizing::check_sizes`` refuses a sizes file that a primitive could not
+draw, naming the cell and the rule, and ``make sizes`` runs it on the file that it writes.
 
 2.2 Time-domain search
 ----------------------
@@ -99,46 +116,52 @@ kit's MIM area capacitance of each corner. The step response comes from the pole
 of the closed loop, and slewing at the tail current over ``Cc`` (rising) or the smaller of the
 tail and top currents over ``Cc`` (falling) delays it. The phase margin comes from the loop gain.
 
-The search runs through the candidates of ``sizing/design.tcl`` (tail, output and leg currents,
-and ``Cc`` in units) in order of quiescent current, and keeps the first whose model settles
-within 850 ns with 60 degrees of margin at every corner and meets the operating-point checks.
-ngspice then confirms each such candidate with the ``step``, ``ac``, ``swing`` and ``psrr``
-benches at the five corners, at most 200 runs in all. In the run of ``make sizes`` on commit
-15a95fb, the model screened 8 candidates and ngspice ran 24 times: the 33.1 uA candidate (6 uA
-of output current) missed the swing row at ``ss_hot`` by 1.8 mV, and the 35.1 uA candidate was
-confirmed. The search floors (a 4 uA tail, two units of ``Cc``, 2.5 uA legs) are the designer's,
-with their reasons in ``sizing/design.tcl``. The model's prediction is compared with ngspice in
-the prediction study (section 5).
+The search follows the thesis's objectives in order. It runs through the branch currents of
+``sizing/design.tcl`` in order of quiescent current. For each set that meets the checks of
+section 2.1 it walks the side of the ``Cc`` unit from 3 um to 9 um in 0.25 um steps, and among
+the sides whose model keeps the margin target at every corner with that corner's MIM setting it
+takes the one whose worst corner settles fastest. The margin target is the 55 degree row, plus
+3.0 degrees for wiring (an estimate until the layout's extraction measures it), plus the
+model's measured error, -5.4 degrees, because the model reads 5.4 to 6.5 degrees below ngspice
+(prediction study, section 5). The settling target is 850 ns. ngspice then confirms each pick
+with the ``step``, ``ac``, ``swing``, ``psrr`` and ``ac_cm`` benches at the five corners, against
+850 ns, 58 degrees and the swing, PSRR and gain rows, at most 200 runs in all.
 
-The groups and their currents are listed below. Widths are per finger, and the whole width is
-the finger width times the finger count.
+In the run of ``make sizes`` on the tree of commit 8afc7d2, the model judged 24 sets of
+currents and ``Cc`` sides and ngspice ran 40 times. The three 28.5 uA candidates (6 uA of output
+current) missed the swing row at ``ss_hot`` by 6.3 mV to 11.3 mV, and the 30.5 uA candidate was
+confirmed with a 0.94 uA tail, 8 uA of output current and ``Cc`` of four 4 um units. The cells
+and their currents are listed below. W is the finger width, and the whole width is W times NF.
 
-===============  ============================  ====  ===========  ======  ======  ==  ======
-Group            Devices                       Type  gm/Id (1/V)  W (um)  L (um)  NF  I (uA)
-===============  ============================  ====  ===========  ======  ======  ==  ======
-input pair       ``xpair`` (a side)            pfet  10           1.90    1       2   2
-tail, top, bias  ``XM3``                       pfet  8            5.42    2       2   4
-                 ``XM9``, ``XM10``             pfet  8            7.58    2       1   2.8
-                 ``XMB3``, ``XMB6``, ``XMS2``  pfet  8            6.77    2       1   2.5
-PMOS cascodes    ``XM4``                       pfet  12           7.74    0.5     1   4
-                 ``XM11``, ``XM12``            pfet  12           5.42    0.5     1   2.8
-NMOS sinks       ``XM5``, ``XM6``              nfet  8            6.31    2       1   4.8
-                 ``XMB1``                      nfet  8            6.57    2       1   5
-                 ``XMB2``, ``XMB4``, ``XMS1``  nfet  8            3.29    2       1   2.5
-NMOS cascodes    ``XM7``, ``XM8``              nfet  12           2.23    0.5     1   2.8
-PMOS class AB    ``XMD1``, ``XMD2``            pfet  10           4.75    1       1   2.5
-                 ``XMFP``, ``XMABP``           pfet  10           2.66    1       1   1.4
-                 ``XMPO``                      pfet  10           7.60    1       2   8
-NMOS class AB    ``XMD3``, ``XMD4``            nfet  10           2.43    1       1   2.5
-                 ``XMFN``, ``XMABN``           nfet  10           1.36    1       1   1.4
-                 ``XMNO``                      nfet  10           7.78    1       1   8
-cascode bias     ``XMB5``                      pfet  -            1.77    2       1   2.5
-                 ``XMB7``                      nfet  -            0.74    2       1   2.5
-===============  ============================  ====  ===========  ======  ======  ==  ======
+======================  ================================  ====  ===========  ======  ======  ==  ======
+Cell                    Devices                           Type  gm/Id (1/V)  W (um)  L (um)  NF  I (uA)
+======================  ================================  ====  ===========  ======  ======  ==  ======
+``opamp_pair``          ``xpair`` (a side)                pfet  10           0.45    1       2   0.47
+``opamp_pmirror``       reference ``pbias``               pfet  8            0.43    2       16  2.5
+                        ``ncas``, ``vab_n``               pfet  8            0.43    2       16  2.5
+                        ``tail_d`` (tail source)          pfet  8            0.43    2       6   0.94
+``opamp_top``           ``xtop`` (a side)                 pfet  8            2.76    2       2   2.03
+``opamp_nmirror``       reference ``IBIAS``               nfet  8            0.83    2       8   5
+                        ``pbias``, ``pcas``, ``vab_p``    nfet  8            0.83    2       4   2.5
+                        ``fold_m``, ``fold_out`` (sinks)  nfet  8            0.83    2       4   2.5
+``opamp_tail_cascode``  ``XM4``                           pfet  12           0.91    0.5     2   0.94
+``opamp_pcascode``      ``XM11``, ``XM12``                pfet  12           1.97    0.5     2   2.03
+``opamp_ncascode``      ``XM7``, ``XM8``                  nfet  12           0.82    0.5     2   2.03
+``opamp_pdiode``        ``XMD1``, ``XMD2``                pfet  10           2.38    1       2   2.5
+``opamp_pfloat``        ``XMFP``, ``XMABP``               pfet  10           0.97    1       2   1.02
+``opamp_pout``          ``XMPO``                          pfet  10           7.60    1       2   8
+``opamp_ndiode``        ``XMD3``, ``XMD4``                nfet  10           1.22    1       2   2.5
+``opamp_nfloat``        ``XMFN``, ``XMABN``               nfet  10           0.50    1       2   1.02
+``opamp_nout``          ``XMNO``                          nfet  10           3.90    1       2   8
+``opamp_pcas``          ``XMB5``                          pfet  -            0.66    2       2   2.5
+``opamp_ncas``          ``XMB7``                          nfet  -            0.60    4       2   2.5
+``opamp_cc``            ``xcc``, four units               MIM   -            4.00    4.00    4   -
+======================  ================================  ====  ===========  ======  ======  ==  ======
 
-Every group is bound at ``ss_hot``, the PMOS cascode bias diode at ``fs_hot`` and the NMOS
-cascode bias diode at ``sf_cold``. The input pair has an even finger count on each side, as the
-common-centroid pair primitive needs.
+Every group is bound at ``ss_hot``, the PMOS cascode bias diode at ``sf_cold`` and the NMOS
+cascode bias diode at ``fs_hot``. The NMOS cascode bias diode is 4 um long so that its two
+fingers stay 0.42 um wide. Every cell of the table is a form that its primitive accepts, which
+``sizing::check_sizes`` confirms.
 
 3. Operating point
 ==================
@@ -146,24 +169,25 @@ common-centroid pair primitive needs.
 ``make op`` runs ``bench/op.sp`` once at each corner, with the amplifier as a unity-gain
 follower at 1.0 V, a 10 pF load and 5 uA into ``IBIAS``, and writes ``doc/opamp_op.txt`` with
 every transistor's region, current, \|Vds\|, \|Vdsat\| and margin. The figures below are from
-the run of ``make op`` on commit 15a95fb.
+the run of ``make op`` on the tree of commit 8afc7d2.
 
-=======  =======  ======  =======  =========  ================  ================
+=======  =======  ======  =======  =========  ================  =========================
 Corner   VDD (V)  Supply  Output   Folding    VDD stack bottom  Least margin (V)
                   (uA)    devices  nodes (V)  over sink Vdsat
                           (uA)                (V)
-=======  =======  ======  =======  =========  ================  ================
-tt       3.3      36.5    9.6      0.26       0.903             0.102 (``XM3``)
-ss_hot   3.0      35.8    9.0      0.30       0.776             0.093 (``XM3``)
-ff_cold  3.6      37.9    10.4     0.25       1.112             0.114 (``XM3``)
-sf_cold  3.0      36.0    8.9      0.25       0.242             0.077 (``XM3``)
-fs_hot   3.6      37.1    10.2     0.29       1.649             0.106 (``XM5``)
-=======  =======  ======  =======  =========  ================  ================
+=======  =======  ======  =======  =========  ================  =========================
+tt       3.3      34.1    11.5     0.31       0.932             0.147 (``xtop``)
+ss_hot   3.0      32.8    10.2     0.36       0.791             0.150 (``xtop``)
+ff_cold  3.6      35.8    13.0     0.28       1.151             0.147 (``xtop``)
+sf_cold  3.0      34.1    11.7     0.30       0.274             0.120 (``xtop``)
+fs_hot   3.6      34.4    11.5     0.33       1.675             0.139 (``xnmirror`` sink)
+=======  =======  ======  =======  =========  ================  =========================
 
 The supply column is the current of ``VDD`` plus the 5 uA of ``IBIAS``. At ``tt`` it is
-36.5 uA, under the plan's budget of 200 uA. Every transistor that carries current is saturated
-at every corner, and the least margin is 77 mV, at the tail source ``XM3`` at ``sf_cold``. The
-pair's dummies carry no current.
+34.1 uA, under the plan's budget of 200 uA. Every transistor that carries current is saturated
+at every corner, and the least margin is 120 mV, at the top sources at ``sf_cold``. The output
+devices carry 10.2 uA to 13.0 uA against the 8 uA of the sizing, because the translinear loops
+run at the drawn finger widths. The dummies carry no current.
 
 4. Specification
 ================
@@ -191,7 +215,27 @@ Bench        Conditions
 ===========  ===================================================================================
 
 The figures of each row at each corner are given below, with the worst corner and its margin
-to the limit. They come from the sign-off run of commit 15a95fb in CI.
+to the limit, first for the whole-finger design and then for the design before it. The first
+table comes from ``signoff run signoff/opamp.toml`` on the tree of commit 8afc7d2, and the
+second from the sign-off run of commit 15a95fb in CI.
+
+===================  ========  ========  ========  ========  ========  ========  ====  ===============
+Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit  Worst (margin)
+===================  ========  ========  ========  ========  ========  ========  ====  ===============
+``dc_gain``          >= 70     81.7      77.3      85.1      83.9      77.6      dB    ss_hot (7.3)
+``phase_margin``     >= 55     72.9      76.8      68.1      73.1      72.9      deg   ff_cold (13.1)
+``settling``         <= 1000   485.2     670.2     399.2     467.2     523.8     ns    ss_hot (329.8)
+``psrr_10k``         >= 60     85.0      82.0      87.1      85.3      83.4      dB    ss_hot (22.0)
+``swing_high``       <= 250    150.8     199.5     114.9     128.5     185.0     mV    ss_hot (50.5)
+``swing_low``        <= 250    88.0      135.1     63.1      62.1      133.8     mV    ss_hot (114.9)
+``quiescent``        <= 250    34.1      32.8      35.8      34.0      34.4      uA    ff_cold (214.2)
+``dc_gain_cm_low``   >= 70     83.9      79.5      87.1      85.1      80.2      dB    ss_hot (9.5)
+``dc_gain_cm_high``  >= 70     79.9      75.9      83.1      83.1      75.0      dB    fs_hot (5.0)
+``psrr_1m``          >= 30     45.3      42.7      47.3      46.6      43.6      dB    ss_hot (12.7)
+===================  ========  ========  ========  ========  ========  ========  ====  ===============
+
+The design before the whole-finger sizes (a 4 uA tail, 8 uA of output current, 0.5 pF of
+``Cc``) gave the figures below.
 
 ===================  ========  ========  ========  ========  ========  ========  =====  ==================
 Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit   Worst (margin)
@@ -208,38 +252,52 @@ Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot   
 ``psrr_1m``          >= 30     53.2      49.8      50.8      54.4      51.4      dB     ss_hot (19.8)
 ===================  ========  ========  ========  ========  ========  ========  =====  ==================
 
-Every binding row and both rows of the input range are met at every corner on the schematic.
-The row nearest its limit is the high output swing at ``ss_hot``, which is the row that stopped
-the lowest-current search. The offset row (a stretch row) reads a sigma of 17.0 mV against
-2 mV and stands as ``stretch:opamp:offset_sigma``. On the schematic one mismatch sample covers
-all fingers of an instance, which overstates the spread (section 5).
+Every binding row and both rows of the input range are met at every corner on the schematic,
+before and after. The whole-finger design draws 2.1 uA less at its worst corner (35.8 uA
+against 37.9 uA) and settles in 399 ns to 670 ns against 349 ns to 576 ns, with 68.1 degrees of
+margin at the least against 82.9. The high output swing at ``ss_hot`` stopped the
+lowest-current search in both, and the cheaper candidates missed it. The gain rows lost 5 dB to
+7 dB with the smaller tail and remain 5 dB or more inside their limits. The offset row (a
+stretch row) reads a sigma of 57.9 mV against 2 mV, from 17.0 mV before, and stands as
+``stretch:opamp:offset_sigma``. The pair is two 0.45 um fingers a side, and on the schematic one
+mismatch sample covers all fingers of an instance, which overstates the spread (section 5).
 
 5. Studies
 ==========
 
 The three studies of the plan are kept in ``doc/studies/`` and written by ``make studies``
 (``sizing/studies.tcl``), each with the commit it ran on. Their findings, from the run on the
-tree of commit 33726fb, are summarised below.
+tree of commit 8afc7d2, are summarised below.
 
 =================  =============================================================================
 Study              Finding
 =================  =============================================================================
-prediction         the model's phase margin is 1.2 to 1.9 degrees under ngspice at ``tt`` and
-                   ``ss_hot``, and its settling 5 % to 11 % over
-compensation       cascoded Miller to ``fold_out`` gives the best PSRR (89 dB at 10 kHz, 50 dB
-                   at 1 MHz at ``ss_hot``) and margin; Miller to both output gates falls under
-                   the 55 degree row, and a 27 fF capacitor on the PMOS side costs 12 dB of PSRR
-halved ``Cc``      settling gets faster at every corner and the margin falls to 56.5 degrees at
-                   ``ff_cold`` at the least, so neither halved-capacitor fault is caught
+prediction         at all five corners the model's phase margin is 5.4 to 6.5 degrees under
+                   ngspice, and its settling 11 % to 28 % under ngspice, except at ``ff_cold``,
+                   where it is 13 % over
+compensation       cascoded Miller to ``fold_out`` gives the best PSRR (82 dB at 10 kHz, 43 dB
+                   at 1 MHz at ``ss_hot``) and settles fastest; Miller to both output gates
+                   falls to 53.0 degrees at ``tt``, under the 55 degree row, and a 27 fF
+                   capacitor on the PMOS side costs 16 dB of PSRR at 10 kHz
+halved ``Cc``      settling gets faster at every corner (379 ns to 508 ns against 399 ns to
+                   670 ns), and the margin falls to 41.5 to 52.5 degrees, under the 55 degree
+                   row at every corner, so the margin fault is caught and the settling fault is
+                   not
+sweep of ``Cc``    from 0.5 pF down to 0.07 pF at the five corners; above 0.3 pF the 0.94 uA
+                   tail cannot slew 2 V in time and the step never settles within the bench's
+                   1200 ns, at 0.105 pF the margin falls to 56.7 degrees at ``ff_cold``, and
+                   each halving of ``Cc`` in the sweep (0.4 to 0.2, 0.2 to 0.105, 0.14 to
+                   0.07 pF) settles faster
 =================  =============================================================================
 
 The input offset is predicted from the kit's threshold mismatch coefficients (8.2 mV um for the
 NMOS and 12 mV um for the PMOS device) over the area of the pair, the folding sinks and the top
 mirror, each referred to the input by its transconductance over the pair's. With one mismatch
 draw for all fingers of a schematic instance, as in the Monte Carlo of the schematic, the
-prediction is 14.7 mV at ``tt`` against 17.0 mV from the 30 samples of the ``offset`` bench.
-With one draw a finger, as the layout will have, it is 11.9 mV. Both predictions come from
-``make sizes`` and the Monte Carlo from the sign-off run, of commit 15a95fb.
+prediction is 53.5 mV at ``tt`` against 57.9 mV from the 30 samples of the ``offset`` bench.
+With one draw a finger, as the layout will have, it is 31.9 mV. The predictions come from
+``make sizes`` on the tree of commit 8afc7d2 and the Monte Carlo from ``signoff run`` on the
+same tree.
 
 6. Checks
 =========
@@ -278,7 +336,24 @@ Test                                      What it covers
                                           the ``ac`` bench at ``tt``, 3 degrees
 ``model_search_picks_lower_current``      the lower-current of two feasible candidates, given
 ``_in_both_orders``                       in both orders
+``model_confirmation_run_limit``          the 200-run limit of the ngspice confirmations, just
+                                          past and at it
 ``model_refuses_just_past_targets``       settling and margin just past and just inside
+``sizing_rounding_between_counts``        a tail of 4.5 units refused as it stands, rounded down
+                                          meeting every target, rounded up failing the margin at
+                                          ``ff_cold``
+``sizing_sinks_odd_units_fail``,          odd sink counts and the reference of each bias mirror
+``sizing_mirror_reference_fingers``       against the rule
+``sizing_cc_*``                           the ``Cc`` pick: unequal settling in both orders,
+                                          margins either side of the target, a tie, a refused
+                                          side
+``sizing_sizes_*``                        sizes files that a primitive cannot draw (an output
+                                          not in whole units, an odd pair split, two odd groups,
+                                          unequal mirror fingers, an odd device, a ``Cc`` plate
+                                          under 2 um, a garbled or missing file) refused with
+                                          the cell and the rule
+``limits_*``                              rows of the sign-off file, and an array over lines
+                                          refused
 ``model_mim_factor_from_kit``,            the kit's MIM corner factors and mismatch
 ``model_mismatch_coefficients_*``         coefficients against their values
 ========================================  =====================================================
@@ -287,7 +362,8 @@ Test                                      What it covers
 =============
 
 The layout is not drawn, so no row is signed off on an extracted netlist, and every row stands
-in ``signoff/pending``. Neither halved-capacitor fault is caught (section 5), and both stand in
-``signoff/pending`` under their ``opamp:faults:`` keys. The bias mirrors have up to six outputs
-of different ratios, which ``locant::mirror`` (one reference and one output) cannot draw as one
-cell, so in this schematic they are kit transistors and not subcircuits of the mirror form.
+in ``signoff/pending``. The halved-capacitor settling fault is not caught (section 5) and stands
+in ``signoff/pending`` under its ``opamp:faults:`` key with the study's figures. The
+halved-capacitor margin fault is caught at every corner. The model's phase margin reads more
+than 3 degrees under ngspice on this design, so ``model_phase_margin_against_ngspice`` is a
+listed miss, and the margin target takes the measured error.

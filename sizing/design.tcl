@@ -59,8 +59,10 @@ namespace eval ::design {
     }
 
     # Search space. The tail and the folding sinks are counted in whole
-    # units of their mirrors; the legs are half or all of the reference.
-    # The output current has no floor: the swing row sets it.
+    # units of their mirrors, and the legs are half or all of the
+    # reference. The swing row sets the output current: with 6 uA every
+    # candidate misses it at ss_hot by 6.3 mV or more (make sizes), so no
+    # smaller output is tried.
     variable search_leg    {2.5e-6 5e-6}
     variable search_tail   {1 64}
     variable search_sink   {2 32}
@@ -82,11 +84,11 @@ namespace eval ::design {
     # lost to wiring, an estimate until the layout's extraction measures
     # it. The model must keep that plus its own error, the most that it
     # read above ngspice over the five corners. On the committed design it
-    # reads 5.5 to 6.5 degrees below ngspice (doc/studies/prediction.rst),
-    # so the error is -5.5 degrees.
+    # reads 5.4 to 6.5 degrees below ngspice (doc/studies/prediction.rst),
+    # so the error is -5.4 degrees.
     variable margin_row      55
     variable margin_wiring   3.0
-    variable margin_model    -5.5
+    variable margin_model    -5.4
     variable confirm_margin  [expr {$margin_row + $margin_wiring}]
     variable margin_target   [expr {$confirm_margin + $margin_model}]
 }
