@@ -463,15 +463,21 @@ proc sizing::sizes_text {result side} {
     return [join $lines \n]\n
 }
 
-# Branch currents and the Cc side that a sizes file records in its
-# header, as {currents side}
-proc sizing::committed {path} {
+# Text of a sizes file
+proc sizing::sizes_file {path} {
     if {![file readable $path]} {
         error "sizing: cannot read $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Branch currents and the Cc side that a sizes file records in its
+# header, as {currents side}
+proc sizing::committed {path} {
+    set text [sizes_file $path]
     set currents $::design::currents
     foreach key {leg stack tail top output} {
         if {![regexp "$key (\\S+) uA" $text -> value]} {
@@ -487,12 +493,7 @@ proc sizing::committed {path} {
 
 # The .param values of a sizes file, name -> number
 proc sizing::read_sizes {path} {
-    if {![file readable $path]} {
-        error "sizing: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [sizes_file $path]
     set params [dict create]
     set number 0
     foreach line [split $text \n] {

@@ -20,27 +20,25 @@ proc studies::variant {name map {sizes_map {}}} {
     variable folder
     set dir [file join $folder $name]
     file mkdir $dir
-    set handle [open [file join $root netlist opamp.spice]]
+    copy_mapped opamp.spice $dir $map "variant $name changes nothing"
+    copy_mapped opamp_sizes.spice $dir $sizes_map "variant $name changes no size"
+    return [file join $dir opamp.spice]
+}
+
+# A file of netlist/ copied into dir with its text replaced by map, which
+# must change something when it is given
+proc studies::copy_mapped {file dir map unchanged} {
+    variable root
+    set handle [open [file join $root netlist $file]]
     set text [read $handle]
     close $handle
     set changed [string map $map $text]
     if {$map ne "" && $changed eq $text} {
-        error "studies: variant $name changes nothing"
+        error "studies: $unchanged"
     }
-    set handle [open [file join $dir opamp.spice] w]
+    set handle [open [file join $dir $file] w]
     puts -nonewline $handle $changed
     close $handle
-    set handle [open [file join $root netlist opamp_sizes.spice]]
-    set sizes [read $handle]
-    close $handle
-    set changed [string map $sizes_map $sizes]
-    if {$sizes_map ne "" && $changed eq $sizes} {
-        error "studies: variant $name changes no size"
-    }
-    set handle [open [file join $dir opamp_sizes.spice] w]
-    puts -nonewline $handle $changed
-    close $handle
-    return [file join $dir opamp.spice]
 }
 
 proc studies::figures {benches netlist corner corners name} {
