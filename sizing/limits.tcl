@@ -18,9 +18,10 @@ proc limits::value {text} {
 }
 
 # Reads the subset of TOML the limits and sign-off files use: comments,
-# [[table]] and [table] headers and key = value with strings, numbers,
-# booleans and one-line arrays, an array kept as its text. Returns a list
-# of table name and dict pairs, in file order.
+# [[table]] and [table] headers and key = value with strings, numbers and
+# booleans, and one-line arrays outside [[table]] blocks, an array kept
+# as its text. Returns a list of table name and dict pairs, in file
+# order.
 proc limits::read {path} {
     if {![file isfile $path]} {
         error "no limits file at $path"
@@ -32,6 +33,7 @@ proc limits::read {path} {
     set tables {}
     set current [dict create]
     set table {}
+    set repeated 0
     set number 0
     foreach line $lines {
         incr number
@@ -39,16 +41,17 @@ proc limits::read {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[([A-Za-z0-9_-]+)\]\]\s*(#.*)?$} $line -> name]
-                || [regexp {^\[([A-Za-z0-9_-]+)\]\s*(#.*)?$} $line -> name]} {
+        set header [regexp {^\[\[([A-Za-z0-9_-]+)\]\]\s*(#.*)?$} $line -> name]
+        if {$header || [regexp {^\[([A-Za-z0-9_-]+)\]\s*(#.*)?$} $line -> name]} {
             if {$table ne ""} {
                 lappend tables $table $current
             }
             set table $name
+            set repeated $header
             set current [dict create]
             continue
         }
-        if {[regexp {^([A-Za-z0-9_-]+)\s*=\s*(\[[^\]\[]*\])\s*(#.*)?$} $line -> key text]} {
+        if {!$repeated && [regexp {^([A-Za-z0-9_-]+)\s*=\s*(\[[^\]\[]*\])\s*(#.*)?$} $line -> key text]} {
             set value $text
         } elseif {![regexp {^([A-Za-z0-9_-]+)\s*=\s*("[^"]*"|[^\s#]+)\s*(#.*)?$} $line -> key text]
             || [catch {value $text} value]} {
