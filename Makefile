@@ -18,9 +18,13 @@ DEVICES     = device_n_small device_n_medium device_n_large device_p_small devic
 CELLS       = $(MIRRORS) $(PAIRS) $(RINGS) $(CAPS) $(DEVICES)
 SOURCES     = $(wildcard locant/*.tcl) layout/build.tcl layout/cells.tcl
 
-.PHONY: all layout netlists tables sizes op studies amplifier test tests signoff clean kit check-guard
+AMPLIFIER_GROUPS = opamp_nmirror opamp_pmirror opamp_pair opamp_top opamp_tail_cascode opamp_pcascode \
+                   opamp_ncascode opamp_pcas opamp_ncas opamp_pdiode opamp_ndiode opamp_pfloat opamp_nfloat \
+                   opamp_pout opamp_nout opamp_cc
 
-all: layout netlists
+.PHONY: all layout amplifier-layout netlists tables sizes op studies amplifier test tests signoff clean kit check-guard
+
+all: layout amplifier-layout netlists
 
 kit:
 	@test -n "$(PDK_ROOT)" -a -f "$(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc" \
@@ -37,6 +41,17 @@ build/gds/%.gds: $(SOURCES) | kit
 	@CELL=$* BUILD=build $(MAGIC) layout/build.tcl < /dev/null > build/log/$*.log 2>&1 \
 	  || { cat build/log/$*.log; exit 1; }
 	@tail -n 1 build/log/$*.log
+
+# The amplifier's group cells and floorplan, from the sizes file, in one
+# Magic run that also times three drawings
+amplifier-layout: build/gds/opamp_floorplan.gds
+
+$(AMPLIFIER_GROUPS:%=build/gds/%.gds) build/gds/opamp_floorplan.gds &: $(SOURCES) layout/amplifier.tcl \
+  layout/build_amplifier.tcl netlist/opamp_sizes.spice netlist/opamp.spice sizing/size_opamp.tcl sizing/design.tcl | kit
+	@mkdir -p build/log
+	@BUILD=build $(MAGIC) layout/build_amplifier.tcl < /dev/null > build/log/amplifier_layout.log 2>&1 \
+	  || { cat build/log/amplifier_layout.log; exit 1; }
+	@grep '^build_amplifier.tcl:' build/log/amplifier_layout.log
 
 # ----------------------------------------------------------------------
 # Schematics, compared with the committed ones at sign-off

@@ -211,6 +211,16 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        units of the two bias mirrors, and ``make op`` reruns the operating-point checks on the
        rounded sizes at five corners: every transistor saturated, least margin 0.120 V (run on
        the tree of commit 8afc7d2).
+   * - 22
+     - One n+ ring round row 3 would join the wells on ``VDD``, ``sd1``, ``m_top`` and ``gp``, and
+       the tail cascode inside the pair's rings would join ``VDD`` to ``tail``.
+     - high
+     - Row 3 is ringed by a p+ ring alone (``guard_ring -wells own``), each device keeps its own
+       well and n+ taps, wells stand 2.0 um apart, and the tail cascode ``XM4`` sits in row 3.
+     - ``ring_tap_wells_large`` through drc, lvs and pex (sign-off run of commit 0e786e9), the
+       refusal of wells 1.995 um apart (``ring_wells_own_refuses_wells_1.995_apart``), and the
+       floorplan ``opamp_floorplan``, whose row 3 is drawn by that call, DRC clean in Magic and
+       in the kit's deck (build of commit ISSUE18). LVS of the wired amplifier is not run yet.
    * - 24
      - No test cell signed off a single device, a mirror with several outputs or a ring with
        ``-mult 1``, so the amplifier would meet them first.

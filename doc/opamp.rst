@@ -299,7 +299,91 @@ With one draw a finger, as the layout will have, it is 31.9 mV. The predictions 
 ``make sizes`` on the tree of commit 8afc7d2 and the Monte Carlo from ``signoff run`` on the
 same tree.
 
-6. Checks
+6. Layout
+=========
+
+6.1 Group cells
+---------------
+
+``layout/amplifier.tcl`` reads ``netlist/opamp_sizes.spice`` and draws every group with its
+Locant procedure, so the script paints no device. A size that a procedure refuses stops the
+build with that procedure's message and leaves no cell. ``make`` runs it through
+``layout/build_amplifier.tcl``, which checks every cell with Magic's full DRC. Each group cell
+is a cell of ``signoff/opamp.toml`` under its subcircuit's name, with ``netlist/opamp.spice`` as
+its schematic, and in the sign-off run of commit ISSUE18 all 16 passed drc,
+lvs and pex. Their areas are listed below, from that run.
+
+======================  =========================================================  ==========
+Cell                    Call                                                       Area (um2)
+======================  =========================================================  ==========
+``opamp_nmirror``       ``mirror -type n -fingers 8 -mult {0.5 0.5 0.5 0.5 0.5}``  564.5
+``opamp_pmirror``       ``mirror -type p -fingers 16 -mult {1 1 0.375}``           808.3
+``opamp_pair``          ``diff_pair -type p -fingers 2 -mult 1``                   73.0
+``opamp_top``           ``diff_pair -type p -fingers 2 -mult 1``                   127.1
+``opamp_tail_cascode``  ``device -type p -fingers 2 -body B``                      28.9
+``opamp_pcascode``      ``device -type p -fingers 2 -body B``                      34.9
+``opamp_ncascode``      ``device -type n -fingers 2 -body B``                      25.9
+``opamp_pcas``          ``device -type p -fingers 2``                              56.3
+``opamp_ncas``          ``device -type n -fingers 2``                              88.0
+``opamp_pdiode``        ``device -type p -fingers 2``                              50.3
+``opamp_ndiode``        ``device -type n -fingers 2 -body B``                      38.3
+``opamp_pfloat``        ``device -type p -fingers 2``                              39.5
+``opamp_nfloat``        ``device -type n -fingers 2 -body B``                      33.0
+``opamp_pout``          ``device -type p -fingers 2``                              90.6
+``opamp_nout``          ``device -type n -fingers 2``                              58.3
+``opamp_cc``            ``cap_array -fingers 4 -mult 4 -dummy_ring 1``             633.8
+======================  =========================================================  ==========
+
+The widths and lengths of each call are those of section 2.2.
+
+6.2 Floorplan
+-------------
+
+The cell ``opamp_floorplan`` places the rows of the plan from north to south inside the block's
+p+ ring and n-well moat, each row with its own rings, centred on the widest. It is built by
+``make`` and is DRC clean in Magic. The test ``amplifier_floorplan_clean_in_kit_deck`` also
+runs the kit's KLayout deck on it through ``signoff``, because Magic's DRC does not see the HVI
+layer that Magic writes into the GDS. The rows are listed below.
+
+===  ============================================  ===========================================  ===========
+Row  Cells                                         Rings                                        Height (um)
+===  ============================================  ===========================================  ===========
+1    ``xpair``                                     n+ ring, p+ ring and n-well moat, one call   16.85
+2    ``xnmirror``, ``XMB7``, ``XM7``, ``XM8``,     p+ ring and deep n-well moat                 14.20
+     ``XMFN``, ``XMABN``, ``XMD3``, ``XMD4``
+3    ``xpmirror``, ``XM4``, ``XMB5``, ``xtop``,    p+ ring alone, each cell with its own well   10.76
+     ``XM11``, ``XM12``, ``XMFP``, ``XMABP``,      and n+ taps, wells 2.0 um apart
+     ``XMD1``, ``XMD2``
+4    ``xcc``                                       none; nothing else on met3 or met4 over it   22.70
+5    ``XMPO``, ``XMNO``                            an n+ ring and a p+ ring, one each           15.37
+===  ============================================  ===========================================  ===========
+
+The block is 233.86 um by 139.02 um. The tail cascode ``XM4``, whose well is on ``VDD``, sits in
+row 3 outside the pair's rings. The NMOS cells of row 2 stand 1.1 um apart, so their thick-oxide
+taps keep HVI 0.7 um apart. The PMOS cells of row 3 and the two ring cells of row 5 stand 2.0 um
+apart, so wells on ``VDD``, ``sd1``, ``m_top`` and ``gp`` keep nwell.8.
+
+Each channel between two rows is sized from the signal nets that cross it. It has one track of
+1.0 um for each such net, two supply branches of 3.0 um (a 2 um trunk and 1 um of space) and
+2.0 um between the wells of the rows. The nets are counted from the rows of every terminal of
+subcircuit ``opamp`` and the pins of each edge.
+
+=============  ===========  =======================================================================
+Channel under  Width (um)   Nets that cross it
+=============  ===========  =======================================================================
+row 1          12.00        ``IBIAS``, ``fold_m``, ``fold_out``, ``tail``
+row 2          19.00        ``fold_out``, ``gn``, ``gp``, ``m_bot``, ``m_top``, ``ncas``, ``pbias``,
+                            ``pcas``, ``tail``, ``vab_n``, ``vab_p``
+row 3          11.00        ``fold_out``, ``gn``, ``gp``
+row 4          11.00        ``OUT``, ``gn``, ``gp``
+=============  ===========  =======================================================================
+
+The rows, the channels and the drawing time come from the build on the tree of commit ISSUE18.
+Drawing every group cell and the floorplan took 0.44 s, 0.52 s and 0.58 s in three rounds of
+one Magic session, against a goal of 5 s. Magic's DRC of the cells takes most of the build's
+time.
+
+7. Checks
 =========
 
 The tests of the sizing flow, the model, the operating point and the bench measurements are
@@ -347,6 +431,10 @@ Test                                      What it covers
 ``sizing_cc_*``                           the ``Cc`` pick: unequal settling in both orders,
                                           margins either side of the target, a tie, a refused
                                           side
+``amplifier_*``                           a refused size stops the layout with the procedure's
+                                          message and leaves no cell, the mirrors' calls from
+                                          the sizes, the channel nets of a written case, and
+                                          the floorplan in the kit's deck
 ``sizing_sizes_*``                        sizes files that a primitive cannot draw (an output
                                           not in whole units, an odd pair split, two odd groups,
                                           unequal mirror fingers, an odd device, a ``Cc`` plate
@@ -358,11 +446,11 @@ Test                                      What it covers
 ``model_mismatch_coefficients_*``         coefficients against their values
 ========================================  =====================================================
 
-7. Open items
+8. Open items
 =============
 
-The layout is not drawn, so no row is signed off on an extracted netlist, and every row stands
-in ``signoff/pending``. The halved-capacitor settling fault is not caught (section 5) and stands
+The group cells and the floorplan are drawn, but the wiring of the top cell ``opamp`` is not,
+so no row is signed off on an extracted netlist, and every row stands in ``signoff/pending``. The halved-capacitor settling fault is not caught (section 5) and stands
 in ``signoff/pending`` under its ``opamp:faults:`` key with the study's figures. The
 halved-capacitor margin fault is caught at every corner. The model's phase margin reads more
 than 3 degrees under ngspice on this design, so ``model_phase_margin_against_ngspice`` is a

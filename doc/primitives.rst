@@ -330,6 +330,8 @@ The rings are spaced by the rules below, read from ``locant/rules.tcl``. The tap
 Spacing                                     Value (um)  Rule
 ==========================================  ==========  ===========================
 opening to the inner tap ring               0.50        clearance of the primitive
+enclosed cell to the inner tap ring         1.07        hvi.2a and the HVI that Magic
+                                                        grows round thick-oxide taps
 n-well over an n+ tap                       0.33        difftap.19
 n+ tap in n-well to p+ tap                  0.76        difftap.20 with difftap.19
 p+ tap to n-well                            0.13        difftap.11
@@ -337,6 +339,12 @@ n-well to n-well, thick oxide               2.00        nwell.8
 n-well over the deep n-well, inside         1.03        nwell.6
 n-well over the deep n-well, outside        0.40        nwell.5
 ==========================================  ==========  ===========================
+
+The second clearance holds when the opening comes from ``-around``, where the enclosed cell's
+taps can sit on the opening's edge. Magic's GDS output grows every thick-oxide diffusion and tap
+by 0.185 um into the HVI layer, so the tap ring stands 1.07 um from the enclosed cell and the
+two HVI shapes stay 0.7 um apart (hvi.2a). Magic's own DRC does not see that layer, and only the
+kit's KLayout deck did. A larger opening keeps the 0.5 um.
 
 Only one net may tap the substrate in a cell. Round NMOS that net is ``TAP``, which the enclosed
 devices' own p+ taps share. Round PMOS it is ``SUB``.
@@ -725,7 +733,38 @@ In the test run of commit 1d1cd21, every ring cell passes with the rings that it
 commit ad56d60: ``ptap:TAP`` for ``ring_tap_n_small``, ``ntap:TAP`` for ``ring_tap_p_medium``
 and ``ptap:SUB`` for ``ring_tap_wells_large``.
 
-10. Verification
+10. Placement and wiring
+========================
+
+The amplifier's script places cells and wires them with three procedures of ``locant/place.tcl``.
+They work in the open cell on the instances one level down, and every length is in um.
+
+==========================================================  ==================================================
+Call                                                        Result
+==========================================================  ==================================================
+``place CELL NAME X Y``                                     an instance ``NAME`` of ``CELL`` with the lower
+                                                            left corner of its bounding box at ``X``, ``Y``
+``pin NAME INSTANCE PORT``                                  a port ``NAME`` of the open cell on a copy of the
+                                                            instance port's shape
+``wire -net N -from END -to END -layer m1..m4 -width W``    a straight wire of net ``N`` with via stacks at
+                                                            both ends
+==========================================================  ==================================================
+
+An end is an instance port, ``{INSTANCE PORT}``, or a point ``{@ X Y}``. A wire runs on its layer
+along the centre line of its first end to the centre of the second, whose shape that line must
+cross. At a port it drops through a via stack to the port's layer. At a point that lies on a
+wire of the same net drawn before, it drops to that wire's layer. An L-shaped route is two
+wires that meet at a point. Every pad of a via stack keeps 0.10 um of metal round its via
+(``wire_via_surround``), and the pads are at least as wide as the wire.
+
+A wire is refused, before any shape is drawn, when either port already belongs to another net,
+when its ends are not in line, when the segment or a pad would overlap a port of another net or
+a wire of another net on the same layer, or when a port, an instance or the layer does not
+exist. Spacing to other shapes is left to DRC. The tests join two mirrors, the output of one
+into the reference of the other, and check the result with Magic's DRC and with the kit's
+deck and LVS through ``signoff``.
+
+11. Verification
 ================
 
 The checks that cover the primitives and the guard-ring rule are listed below. The test suite
@@ -758,10 +797,13 @@ Capacitor tests                 unit size just past and at 2 and 30 um, counts t
                                 up, odd counts, one unit against the kit's values, planted
                                 2 fF against a hand estimate
 Guard-ring argument tests       each limit just past and at, the smallest opening of every
-                                ring kind clean in DRC, openings from an enclosed cell, a
+                                ring kind clean in DRC, openings from an enclosed cell, the
+                                1.07 um clearance round an enclosed cell, a
                                 PMOS cell inside an NMOS ring with either moat, and wells of
                                 a ``-wells own`` row 1.995 um apart (refused) and 2.0 um
                                 apart (clean)
+Wiring tests                    two mirrors wired and clean in DRC and LVS, the same with one
+                                wire left out failing LVS, and each refusal of ``wire``
 Guard-ring rule tests           small cases written by ``tests/cases/guard_ring_cases.py``,
                                 and changed copies of the built ring cells written by
                                 ``tests/cases/ring_variants.py``, each of which must fail

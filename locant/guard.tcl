@@ -67,8 +67,15 @@ proc locant::guard_ring {args} {
     # n-wells inside, in the opening's frame
     set offset {0 0}
     set inside_wells {}
+    set clearance 500
     if {$around ne ""} {
         set offset [list [on_grid [expr {($w - [lindex $size 0]) / 2}]] [on_grid [expr {($l - [lindex $size 1]) / 2}]]]
+
+        # The tap ring keeps hvi_clearance from the enclosed cell, whose
+        # thick-oxide taps may sit on its edge, so HVI stays 0.7 um apart
+        # across the two cells.
+        set clearance [expr {max($clearance, [rule hvi_clearance] - [tcl::mathfunc::min {*}$offset])}]
+        set clearance [expr {$clearance + (-$clearance) % [rule grid]}]
         foreach item $inner_wells {
             lassign $item instance wx1 wy1 wx2 wy2
             lappend inside_wells [list [expr {$wx1 - $x1 + [lindex $offset 0]}] [expr {$wy1 - $y1 + [lindex $offset 1]}] \
@@ -80,7 +87,6 @@ proc locant::guard_ring {args} {
     set tap_over  [rule tap_surround]
     set band      [expr {(2 * $fingers - 1) * [rule contact]}]
     set tap       [expr {$band + 2 * $tap_over}]
-    set clearance 500
     set well_over [rule mv_ntap_enclosure]
     set well_gap  [rule mv_nwell_spacing]
     set ptap_gap  [rule mv_ntap_to_ptap]

@@ -128,6 +128,8 @@ proc locant::new_cell {caller name} {
         error "$caller: cell $name already exists"
     }
     set previous [cellname list self]
+    variable port_shapes
+    dict unset port_shapes $name
     load $name -silent
     units internal
     snap internal
@@ -148,6 +150,8 @@ proc locant::draw_cell {caller name body} {
 # before is loaded first.
 proc locant::discard {name} {
     variable previous
+    variable port_shapes
+    dict unset port_shapes $name
     if {$previous eq "" || $previous eq $name || $previous ni [cellname list allcells]} {
         set previous "(UNNAMED)"
     }

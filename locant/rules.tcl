@@ -7,7 +7,11 @@
 # ruleset does not hold, cited by rule name from the SkyWater SKY130
 # design rules (Periphery rules). Names joined by + give a sum of two
 # rules, - a difference, and names joined by a comma a drawn size built
-# from both.
+# from both. wire_via_surround is the metal kept round every via of a
+# wire, the largest of the enclosures named (0.085 um) rounded up.
+# hvi_clearance is the gap between two thick-oxide taps or diffusions of
+# different cells that keeps their HVI 0.7 um apart, with the 0.185 um
+# by which Magic's GDS output grows each into HVI.
 
 namespace eval locant {
     variable rules [dict create]
@@ -40,6 +44,7 @@ namespace eval locant {
         mv_ntap_to_ptap      -                  0.76   difftap.20+difftap.19
         ptap_to_nwell        -                  0.13   difftap.11
         mv_nwell_spacing     -                  2.0    nwell.8
+        hvi_clearance        -                  1.07   hvi.2a+hvi.4+hvi.4
         dnwell_nwell_inside  -                  1.03   nwell.6
         dnwell_nwell_outside -                  0.40   nwell.5
         capm_spacing         -                  0.84   capm.2a
@@ -47,7 +52,9 @@ namespace eval locant {
         capm_contact_inset   -                  0.08   capm.4-via3.4
         capm_to_via3         -                  0.08   capm.5-via3.4
         capm_to_metal3       -                  1.34   capm.11
+        via2                 -                  0.28   via2.1a,via2.4
         via3                 -                  0.32   via3.1,via3.4
+        wire_via_surround    -                  0.10   via2.4a,via2.5,via3.5,met4.3
         m4_width             -                  0.30   met4.1
         m4_via3_surround     -                  0.005  met4.3-via3.4
         m4_wide_spacing      -                  0.40   met4.5b

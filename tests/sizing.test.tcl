@@ -300,17 +300,6 @@ tests::test sizing_cc_refused_side_not_taken {
 # Sizes files that a primitive cannot draw
 # ----------------------------------------------------------------------
 
-# A copy of the committed sizes file with one parameter's value replaced
-proc tests::sizes_with {name value} {
-    variable root
-    set text [fileutil::cat [file join $root netlist opamp_sizes.spice]]
-    set changed [regsub "($name\\s*=\\s*)\\S+" $text "\\1$value"]
-    check {$changed ne $text} "no $name in the sizes file"
-    set path [file join [fresh_dir sizes_$name] opamp_sizes.spice]
-    fileutil::writeFile $path $changed
-    return $path
-}
-
 tests::test sizing_sizes_committed_pass {
     variable root
     sizing::check_sizes [file join $root netlist opamp_sizes.spice]

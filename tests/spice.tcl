@@ -91,3 +91,14 @@ proc tests::planted_source_figures {bench cells cell gate drain} {
     set planted [run_deck $dir [bench_deck $bench tt 3.3 27 [lreplace $netlists $index $index $copy]]]
     return [list $base $planted]
 }
+
+# A copy of the committed sizes file with one parameter's value replaced
+proc tests::sizes_with {name value} {
+    variable root
+    set text [fileutil::cat [file join $root netlist opamp_sizes.spice]]
+    set changed [regsub "($name\\s*=\\s*)\\S+" $text "\\1$value"]
+    check {$changed ne $text} "no $name in the sizes file"
+    set path [file join [fresh_dir sizes_$name] opamp_sizes.spice]
+    fileutil::writeFile $path $changed
+    return $path
+}

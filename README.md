@@ -50,7 +50,9 @@ writes `netlist/opamp_sizes.spice` from them, and `make op` writes the operating
 five corners to `doc/opamp_op.txt`. `make sizes` searches the branch currents and the
 compensation capacitor for the lowest quiescent current, with a small-signal model and at
 most 200 ngspice runs, and `make studies` writes the three design studies in `doc/studies/`.
-The amplifier's datasheet is `doc/opamp.rst`.
+The amplifier's datasheet is `doc/opamp.rst`. `make` also draws the amplifier's group cells
+and its floorplan from the sizes file (`layout/amplifier.tcl`), and `signoff/opamp.toml` signs
+off each group cell against its subcircuit of `netlist/opamp.spice`.
 
 The guard-ring rule runs on one built ring cell with the rings that its type needs, for example
 `make check-guard CELL=ring_nwell_small INNER=p`.
