@@ -220,7 +220,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - ``ring_tap_wells_large`` through drc, lvs and pex (sign-off run of commit 0e786e9), the
        refusal of wells 1.995 um apart (``ring_wells_own_refuses_wells_1.995_apart``), and the
        floorplan ``opamp_floorplan``, whose row 3 is drawn by that call, DRC clean in Magic and
-       in the kit's deck (build of commit ISSUE18). LVS of the wired amplifier is not run yet.
+       in the kit's deck (build of commit f8b552e). LVS of the wired amplifier is not run yet.
    * - 24
      - No test cell signed off a single device, a mirror with several outputs or a ring with
        ``-mult 1``, so the amplifier would meet them first.
