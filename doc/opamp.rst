@@ -310,8 +310,8 @@ Locant procedure, so the script paints no device. A size that a procedure refuse
 build with that procedure's message and leaves no cell. ``make`` runs it through
 ``layout/build_amplifier.tcl``, which checks every cell with Magic's full DRC. Each group cell
 is a cell of ``signoff/opamp.toml`` under its subcircuit's name, with ``netlist/opamp.spice`` as
-its schematic, and in the sign-off run of commit f8b552e all 16 passed drc,
-lvs and pex. Their areas are listed below, from that run.
+its schematic. In the CI sign-off run of the tree of commit f8b552e all 16 passed drc, lvs and
+pex. Their areas are listed below, from that run.
 
 ======================  =========================================================  ==========
 Cell                    Call                                                       Area (um2)
@@ -378,10 +378,10 @@ row 3          11.00        ``fold_out``, ``gn``, ``gp``
 row 4          11.00        ``OUT``, ``gn``, ``gp``
 =============  ===========  =======================================================================
 
-The rows, the channels and the drawing time come from the build on the tree of commit f8b552e.
-Drawing every group cell and the floorplan took 0.44 s, 0.52 s and 0.58 s in three rounds of
-one Magic session, against a goal of 5 s. Magic's DRC of the cells takes most of the build's
-time.
+The rows and the channels come from the build of commit f8b552e. In the CI run of that tree
+on two cores, drawing every group cell and the floorplan took 0.46 s, 0.58 s and 0.64 s in
+three rounds of one Magic session, against a goal of 5 s. Magic's DRC of the cells takes most
+of the build's time.
 
 7. Checks
 =========
