@@ -128,8 +128,7 @@ proc locant::new_cell {caller name} {
         error "$caller: cell $name already exists"
     }
     set previous [cellname list self]
-    variable port_shapes
-    dict unset port_shapes $name
+    forget $name
     load $name -silent
     units internal
     snap internal
@@ -146,12 +145,22 @@ proc locant::draw_cell {caller name body} {
     return $name
 }
 
+# What the wiring procedures keep about a cell, dropped when a cell of
+# that name is drawn again or removed
+proc locant::forget {name} {
+    variable port_shapes
+    variable nets
+    variable pieces
+    dict unset port_shapes $name
+    dict unset nets $name
+    set pieces [dict filter $pieces script {key value} {expr {[lindex $key 0] ne $name}}]
+}
+
 # Magic will not delete the cell being edited, so the cell that was open
 # before is loaded first.
 proc locant::discard {name} {
     variable previous
-    variable port_shapes
-    dict unset port_shapes $name
+    forget $name
     if {$previous eq "" || $previous eq $name || $previous ni [cellname list allcells]} {
         set previous "(UNNAMED)"
     }

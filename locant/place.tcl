@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# place.tcl  placing drawn cells and bringing up their ports
+# place.tcl  placement of drawn cells, pins and wires
 # ----------------------------------------------------------------------
 
 # A row of cells from left to right, bottoms level, with -space between
