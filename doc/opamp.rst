@@ -127,7 +127,7 @@ model's measured error, -5.4 degrees, because the model reads 5.4 to 6.5 degrees
 with the ``step``, ``ac``, ``swing``, ``psrr`` and ``ac_cm`` benches at the five corners, against
 850 ns, 58 degrees and the swing, PSRR and gain rows, at most 200 runs in all.
 
-In the run of ``make sizes`` on the tree of commit 8afc7d2, the model judged 24 sets of
+In the run of ``make sizes`` in the CI run of commit 4e08d10, the model judged 24 sets of
 currents and ``Cc`` sides and ngspice ran 40 times. The three 28.5 uA candidates (6 uA of output
 current) missed the swing row at ``ss_hot`` by 6.3 mV to 11.3 mV, and the 30.5 uA candidate was
 confirmed with a 0.94 uA tail, 8 uA of output current and ``Cc`` of four 4 um units. The cells
@@ -169,7 +169,7 @@ fingers stay 0.42 um wide. Every cell of the table is a form that its primitive 
 ``make op`` runs ``bench/op.sp`` once at each corner, with the amplifier as a unity-gain
 follower at 1.0 V, a 10 pF load and 5 uA into ``IBIAS``, and writes ``doc/opamp_op.txt`` with
 every transistor's region, current, \|Vds\|, \|Vdsat\| and margin. The figures below are from
-the run of ``make op`` on the tree of commit 8afc7d2.
+the run of ``make op`` in the CI run of commit 4e08d10, whose report equals the committed one.
 
 =======  =======  ======  =======  =========  ================  =========================
 Corner   VDD (V)  Supply  Output   Folding    VDD stack bottom  Least margin (V)
