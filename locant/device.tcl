@@ -25,14 +25,9 @@ proc locant::device {args} {
         -dummies 1   count  0 \
         -body    S   name   {} \
         -name    {}  name   {}] $args]
-    set type    [dict get $values -type]
-    set fingers [dict get $values -fingers]
-    set mult    [dict get $values -mult]
-    set dummies [dict get $values -dummies]
-    set body    [dict get $values -body]
-    set w       [nm [dict get $values -w]]
-    set l       [nm [dict get $values -l]]
-    set name    [dict get $values -name]
+    options $values
+    set w [nm $w]
+    set l [nm $l]
 
     # An odd count would end the row on a drain, with a dummy on D.
     set count [expr {$fingers * $mult}]

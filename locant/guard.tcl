@@ -17,13 +17,7 @@ proc locant::guard_ring {args} {
         -wells   ring  choice {ring own} \
         -around  {}    name   {} \
         -name    {}    name   {}] $args]
-    set fingers [dict get $values -fingers]
-    set mult    [dict get $values -mult]
-    set moat    [dict get $values -moat]
-    set inner   [dict get $values -inner]
-    set wells   [dict get $values -wells]
-    set around  [dict get $values -around]
-    set name    [dict get $values -name]
+    options $values
     if {$moat eq "dnwell" && $inner eq "p"} {
         error "$caller: -inner p is out of range with -moat dnwell (allowed: n, as a deep n-well isolates NMOS only)"
     }

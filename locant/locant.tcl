@@ -103,6 +103,14 @@ proc locant::parse {caller spec arguments} {
     return $values
 }
 
+# Each parsed option as a variable of the caller, named without its dash
+proc locant::options {values} {
+    dict for {option value} $values {
+        upvar 1 [string range $option 1 end] variable
+        set variable $value
+    }
+}
+
 # um to nm, refusing a value off the manufacturing grid
 proc locant::nm {um} {
     set grid [rule grid]

@@ -116,14 +116,9 @@ proc locant::mirror {args} {
         -dummies 1  count  0 \
         -body    S  name   {} \
         -name    {} name   {}] $args]
-    set type    [dict get $values -type]
-    set fingers [dict get $values -fingers]
-    set mult    [dict get $values -mult]
-    set dummies [dict get $values -dummies]
-    set body    [dict get $values -body]
-    set w       [nm [dict get $values -w]]
-    set l       [nm [dict get $values -l]]
-    set name    [dict get $values -name]
+    options $values
+    set w [nm $w]
+    set l [nm $l]
 
     # outputs and their units
     if {[llength $mult] == 0} {

@@ -51,14 +51,9 @@ proc locant::diff_pair {args} {
         -dummies 1   count  0 \
         -rows    1   choice {1 2} \
         -name    {}  name   {}] $args]
-    set type    [dict get $values -type]
-    set fingers [dict get $values -fingers]
-    set mult    [dict get $values -mult]
-    set dummies [dict get $values -dummies]
-    set rows    [dict get $values -rows]
-    set w       [nm [dict get $values -w]]
-    set l       [nm [dict get $values -l]]
-    set name    [dict get $values -name]
+    options $values
+    set w [nm $w]
+    set l [nm $l]
     set side    [expr {$fingers * $mult}]
     if {$side % 2} {
         error "$caller: -fingers $fingers with -mult $mult gives [plural $side finger] a side, which cannot be placed common-centroid (allowed: -fingers times -mult even)"
