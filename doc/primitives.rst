@@ -509,7 +509,9 @@ Cell            Call                                                            
 
 The twelve cells below were added for the amplifier's groups: single devices at three sizes of
 each type, mirrors with several outputs (``mirror_n_multi_large`` has the bias ratios, three
-outputs at half the reference), and rings with ``-mult 1``.
+outputs at half the reference), and rings with ``-mult 1``. Their sizes are the bounding boxes
+of the GDS built on the tree of commit ad56d60, and their areas are those of the sign-off run of
+commit 0e786e9.
 
 =========================  ==================================================================  =============  ==========
 Cell                       Call                                                                Size (um)      Area (um2)
