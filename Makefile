@@ -34,7 +34,7 @@ kit:
 # Layouts, one Magic run a cell
 # ----------------------------------------------------------------------
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) amplifier-layout
 
 build/gds/%.gds: $(SOURCES) | kit
 	@mkdir -p build/log
@@ -42,11 +42,11 @@ build/gds/%.gds: $(SOURCES) | kit
 	  || { cat build/log/$*.log; exit 1; }
 	@tail -n 1 build/log/$*.log
 
-# The amplifier's group cells and floorplan, from the sizes file, in one
-# Magic run that also times three drawings
-amplifier-layout: build/gds/opamp_floorplan.gds
+# The amplifier's group cells, floorplan and wired top cell, from the
+# sizes file, in one Magic run that also times three drawings
+amplifier-layout: build/gds/opamp.gds
 
-$(AMPLIFIER_GROUPS:%=build/gds/%.gds) build/gds/opamp_floorplan.gds &: $(SOURCES) layout/amplifier.tcl \
+$(AMPLIFIER_GROUPS:%=build/gds/%.gds) build/gds/opamp_floorplan.gds build/gds/opamp.gds &: $(SOURCES) layout/amplifier.tcl \
   layout/build_amplifier.tcl netlist/opamp_sizes.spice netlist/opamp.spice sizing/size_opamp.tcl sizing/design.tcl | kit
 	@mkdir -p build/log
 	@BUILD=build $(MAGIC) layout/build_amplifier.tcl < /dev/null > build/log/amplifier_layout.log 2>&1 \
@@ -124,12 +124,18 @@ amplifier: | kit
 	echo "stage amplifier: $$(( $$(date +%s) - start )) s"
 
 # ----------------------------------------------------------------------
-# Guard-ring rule on one built ring cell: make check-guard CELL=... INNER=n|p
+# Guard-ring rule on one built ring cell, make check-guard CELL=...
+# INNER=n|p, or on the amplifier round its input pair, make check-guard
+# CELL=opamp
 # ----------------------------------------------------------------------
 
 PYTHON_EXE ?= python3
 
-ifneq ($(filter ring_tap_wells_%,$(CELL)),)
+GUARD_INNER = $(CELL)_core
+ifeq ($(CELL),opamp)
+GUARD_INNER = opamp_pair
+GUARD_RINGS = ntap:tail ptap:VSS moat:VDD
+else ifneq ($(filter ring_tap_wells_%,$(CELL)),)
 GUARD_RINGS = ptap:SUB
 else ifneq ($(filter ring_tap_%,$(CELL)),)
 GUARD_RINGS = $(if $(filter p,$(INNER)),ntap:TAP,ptap:TAP)
@@ -142,9 +148,9 @@ GUARD_RINGS = ptap:TAP moat:MOAT
 endif
 
 check-guard: build/gds/$(CELL).gds
-	@test -n "$(CELL)" -a \( "$(INNER)" = n -o "$(INNER)" = p \) \
-	  || { echo "usage: make check-guard CELL=ring_cell INNER=n|p"; exit 2; }
-	$(PYTHON_EXE) checks/guard_ring.py build/gds/$(CELL).gds $(CELL) $(CELL)_core $(GUARD_RINGS)
+	@test -n "$(CELL)" -a \( "$(CELL)" = opamp -o "$(INNER)" = n -o "$(INNER)" = p \) \
+	  || { echo "usage: make check-guard CELL=ring_cell INNER=n|p, or make check-guard CELL=opamp"; exit 2; }
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/$(CELL).gds $(CELL) $(GUARD_INNER) $(GUARD_RINGS)
 
 # ----------------------------------------------------------------------
 # Tests, then sign-off

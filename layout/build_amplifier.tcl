@@ -2,10 +2,10 @@
 # build_amplifier.tcl  draw the amplifier's cells, check DRC, write views
 # ----------------------------------------------------------------------
 #
-# Run inside Magic with the kit's rc file and BUILD set. The group cells
-# and the floorplan are drawn three times in this session and timed, and
-# the last drawing is checked and written. Exits 1 on a refused size or
-# any DRC error.
+# Run inside Magic with the kit's rc file and BUILD set. The group cells,
+# the floorplan and the wired top cell opamp are drawn three times in
+# this session and timed, and the last drawing is checked and written.
+# Exits 1 on a refused size, a refused wire or any DRC error.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root locant]
@@ -26,12 +26,13 @@ if {[catch {
         set spent [time {
             set groups [amplifier::groups $sizes $suffix]
             lassign [amplifier::floorplan $netlist $suffix] block placed heights crossing
+            set top [amplifier::top opamp$suffix $block $placed]
         }]
         lappend times [format %.2f [expr {[lindex $spent 0] / 1e6}]]
     }
     puts "build_amplifier.tcl: drawing times [join $times { s, }] s"
 
-    foreach cell [concat $groups $block] {
+    foreach cell [concat $groups $block $top] {
         set errors [locant::drc_errors $cell]
         if {$errors ne ""} {
             error "build_amplifier.tcl: $cell has [llength $errors] DRC errors:\n[join $errors \n]"
@@ -46,7 +47,7 @@ if {[catch {
         cellname filepath $cell [file normalize [file join $build mag]]
         save
     }
-    foreach cell [concat $groups $block] {
+    foreach cell [concat $groups $block $top] {
         load $cell -silent
         gds write [file join $build gds $cell.gds]
     }
@@ -62,9 +63,9 @@ if {[catch {
         puts [format "build_amplifier.tcl: channel under row %d, %.2f um, %d nets: %s" $row \
             [dict get $heights $row] [llength $nets] [join $nets {, }]]
     }
-    puts "build_amplifier.tcl: [llength $groups] group cells and $block drawn, DRC clean"
+    puts "build_amplifier.tcl: [llength $groups] group cells, $block and $top drawn, DRC clean"
 } message]} {
-    puts stderr $message
+    puts stderr $::errorInfo
     exit 1
 }
 exit 0

@@ -144,16 +144,17 @@ proc locant::guard_ring {args} {
 }
 
 # n-well boxes in a cell, one {source x1 y1 x2 y2} for its own paint and
-# one for each instance, in the cell's frame, nm. Each instance's box is
-# the bounding box of its cell's own n-well paint, one level down, and
+# one for the own paint of each cell below it at any depth, in the cell's
+# frame, nm. Each box is the bounding box of one cell's own n-well paint,
+# its source the instance of the first level that holds it, and
 # instances are taken as placed unrotated.
-proc locant::instance_wells {name} {
+proc locant::instance_wells {name {source ""}} {
     set grid [rule grid]
     set open [cellname list self]
     load $name -silent
     # Magic's selection of an instance is lost once another cell has been
     # loaded, so every instance is read before any cell is.
-    set placed [list [list $name $name {0 0 0 0}]]
+    set placed {}
     foreach instance [lsort [cellname list childinst $name]] {
         select clear
         select cell $instance
@@ -162,21 +163,19 @@ proc locant::instance_wells {name} {
     }
     select clear
     set wells {}
+    set own [well_box $name]
+    if {$own ne ""} {
+        lappend wells [list [expr {$source eq "" ? $name : $source}] {*}$own]
+    }
     foreach item $placed {
-        lassign $item source cell box
-        set dx 0
-        set dy 0
-        if {$source ne $name} {
-            lassign [cell_box $cell] cx1 cy1
-            set dx [expr {[lindex $box 0] - $cx1}]
-            set dy [expr {[lindex $box 1] - $cy1}]
+        lassign $item instance cell box
+        lassign [cell_box $cell] cx1 cy1
+        set dx [expr {[lindex $box 0] - $cx1}]
+        set dy [expr {[lindex $box 1] - $cy1}]
+        foreach well [instance_wells $cell [expr {$source eq "" ? $instance : $source}]] {
+            lassign $well from x1 y1 x2 y2
+            lappend wells [list $from [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
         }
-        set found [well_box $cell]
-        if {$found eq ""} {
-            continue
-        }
-        lassign $found x1 y1 x2 y2
-        lappend wells [list $source [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
     }
     load $open -silent
     return $wells

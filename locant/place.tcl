@@ -406,8 +406,12 @@ proc locant::via_stack {from to x y width} {
     set via_size [dict create via1 [rule via1] via2 [rule via2] via3 [rule via3]]
     set half [expr {max($width, [rule via3] + 2 * [rule wire_via_surround]) / 2}]
     set half [on_grid $half]
+    # a stack that starts on met1 keeps its met1 pad to the via's own
+    # enclosure, so that it stays clear of the met1 around a port
+    set m1_half [on_grid [expr {([rule via1] + 2 * [rule m1_via1_surround]) / 2}]]
     for {set level $low} {$level <= $high} {incr level} {
-        lappend shapes [list [lindex $metals $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+        set size [expr {$level == 0 && $low != $high ? $m1_half : $half}]
+        lappend shapes [list [lindex $metals $level] [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]]
         if {$level < $high} {
             set via [dict get $wire_layers [lindex $metals $level]]
             set side [on_grid [expr {[dict get $via_size $via] / 2}]]
@@ -422,4 +426,31 @@ proc locant::overlap {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
     return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+# A label of the open cell on a shape that is painted with it, um: with
+# kind port, a port with the next index (a pin of the cell); with kind
+# net, a plain label that names the net for extraction and checks
+proc locant::label_shape {name layer x1 y1 x2 y2 {kind port}} {
+    set caller locant::label_shape
+    if {$kind ni {port net}} {
+        error "$caller: kind $kind is out of range (allowed: port, net)"
+    }
+    set layer [metal $layer]
+    set box [list [nm $x1] [nm $y1] [nm $x2] [nm $y2]]
+    variable origin
+    set kept $origin
+    set origin {0 0}
+    try {
+        paint $layer {*}$box
+        if {$kind eq "port"} {
+            port $name $layer {*}$box [expr {[llength [port_names]] + 1}]
+        } else {
+            box_nm {*}$box
+            ::magic::label $name c $layer
+        }
+    } finally {
+        set origin $kept
+    }
+    return $name
 }

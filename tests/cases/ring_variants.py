@@ -263,15 +263,41 @@ def moat_strap_cut(rings):
         raise VariantError("no via under the %s pad" % ring.net)
 
 
-def moat_to_other_net(rings):
-    moat_strap_cut(rings)
-    moat, ring = rings.need_moat()
-    other = rings.neighbour()
+# A met1 bridge from the left side of one ring to the left side of the
+# ring inside it
+def bridge(rings, ring, other):
     outer, inner = hole_box(ring.met1), hole_box(other.met1)
     left = snap((ring.met1.bbox().left + outer.left) / 2)
     right = snap((other.met1.bbox().left + inner.left) / 2)
     middle = snap((inner.bottom + inner.top) / 2)
     rings.top.box("met1", db.Box(left, middle - BRIDGE // 2, right, middle + BRIDGE // 2))
+
+
+def moat_to_other_net(rings):
+    moat_strap_cut(rings)
+    moat, ring = rings.need_moat()
+    bridge(rings, ring, rings.neighbour())
+
+
+# The p+ substrate ring cut from its pad and strapped to the tap ring
+# inside it, so it reaches that ring's net and not its own
+def substrate_ring_to_tap_ring(rings):
+    found = [position for position, ring in enumerate(rings.taps)
+             if position > 0 and ring.kind == "ptap" and ring is not rings.moat_tap]
+    if not found:
+        raise VariantError("no p+ ring with a tap ring inside it")
+    ring, other = rings.taps[found[0]], rings.taps[found[0] - 1]
+    if not rings.top.erase("via", ring.vias):
+        raise VariantError("no via under the %s pad" % ring.net)
+    bridge(rings, ring, other)
+
+
+# Every shape of the ring cell deleted, its instance kept: the rings of
+# the cells above are all that is left round it
+def own_rings_removed(rings):
+    cell = rings.top.cell
+    for index in rings.layout.layer_indexes():
+        cell.shapes(index).clear()
 
 
 # ----------------------------------------------------------------------
@@ -378,6 +404,8 @@ VARIANTS = {
     "outer_rings_own_moat_missing": outer_rings_own_moat_missing,
     "moat_strap_cut":               moat_strap_cut,
     "moat_to_other_net":            moat_to_other_net,
+    "substrate_ring_to_tap_ring":   substrate_ring_to_tap_ring,
+    "own_rings_removed":            own_rings_removed,
 }
 
 

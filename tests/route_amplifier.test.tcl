@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------
+# route_amplifier.test.tcl  wiring of the top cell and the guard-ring
+# rule on the built amplifier
+# ----------------------------------------------------------------------
+
+namespace eval tests {}
+
+# layout/amplifier.tcl is sourced by amplifier_layout.test.tcl, and the
+# guard-ring helpers come from guard_ring.test.tcl; the runner loads both
+# before this file.
+
+# ----------------------------------------------------------------------
+# Planning of the wires
+# ----------------------------------------------------------------------
+
+# Runs body with amplifier's planned shapes set to shapes, and puts them
+# back afterwards
+proc tests::with_taken {shapes body} {
+    set kept $amplifier::taken
+    set amplifier::taken $shapes
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        set amplifier::taken $kept
+    }
+}
+
+# Another net's wire ends at x = 1000 nm: a shape of a third net may
+# start 300 nm (met3.2) away, not 295 nm
+tests::test amplifier_wire_space_to_other_net {
+    with_taken {{m3 a 0 0 1000 500}} {
+        check {[amplifier::is_free m3 b {1300 0 2000 500}]} "refused at 300 nm"
+        check {![amplifier::is_free m3 b {1295 0 2000 500}]} "taken at 295 nm"
+        check {[amplifier::is_free m4 b {1000 0 2000 500}]} "another layer refused"
+    }
+}
+
+# A shape of the same net touches or keeps the space; two via pads of
+# one net are one pad or stand apart, as their vias would be too near
+tests::test amplifier_wire_same_net_touches_or_keeps_space {
+    with_taken {{m3 a 0 0 520 520}} {
+        check {[amplifier::is_free m3 a {520 0 2000 300}]} "touching wire refused"
+        check {![amplifier::is_free m3 a {600 0 2000 300}]} "wire 80 nm away taken"
+        check {[amplifier::is_free m3 a {820 0 1340 520}]} "pad 300 nm away refused"
+        check {[amplifier::is_free m3 a {0 0 520 520}]} "the same pad refused"
+        check {![amplifier::is_free m3 a {330 0 850 520}]} "overlapping pads taken"
+    }
+}
+
+# The first free place nearest the preferred x, with the blockers on
+# either side in turn
+tests::test amplifier_wire_free_place_nearest_in_both_orders {
+    foreach {blocked expected} {-1800 1600 1800 -1600} {
+        set shapes [list [list m4 other [expr {$blocked - 260}] -5000 [expr {$blocked + 260}] 5000] \
+                         {m4 other -1000 -5000 1000 5000}]
+        with_taken $shapes {
+            set x [amplifier::free_x net -5000 5000 0 0 1000 test]
+        }
+        check {$x == $expected} "blocked at $blocked: $x, expected $expected"
+    }
+}
+
+tests::test amplifier_wire_no_free_place_refused {
+    with_taken {{m4 other -5000 -5000 5000 5000}} {
+        refused {amplifier::free_x net -1000 1000 0 0 1000 "the test drop"} \
+            "no free place for the test drop of net net" "in the way: m4 of net other"
+    }
+}
+
+# Tracks that need more than the channel's height are refused
+tests::test amplifier_wire_channel_too_full_refused {
+    set kept $amplifier::channel_order
+    set amplifier::channel_order {1 {VDD VSS a b c d e f}}
+    try {
+        refused {amplifier::track_heights {1 {20 10} 2 {0 10}}} "channel 1 holds 10.000 um, its tracks need 12.000 um"
+        set amplifier::channel_order {1 {VDD VSS a b c d}}
+        set tracks [amplifier::track_heights {1 {20 10} 2 {0 10}}]
+        check {[dict get $tracks 1 VDD] == 18500 && [dict get $tracks 1 d] == 10500} "tracks $tracks"
+    } finally {
+        set amplifier::channel_order $kept
+    }
+}
+
+tests::test amplifier_wire_garbled_terminal_refused {
+    refused {amplifier::terminal {XM8_D beside 2}} "terminal {XM8_D beside 2} is out of range"
+    refused {amplifier::terminal {XM8_D along two}} "out of range"
+    refused {amplifier::row_of_port XQ_D} "port XQ_D is in no row"
+}
+
+# ----------------------------------------------------------------------
+# A connection between ports of two nets
+# ----------------------------------------------------------------------
+
+# The drain of XM8 is gn. Named also on fold_out, the connection is
+# refused before the top cell is begun.
+tests::test amplifier_wire_between_two_nets_refused {
+    variable root
+    set groups [amplifier::groups [file join $root netlist opamp_sizes.spice] _t_nets]
+    lassign [amplifier::floorplan [file join $root netlist opamp.spice] _t_nets] block placed
+    set kept $amplifier::signals
+    set at [lsearch -exact $amplifier::signals fold_out]
+    lset amplifier::signals [expr {$at + 3}] [concat [lindex $amplifier::signals [expr {$at + 3}]] XM8_D]
+    try {
+        refused {amplifier::top opamp_t_nets $block $placed} "port XM8_D is named on nets fold_out and gn"
+    } finally {
+        set amplifier::signals $kept
+    }
+    check {"opamp_t_nets" ni [cellname list allcells]} "the refused top cell is left"
+}
+
+# ----------------------------------------------------------------------
+# Guard-ring rule on the built amplifier
+# ----------------------------------------------------------------------
+
+# Rings that make check-guard CELL=opamp passes to the rule, after the
+# pair's cell
+proc tests::amplifier_guard_rings {} {
+    variable root
+    lassign [run_command make -s -n --no-print-directory -C $root check-guard CELL=opamp] code output
+    if {$code} {
+        error "make -n check-guard CELL=opamp failed: $output"
+    }
+    set words [regexp -all -inline {\S+} [lsearch -inline -regexp [split $output \n] {checks/guard_ring\.py}]]
+    set at [lsearch -exact $words opamp_pair]
+    if {$at < 0} {
+        error "make check-guard CELL=opamp runs no guard_ring.py on opamp_pair: $output"
+    }
+    return [lrange $words $at+1 end]
+}
+
+# A planted copy of the built amplifier: variant applied to the pair's
+# ring cell opamp_row1
+proc tests::amplifier_guard_variant {variant} {
+    variable root
+    set dir [fresh_dir amplifier_guard_$variant]
+    set target [file join $dir opamp_$variant.gds]
+    set script [file join $root tests cases ring_variants.py]
+    lassign [run_command [guard_ring_python] $script [built_cell opamp gds] $target opamp_row1 $variant] code output
+    if {$code} {
+        error "ring_variants.py $variant on opamp_row1 failed: $output"
+    }
+    return $target
+}
+
+# The rule on the amplifier: rings named in faults fail with their text,
+# the others pass
+proc tests::amplifier_guard_expect {gds faults} {
+    set rings [amplifier_guard_rings]
+    lassign [guard_ring $gds opamp opamp_pair {*}$rings] code output
+    foreach ring $rings {
+        set verdict [lsearch -inline -glob $faults "$ring  fail:*"]
+        if {$verdict eq ""} {
+            lassign [split $ring :] kind net
+            set verdict [guard_ring_pass $kind $net]
+        }
+        check {[string first $verdict $output] >= 0} "no '$verdict' in: $output"
+    }
+    set expected [expr {[llength $faults] ? 1 : 0}]
+    check {$code == $expected} "exit $code, expected $expected: $output"
+}
+
+tests::test amplifier_guard_rings_of_make {
+    set rings [amplifier_guard_rings]
+    check {$rings eq {ntap:tail ptap:VSS moat:VDD}} "rings $rings"
+}
+
+tests::test amplifier_guard_clean_passes {
+    amplifier_guard_expect [built_cell opamp gds] {}
+}
+
+tests::test amplifier_guard_pair_tap_ring_removed_fails {
+    amplifier_guard_expect [amplifier_guard_variant tap_ring_removed] \
+        {"ntap:tail  fail: no closed ntap ring in its n-well encloses the instance"}
+}
+
+tests::test amplifier_guard_moat_cut_one_grid_step_fails {
+    amplifier_guard_expect [amplifier_guard_variant moat_gap] \
+        {"moat:VDD  fail: the only closed moat ring also encloses 160 other transistors"}
+}
+
+tests::test amplifier_guard_substrate_ring_strapped_to_tail_fails {
+    amplifier_guard_expect [amplifier_guard_variant substrate_ring_to_tap_ring] \
+        {"ptap:VSS  fail: reaches tail, not VSS"}
+}
+
+# With the pair's own rings gone, the block's p+ ring and moat still
+# enclose it, with every other transistor of the amplifier
+tests::test amplifier_guard_block_rings_only_fails {
+    amplifier_guard_expect [amplifier_guard_variant own_rings_removed] \
+        {"ntap:tail  fail: no closed ntap ring in its n-well encloses the instance"
+         "ptap:VSS  fail: the only closed ptap ring also encloses 160 other transistors"
+         "moat:VDD  fail: the only closed moat ring also encloses 160 other transistors"}
+}
+
+# ----------------------------------------------------------------------
+# Faults of the sign-off
+# ----------------------------------------------------------------------
+
+# Every planted bug applies to the tree as it stands and says first that
+# it is one
+tests::test faults_patches_apply_and_say_so {
+    variable root
+    foreach patch [glob -directory [file join $root tests faults] *.patch] {
+        set handle [open $patch]
+        set first [gets $handle]
+        close $handle
+        check {[string match "Deliberate test bug*" $first]} "[file tail $patch] starts: $first"
+        lassign [run_command patch -p1 --dry-run -s -d $root -i $patch] code output
+        check {$code == 0} "[file tail $patch] does not apply: $output"
+    }
+}
