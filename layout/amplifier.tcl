@@ -203,7 +203,7 @@ proc amplifier::row_cell {name members space suffix} {
 # Every row with its rings, stacked from north to south and centred, in
 # the block's p+ ring and n-well moat, every cell's name followed by
 # suffix. Returns {cell rows heights crossing}: the block, each row's
-# place and height, each channel's height and the nets that cross it.
+# place, height and width, each channel's height and the nets that cross it.
 proc amplifier::floorplan {netlist {suffix ""}} {
     variable rows
     variable cell_space
@@ -249,7 +249,7 @@ proc amplifier::floorplan {netlist {suffix ""}} {
             }
             locant::place_cell $cell [list $x1 $y1] [locant::nm $x] [locant::nm $y] $index $renames error
             set index [llength [locant::port_names]]
-            dict set placed $row [list $y [expr {($y2 - $y1) / 1000.0}]]
+            dict set placed $row [list $y [expr {($y2 - $y1) / 1000.0}] [expr {($x2 - $x1) / 1000.0}]]
             set y [expr {$y + ($y2 - $y1) / 1000.0}]
         }
     }
@@ -336,7 +336,7 @@ namespace eval amplifier {
 
     # Wire widths and the space kept between wires of different nets
     # (met3.2 and met4.2 are 0.3 um), nm
-    variable signal_width 500
+    variable signal_width 300
     variable supply_width 2000
     variable pad 520
     variable space 300

@@ -56,8 +56,8 @@ if {[catch {
     lassign [locant::cell_box $block] x1 y1 x2 y2
     puts [format "build_amplifier.tcl: %s %.2f x %.2f um" $block [expr {($x2 - $x1) / 1000.0}] [expr {($y2 - $y1) / 1000.0}]]
     dict for {row spec} $placed {
-        lassign $spec y height
-        puts [format "build_amplifier.tcl: row %d at %.2f um, %.2f um high" $row $y $height]
+        lassign $spec y height width
+        puts [format "build_amplifier.tcl: row %d at %.2f um, %.2f um wide, %.2f um high" $row $y $width $height]
     }
     dict for {row nets} $crossing {
         puts [format "build_amplifier.tcl: channel under row %d, %.2f um, %d nets: %s" $row \
