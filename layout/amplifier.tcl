@@ -625,6 +625,7 @@ proc amplifier::top {name floorplan placed_rows} {
     variable output_supply
     variable signal_width
     variable supply_width
+    variable pad
     variable taken {}
     port_nets
     locant::draw_cell amplifier::top $name {
@@ -660,7 +661,7 @@ proc amplifier::top {name floorplan placed_rows} {
                 foreach {shape_layer rect} [drop_shapes $cx $cy $cy] {
                     take $shape_layer $net $rect
                 }
-                take $layer $net [list [expr {min($cx, $trunk_x)}] [expr {$cy - 260}] [expr {max($cx, $trunk_x)}] [expr {$cy + 260}]]
+                take $layer $net [list [expr {min($cx, $trunk_x)}] [expr {$cy - $pad / 2}] [expr {max($cx, $trunk_x)}] [expr {$cy + $pad / 2}]]
                 locant::wire -net $net -layer $layer -width [um $signal_width] -from [list xfloor $port] -to [list @ [um $trunk_x] [um $cy]]
             }
         }
@@ -774,9 +775,11 @@ proc amplifier::top {name floorplan placed_rows} {
                 [um [expr {$x + $signal_width / 2}]] [um $by2]
         }
 
-        # tail is labelled on its track, for the guard-ring rule
+        # tail is labelled on the via pad at the west end of its track,
+        # for the guard-ring rule
         lassign [dict get $track_x tail] x y
-        locant::label_shape tail m3 [um [expr {$x - 250}]] [um [expr {$y - 250}]] [um [expr {$x + 250}]] [um [expr {$y + 250}]] net
+        set half [expr {$pad / 2}]
+        locant::label_shape tail m3 [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]] net
     }
     return $name
 }
