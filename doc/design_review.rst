@@ -54,20 +54,24 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - The whole ``Cc`` returns to ``fold_out``, the output-branch NMOS cascode source.
      - ``netlist/opamp.spice`` returns ``xcc`` to ``fold_out``, and the ``phase_margin`` row
        holds on the schematic at the five corners, worst 68.1 deg at ``ff_cold`` (sign-off run
-       on the tree of commit 8afc7d2). ``doc/studies/compensation.rst`` (same tree) gives
-       72.9 deg and 485 ns at ``tt`` against 53.0 deg and 773 ns for Cc split to both output
-       gates.
+       on the tree of commit 8afc7d2), and on the extracted layout, worst 59.3 deg at
+       ``ff_cold`` (CI run of commit eab2c22). Study: compensation point (tree of commit
+       8afc7d2) gives 72.9 deg and 485 ns at ``tt`` against 53.0 deg and 773 ns for Cc split to
+       both output gates.
    * - 5
      - Halved ``Cc`` passes both the 55 degree margin row and the settling row at the budgeted
        sizes.
      - high
      - The lowest-current search is expected to bring margin to 60 to 70 degrees, where halving
        fails the margin row. The settling fault stays a listed miss if it is not caught.
-     - The two ``[[fault]]`` entries of ``signoff/opamp.toml`` and ``doc/studies/halved_cc.rst``
+     - The two ``[[fault]]`` entries of ``signoff/opamp.toml`` and Study: compensation halved
        (tree of commit 8afc7d2). With ``Cc`` chosen as finding 25 says (0.140 pF), halving it
-       leaves 41.5 to 52.5 degrees at the five corners, so the margin fault is caught. The
-       halved amplifier settles faster at every corner (379 ns to 508 ns), so the settling
-       fault is not caught and stands under its ``opamp:faults:`` row with the analysis.
+       on the schematic leaves 41.5 to 52.5 degrees at the five corners, and the halved
+       amplifier settles faster at every corner (379 ns to 508 ns). On the extracted layout,
+       where the faults now run, halving leaves 32.7 to 42.9 degrees, so the margin fault is
+       caught, and settles in 615 ns to 846 ns, inside the 1000 ns row, so the settling fault
+       is not caught and stands under its ``opamp:faults:`` row with the analysis (CI run of
+       commit eab2c22).
    * - 6
      - A ``[[fault]]`` without ``build`` leaves the copied GDS unpatched, so the guard-ring rule
        passes.
@@ -220,7 +224,24 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - ``ring_tap_wells_large`` through drc, lvs and pex (sign-off run of commit 0e786e9), the
        refusal of wells 1.995 um apart (``ring_wells_own_refuses_wells_1.995_apart``), and the
        floorplan ``opamp_floorplan``, whose row 3 is drawn by that call, DRC clean in Magic and
-       in the kit's deck (build of commit f8b552e). LVS of the wired amplifier is not run yet.
+       in the kit's deck (build of commit f8b552e), and LVS of the wired amplifier ``opamp``
+       in ``signoff run signoff/opamp.toml`` (CI run of commit eab2c22).
+   * - 23
+     - The guard-ring fault's patch left out only the pair's ring call, while the layout script
+       names the ring's straps to ``tail``, ``VSS`` and ``VDD``, so the patched copy would stop
+       in ``make layout`` and sign-off would count the crash as no catch. ``tail`` was not
+       labelled, so the rule could not trace the pair's n+ ring to it.
+     - high
+     - The patch of ``input_guard_ring_removed`` leaves the ring call and its three straps (the
+       terminals ``row1_TAP``, ``row1_SUB`` and ``row1_MOAT`` of the wiring tables) out
+       together, and ``tail`` is labelled on its met3 track in the top cell. ``guard_ring``
+       reads the wells at every depth of the cell that it encloses, so the block's moat keeps
+       nwell.8 from the pair's well when the pair has no rings of its own and the patched copy
+       builds DRC clean.
+     - The ``faults`` check of ``signoff run signoff/opamp.toml``, which applies the patch to a
+       copy, rebuilds it with ``make layout`` and counts a crash as no catch: caught, with
+       ``guard_ring: FAIL`` (CI run of commit eab2c22). The tests ``amplifier_guard_*`` on
+       planted copies of the built amplifier, and ``faults_patches_apply_and_say_so``.
    * - 24
      - No test cell signed off a single device, a mirror with several outputs or a ring with
        ``-mult 1``, so the amplifier would meet them first.
@@ -239,8 +260,12 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        confirms 58 degrees. The faults are reported as they fall.
      - ``sizing::choose_cc`` and ``sizing::best_side`` with the tests ``sizing_cc_*``, the run of
        ``make sizes`` (0.140 pF, least margin 68.1 degrees at ``ff_cold`` in ngspice) and the
-       sweep of ``Cc`` in ``doc/studies/halved_cc.rst`` (tree of commit 8afc7d2). The extracted
-       netlist's wiring loss is not measured yet, because the layout is not drawn.
+       sweep of ``Cc`` in Study: compensation halved (tree of commit 8afc7d2). On the extracted
+       netlist the loss to wiring is 7.8 to 8.8 degrees against the 3.0 degrees set aside,
+       and the amplifier keeps 59.3 degrees at ``ff_cold``, 4.3 over the row (CI run of commit
+       eab2c22). ``make sizes`` with 9.4 degrees set aside writes the same sizes file, so the
+       committed sizes keep the measured loss; the value in ``sizing/design.tcl`` stays 3.0,
+       on which the case of ``sizing_rounding_between_counts`` is built.
 
 2. Study of finding 11
 ======================

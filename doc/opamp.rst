@@ -192,10 +192,10 @@ run at the drawn finger widths. The dummies carry no current.
 4. Specification
 ================
 
-``signoff run signoff/opamp.toml`` runs seven benches at the five corners. The amplifier has no
-layout yet, so every row is measured on the schematic (item ``ROW/schematic``), and each row
-itself stays open in ``signoff/pending`` for the missing layout. The conditions of each bench
-are listed below.
+``signoff run signoff/opamp.toml`` runs seven benches at the five corners on the extracted
+netlist of the wired amplifier ``opamp`` (section 6), with the resistance and capacitance of its
+wires, and the offset row on 30 mismatch samples at ``tt``. The conditions of each bench are
+listed below.
 
 ===========  ===================================================================================
 Bench        Conditions
@@ -214,10 +214,29 @@ Bench        Conditions
              returned to 2 Vcm - VDD/2 so the output sits at VDD/2
 ===========  ===================================================================================
 
-The figures of each row at each corner are given below, with the worst corner and its margin
-to the limit, first for the whole-finger design and then for the design before it. The first
-table comes from ``signoff run signoff/opamp.toml`` on the tree of commit 8afc7d2, and the
-second from the sign-off run of commit 15a95fb in CI.
+The figures of each row at each corner on the extracted netlist are given below, with the
+worst corner and its margin to the limit, from the CI run of commit eab2c22.
+
+===================  ========  ========  ========  ========  ========  ========  ====  ================
+Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit  Worst (margin)
+===================  ========  ========  ========  ========  ========  ========  ====  ================
+``dc_gain``          >= 70     81.7      77.2      85.2      83.9      77.6      dB    ss_hot (7.2)
+``phase_margin``     >= 55     64.5      69.0      59.3      65.1      64.1      deg   ff_cold (4.3)
+``settling``         <= 1000   542.8     723.8     526.8     535.8     572.2     ns    ss_hot (276.2)
+``psrr_10k``         >= 60     74.3      72.0      76.1      75.5      72.8      dB    ss_hot (12.0)
+``swing_high``       <= 250    161.8     208.8     127.6     138.8     196.7     mV    ss_hot (41.2)
+``swing_low``        <= 250    97.3      142.9     73.6      70.8      143.6     mV    fs_hot (106.4)
+``quiescent``        <= 250    34.1      32.8      35.7      34.0      34.4      uA    ff_cold (214.3)
+``dc_gain_cm_low``   >= 70     83.9      79.4      87.1      85.1      80.2      dB    ss_hot (9.4)
+``dc_gain_cm_high``  >= 70     79.9      75.8      83.1      83.0      75.0      dB    fs_hot (5.0)
+``psrr_1m``          >= 30     34.2      32.0      36.0      35.5      32.6      dB    ss_hot (2.0)
+===================  ========  ========  ========  ========  ========  ========  ====  ================
+
+The same rows on the schematic of the same sizes, before the layout, and then for the design
+before the whole-finger sizes, are given below. The first table comes from ``signoff run
+signoff/opamp.toml`` on the tree of commit 8afc7d2, and the second from the sign-off run of
+commit 15a95fb in CI. The schematic's devices carry no drain and source areas, and its nets no
+wiring, so its figures are the layout's less those parasitics.
 
 ===================  ========  ========  ========  ========  ========  ========  ====  ===============
 Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit  Worst (margin)
@@ -252,15 +271,16 @@ Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot   
 ``psrr_1m``          >= 30     53.2      49.8      50.8      54.4      51.4      dB     ss_hot (19.8)
 ===================  ========  ========  ========  ========  ========  ========  =====  ==================
 
-Every binding row and both rows of the input range are met at every corner on the schematic,
-before and after. The whole-finger design draws 2.1 uA less at its worst corner (35.8 uA
+Every binding row and both rows of the input range are met at every corner on the extracted
+netlist, and on the schematic before and after the whole-finger sizes. The whole-finger design draws 2.1 uA less at its worst corner (35.8 uA
 against 37.9 uA) and settles in 399 ns to 670 ns against 349 ns to 576 ns, with 68.1 degrees of
 margin at the least against 82.9. The high output swing at ``ss_hot`` stopped the
 lowest-current search in both, and the cheaper candidates missed it. The gain rows lost 5 dB to
 7 dB with the smaller tail and remain 5 dB or more inside their limits. The offset row (a
-stretch row) reads a sigma of 57.9 mV against 2 mV, from 17.0 mV before, and stands as
-``stretch:opamp:offset_sigma``. The pair is two 0.45 um fingers a side, and on the schematic one
-mismatch sample covers all fingers of an instance, which overstates the spread (section 5).
+stretch row) reads a sigma of 35.5 mV against 2 mV on the extracted netlist, where each finger
+draws its own mismatch, and 57.9 mV on the schematic, where one sample covers all fingers of an
+instance (17.0 mV before the whole-finger sizes). It stands as ``stretch:opamp:offset_sigma``.
+The pair is two 0.45 um fingers a side (section 5).
 
 5. Studies
 ==========
@@ -343,25 +363,31 @@ The cell ``opamp_floorplan`` places the rows of the plan from north to south ins
 p+ ring and n-well moat, each row with its own rings, centred on the widest. It is built by
 ``make`` and is DRC clean in Magic. The test ``amplifier_floorplan_clean_in_kit_deck`` also
 runs the kit's KLayout deck on it through ``signoff``, because Magic's DRC does not see the HVI
-layer that Magic writes into the GDS. The rows are listed below.
+layer that Magic writes into the GDS. The rows are listed below, each row's cells from west to
+east.
 
-===  ============================================  ===========================================  ===========
-Row  Cells                                         Rings                                        Height (um)
-===  ============================================  ===========================================  ===========
-1    ``xpair``                                     n+ ring, p+ ring and n-well moat, one call   16.85
-2    ``xnmirror``, ``XMB7``, ``XM7``, ``XM8``,     p+ ring and deep n-well moat                 14.20
-     ``XMFN``, ``XMABN``, ``XMD3``, ``XMD4``
-3    ``xpmirror``, ``XM4``, ``XMB5``, ``xtop``,    p+ ring alone, each cell with its own well   10.76
-     ``XM11``, ``XM12``, ``XMFP``, ``XMABP``,      and n+ taps, wells 2.0 um apart
-     ``XMD1``, ``XMD2``
-4    ``xcc``                                       none; nothing else on met3 or met4 over it   22.70
-5    ``XMPO``, ``XMNO``                            an n+ ring and a p+ ring, one each           15.37
-===  ============================================  ===========================================  ===========
+===  ============================================  ===========================================  ================
+Row  Cells, west to east                           Rings                                        Size (um)
+===  ============================================  ===========================================  ================
+1    ``xpair``                                     n+ ring, p+ ring and n-well moat, one call   20.05 x 16.85
+2    ``XMD4``, ``XMD3``, ``XMB7``, ``XMFN``,       p+ ring and deep n-well moat                 142.32 x 14.20
+     ``XM7``, ``XMABN``, ``XM8``, ``xnmirror``
+3    ``XMD2``, ``XMD1``, ``XMB5``, ``xtop``,       p+ ring alone, each cell with its own well   227.72 x 10.76
+     ``XM11``, ``XMFP``, ``XM4``, ``XM12``,        and n+ taps, wells 2.0 um apart
+     ``XMABP``, ``xpmirror``
+4    ``xcc``                                       none; nothing else on met3 or met4 over it   27.92 x 22.70
+5    ``XMPO``, ``XMNO``                            an n+ ring and a p+ ring, one each           23.34 x 15.37
+===  ============================================  ===========================================  ================
 
-The block is 233.86 um by 139.02 um. The tail cascode ``XM4``, whose well is on ``VDD``, sits in
-row 3 outside the pair's rings. The NMOS cells of row 2 stand 1.1 um apart, so their thick-oxide
-taps keep HVI 0.7 um apart. The PMOS cells of row 3 and the two ring cells of row 5 stand 2.0 um
-apart, so wells on ``VDD``, ``sd1``, ``m_top`` and ``gp`` keep nwell.8.
+The sizes are width by height, from the build of commit eab2c22. The block is 233.86 um by
+139.02 um, 32511 um2 (``opamp.area_um2`` of the sign-off run). The tail cascode ``XM4``, whose well is on
+``VDD``, sits in row 3 outside the pair's rings. The NMOS cells of row 2 stand 1.1 um apart, so
+their thick-oxide taps keep HVI 0.7 um apart. The PMOS cells of row 3 and the two ring cells of
+row 5 stand 2.0 um apart, so wells on ``VDD``, ``sd1``, ``m_top`` and ``gp`` keep nwell.8.
+
+The devices on the output gates ``gp`` and ``gn`` (``XM8``, ``XMABN``, ``XM12``, ``XMABP``) stand
+at the inner ends of rows 2 and 3, next to the bias mirrors, so their wires down to row 5 are
+short (section 6.4).
 
 Each channel between two rows is sized from the signal nets that cross it. It has one track of
 1.0 um for each such net, two supply branches of 3.0 um (a 2 um trunk and 1 um of space) and
@@ -378,10 +404,119 @@ row 3          11.00        ``fold_out``, ``gn``, ``gp``
 row 4          11.00        ``OUT``, ``gn``, ``gp``
 =============  ===========  =======================================================================
 
-The rows and the channels come from the build of commit f8b552e. In the CI run of that tree
-on two cores, drawing every group cell and the floorplan took 0.46 s, 0.58 s and 0.64 s in
-three rounds of one Magic session, against a goal of 5 s. Magic's DRC of the cells takes most
-of the build's time.
+6.3 Wiring
+----------
+
+``amplifier::top`` places the floorplan in the top cell ``opamp`` and draws every net of
+subcircuit ``opamp`` with ``locant::wire``. Each connection is named in the tables of
+``layout/amplifier.tcl``: the signal nets with their channels and terminals, the three north
+pins, the supply branches and the output stage's supply. The group cells use met1 and met2
+only, so the top cell's wires run on met3 along the channels (tracks) and on met4 across them
+(drops from a track to a port, with a via stack at the port). Every drop is planned before any
+is drawn, those with the least room first. A drop takes the free place nearest its port's
+centre, or the offset that the table gives, and keeps 0.3 um (met3.2 and met4.2) from the wires
+of other nets. Two via pads of one net either are one pad or keep that space too, so their vias
+never come closer than via2.2 or via3.2 allow. Ports whose labels stand one above another in a
+1 um column (the pair's drains, source and gates, the top mirror's, and the ring pads) are first
+run along their own met2 strap to a place of their own. A connection that names one port on two
+nets is refused before the top cell is begun, and a wire that would touch another net is refused
+by ``locant::wire`` before it is drawn. Met3 and met4 keep 1 um off the plates of ``xcc``, which
+only its own top-plate drop from ``fold_out`` and its bottom-plate drop from ``OUT`` reach.
+
+The tracks of each channel, from north to south, are listed below. A supply branch is 2.0 um
+of met3 in a 3.0 um slot, and a signal track 0.3 um in a 1.0 um slot, centred in the channel.
+Every signal wire is 0.3 um wide, on 0.52 um via pads. ``gn`` and ``gp`` have a track under row
+2 for their row 2 and row 3 terminals and one under row 4 for the output devices, joined by a
+met4 riser beside the cap array, ``gn`` on its east side and ``gp`` on its west side. The
+channels keep the widths of section 6.2, and the build checks that each channel holds its
+tracks.
+
+=============  ===========================================================================
+Channel under  Tracks, north to south
+=============  ===========================================================================
+row 1          ``VSS``, ``VDD``, ``fold_m``
+row 2          ``VDD``, ``VSS``, ``sn1``, ``vab_n``, ``ncas``, ``fold_out``, ``tail``,
+               ``m_bot``, ``gn``, ``pbias``, ``gp``, ``vab_p``, ``m_top``, ``pcas``
+row 3          ``tail_d``, ``top_m``, ``top_out``, ``sd1``, ``VSS``, ``VDD``
+row 4          ``gn``, ``gp``, ``OUT``
+=============  ===========================================================================
+
+The supplies are star-routed as section 4.4 of Locant architecture sets out. The ``VDD`` pin
+(met4) stands on the south edge west of the output stage and the ``VSS`` pin (met3) east of it.
+From each pin one trunk feeds the output stage alone: a 2 um met4 trunk up to the source and n+
+ring of ``XMPO``, and a 2 um met3 trunk up to the source and p+ ring of ``XMNO``. A second trunk
+from each pin feeds the first stage and bias: ``VDD`` on 2 um of met4 along the south edge and
+up the west edge, ``VSS`` on 2 um of met3 along the south edge and up the east edge, each with a
+2 um met3 branch into the channels under rows 1, 2 and 3. The two trunks of a net meet only at
+its pin. The block's own p+ ring and n-well moat are tied at the pins on met2 straps of their
+own. Every substrate tap (the block's p+ ring, the p+ rings of rows 1, 3 and 5) and the isolated
+p-well of row 2 reach ``VSS`` in metal. ``INP``, ``INN`` and ``IBIAS`` are met4 pins on the
+north edge, and ``OUT`` a met4 pin on the south edge between the rings of row 5. ``tail`` is
+labelled on its met3 track, so the guard-ring rule can trace the pair's n+ ring to it.
+
+In the CI run of commit eab2c22 on two cores, drawing every group cell, the floorplan and the
+wired top cell took 0.85 s, 1.04 s and 1.15 s in three rounds of one Magic session, against a
+goal of 5 s for the group cells and the floorplan. Magic's DRC of the cells takes most of the
+build's time.
+
+6.4 The amplifier after extraction
+----------------------------------
+
+``opamp`` passes drc, lvs and pex in ``signoff run signoff/opamp.toml``, with every group cell,
+and the benches of section 4 run on its extracted netlist with wire resistance and capacitance.
+The capacitance on the nets that matter, summed by ``layout/net_capacitance.py`` over every
+capacitor of the extracted netlist with one end on the net (its own wires, those inside the
+group cells and the coupling to other nets), is listed below from the CI run of commit
+eab2c22.
+
+============  ===========  ====================================================================
+Net           Capacitance  What it loads
+============  ===========  ====================================================================
+``fold_out``  56.5 fF      the folding node that ``Cc`` returns to (0.140 pF)
+``OUT``       36.1 fF      the output, beside the 10 pF load
+``gp``        30.0 fF      the gate of the output PMOS
+``gn``        28.3 fF      the gate of the output NMOS
+============  ===========  ====================================================================
+
+The extracted amplifier meets every row at the five corners. It loses 7.8 to 8.8 degrees of
+phase margin against the schematic of the same sizes, against the 3.0 degrees that the sizing
+set aside for wiring, and keeps 4.3 degrees over the 55 degree row at ``ff_cold``. The sizing
+script run with 9.4 degrees set aside writes the same sizes file (a run on this machine), so the
+committed sizes already keep the measured loss. The capacitance on ``gp`` weighs most. In the
+first wired placement, with both bias mirrors at the west ends of their rows and 0.5 um signal
+wires, ``gp`` carried 43.9 fF and the margin at ``ff_cold`` was 55.7 degrees. The order of
+section 6.2 brought ``gp`` to 31.9 fF and the margin to 58.7 degrees (CI run of commit 5772ff4),
+and 0.3 um signal wires to 30.0 fF and 59.3 degrees (CI run of commit eab2c22). The first
+placement's figures come from a sign-off run on this machine of a tree that was not committed.
+Settling grows by 48 ns to 128 ns and PSRR at 10 kHz falls by 9.8 dB to 11.0 dB, both still
+inside their rows. The offset's sigma on the extracted netlist, where each finger draws its own
+mismatch, is 35.5 mV, close to the 31.9 mV that section 5 predicts for one draw a finger.
+
+6.5 Guard-ring rule and faults
+------------------------------
+
+``make check-guard CELL=opamp`` runs the rule of the plan on ``build/gds/opamp.gds`` round the
+instance of ``opamp_pair``, with the n+ ring on ``tail``, the p+ ring on ``VSS`` and the moat on
+``VDD``, and passes. The three faults of ``signoff/opamp.toml`` are planted in copies of the
+project and rebuilt with ``make layout``, and their verdicts in the CI run of commit eab2c22
+are listed below.
+
+================================  ===============================================  ====================================
+Fault                             Patch                                            Verdict
+================================  ===============================================  ====================================
+``input_guard_ring_removed``      leaves the pair's ring call and its straps to    caught: the copy builds and the rule
+                                  ``tail``, ``VSS`` and ``VDD`` out of the layout  prints ``guard_ring: FAIL`` (3 of 3
+                                  script; the block's rings stay                   rings)
+``compensation_halved_margin``    the four units of ``Cc`` from a 4.00 um to a     caught: 32.7 to 42.9 degrees
+                                  2.78 um side in the sizes file, read by the
+                                  schematic and the layout script
+``compensation_halved_settling``  the same patch                                   not caught: 615 ns to 846 ns against
+                                                                                   527 ns to 724 ns with the whole
+                                                                                   ``Cc``, inside 1000 ns
+================================  ===============================================  ====================================
+
+The halved settling is slower after extraction, where on the schematic it was faster (section
+5), but it stays inside the row, so the settling fault stands in ``signoff/pending``.
 
 7. Checks
 =========
@@ -435,6 +570,24 @@ Test                                      What it covers
                                           message and leaves no cell, the mirrors' calls from
                                           the sizes, the channel nets of a written case, and
                                           the floorplan in the kit's deck
+``amplifier_wire_*``                      the wiring plan: a wire of another net 300 nm away
+                                          free and 295 nm away taken, a wire of the same net
+                                          touching or apart, two pads of one net one or apart,
+                                          the nearest free place with the blocker on either
+                                          side in turn, no free place, an overfull channel, a
+                                          garbled terminal, and a port named on two nets
+                                          refused before the top cell is begun
+``amplifier_guard_*``                     the rings that ``make check-guard CELL=opamp`` passes,
+                                          the built amplifier passing, and planted copies of it
+                                          failing: the pair's n+ ring removed, its moat cut by
+                                          one grid step, its p+ ring cut from ``VSS`` and
+                                          strapped to ``tail``, and all its rings removed with
+                                          the block's rings present
+``net_capacitance_*``                     the sums of a written netlist against the sums by
+                                          hand, in both orders of the nets, and a garbled line,
+                                          a missing file, an unknown net and no net refused
+``faults_patches_apply_and_say_so``       every patch in ``tests/faults`` applies to the tree
+                                          and first says that it is a deliberate test bug
 ``sizing_sizes_*``                        sizes files that a primitive cannot draw (an output
                                           not in whole units, an odd pair split, two odd groups,
                                           unequal mirror fingers, an odd device, a ``Cc`` plate
@@ -449,9 +602,14 @@ Test                                      What it covers
 8. Open items
 =============
 
-The group cells and the floorplan are drawn, but the wiring of the top cell ``opamp`` is not,
-so no row is signed off on an extracted netlist, and every row stands in ``signoff/pending``. The halved-capacitor settling fault is not caught (section 5) and stands
-in ``signoff/pending`` under its ``opamp:faults:`` key with the study's figures. The
-halved-capacitor margin fault is caught at every corner. The model's phase margin reads more
+Every row is met on the extracted netlist of the wired amplifier, and the sign-off ends in
+SIGNOFF OPEN on the items below. The halved-capacitor settling fault is not caught (sections 5
+and 6.5) and stands in ``signoff/pending`` under its ``opamp:faults:`` key with its figures. The
+offset's stretch row is missed (section 4). The layout loses 7.8 to 8.8 degrees of margin to
+wiring, against the 3.0 degrees that the sizing's target sets aside (section 6.4). The sizes
+keep the measured loss, but the target of ``sizing/design.tcl`` stays at 3.0 degrees, and the
+amplifier keeps 4.3 degrees over the row at ``ff_cold``. The model's phase margin reads more
 than 3 degrees under ngspice on this design, so ``model_phase_margin_against_ngspice`` is a
-listed miss, and the margin target takes the measured error.
+listed miss, and the margin target takes the measured error. The LEF, the Verilog-A model, the
+datasheet, the crossings and the two variants are not built yet and stand in
+``signoff/pending``.

@@ -354,8 +354,11 @@ a ring round NMOS, keeps 2.0 um from the moat (nwell.8). The moat is moved out a
 needs, whether the opening comes from ``-around`` or is given. With ``-wells own`` the n-wells of
 the enclosed cell's instances must stand 2.0 um apart or touch, because the ring cannot tell
 their nets, and a call that breaks this is refused naming nwell.8 and both instances. The wells
-are read one level down, as the bounding box of each instance's own n-well paint, and the
-instances are taken as placed unrotated.
+are read at every depth of the enclosed cell, one bounding box for each cell's own n-well
+paint, each named after the instance of the first level that holds it, and the instances are
+taken as placed unrotated. Reading every depth keeps a ring round a row cell clear of the wells
+of the cells inside it, as when the amplifier's input pair stands in the block's rings without
+rings of its own.
 
 5.4 Rows of cells
 -----------------
@@ -738,7 +741,7 @@ and ``ptap:SUB`` for ``ring_tap_wells_large``.
 10. Placement and wiring
 ========================
 
-The amplifier's script places cells and wires them with three procedures of ``locant/place.tcl``.
+The amplifier's script places cells and wires them with four procedures of ``locant/place.tcl``.
 They work in the open cell on the instances one level down, and every length is in um.
 
 ==========================================================  ==================================================
@@ -750,6 +753,10 @@ Call                                                        Result
                                                             instance port's shape
 ``wire -net N -from END -to END -layer m1..m4 -width W``    a straight wire of net ``N`` with via stacks at
                                                             both ends
+``label_shape NAME LAYER X1 Y1 X2 Y2 ?port|net?``           a shape painted on ``LAYER`` and labelled
+                                                            ``NAME``: a port of the open cell with the next
+                                                            index, or with ``net`` a plain label that names
+                                                            the net
 ==========================================================  ==================================================
 
 An end is an instance port, ``{INSTANCE PORT}``, or a point ``{@ X Y}``. A wire runs on its layer
@@ -757,7 +764,9 @@ along the centre line of its first end to the centre of the second, whose shape 
 cross. At a port it drops through a via stack to the port's layer. At a point that lies on a
 wire of the same net drawn before, it drops to that wire's layer. An L-shaped route is two
 wires that meet at a point. Every pad of a via stack keeps 0.10 um of metal round its via
-(``wire_via_surround``), and the pads are at least as wide as the wire.
+(``wire_via_surround``), and the pads are at least as wide as the wire. A stack that starts on
+met1 keeps its met1 pad to 0.32 um, the drawn via1 and 0.03 um round it (``m1_via1_surround``),
+so that the pad on a 0.29 um met1 strap keeps 0.14 um (met1.2) from the met1 beside it.
 
 A wire is refused, before any shape is drawn, when either port already belongs to another net,
 when its ends are not in line, when the segment or a pad would overlap a port of another net or
@@ -807,6 +816,7 @@ Guard-ring argument tests       each limit just past and at, the smallest openin
 Wiring tests                    two mirrors wired and clean in DRC and LVS, the same with one
                                 wire left out failing LVS, and each refusal of ``wire``
 Guard-ring rule tests           small cases written by ``tests/cases/guard_ring_cases.py``,
-                                and changed copies of the built ring cells written by
-                                ``tests/cases/ring_variants.py``, each of which must fail
+                                and changed copies of the built ring cells and of the built
+                                amplifier written by ``tests/cases/ring_variants.py``, each
+                                of which must fail
 ==============================  ==============================================================

@@ -50,12 +50,15 @@ writes `netlist/opamp_sizes.spice` from them, and `make op` writes the operating
 five corners to `doc/opamp_op.txt`. `make sizes` searches the branch currents and the
 compensation capacitor for the lowest quiescent current, with a small-signal model and at
 most 200 ngspice runs, and `make studies` writes the three design studies in `doc/studies/`.
-The amplifier's datasheet is `doc/opamp.rst`. `make` also draws the amplifier's group cells
-and its floorplan from the sizes file (`layout/amplifier.tcl`), and `signoff/opamp.toml` signs
-off each group cell against its subcircuit of `netlist/opamp.spice`.
+The amplifier's datasheet is `doc/opamp.rst`. `make` also draws the amplifier from the sizes
+file (`layout/amplifier.tcl`): its group cells, its floorplan and the wired top cell `opamp`
+(`build/gds/opamp.gds`). `make layout` remakes every layout, the amplifier's included.
+`signoff/opamp.toml` signs off `opamp` and each group cell against `netlist/opamp.spice`, and
+runs the amplifier's benches on the extracted netlist.
 
 The guard-ring rule runs on one built ring cell with the rings that its type needs, for example
-`make check-guard CELL=ring_nwell_small INNER=p`.
+`make check-guard CELL=ring_nwell_small INNER=p`, and on the amplifier round its input pair with
+`make check-guard CELL=opamp`.
 
 Only a sign-off whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has every open item listed in `signoff/pending`, and that list is what remains
