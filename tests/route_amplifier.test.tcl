@@ -209,3 +209,23 @@ tests::test faults_patches_apply_and_say_so {
         check {$code == 0} "[file tail $patch] does not apply: $output"
     }
 }
+
+# ----------------------------------------------------------------------
+# Labels on drawn shapes
+# ----------------------------------------------------------------------
+
+# A port takes the next index and a net label makes no port; a kind that
+# is neither, or a layer that wires do not use, is refused
+tests::test label_shape_port_and_net_label {
+    locant::draw_cell tests t_label_shape {
+        locant::label_shape A m3 0 0 1 1
+        locant::label_shape B m4 2 0 3 1
+        locant::label_shape n m3 4 0 5 1 net
+        set ports [locant::port_names]
+        set bad_kind [catch {locant::label_shape C m3 6 0 7 1 pin} kind_message]
+        set bad_layer [catch {locant::label_shape C m5 6 0 7 1} layer_message]
+    }
+    check {$ports eq {A B}} "ports $ports"
+    check {$bad_kind && [string match "*kind pin is out of range*" $kind_message]} "kind: $kind_message"
+    check {$bad_layer && [string match "*m5 is not a metal that wires join*" $layer_message]} "layer: $layer_message"
+}
