@@ -6,23 +6,29 @@ namespace eval tests {}
 
 source [file join $tests::root layout cells.tcl]
 
+# Rings that make check-guard passes to the rule after the inner cell,
+# read from the command that it runs
+proc tests::guard_ring_make_rings {inner args} {
+    variable root
+    lassign [run_command make -s -n --no-print-directory -C $root check-guard {*}$args] code output
+    if {$code} {
+        error "make -n check-guard [join $args] failed: $output"
+    }
+    set words [regexp -all -inline {\S+} [lsearch -inline -regexp [split $output \n] {checks/guard_ring\.py}]]
+    set at [lsearch -exact $words $inner]
+    if {$at < 0 || $at == [llength $words] - 1} {
+        error "make check-guard [join $args] runs no guard_ring.py with rings on $inner: $output"
+    }
+    return [lrange $words $at+1 end]
+}
+
 # Rings a cell needs, read from the command that make check-guard runs
 # for the cell's inner type, so the tests run the rings that the target
 # passes
 proc tests::guard_ring_cell_rings {cell} {
     global test_cells
-    variable root
     set inner [dict get [lrange [dict get $test_cells $cell] 1 end] -inner]
-    lassign [run_command make -s -n --no-print-directory -C $root check-guard CELL=$cell INNER=$inner] code output
-    if {$code} {
-        error "make -n check-guard CELL=$cell INNER=$inner failed: $output"
-    }
-    set words [regexp -all -inline {\S+} [lsearch -inline -regexp [split $output \n] {checks/guard_ring\.py}]]
-    set at [lsearch -exact $words ${cell}_core]
-    if {$at < 0 || $at == [llength $words] - 1} {
-        error "make check-guard CELL=$cell INNER=$inner runs no guard_ring.py with rings on ${cell}_core: $output"
-    }
-    return [lrange $words $at+1 end]
+    return [guard_ring_make_rings ${cell}_core CELL=$cell INNER=$inner]
 }
 
 proc tests::guard_ring_cell_variant {cell variant {source ""}} {
@@ -44,12 +50,16 @@ proc tests::guard_ring_cell_variant {cell variant {source ""}} {
     return $target
 }
 
-# Run the rule with the cell's rings. Every ring not named in faults must pass.
-proc tests::guard_ring_cell_expect {gds cell faults {rings ""}} {
+# Run the rule with the cell's rings round the instance of inner (the
+# cell's core unless given). Every ring not named in faults must pass.
+proc tests::guard_ring_cell_expect {gds cell faults {rings ""} {inner ""}} {
     if {$rings eq ""} {
         set rings [guard_ring_cell_rings $cell]
     }
-    lassign [guard_ring $gds $cell ${cell}_core {*}$rings] code output
+    if {$inner eq ""} {
+        set inner ${cell}_core
+    }
+    lassign [guard_ring $gds $cell $inner {*}$rings] code output
     set failed 0
     foreach ring $rings {
         set verdict [lsearch -inline -glob $faults "$ring  fail:*"]

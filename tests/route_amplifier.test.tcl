@@ -6,8 +6,8 @@
 namespace eval tests {}
 
 # layout/amplifier.tcl is sourced by amplifier_layout.test.tcl, and the
-# guard-ring helpers come from guard_ring.test.tcl; the runner loads both
-# before this file.
+# guard-ring helpers come from guard_ring.test.tcl and
+# guard_ring_cells.test.tcl; the runner loads them before this file.
 
 # ----------------------------------------------------------------------
 # Planning of the wires
@@ -112,51 +112,19 @@ tests::test amplifier_wire_between_two_nets_refused {
 # Guard-ring rule on the built amplifier
 # ----------------------------------------------------------------------
 
-# Rings that make check-guard CELL=opamp passes to the rule, after the
-# pair's cell
+# The rule on the built amplifier or a planted copy of it, round the
+# pair's instance with the rings of make check-guard CELL=opamp; the
+# copies change the pair's ring cell opamp_row1
 proc tests::amplifier_guard_rings {} {
-    variable root
-    lassign [run_command make -s -n --no-print-directory -C $root check-guard CELL=opamp] code output
-    if {$code} {
-        error "make -n check-guard CELL=opamp failed: $output"
-    }
-    set words [regexp -all -inline {\S+} [lsearch -inline -regexp [split $output \n] {checks/guard_ring\.py}]]
-    set at [lsearch -exact $words opamp_pair]
-    if {$at < 0} {
-        error "make check-guard CELL=opamp runs no guard_ring.py on opamp_pair: $output"
-    }
-    return [lrange $words $at+1 end]
+    return [guard_ring_make_rings opamp_pair CELL=opamp]
 }
 
-# A planted copy of the built amplifier: variant applied to the pair's
-# ring cell opamp_row1
 proc tests::amplifier_guard_variant {variant} {
-    variable root
-    set dir [fresh_dir amplifier_guard_$variant]
-    set target [file join $dir opamp_$variant.gds]
-    set script [file join $root tests cases ring_variants.py]
-    lassign [run_command [guard_ring_python] $script [built_cell opamp gds] $target opamp_row1 $variant] code output
-    if {$code} {
-        error "ring_variants.py $variant on opamp_row1 failed: $output"
-    }
-    return $target
+    return [guard_ring_cell_variant opamp_row1 $variant [built_cell opamp gds]]
 }
 
-# The rule on the amplifier: rings named in faults fail with their text,
-# the others pass
 proc tests::amplifier_guard_expect {gds faults} {
-    set rings [amplifier_guard_rings]
-    lassign [guard_ring $gds opamp opamp_pair {*}$rings] code output
-    foreach ring $rings {
-        set verdict [lsearch -inline -glob $faults "$ring  fail:*"]
-        if {$verdict eq ""} {
-            lassign [split $ring :] kind net
-            set verdict [guard_ring_pass $kind $net]
-        }
-        check {[string first $verdict $output] >= 0} "no '$verdict' in: $output"
-    }
-    set expected [expr {[llength $faults] ? 1 : 0}]
-    check {$code == $expected} "exit $code, expected $expected: $output"
+    guard_ring_cell_expect $gds opamp $faults [amplifier_guard_rings] opamp_pair
 }
 
 tests::test amplifier_guard_rings_of_make {
