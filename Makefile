@@ -22,19 +22,19 @@ AMPLIFIER_GROUPS = opamp_nmirror opamp_pmirror opamp_pair opamp_top opamp_tail_c
                    opamp_ncascode opamp_pcas opamp_ncas opamp_pdiode opamp_ndiode opamp_pfloat opamp_nfloat \
                    opamp_pout opamp_nout opamp_cc
 
-.PHONY: all layout amplifier-layout netlists tables sizes op studies amplifier test tests signoff clean kit check-guard
+.PHONY: all cells layout netlists tables sizes op studies amplifier test tests signoff clean kit check-guard
 
-all: layout amplifier-layout netlists
+all: cells layout netlists
 
 kit:
 	@test -n "$(PDK_ROOT)" -a -f "$(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc" \
 	  || { echo "PDK_ROOT must name the folder that holds $(PDK)"; exit 1; }
 
 # ----------------------------------------------------------------------
-# Layouts, one Magic run a cell
+# Primitive test cells, one Magic run a cell
 # ----------------------------------------------------------------------
 
-layout: $(CELLS:%=build/gds/%.gds) amplifier-layout
+cells: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: $(SOURCES) | kit
 	@mkdir -p build/log
@@ -42,9 +42,14 @@ build/gds/%.gds: $(SOURCES) | kit
 	  || { cat build/log/$*.log; exit 1; }
 	@tail -n 1 build/log/$*.log
 
-# The amplifier's group cells, floorplan and wired top cell, from the
-# sizes file, in one Magic run that also times three drawings
-amplifier-layout: build/gds/opamp.gds
+# ----------------------------------------------------------------------
+# Amplifier
+# ----------------------------------------------------------------------
+
+# The group cells, floorplan and wired top cell from the sizes file, in
+# one Magic run that also times three drawings. A fault's copy builds
+# this target alone, so it never redraws the primitive test cells.
+layout: build/gds/opamp.gds
 
 $(AMPLIFIER_GROUPS:%=build/gds/%.gds) build/gds/opamp_floorplan.gds build/gds/opamp.gds &: $(SOURCES) layout/amplifier.tcl \
   layout/build_amplifier.tcl netlist/opamp_sizes.spice netlist/opamp.spice sizing/size_opamp.tcl sizing/design.tcl | kit

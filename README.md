@@ -52,7 +52,8 @@ compensation capacitor for the lowest quiescent current, with a small-signal mod
 most 200 ngspice runs, and `make studies` writes the three design studies in `doc/studies/`.
 The amplifier's datasheet is `doc/opamp.rst`. `make` also draws the amplifier from the sizes
 file (`layout/amplifier.tcl`): its group cells, its floorplan and the wired top cell `opamp`
-(`build/gds/opamp.gds`). `make layout` remakes every layout, the amplifier's included.
+(`build/gds/opamp.gds`). `make layout` remakes the amplifier alone and `make cells` the
+primitive test cells, and a fault's copy builds only `make layout`.
 `signoff/opamp.toml` signs off `opamp` and each group cell against `netlist/opamp.spice`, and
 runs the amplifier's benches on the extracted netlist.
 
