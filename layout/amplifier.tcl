@@ -279,9 +279,9 @@ proc amplifier::floorplan {netlist {suffix ""}} {
 namespace eval amplifier {
     # net  channels  riser  terminals
     variable signals {
-        fold_m   1  -     {{xpair_DB along -2.96} {xnmirror_OUT4 near 33} XM7_S}
+        fold_m   1  -     {{xpair_DB along -2.96} {xnmirror_OUT5 near 33} XM7_S}
         tail     2  -     {{xpair_S along -1.16} {xpair_B near 1.1} {row1_TAP along -3.86} XM4_D}
-        fold_out 2  -     {{xpair_DA along -2.06} {xnmirror_OUT5 near 30.5} XM8_S xcc_A}
+        fold_out 2  -     {{xpair_DA along -2.06} {xnmirror_OUT4 near 30.5} XM8_S xcc_A}
         pbias    2  -     {xnmirror_OUT1 xpmirror_IN}
         pcas     2  -     {xnmirror_OUT2 XMB5_D XMB5_G XM4_G XM11_G XM12_G}
         vab_p    2  -     {xnmirror_OUT3 XMFP_G XMABP_G XMD2_D XMD2_G}
@@ -333,6 +333,16 @@ namespace eval amplifier {
         3 {tail_d top_m top_out sd1 VSS VDD}
         4 {gn gp OUT}
     }
+
+    # Rail shields: net, the rail that it follows, and the stretches of
+    # its route laid over a strip of that rail one layer down (track K,
+    # its met3 track in channel K; riser, its met4 riser where it crosses
+    # no track of another net). None is adopted: the floorplan study
+    # (doc/studies/supply_rejection.rst) draws them as its variant (a),
+    # where gp's shields gain about 0.3 dB of PSRR from VDD and cost about
+    # 1 degree of phase margin at ff_cold, the binding row with the least
+    # margin.
+    variable shields {}
 
     # Wire widths and the space kept between wires of different nets
     # (met3.2 and met4.2 are 0.3 um), nm
@@ -580,6 +590,108 @@ proc amplifier::track_heights {placed_rows} {
     return $tracks
 }
 
+# ----------------------------------------------------------------------
+# Rail shields
+# ----------------------------------------------------------------------
+
+# Half the width of a shield, nm: the signal wire and 0.3 um each side
+proc amplifier::shield_half {} {
+    variable signal_width
+    return [expr {$signal_width / 2 + 300}]
+}
+
+# 1 when the shield table names a stretch of this kind for net
+proc amplifier::shielded {net kind} {
+    variable shields
+    foreach {name rail stretches} $shields {
+        if {$name eq $net && [lsearch -index 0 $stretches $kind] >= 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# A met2 strip of the rail under a net's track, span {x1 x2 y}, run from
+# the rail's trunk at trunk_x, on trunk_layer, past the far end of the
+# track and its via pads
+proc amplifier::shield_track {net rail span trunk_x trunk_layer} {
+    variable pad
+    lassign $span x1 x2 y
+    set half [shield_half]
+    set reach [expr {$pad / 2 + 300}]
+    set end [expr {$trunk_x < $x1 ? $x2 + $reach : $x1 - $reach}]
+    set rect [list [expr {min($trunk_x, $end) - $half}] [expr {$y - $half}] \
+                   [expr {max($trunk_x, $end) + $half}] [expr {$y + $half}]]
+    set joint [list [expr {$trunk_x - $half}] [expr {$y - $half}] [expr {$trunk_x + $half}] [expr {$y + $half}]]
+    foreach {layer shape} [list m2 $rect m3 $joint] {
+        if {![is_free $layer $rail $shape]} {
+            variable blocker
+            error "amplifier: the shield of net $net ($rail) at [um $y] um is not free on $layer: it comes too near the $blocker"
+        }
+    }
+    take m2 $rail $rect
+    take m3 $rail $joint
+    locant::wire -net $rail -layer m2 -width [um [expr {2 * $half}]] \
+        -from [list @ [um $trunk_x] [um $y]] -to [list @ [um $end] [um $y]]
+}
+
+# Met3 strips of the rail under a net's met4 riser at x from y_a to y_b,
+# on every stretch that keeps the space from met3 of other nets and
+# meets met3 of the rail, which ties it
+proc amplifier::shield_riser {net rail x y_a y_b} {
+    variable taken
+    variable space
+    set half [shield_half]
+    set blocked {}
+    set ties {}
+    foreach shape $taken {
+        lassign $shape layer other ox1 oy1 ox2 oy2
+        if {$layer ne "m3" || $ox2 + $space <= $x - $half || $ox1 - $space >= $x + $half} {
+            continue
+        }
+        if {$other eq $rail} {
+            lappend ties [list $oy1 $oy2]
+        } else {
+            lappend blocked [list [expr {$oy1 - $space}] [expr {$oy2 + $space}]]
+        }
+    }
+    set stretches {}
+    set y [expr {min($y_a, $y_b)}]
+    foreach block [lsort -integer -index 0 $blocked] {
+        lassign $block low high
+        if {$low > $y} {
+            lappend stretches [list $y $low]
+        }
+        set y [expr {max($y, $high)}]
+    }
+    if {$y < max($y_a, $y_b)} {
+        lappend stretches [list $y [expr {max($y_a, $y_b)}]]
+    }
+    set drawn 0
+    foreach stretch $stretches {
+        lassign $stretch low high
+        foreach tie $ties {
+            lassign $tie tie_low tie_high
+            if {$tie_low > $high || $tie_high < $low} {
+                continue
+            }
+            set y_tie [locant::on_grid [expr {(max($tie_low, $low) + min($tie_high, $high)) / 2}]]
+            foreach end [list [expr {$low + $half}] [expr {$high - $half}]] {
+                if {abs($end - $y_tie) > 0} {
+                    locant::wire -net $rail -layer m3 -width [um [expr {2 * $half}]] \
+                        -from [list @ [um $x] [um $y_tie]] -to [list @ [um $x] [um $end]]
+                }
+            }
+            take m3 $rail [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+            incr drawn
+            break
+        }
+    }
+    if {!$drawn} {
+        error "amplifier: the riser of net $net at [um $x] um crosses no met3 of $rail that could tie a shield"
+    }
+}
+
 # Nets of the ports that the connections name: port -> net. A port
 # named on two nets is refused.
 proc amplifier::port_nets {} {
@@ -626,6 +738,7 @@ proc amplifier::top {name floorplan placed_rows} {
     variable signal_width
     variable supply_width
     variable pad
+    variable space
     variable taken {}
     port_nets
     locant::draw_cell amplifier::top $name {
@@ -726,17 +839,19 @@ proc amplifier::top {name floorplan placed_rows} {
         }
 
         # signal nets: the risers planned, then the tracks, risers and
-        # drops drawn
+        # drops drawn. A shielded riser stands further from the cap
+        # array, so that its shield keeps the space from the plates.
         set risers [dict create]
         foreach {net channels riser terminals} $signals {
             if {[llength $channels] == 2} {
                 lassign $channels upper lower
                 set ya [dict get $tracks $upper $net]
                 set yb [dict get $tracks $lower $net]
+                set inset [expr {[shielded $net riser] ? 1000 + $space + [shield_half] : 1500}]
                 if {$riser eq "east"} {
-                    set x [free_x $net [expr {$cap_x2 + 1500}] $east_x [expr {$cap_x2 + 1500}] $ya $yb "the riser"]
+                    set x [free_x $net [expr {$cap_x2 + $inset}] $east_x [expr {$cap_x2 + $inset}] $ya $yb "the riser"]
                 } else {
-                    set x [free_x $net $west_x [expr {$cap_x1 - 1500}] [expr {$cap_x1 - 1500}] $ya $yb "the riser"]
+                    set x [free_x $net $west_x [expr {$cap_x1 - $inset}] [expr {$cap_x1 - $inset}] $ya $yb "the riser"]
                 }
                 foreach {layer rect} [drop_shapes $x $ya $yb] {
                     take $layer $net $rect
@@ -751,6 +866,7 @@ proc amplifier::top {name floorplan placed_rows} {
                 set y [dict get $tracks $channel $net]
                 set xs [lmap drop $drops {lindex $drop 1}]
                 dict set track_x $net [list [tcl::mathfunc::min {*}$xs] $y]
+                dict set spans $net $channel [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y]
                 run $net m3 $signal_width [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
                 foreach drop $drops {
                     if {[lindex $drop 0] ne "riser"} {
@@ -762,6 +878,20 @@ proc amplifier::top {name floorplan placed_rows} {
                 lassign [dict get $risers $net] x ya yb
                 locant::wire -net $net -layer m4 -width [um $signal_width] \
                     -from [list @ [um $x] [um $ya]] -to [list @ [um $x] [um $yb]]
+            }
+        }
+
+        # rail shields, tied to the first stage's trunk of their rail
+        variable shields
+        set trunks [dict create VDD [list $west_x m4] VSS [list $east_x m3]]
+        foreach {net rail stretches} $shields {
+            foreach stretch $stretches {
+                lassign $stretch kind channel
+                if {$kind eq "track"} {
+                    shield_track $net $rail [dict get $spans $net $channel] {*}[dict get $trunks $rail]
+                } else {
+                    shield_riser $net $rail {*}[dict get $risers $net]
+                }
             }
         }
 

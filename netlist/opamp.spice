@@ -115,8 +115,10 @@ XDUM   BOT  BOT  sky130_fd_pr__cap_mim_m3_1  W={w_cc} L={w_cc} m={n_cc_dummy}
 .subckt opamp VDD VSS INP INN OUT IBIAS
 
 * bias: NMOS mirror from the reference current, with the three legs and
-* the folding sinks; PMOS mirror with the legs and the tail source
-xnmirror IBIAS pbias pcas vab_p fold_m fold_out VSS opamp_nmirror
+* the folding sinks; PMOS mirror with the legs and the tail source. The
+* mirror draws its output straps in port order, so fold_m (OUT5) lies
+* between fold_out and the source strap, away from vab_p (OUT3).
+xnmirror IBIAS pbias pcas vab_p fold_out fold_m VSS opamp_nmirror
 xpmirror pbias ncas vab_n tail_d VDD opamp_pmirror
 XMB5   pcas    pcas    VDD     opamp_pcas
 XMB7   ncas    ncas    VSS     opamp_ncas

@@ -216,3 +216,158 @@ tests::test bench_figures_returns_all_present {
     set figures [bench_figures step [list [model bench_ideal]] {settling_ns rise_ns fall_ns}]
     check {[dict size $figures] == 3} "figures $figures"
 }
+
+# ----------------------------------------------------------------------
+# Rejection of VSS
+# ----------------------------------------------------------------------
+
+# .param values of a case, name -> number
+proc tests::case_params {name} {
+    set params [dict create]
+    foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} \
+            [join [regexp -all -inline -line {^\.param .*$} [fileutil::cat [model $name]]]]] {
+        dict set params $key $value
+    }
+    if {![dict size $params]} {
+        error "[model $name] holds no .param"
+    }
+    return $params
+}
+
+proc tests::psrr_hand_db {gain} {
+    return [expr {20 * log10(2 / $gain)}]
+}
+
+# The gain of a limit case at a frequency, |g0 + j omega k|
+proc tests::vss_case_gain {name frequency} {
+    set params [case_params $name]
+    return [expr {hypot([dict get $params g0], 2 * acos(-1) * $frequency * [dict get $params k])}]
+}
+
+proc tests::vss_limit {row} {
+    variable root
+    if {![llength [info procs ::limits::row]]} {
+        uplevel #0 [list source [file join $root sizing limits.tcl]]
+    }
+    return [dict get [limits::row [file join $root signoff opamp.toml] $row] min]
+}
+
+# Both cases against their hand figures, one each side of both limits
+tests::test bench_psrr_vss_limit_cases {
+    foreach name {bench_vss_inside bench_vss_past} meets {1 0} {
+        set figures [bench_figures psrr_vss [list [model $name]] {psrr_10k_db psrr_1m_db}]
+        foreach figure {psrr_10k_db psrr_1m_db} frequency {1e4 1e6} row {psrr_vss_10k psrr_vss_1m} {
+            set value [dict get $figures $figure]
+            set hand  [psrr_hand_db [vss_case_gain $name $frequency]]
+            set limit [vss_limit $row]
+            check {abs($value - $hand) <= 0.02} "$name $figure $value dB against $hand dB"
+            check {($value >= $limit) == $meets} "$name $figure $value dB against the $row limit $limit dB"
+        }
+    }
+}
+
+# Each bench must read its own supply alone, tried with the heavy gain on
+# either supply
+tests::test bench_psrr_vss_sees_vss_alone {
+    foreach name {bench_vss_vdd_heavy bench_vss_vss_heavy} {
+        set params [case_params $name]
+        foreach bench {psrr_vss psrr} key {g_vss g_vdd} {
+            set figures [bench_figures $bench [list [model $name]] {psrr_10k_db psrr_1m_db}]
+            set hand [psrr_hand_db [dict get $params $key]]
+            foreach figure {psrr_10k_db psrr_1m_db} {
+                set value [dict get $figures $figure]
+                check {abs($value - $hand) <= 0.02} "$name $bench $figure $value dB against $hand dB"
+            }
+        }
+    }
+}
+
+# Hand figure of bench_vss_ota, 20 log10(2 |gm / 2 + 1 / R + j omega C| / gx)
+proc tests::vss_ota_hand_db {frequency} {
+    set params [case_params bench_vss_ota]
+    set real [expr {[dict get $params gm] / 2 + 1 / 200e3}]
+    set imaginary [expr {2 * acos(-1) * $frequency * 10e-12}]
+    return [expr {20 * log10(2 * hypot($real, $imaginary) / [dict get $params gx])}]
+}
+
+# The model's VSS current returns to the bench ground, so the bench must
+# read the hand figure, and a copy with the load, the network or the
+# input returned to VSS must miss it by far more than the tolerance.
+tests::test bench_psrr_vss_ground_returns {
+    variable root
+    set names {psrr_10k_db psrr_1m_db}
+    set figures [bench_figures psrr_vss [list [model bench_vss_ota]] $names]
+    foreach figure $names frequency {1e4 1e6} {
+        set hand [vss_ota_hand_db $frequency]
+        check {abs([dict get $figures $figure] - $hand) <= 0.02} "$figure [dict get $figures $figure] dB against $hand dB"
+    }
+
+    set dir [fresh_dir bench_vss_wrong_returns]
+    set text [fileutil::cat [file join $root bench psrr_vss.sp]]
+    foreach {wrong pattern} {load {^(cload\s+out\s+)0\M} network {^(rbot\s+inn\s+)0\M} input {^(vin\s+inp\s+)0\M}} {
+        set changed [regsub -line $pattern $text {\1vss}]
+        check {$changed ne $text} "no $wrong line to return to VSS in bench/psrr_vss.sp"
+        set copy [file join $dir psrr_vss_$wrong.sp]
+        fileutil::writeFile $copy $changed
+        set wrong_figures [bench_figures $copy [list [model bench_vss_ota]] $names]
+        set errors [lmap figure $names frequency {1e4 1e6} {
+            expr {abs([dict get $wrong_figures $figure] - [vss_ota_hand_db $frequency])}
+        }]
+        check {[tcl::mathfunc::max {*}$errors] > 3} "$wrong returned to VSS reads $wrong_figures, off the hand figures by $errors dB"
+    }
+}
+
+tests::test bench_psrr_vss_refuses_missing_figure {
+    variable root
+    set dir [fresh_dir bench_vss_missing_figure]
+    set text [fileutil::cat [file join $root bench psrr_vss.sp]]
+    set short [regsub -line {^echo "psrr_1m_db = .*\n} $text ""]
+    check {$short ne $text} "no psrr_1m_db echo in bench/psrr_vss.sp"
+    set copy [file join $dir psrr_vss_short.sp]
+    fileutil::writeFile $copy $short
+    refused {bench_figures $copy [list [model bench_vss_inside]] {psrr_10k_db psrr_1m_db}} "printed no psrr_1m_db"
+}
+
+# No gain from VSS leaves nothing to divide, and the run must fail rather
+# than read an endless rejection.
+tests::test bench_psrr_vss_refuses_no_vss_path {
+    refused {bench_figures psrr_vss [list [model bench_vss_none]] {psrr_10k_db psrr_1m_db}} "ngspice reported"
+}
+
+# Cc of the schematic's xcc with the kit's MIM model at tt, F, from the
+# current of 1 V AC at 10 kHz
+proc tests::schematic_cc {netlist} {
+    set dir [fresh_dir psrr_vss_cc]
+    set deck [file join $dir cc_probe.sp]
+    fileutil::writeFile $deck [join {
+        "* cc_probe.sp  compensation capacitor of the schematic"
+        "vdrive    top     0       dc 0 ac 1"
+        "xcc       top     0       opamp_cc"
+        ".control"
+        "ac lin 1 10k 10k"
+        "let cc_f = mag(i(vdrive)) / (2 * pi * 10e3)"
+        "echo \"cc_f = $&cc_f\""
+        ".endc"
+        ".end"
+    } \n]\n
+    return [dict get [bench_figures $deck [list $netlist] {cc_f}] cc_f]
+}
+
+# With Cc returned to fold_out, PSRR from VSS is about gm1 / (omega Cc)
+tests::test bench_psrr_vss_against_hand {
+    variable root
+    set script [file join $root sizing supply_share.tcl]
+    check {[file isfile $script]} "no sizing/supply_share.tcl for the gm of the input pair"
+    uplevel #0 [list source $script]
+
+    set netlist [file join $root netlist opamp.spice]
+    set spec [dict get [sizing_corners] tt]
+    set gm [share::pair_gm $netlist tt $spec [fresh_dir psrr_vss_gm]]
+    set cc [schematic_cc $netlist]
+    set hand [expr {20 * log10($gm / (2 * acos(-1) * 1e4 * $cc))}]
+
+    set value [dict get [bench_figures psrr_vss [list $netlist] {psrr_10k_db}] psrr_10k_db]
+    check {abs($value - $hand) <= 2} \
+        [format "psrr_vss 10 kHz %.2f dB in ngspice against %.2f dB by hand (gm1 %.3f uS, Cc %.4f pF)" \
+            $value $hand [expr {$gm * 1e6}] [expr {$cc * 1e12}]]
+}

@@ -88,6 +88,74 @@ tests::test amplifier_wire_garbled_terminal_refused {
 }
 
 # ----------------------------------------------------------------------
+# Rail shields
+# ----------------------------------------------------------------------
+
+# Shapes of a layer and net among the planned ones
+proc tests::taken_of {layer net} {
+    return [lmap shape $amplifier::taken {
+        if {[lrange $shape 0 1] ne [list $layer $net]} continue
+        lrange $shape 2 end
+    }]
+}
+
+# A riser of gp at x = 0 from a pad at y = 0 to one at y = 50 um. Another
+# net's track crosses it at 30 um, and a VDD branch at 20 um or 40 um.
+# Only the stretch that meets VDD is shielded, and it keeps 300 nm from
+# the pads and the track.
+tests::test amplifier_shield_riser_ties_the_stretch_on_its_rail {
+    foreach {branch expected} {20000 {-450 560 450 29700} 40000 {-450 30600 450 49440}} {
+        set shapes [list {m3 gp -260 -260 260 260} {m3 gp -260 49740 260 50260} \
+            {m3 tail_d -9000 30000 9000 30300} [list m3 VDD -9000 $branch 9000 [expr {$branch + 2000}]]]
+        with_taken $shapes {
+            locant::draw_cell tests t_shield_riser_$branch {
+                amplifier::shield_riser gp VDD 0 50000 0
+            }
+            set drawn [taken_of m3 VDD]
+        }
+        check {[lrange $drawn 1 end] eq [list $expected]} "branch at $branch nm: $drawn"
+    }
+}
+
+tests::test amplifier_shield_riser_without_its_rail_refused {
+    with_taken {{m3 gp -260 -260 260 260} {m3 gp -260 49740 260 50260} {m3 VSS -9000 20000 9000 22000}} {
+        locant::draw_cell tests t_shield_riser_untied {
+            set code [catch {amplifier::shield_riser gp VDD 0 50000 0} message]
+        }
+    }
+    check {$code && [string match "*crosses no met3 of VDD that could tie a shield*" $message]} "$code: $message"
+}
+
+# A track from 10 um to 20 um at y = 5 um, shielded from a trunk at
+# x = 0: the strip runs 560 nm past the track's far end, under its pad
+tests::test amplifier_shield_track_from_the_trunk {
+    with_taken {} {
+        locant::draw_cell tests t_shield_track {
+            amplifier::shield_track gp VDD {10000 20000 5000} 0 m4
+        }
+        set strip [taken_of m2 VDD]
+        set joint [taken_of m3 VDD]
+    }
+    check {$strip eq {{-450 4550 21010 5450}}} "strip $strip"
+    check {$joint eq {{-450 4550 450 5450}}} "joint $joint"
+}
+
+# Another net's met2 300 nm from the strip leaves it free, 295 nm not
+tests::test amplifier_shield_track_space_to_other_net {
+    foreach {edge free} {5750 1 5745 0} {
+        with_taken [list [list m2 vab_p 0 $edge 30000 [expr {$edge + 300}]]] {
+            locant::draw_cell tests t_shield_track_$edge {
+                set code [catch {amplifier::shield_track gp VDD {10000 20000 5000} 0 m4} message]
+            }
+        }
+        check {$code == !$free} "met2 of vab_p at $edge nm: $code $message"
+        if {!$free} {
+            check {[string match "*shield of net gp (VDD) at 5.000 um is not free on m2*vab_p*" $message]} $message
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
 # A connection between ports of two nets
 # ----------------------------------------------------------------------
 
