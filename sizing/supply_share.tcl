@@ -4,7 +4,7 @@
 #
 # Usage: tclsh sizing/supply_share.tcl NETLIST ?-corner tt? ?-bench psrr?
 #            ?-folder build/share? ?GROUP ...?
-# A GROUP is net:rail, or several joined by commas. Sourced, it only
+# A GROUP is net:rail or net:net, or several joined by commas. Sourced, it only
 # defines its procedures.
 
 if {![llength [info commands sizing::simulate]]} {
@@ -121,38 +121,58 @@ proc share::rail_rows {netlist where} {
     return [lmap net [lsort -dictionary [dict keys $sums]] {dict get $sums $net}]
 }
 
-# Groups as lists of {net rail}, from specs "net:rail,net:rail", or one
-# group a pair of the rail table when no spec is given
-proc share::groups {table specs} {
-    variable rails
+# Unordered pairs of nets that capacitors join, each sorted: pair -> 1
+proc share::joined_pairs {netlist} {
+    lassign $netlist - capacitors
     set joined [dict create]
-    foreach row $table {
-        foreach rail $rails {
-            if {[dict get $row [string tolower $rail]_count]} {
-                dict set joined [list [dict get $row net] $rail] 1
-            }
+    foreach capacitor $capacitors {
+        lassign $capacitor - a b
+        set a [net_of $a]
+        set b [net_of $b]
+        if {$a ne $b} {
+            dict set joined [lsort [list $a $b]] 1
         }
     }
+    return $joined
+}
+
+# Groups as lists of net pairs, from specs "net:other,net:other", where
+# other is a rail or a signal net, or one group a pair of the rail table
+# when no spec is given. netlist is what read_netlist returns.
+proc share::groups {netlist specs where} {
+    variable rails
     if {![llength $specs]} {
-        return [lmap pair [dict keys $joined] {list $pair}]
+        set groups {}
+        foreach row [rail_rows $netlist $where] {
+            foreach rail $rails {
+                if {[dict get $row [string tolower $rail]_count]} {
+                    lappend groups [list [list [dict get $row net] $rail]]
+                }
+            }
+        }
+        return $groups
     }
+    set joined [joined_pairs $netlist]
     set groups {}
     foreach spec $specs {
         set group {}
+        set seen {}
         foreach item [split $spec ,] {
-            if {![regexp {^([^:\s]+):([^:\s]+)$} $item -> net rail]} {
-                error "supply_share: group '$spec' is not net:rail joined by commas"
+            if {![regexp {^([^:\s]+):([^:\s]+)$} $item -> net other]} {
+                error "supply_share: group '$spec' is not net:rail or net:net joined by commas"
             }
-            if {[lsearch -exact $rails $rail] < 0} {
-                error "supply_share: $rail in group '$spec' is no rail ([join $rails " or "])"
+            if {$net eq $other} {
+                error "supply_share: $item in group '$spec' joins a net to itself"
             }
-            if {![dict exists $joined [list $net $rail]]} {
-                error "supply_share: no capacitor joins $net and $rail (group '$spec')"
+            set key [lsort [list $net $other]]
+            if {![dict exists $joined $key]} {
+                error "supply_share: no capacitor joins $net and $other (group '$spec')"
             }
-            if {[lsearch -exact $group [list $net $rail]] >= 0} {
-                error "supply_share: group '$spec' names $net:$rail twice"
+            if {[lsearch -exact $seen $key] >= 0} {
+                error "supply_share: group '$spec' names $net:$other twice"
             }
-            lappend group [list $net $rail]
+            lappend seen $key
+            lappend group [list $net $other]
         }
         lappend groups $group
     }
@@ -167,12 +187,13 @@ proc share::label {group} {
 # removed, as {text farads count}
 proc share::without {netlist group} {
     lassign $netlist lines capacitors
+    set keys [lmap pair $group {lsort $pair}]
     set dropped [dict create]
     set removed 0.0
     foreach capacitor $capacitors {
         lassign $capacitor index a b value
-        set pair [rail_pair $a $b]
-        if {$pair ne "" && [lsearch -exact $group $pair] >= 0} {
+        set pair [lsort [list [net_of $a] [net_of $b]]]
+        if {[lsearch -exact $keys $pair] >= 0} {
             dict set dropped $index 1
             set removed [expr {$removed + $value}]
         }
@@ -287,7 +308,7 @@ proc share::folder_of {position group} {
 proc share::shares {path corner spec bench folder {specs {}}} {
     variable frequencies
     set netlist [read_netlist $path]
-    set groups [groups [rail_rows $netlist $path] $specs]
+    set groups [groups $netlist $specs $path]
     file mkdir $folder
     set full [gain $bench $path $corner $spec [file join $folder full]]
     set rows {}

@@ -57,12 +57,24 @@ tests::test supply_share_rail_table_by_hand {
 }
 
 tests::test supply_share_groups {
-    set table [share::rail_table [share_case rails]]
-    set groups [share::groups $table {}]
+    set netlist [share::read_netlist [share_case rails]]
+    set groups [share::groups $netlist {} rails]
     check {$groups eq {{{a_10_20 VDD}} {{gp VDD}} {{gp VSS}} {{m_top VSS}}}} "default groups $groups"
-    set groups [share::groups $table {m_top:VSS,gp:VDD gp:VSS}]
+    set groups [share::groups $netlist {m_top:VSS,gp:VDD gp:VSS} rails]
     check {$groups eq {{{m_top VSS} {gp VDD}} {{gp VSS}}}} "named groups $groups"
     check {[share::label [lindex $groups 0]] eq "m_top:VSS,gp:VDD"} "label [share::label [lindex $groups 0]]"
+}
+
+# Cw5 alone joins gp and m_top, 3 fF, named in either order
+tests::test supply_share_group_of_two_signal_nets {
+    set netlist [share::read_netlist [share_case rails]]
+    foreach spec {m_top:gp gp:m_top} {
+        set group [lindex [share::groups $netlist [list $spec] rails] 0]
+        lassign [share::without $netlist $group] text removed count
+        set kept [regexp -all -line {^Cw} $text]
+        check {abs($removed - 3e-15) < 1e-24 && $count == 1 && $kept == 7 && ![regexp -line {^Cw5\s} $text]} \
+            "$spec: removed $removed F in $count, $kept capacitors kept"
+    }
 }
 
 tests::test supply_share_refuses_bad_input {
@@ -70,12 +82,14 @@ tests::test supply_share_refuses_bad_input {
     refused {share::rail_table [share_case garbled_value]} share_garbled_value.spice "line 6" "1.2x-15" "not a number"
     refused {share::rail_table [share_case absent]} "cannot read" share_absent.spice
     refused {share::rail_table [share_case no_rails]} share_no_rails.spice "no capacitor from a signal net"
-    set table [share::rail_table [share_case rails]]
-    refused {share::groups $table nonet:VSS} "no capacitor joins nonet and VSS"
-    refused {share::groups $table gp:VSS,m_top:VDD} "no capacitor joins m_top and VDD"
-    refused {share::groups $table gp:VDDA} "VDDA" "no rail"
-    refused {share::groups $table gp} "'gp'" "net:rail"
-    refused {share::groups $table gp:VSS,gp:VSS} "gp:VSS twice"
+    set netlist [share::read_netlist [share_case rails]]
+    refused {share::groups $netlist nonet:VSS rails} "no capacitor joins nonet and VSS"
+    refused {share::groups $netlist gp:VSS,m_top:VDD rails} "no capacitor joins m_top and VDD"
+    refused {share::groups $netlist gp:VDDA rails} "no capacitor joins gp and VDDA"
+    refused {share::groups $netlist gp rails} "'gp'" "net:rail or net:net"
+    refused {share::groups $netlist gp:VSS,gp:VSS rails} "gp:VSS twice"
+    refused {share::groups $netlist gp:VSS,VSS:gp rails} "VSS:gp twice"
+    refused {share::groups $netlist gp:gp rails} "gp:gp" "itself"
     refused {share::farads 1.2.3} "'1.2.3' is not a number"
     check {abs([share::farads 0.5f] - 0.5e-15) < 1e-30 && abs([share::farads 1.2e-15] - 1.2e-15) < 1e-30} "values"
 }
