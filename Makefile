@@ -113,6 +113,7 @@ op:
 
 studies:
 	tclsh sizing/studies.tcl
+	tclsh sizing/supply_study.tcl
 
 # The committed sizes must be what the script writes, and the operating
 # point must meet its checks at every corner.

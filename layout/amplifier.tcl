@@ -337,11 +337,12 @@ namespace eval amplifier {
     # Rail shields: net, the rail that it follows, and the stretches of
     # its route laid over a strip of that rail one layer down (track K,
     # its met3 track in channel K; riser, its met4 riser where it crosses
-    # no track of another net). None is adopted: the floorplan study
-    # (doc/studies/supply_rejection.rst) draws them as its variant (a),
-    # where gp's shields gain about 0.3 dB of PSRR from VDD and cost about
-    # 1 degree of phase margin at ff_cold, the binding row with the least
-    # margin.
+    # no track of another net). None is adopted. Variant (a) of the
+    # floorplan study (Study: supply rejection of the floorplan, sections
+    # 2 and 3) shields gp, top_out, m_bot and fold_m: PSRR from VDD gains
+    # 1.9 dB at 10 kHz at tt, a row 24 dB over its limit without them, and
+    # the phase margin at ff_cold, the binding row with the least margin,
+    # loses 1.4 degrees.
     variable shields {}
 
     # Wire widths and the space kept between wires of different nets

@@ -49,7 +49,14 @@ tables in `sizing/tables` (40 ngspice runs, spread over the cores with `make -j`
 writes `netlist/opamp_sizes.spice` from them, and `make op` writes the operating point at the
 five corners to `doc/opamp_op.txt`. `make sizes` searches the branch currents and the
 compensation capacitor for the lowest quiescent current, with a small-signal model and at
-most 200 ngspice runs, and `make studies` writes the three design studies in `doc/studies/`.
+most 200 ngspice runs, and `make studies` writes the design studies in `doc/studies/`: the
+three of the sizing (`sizing/studies.tcl`) and the floorplan study of supply rejection
+(`sizing/supply_study.tcl`), which applies each variant's patch in `doc/studies/` to a copy of
+the project, remakes its layout and runs it through `signoff sim` and `signoff extract`.
+`tclsh sizing/supply_share.tcl NETLIST ?-corner tt? ?-bench psrr? ?GROUP ...?` lists the
+capacitance from each signal net of an extracted netlist to each rail, and the share of the
+supply gain that each group of capacitors carries (a group is `net:rail` or `net:net`, several
+joined by commas).
 The amplifier's datasheet is `doc/opamp.rst`. `make` also draws the amplifier from the sizes
 file (`layout/amplifier.tcl`): its group cells, its floorplan and the wired top cell `opamp`
 (`build/gds/opamp.gds`). `make layout` remakes the amplifier alone and `make cells` the
