@@ -522,6 +522,11 @@ proc study::report_lines {data} {
     }
     lappend lines {*}[share::table {Group "C (fF)" "Share 10 kHz" "Change 10 kHz (dB)" "Share 1 MHz" \
         "Change 1 MHz (dB)" "Gain change 10 kHz" "Hand 10 kHz"} $rows] ""
+    set hand [share::hand_gain [expr {[dict get $first removed_ff] * 1e-15}] $gm 1e4]
+    set apart [expr {abs([dict get $first change_10k] / $hand - 1) * 100}]
+    lappend lines [format "The gain change of %s is %.1f %% from its hand figure, %s the 10 %% that the" \
+            [dict get $first group] $apart [expr {$apart <= 10 ? "within" : "outside"}]] \
+        "plan allows." ""
 
     # well of the floating PMOS
     set group_label "[dict get $well net]:[dict get $well rail]"

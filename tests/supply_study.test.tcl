@@ -225,6 +225,17 @@ tests::test supply_study_report_by_hand {
         check {[lsearch -exact $lines $large_line] < [lsearch -exact $lines $small_line]} "largest share first"
         check {[regexp -line {^Well's part at 10 kHz\s+\+0\.188$} $text]} "well's part 3/12 of +0.75"
         check {[regexp {commit abc1234} $text]} "commit"
+        # 2.8e-4 against 3.016e-4 by hand
+        check {[regexp {gain change of gp:VSS is 7\.2 % from its hand figure, within the 10 %} $text]} "hand comparison"
+    }
+    # with gm 12 % lower the hand figure is 3.43e-4, 18.3 % from 2.8e-4
+    set lines [study::report_lines [dict replace $data gm 4.4e-6 shares [list $large $small]]]
+    check {[regexp {is 18\.3 % from its hand figure, outside the 10 %} [join $lines \n]]} "outside: [lsearch -inline -regexp $lines {hand figure,}]"
+    # just inside and just past 10 %: gm for a hand figure 9.9 % and 10.1 % from 2.8e-4
+    foreach {ratio word} {0.901 within 0.899 outside} {
+        set at [expr {$gm * [share::hand_gain 12e-15 $gm 1e4] / (2.8e-4 / $ratio)}]
+        set lines [study::report_lines [dict replace $data gm $at shares [list $large $small]]]
+        check {[regexp "from its hand figure, $word the 10 %" [join $lines \n]]} "$ratio: [lsearch -inline -regexp $lines {hand figure,}]"
     }
     set data [dict replace $data shares [list $small]]
     refused {study::report_lines $data} "no share of the group gp:VSS"
