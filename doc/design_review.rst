@@ -266,6 +266,50 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        eab2c22). ``make sizes`` with 9.4 degrees set aside writes the same sizes file, so the
        committed sizes keep the measured loss; the value in ``sizing/design.tcl`` stays 3.0,
        on which the case of ``sizing_rounding_between_counts`` is built.
+   * - 26
+     - A binding row on PSRR from VSS would fail at every corner. ``Cc`` returns from ``OUT``
+       to ``fold_out``, which follows VSS, so with AC on VSS and the loop holding ``OUT`` it
+       carries omega Cc vss into the first stage: PSRR from VSS is about gm1 / (omega Cc), 55.7
+       dB at 10 kHz at ``tt``, against the 60 dB of the VDD row.
+     - high
+     - ``bench/psrr_vss.sp`` puts 1 V of AC on the amplifier's VSS pin alone, with the input,
+       the network and the load on the bench's ground. Its rows ``psrr_vss_10k`` (60 dB) and
+       ``psrr_vss_1m`` (30 dB) are the project's own stretch rows with the limits of the VDD
+       rows, and their misses stand in ``signoff/pending`` as ``stretch:opamp:psrr_vss_10k``
+       and ``stretch:opamp:psrr_vss_1m`` with their figures.
+     - The amplifier sign-off prints both rows at the five corners on the extracted netlist:
+       51.51 to 57.32 dB at 10 kHz and 11.87 to 17.27 dB at 1 MHz (the CI run of commit
+       ac9c3d4). The test ``bench_psrr_vss_against_hand`` runs the bench on the schematic at
+       ``tt``: 55.70 dB against gm1 / (omega Cc) = 55.82 dB by hand (gm1 5.349 uS, Cc 0.1378
+       pF), within its 2 dB. ``bench_psrr_vss_*`` run the bench on behavioural cases of known
+       VSS gain just inside and just past each limit, with the load, the network or the input
+       returned to VSS, and with a figure missing. Study: supply rejection of the floorplan,
+       section 2, gives 54.52 dB on the extracted layout at ``tt`` against 55.70 dB on the
+       schematic.
+   * - 27
+     - Rail shields chosen from a one-term model could cost margin for little PSRR. The supply
+       coupling is a signed sum: capacitance to a node that does not follow VDD adds on ``gp``,
+       ``fold_m``, ``top_out`` and ``m_bot`` and subtracts on ``m_top``, ``gn``, ``fold_out``
+       and ``top_m``. A shield raises a track's capacitance (165.6 against 85.7 aF/um for 0.3
+       um of met3), which on an output gate costs phase margin, and cannot reach the straps of
+       ``fold_m`` and ``vab_p`` inside the NMOS bias mirror.
+     - medium
+     - The layout script draws a shield with the package's wiring procedures as a wire of its
+       rail's net, named in its table of shields, and the table is empty in the layout. Variant
+       (a) of the floorplan study fills it for the four nodes of the adding sign only;
+       ``m_top`` and ``top_m`` are never shielded. The strap of ``fold_m`` stands beside the
+       source strap of the NMOS bias mirror, away from ``vab_p``'s. No shield is adopted: the
+       variant gains 1.93 dB of PSRR from VDD at 10 kHz at ``tt``, a row 24.4 dB over its limit
+       without it, and costs 1.39 degrees of phase margin at ``ff_cold``, the binding row with
+       the least margin (4.36 degrees over it without the shields).
+     - Study: supply rejection of the floorplan (``tclsh sizing/supply_study.tcl``, the second
+       command of ``make studies``, on the tree of commit d1805ba), sections 2, 3 and 5:
+       variant (a) +1.93 dB and -1.39 degrees; variant (d), the straps of ``fold_m`` and
+       ``vab_p`` side by side as first drawn, -10.09 dB; the shares of ``gp`` to VSS (+2.230),
+       ``m_top`` to VSS (-1.734) and ``fold_out`` to ``vab_p`` (-1.149) at 10 kHz. The tests
+       ``amplifier_shield_*`` (a shield tied to its rail, refused where no metal of the rail
+       can tie it, and kept 0.3 um from other nets), ``supply_share_*`` and ``supply_study_*``,
+       and the amplifier sign-off of the CI run of commit ac9c3d4.
 
 2. Study of finding 11
 ======================

@@ -192,7 +192,7 @@ run at the drawn finger widths. The dummies carry no current.
 4. Specification
 ================
 
-``signoff run signoff/opamp.toml`` runs seven benches at the five corners on the extracted
+``signoff run signoff/opamp.toml`` runs eight benches at the five corners on the extracted
 netlist of the wired amplifier ``opamp`` (section 6), with the resistance and capacitance of its
 wires, and the offset row on 30 mismatch samples at ``tt``. The conditions of each bench are
 listed below.
@@ -207,6 +207,8 @@ Bench        Conditions
              band is centred on the output just before the fall, so what the rising edge has
              left to settle counts against the falling edge
 ``psrr``     gain of 2, input at VDD/4, 1 V AC on VDD, 20 log10(2 / abs(vout/vdd))
+``psrr_vss`` as ``psrr`` with the 1 V AC on the amplifier's VSS pin alone; the input, the network
+             and the load return to the bench's ground, 20 log10(2 / abs(vout/vss))
 ``swing``    open loop, 100 mV overdrive about 1.0 V, 10 kOhm to VDD/2
 ``iq``       follower at 1.0 V, no resistive load, current of VDD plus the 5 uA of ``IBIAS``
 ``offset``   follower at 1.0 V, one operating point a mismatch sample, 30 samples at ``tt``
@@ -215,21 +217,25 @@ Bench        Conditions
 ===========  ===================================================================================
 
 The figures of each row at each corner on the extracted netlist are given below, with the
-worst corner and its margin to the limit, from the CI run of commit eab2c22.
+worst corner and its margin to the limit, from the CI run of commit ac9c3d4 (``.ci/run`` on a
+clean clone, two cores). ``psrr_vss_10k`` and ``psrr_vss_1m`` are the project's own stretch
+rows, with the limits of the VDD rows, and are missed at every corner (section 6.4).
 
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
 Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit  Worst (margin)
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
 ``dc_gain``          >= 70     81.7      77.2      85.2      83.9      77.6      dB    ss_hot (7.2)
-``phase_margin``     >= 55     64.5      69.0      59.3      65.1      64.1      deg   ff_cold (4.3)
-``settling``         <= 1000   542.8     723.8     526.8     535.8     572.2     ns    ss_hot (276.2)
-``psrr_10k``         >= 60     74.3      72.0      76.1      75.5      72.8      dB    ss_hot (12.0)
+``phase_margin``     >= 55     64.5      69.0      59.4      65.1      64.1      deg   ff_cold (4.4)
+``settling``         <= 1000   542.8     723.2     526.8     535.8     572.8     ns    ss_hot (276.8)
+``psrr_10k``         >= 60     84.4      81.4      86.5      83.0      82.8      dB    ss_hot (21.4)
 ``swing_high``       <= 250    161.8     208.8     127.6     138.8     196.7     mV    ss_hot (41.2)
 ``swing_low``        <= 250    97.3      142.9     73.6      70.8      143.6     mV    fs_hot (106.4)
 ``quiescent``        <= 250    34.1      32.8      35.7      34.0      34.4      uA    ff_cold (214.3)
 ``dc_gain_cm_low``   >= 70     83.9      79.4      87.1      85.1      80.2      dB    ss_hot (9.4)
 ``dc_gain_cm_high``  >= 70     79.9      75.8      83.1      83.0      75.0      dB    fs_hot (5.0)
-``psrr_1m``          >= 30     34.2      32.0      36.0      35.5      32.6      dB    ss_hot (2.0)
+``psrr_1m``          >= 30     43.4      39.8      46.2      45.3      41.0      dB    ss_hot (9.8)
+``psrr_vss_10k``     >= 60     54.5      51.5      57.3      55.5      53.2      dB    ss_hot (-8.5)
+``psrr_vss_1m``      >= 30     14.6      11.9      17.3      15.6      13.3      dB    ss_hot (-18.1)
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
 
 The same rows on the schematic of the same sizes, before the layout, and then for the design
@@ -277,17 +283,18 @@ against 37.9 uA) and settles in 399 ns to 670 ns against 349 ns to 576 ns, with 
 margin at the least against 82.9. The high output swing at ``ss_hot`` stopped the
 lowest-current search in both, and the cheaper candidates missed it. The gain rows lost 5 dB to
 7 dB with the smaller tail and remain 5 dB or more inside their limits. The offset row (a
-stretch row) reads a sigma of 35.5 mV against 2 mV on the extracted netlist, where each finger
-draws its own mismatch, and 57.9 mV on the schematic, where one sample covers all fingers of an
-instance (17.0 mV before the whole-finger sizes). It stands as ``stretch:opamp:offset_sigma``.
+stretch row) reads a sigma of 37.3 mV against 2 mV on the extracted netlist of commit ac9c3d4
+(35.5 mV on that of commit eab2c22), where each finger draws its own mismatch, and 57.9 mV on
+the schematic, where one sample covers all fingers of an instance (17.0 mV before the
+whole-finger sizes). It stands as ``stretch:opamp:offset_sigma``.
 The pair is two 0.45 um fingers a side (section 5).
 
 5. Studies
 ==========
 
-The three studies of the plan are kept in ``doc/studies/`` and written by ``make studies``
-(``sizing/studies.tcl``), each with the commit it ran on. Their findings, from the run on the
-tree of commit 8afc7d2, are summarised below.
+The studies of the plan are kept in ``doc/studies/`` and written by ``make studies``, each
+with the commit it ran on. The findings of the first three (``sizing/studies.tcl``), from the
+run on the tree of commit 8afc7d2, and of the study of supply rejection, are summarised below.
 
 =================  =============================================================================
 Study              Finding
@@ -308,7 +315,42 @@ sweep of ``Cc``    from 0.5 pF down to 0.07 pF at the five corners; above 0.3 pF
                    1200 ns, at 0.105 pF the margin falls to 56.7 degrees at ``ff_cold``, and
                    each halving of ``Cc`` in the sweep (0.4 to 0.2, 0.2 to 0.105, 0.14 to
                    0.07 pF) settles faster
+supply rejection   on the extracted netlist, the layout loses 0.57 dB of PSRR from VDD at
+                   10 kHz at ``tt`` to the schematic (84.39 against 84.96 dB); rail shields on
+                   the four nodes of the adding sign gain 1.93 dB and cost 1.39 degrees at
+                   ``ff_cold``; shared supply trunks change no figure by 0.01 dB; the output
+                   stage beside the input pair loses 3.91 dB; the straps of ``fold_m`` and
+                   ``vab_p`` side by side lose 10.09 dB; PSRR from VSS moves by 0.65 dB at
+                   most across the variants
 =================  =============================================================================
+
+Study: supply rejection of the floorplan is written by ``sizing/supply_study.tcl``, the second
+command of ``make studies``, here on the tree of commit d1805ba. Each variant is a patch in
+``doc/studies/`` that the script applies to a copy of the project's tracked files; the copy's
+layout is remade with ``make layout`` and its extracted netlist run by ``signoff sim`` at
+``tt``, ``ss_hot`` and ``ff_cold``. Its figures are listed below, in dB and degrees, with the
+schematic's.
+
+====================  =========  ========  =========  ========  ===========  ==========  ===========
+Variant               VDD 10k    VDD 1M    VSS 10k    VSS 1M    VDD 10k      VDD 1M      PM
+                      ``tt``     ``tt``    ``tt``     ``tt``    ``ss_hot``   ``ss_hot``  ``ff_cold``
+====================  =========  ========  =========  ========  ===========  ==========  ===========
+layout                84.39      43.42     54.52      14.58     81.42        39.82       59.36
+(a) rail shields      86.31      45.12     54.46      14.49     83.16        41.12       57.97
+(b) shared trunks     84.39      43.42     54.52      14.58     81.42        39.82       59.36
+(c) output by pair    80.48      39.99     54.49      14.54     77.86        37.09       59.03
+(d) straps together   74.29      34.18     55.17      15.23     72.04        32.04       59.34
+schematic             84.96      45.34     55.70      15.90     81.97        42.66       68.06
+====================  =========  ========  =========  ========  ===========  ==========  ===========
+
+The layout's loss to the schematic now rests on cancelling terms. With each group of
+capacitors removed in turn from the layout's extracted netlist, the largest shares of the
+supply gain at 10 kHz at ``tt`` are ``gp`` to VSS (11.93 fF, +2.230, of which the n-well of
+``XMABP`` is 5.85 fF and +1.094), ``m_top`` to VSS (9.23 fF, -1.734) and ``fold_out`` to
+``vab_p`` (6.30 fF, -1.149); a positive share adds to the supply gain. The change in supply
+gain with ``gp`` to VSS removed is 2.843e-4, against 2 omega C / gm1 = 2.802e-4 by hand
+(gm1 = 5.349 uS of one side of the pair), 1.5 % apart. The schematic's PSRR from VSS is
+55.70 dB at 10 kHz at ``tt``, against gm1 / (omega Cc) = 55.82 dB by hand.
 
 The input offset is predicted from the kit's threshold mismatch coefficients (8.2 mV um for the
 NMOS and 12 mV um for the PMOS device) over the area of the pair, the folding sinks and the top
@@ -454,6 +496,27 @@ p-well of row 2 reach ``VSS`` in metal. ``INP``, ``INN`` and ``IBIAS`` are met4 
 north edge, and ``OUT`` a met4 pin on the south edge between the rings of row 5. ``tail`` is
 labelled on its met3 track, so the guard-ring rule can trace the pair's n+ ring to it.
 
+The NMOS bias mirror ``xnmirror`` brings its outputs out on met2 straps side by side. ``fold_m``
+is on its fifth output, whose strap stands beside the source strap on ``VSS``, and ``fold_out``
+on its fourth, beside ``vab_p`` on the third. ``fold_m`` adds to the supply gain through its
+capacitance to a node that follows VDD, while ``fold_out`` subtracts, so ``fold_m`` is kept
+away from ``vab_p``. With the straps as first drawn (``fold_m`` on the fourth output, beside
+``vab_p``) PSRR from VDD at 10 kHz at ``tt`` is 10.09 dB lower (variant (d) of Study: supply
+rejection of the floorplan).
+
+A rail shield is a strip of the rail that a node follows, one layer below the node's track or
+riser, the wire's width plus 0.3 um on each side: ``amplifier::shield_track`` draws it on met2
+under a met3 track, run from the rail's trunk past the track's far end, and
+``amplifier::shield_riser`` on met3 under a met4 riser, on each stretch that keeps 0.3 um from
+met3 of other nets and meets met3 of the rail, which ties it. Each is a ``locant::wire`` of the
+rail's net, named in the table ``shields`` of ``layout/amplifier.tcl``. The table is empty: no
+shield is adopted. Variant (a) of the study shields ``gp`` (its tracks under rows 2 and 4 and
+its riser), ``top_out``, ``m_bot`` and ``fold_m``, the nodes of the adding sign, and gains 1.93
+dB of PSRR from VDD at 10 kHz at ``tt`` for 1.39 degrees of phase margin at ``ff_cold``, the
+binding row with the least margin (4.36 degrees over the row without the shields), while the
+VDD row at 10 kHz keeps 21.4 dB over its limit at ``ss_hot`` without them. ``m_top`` and
+``top_m``, which subtract, are never shielded.
+
 In the CI run of commit eab2c22 on two cores, drawing every group cell, the floorplan and the
 wired top cell took 0.85 s, 1.04 s and 1.15 s in three rounds of one Magic session, against a
 goal of 5 s for the group cells and the floorplan. Magic's DRC of the cells takes most of the
@@ -467,20 +530,21 @@ and the benches of section 4 run on its extracted netlist with wire resistance a
 The capacitance on the nets that matter, summed by ``layout/net_capacitance.py`` over every
 capacitor of the extracted netlist with one end on the net (its own wires, those inside the
 group cells and the coupling to other nets), is listed below from the CI run of commit
-eab2c22.
+ac9c3d4.
 
 ============  ===========  ====================================================================
 Net           Capacitance  What it loads
 ============  ===========  ====================================================================
-``fold_out``  56.5 fF      the folding node that ``Cc`` returns to (0.140 pF)
+``fold_out``  56.3 fF      the folding node that ``Cc`` returns to (0.140 pF)
 ``OUT``       36.1 fF      the output, beside the 10 pF load
-``gp``        30.0 fF      the gate of the output PMOS
+``gp``        29.9 fF      the gate of the output PMOS
 ``gn``        28.3 fF      the gate of the output NMOS
 ============  ===========  ====================================================================
 
-The extracted amplifier meets every row at the five corners. It loses 7.8 to 8.8 degrees of
-phase margin against the schematic of the same sizes, against the 3.0 degrees that the sizing
-set aside for wiring, and keeps 4.3 degrees over the 55 degree row at ``ff_cold``. The sizing
+The extracted amplifier meets every binding row at the five corners (CI run of commit ac9c3d4).
+It loses 7.8 to 8.8 degrees of phase margin against the schematic of the same sizes, against
+the 3.0 degrees that the sizing set aside for wiring, and keeps 4.4 degrees over the 55 degree
+row at ``ff_cold``. The sizing
 script run with 9.4 degrees set aside writes the same sizes file (a run on this machine), so the
 committed sizes already keep the measured loss. The capacitance on ``gp`` weighs most. In the
 first wired placement, with both bias mirrors at the west ends of their rows and 0.5 um signal
@@ -488,9 +552,52 @@ wires, ``gp`` carried 43.9 fF and the margin at ``ff_cold`` was 55.7 degrees. Th
 section 6.2 brought ``gp`` to 31.9 fF and the margin to 58.7 degrees (CI run of commit 5772ff4),
 and 0.3 um signal wires to 30.0 fF and 59.3 degrees (CI run of commit eab2c22). The first
 placement's figures come from a sign-off run on this machine of a tree that was not committed.
-Settling grows by 48 ns to 128 ns and PSRR at 10 kHz falls by 9.8 dB to 11.0 dB, both still
-inside their rows. The offset's sigma on the extracted netlist, where each finger draws its own
-mismatch, is 35.5 mV, close to the 31.9 mV that section 5 predicts for one draw a finger.
+Settling grows by 48 ns to 128 ns against the schematic, still inside its row. The offset's
+sigma on the extracted netlist, where each finger draws its own mismatch, is 37.3 mV (CI run of
+commit ac9c3d4), against the 31.9 mV that section 5 predicts for one draw a finger.
+
+Supply rejection was the layout's largest loss. In the CI run of commit eab2c22, PSRR from VDD
+at 10 kHz fell by 9.8 dB to 11.0 dB against the schematic, 74.3 dB against 85.0 dB at ``tt``.
+Its cause was the capacitance from ``gp`` to VSS, 11.9 fF: ``gp`` follows VDD, so its
+capacitance to a node that does not draws a supply current that the first stage supplies,
+while its capacitance to VDD costs nothing. The same holds with the sign of each node's path
+to the output: capacitance to a node that does not follow VDD adds to the supply gain on
+``gp``, ``fold_m``, ``top_out`` and ``m_bot``, and subtracts on ``m_top``, ``gn``,
+``fold_out`` and ``top_m``, which the top mirror returns inverted. The first wired layout also
+ran the strap of ``fold_m`` beside that of ``vab_p`` inside the NMOS bias mirror (6.0 fF). With
+``fold_m`` moved beside the mirror's source strap (section 6.3), the loss at 10 kHz at ``tt`` is
+0.57 dB (84.39 dB against 84.96 dB), and it rests on cancelling terms: the shares of ``gp`` to
+VSS (+2.230 of the supply gain), ``m_top`` to VSS (-1.734) and ``fold_out`` to ``vab_p``
+(-1.149), from Study: supply rejection of the floorplan, section 5. The n-well of ``XMABP``,
+tied to ``gp``, is 5.85 fF of the 11.93 fF from ``gp`` to VSS, and carries +1.094 of the
+supply gain.
+
+PSRR from VDD and from VSS at the five corners is listed below, before (CI run of commit
+eab2c22) and after the strap of ``fold_m`` was moved (CI run of commit ac9c3d4), in dB.
+
+=============  =====  ========  ========  ========  ========  ========
+Figure         Run    tt        ss_hot    ff_cold   sf_cold   fs_hot
+=============  =====  ========  ========  ========  ========  ========
+VDD, 10 kHz    before 74.29     72.04     76.09     75.55     72.77
+VDD, 10 kHz    after  84.39     81.42     86.53     83.03     82.79
+VDD, 1 MHz     before 34.18     32.04     35.95     35.48     32.58
+VDD, 1 MHz     after  43.42     39.82     46.16     45.26     41.00
+VSS, 10 kHz    before 55.17     52.08     58.07     56.18     53.85
+VSS, 10 kHz    after  54.52     51.51     57.32     55.53     53.20
+VSS, 1 MHz     before 15.23     12.44     18.02     16.23     13.93
+VSS, 1 MHz     after  14.58     11.87     17.27     15.59     13.28
+=============  =====  ========  ========  ========  ========  ========
+
+The "before" rows from VSS come from a sign-off run on this machine of the layout of commit
+54adc3d (as drawn since commit a73a860) with the ``psrr_vss`` bench of commit 0cb2574, and
+those from VDD from the same run, which agrees with the CI run of commit eab2c22 to 0.05 dB.
+Variant (d) of Study: supply rejection of the floorplan, which draws the old straps again,
+gives the same figures at ``tt`` and ``ss_hot``.
+PSRR from VSS follows gm1 / (omega Cc), because ``Cc`` returns to ``fold_out``, which follows
+VSS: 55.82 dB at 10 kHz at ``tt`` by hand (gm1 = 5.349 uS, Cc = 0.1378 pF), 55.70 dB on the
+schematic and 54.52 dB after extraction. Both VSS rows are missed at every corner and stand in
+``signoff/pending``; meeting 60 dB at 10 kHz needs gm1 / Cc 2.7 times as large at ``ss_hot``
+(8.5 dB short), which the resizing of the amplifier for every row takes up.
 
 6.5 Guard-ring rule and faults
 ------------------------------
@@ -498,7 +605,7 @@ mismatch, is 35.5 mV, close to the 31.9 mV that section 5 predicts for one draw 
 ``make check-guard CELL=opamp`` runs the rule of the plan on ``build/gds/opamp.gds`` round the
 instance of ``opamp_pair``, with the n+ ring on ``tail``, the p+ ring on ``VSS`` and the moat on
 ``VDD``, and passes. The three faults of ``signoff/opamp.toml`` are planted in copies of the
-project and rebuilt with ``make layout``, and their verdicts in the CI run of commit eab2c22
+project and rebuilt with ``make layout``, and their verdicts in the CI run of commit ac9c3d4
 are listed below.
 
 ================================  ===============================================  ====================================
@@ -507,16 +614,28 @@ Fault                             Patch                                         
 ``input_guard_ring_removed``      leaves the pair's ring call and its straps to    caught: the copy builds and the rule
                                   ``tail``, ``VSS`` and ``VDD`` out of the layout  prints ``guard_ring: FAIL`` (3 of 3
                                   script; the block's rings stay                   rings)
-``compensation_halved_margin``    the four units of ``Cc`` from a 4.00 um to a     caught: 32.7 to 42.9 degrees
+``compensation_halved_margin``    the four units of ``Cc`` from a 4.00 um to a     caught: 32.8 to 43.0 degrees
                                   2.78 um side in the sizes file, read by the
                                   schematic and the layout script
 ``compensation_halved_settling``  the same patch                                   not caught: 615 ns to 846 ns against
-                                                                                   527 ns to 724 ns with the whole
+                                                                                   527 ns to 723 ns with the whole
                                                                                    ``Cc``, inside 1000 ns
 ================================  ===============================================  ====================================
 
 The halved settling is slower after extraction, where on the schematic it was faster (section
 5), but it stays inside the row, so the settling fault stands in ``signoff/pending``.
+
+A fault's copy is built with ``make layout``, which draws only the amplifier and its group
+cells (``make cells`` draws the 33 primitive test cells), so a fault costs its build, its
+extraction and its benches. Narrowing the build alone gained little, because the benches take
+most of the time: on two cores the ``faults`` check took 610 s in the CI run of commit eab2c22
+and 596 s in that of commit 4c63788, whose faults build only the amplifier. The benches of the
+amplifier now solve with KLU, which gives the figures of ngspice's default solver: the step
+bench at ``tt`` on the extracted netlist of commit ef671ba reads 542.75 ns with either, in 35 s
+against 120 s, one run each on one core. With KLU the ``faults`` check took 205 s and the
+``spec`` check 223 s (against 540 s in that of commit 4c63788) in the CI run of commit ac9c3d4.
+The runs of commits 4c63788 and ac9c3d4 were each pinned to two cores of this machine
+(``taskset``) while other jobs ran on its other cores. No fault, corner or sample was removed.
 
 7. Checks
 =========
@@ -546,6 +665,12 @@ Test                                      What it covers
 ``bench_ac_two_pole``                     phase margin of a two-pole model against the analytic
                                           margin, 1 degree
 ``bench_psrr_flat_supply_gain``           PSRR of a known supply gain, 0.5 dB
+``bench_psrr_vss_*``                      PSRR from VSS of behavioural cases just inside and
+                                          just past each limit, 0.02 dB; each bench reading
+                                          its own supply alone; the load, the network or the
+                                          input returned to VSS missing the hand figure; a
+                                          figure missing; no VSS path refused; and the
+                                          schematic at ``tt`` against gm1 / (omega Cc), 2 dB
 ``bench_swing_clamped``                   headroom of an output that clips at known levels, 5 mV
 ``bench_figures_*``                       a bench that does not print a figure fails
 ``model_single_pole_settles_in_tau``      the model's settling of one pole against
@@ -583,7 +708,23 @@ Test                                      What it covers
                                           one grid step, its p+ ring cut from ``VSS`` and
                                           strapped to ``tail``, and all its rings removed with
                                           the block's rings present
-``net_capacitance_*``                     the sums of a written netlist against the sums by
+``amplifier_shield_*``                    a rail shield under a track run from its trunk, one
+                                          under a riser tied only on the stretch that meets
+                                          its rail, a shield 0.3 um from another net, and a
+                                          riser that no metal of its rail can tie refused
+``supply_share_*``                        the rail table of a written netlist against sums by
+                                          hand, groups of net and rail or of two nets, shares
+                                          of a written circuit against hand figures with the
+                                          groups in both orders, and a garbled line, a missing
+                                          file, an unknown net and a failed run refused
+``supply_study_*``                        the figures that ``signoff sim`` prints, complete,
+                                          garbled, missing, at another corner or twice; a
+                                          patch that applies exactly, one that needs fuzz,
+                                          one already applied, a stale and a garbled one;
+                                          every variant applying to the tracked files; the
+                                          changes and the groups of the shares with unequal
+                                          values in both orders; the well's capacitance of a
+                                          written cell by hand; and a written report
                                           hand, in both orders of the nets, and a garbled line,
                                           a missing file, an unknown net and no net refused
 ``faults_patches_apply_and_say_so``       every patch in ``tests/faults`` applies to the tree
@@ -602,14 +743,16 @@ Test                                      What it covers
 8. Open items
 =============
 
-Every row is met on the extracted netlist of the wired amplifier, and the sign-off ends in
-SIGNOFF OPEN on the items below. The halved-capacitor settling fault is not caught (sections 5
-and 6.5) and stands in ``signoff/pending`` under its ``opamp:faults:`` key with its figures. The
-offset's stretch row is missed (section 4). The layout loses 7.8 to 8.8 degrees of margin to
-wiring, against the 3.0 degrees that the sizing's target sets aside (section 6.4). The sizes
-keep the measured loss, but the target of ``sizing/design.tcl`` stays at 3.0 degrees, and the
-amplifier keeps 4.3 degrees over the row at ``ff_cold``. The model's phase margin reads more
-than 3 degrees under ngspice on this design, so ``model_phase_margin_against_ngspice`` is a
-listed miss, and the margin target takes the measured error. The LEF, the Verilog-A model, the
-datasheet, the crossings and the two variants are not built yet and stand in
-``signoff/pending``.
+Every binding row is met on the extracted netlist of the wired amplifier, and the sign-off ends
+in SIGNOFF OPEN on the items below. The halved-capacitor settling fault is not caught (sections
+5 and 6.5) and stands in ``signoff/pending`` under its ``opamp:faults:`` key with its figures.
+Three stretch rows are missed: the offset (section 4) and PSRR from VSS at 10 kHz and 1 MHz
+(section 6.4), which follow gm1 / (omega Cc) with ``Cc`` returned to ``fold_out`` and which no
+variant of the floorplan study moves by more than 0.65 dB. The layout loses 7.8 to 8.8 degrees
+of margin to wiring, against the 3.0 degrees that the sizing's target sets aside (section 6.4).
+The sizes keep the measured loss, but the target of ``sizing/design.tcl`` stays at 3.0 degrees,
+and the amplifier keeps 4.4 degrees over the row at ``ff_cold``. No rail shield is adopted
+(section 6.3). The model's phase margin reads more than 3 degrees under ngspice on this design,
+so ``model_phase_margin_against_ngspice`` is a listed miss, and the margin target takes the
+measured error. The LEF, the Verilog-A model, the datasheet, the crossings and the two variants
+are not built yet and stand in ``signoff/pending``.
