@@ -382,8 +382,9 @@ proc share::hand_gain {farads gm frequency} {
 # Printing
 # ----------------------------------------------------------------------
 
-# Ruled table, first column left and the others right aligned
-proc share::table {header rows} {
+# Ruled table, first column left and the others right aligned, or every
+# column left aligned when left is 1
+proc share::table {header rows {left 0}} {
     set widths {}
     foreach column [lsearch -all $header *] {
         set width 0
@@ -401,7 +402,7 @@ proc share::table {header rows} {
         }
         set cells {}
         foreach cell $row width $widths {
-            lappend cells [format [expr {[llength $cells] ? "%*s" : "%-*s"}] $width $cell]
+            lappend cells [format [expr {[llength $cells] && !$left ? "%*s" : "%-*s"}] $width $cell]
         }
         lappend lines [string trimright [join $cells "  "]]
     }

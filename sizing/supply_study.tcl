@@ -456,7 +456,7 @@ proc study::report_lines {data} {
     foreach {name patch description} [dict get $data variants] {
         lappend rows [list $name [expr {$patch eq "" ? "none" : "``$patch``"}] $description]
     }
-    lappend lines {*}[studies_table {Variant Patch Change} $rows] ""
+    lappend lines {*}[share::table {Variant Patch Change} $rows 1] ""
 
     # figures
     lappend lines {*}[title "2. PSRR and phase margin" -] "" \
@@ -563,32 +563,9 @@ proc study::report_lines {data} {
         lassign $run variant what command folder
         list $variant $what "``$command``" "``$folder``"
     }]
-    lappend lines {*}[studies_table {Variant Figures Command Folder} $rows] "" \
+    lappend lines {*}[share::table {Variant Figures Command Folder} $rows 1] "" \
         "The study made [dict get $data signoff_runs] signoff runs and [dict get $data ngspice_runs] ngspice runs, one a bench" \
         "and corner of each signoff sim run and one a share or operating point."
-    return $lines
-}
-
-# Ruled table with every column left aligned, for text
-proc study::studies_table {header rows} {
-    set widths {}
-    foreach column [lsearch -all $header *] {
-        set width 0
-        foreach row [concat [list $header] $rows] {
-            set width [expr {max($width, [string length [lindex $row $column]])}]
-        }
-        lappend widths $width
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] [list RULE] $rows] {
-        if {$row eq "RULE"} {
-            lappend lines $rule
-            continue
-        }
-        lappend lines [string trimright [join [lmap cell $row width $widths {format "%-*s" $width $cell}] "  "]]
-    }
-    lappend lines $rule
     return $lines
 }
 

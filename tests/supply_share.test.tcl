@@ -201,3 +201,13 @@ tests::test supply_share_script {
     check {$code == 0 && $first >= 0 && $second > $first && [string match "*4 ngspice runs*" $output]} \
         "exit $code: $output"
 }
+
+# The first column left and the rest right aligned, or all left aligned
+tests::test supply_share_table_alignment {
+    set rows {{gp 1.5} {m_top 12.25}}
+    set right [share::table {Net fF} $rows]
+    set left [share::table {Net fF} $rows 1]
+    check {[lindex $right 3] eq "gp       1.5" && [lindex $right 4] eq "m_top  12.25"} "right: $right"
+    check {[lindex $left 3] eq "gp     1.5" && [lindex $left 4] eq "m_top  12.25"} "left: $left"
+    check {[lindex $left 0] eq "=====  =====" && [lindex $left 0] eq [lindex $left end]} "rules: $left"
+}
