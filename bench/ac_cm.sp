@@ -5,10 +5,7 @@
 * 2 Vcm - VDD/2, so each output sits at VDD/2, and the bench prints the
 * level each output reached.
 
-* KLU solves the extracted netlist, with its wire resistors, to the
-* figures of ngspice's default solver and faster: the step bench at tt
-* took 35 s against 120 s, the ac bench at ff_cold 5.2 s against 7.8 s,
-* on the extracted netlist of commit ef671ba, one run each on one core.
+* KLU, as in step.sp: the default solver's figures, in less time
 .option klu
 
 vsupply   vdd     0       {vdd}

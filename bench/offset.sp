@@ -3,10 +3,7 @@
 * Unity-gain follower at 1.0 V and 10 pF. The figure is signed, so the
 * spread over samples is the mismatch alone.
 
-* KLU solves the extracted netlist, with its wire resistors, to the
-* figures of ngspice's default solver and faster: the step bench at tt
-* took 35 s against 120 s, the ac bench at ff_cold 5.2 s against 7.8 s,
-* on the extracted netlist of commit ef671ba, one run each on one core.
+* KLU, as in step.sp: the default solver's figures, in less time
 .option klu
 
 vsupply   vdd     0       {vdd}

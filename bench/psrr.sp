@@ -2,10 +2,7 @@
 * ----------------------------------------------------------------------
 * 1 V AC on VDD alone, the input at VDD/4. PSRR = 20 log10(2 / |vout/vdd|).
 
-* KLU solves the extracted netlist, with its wire resistors, to the
-* figures of ngspice's default solver and faster: the step bench at tt
-* took 35 s against 120 s, the ac bench at ff_cold 5.2 s against 7.8 s,
-* on the extracted netlist of commit ef671ba, one run each on one core.
+* KLU, as in step.sp: the default solver's figures, in less time
 .option klu
 
 vsupply   vdd     0       dc {vdd} ac 1

@@ -3,10 +3,7 @@
 * 100 mV of differential overdrive about 1.0 V, 10 kOhm to VDD/2 and
 * 10 pF at the output. One amplifier is driven high and one low.
 
-* KLU solves the extracted netlist, with its wire resistors, to the
-* figures of ngspice's default solver and faster: the step bench at tt
-* took 35 s against 120 s, the ac bench at ff_cold 5.2 s against 7.8 s,
-* on the extracted netlist of commit ef671ba, one run each on one core.
+* KLU, as in step.sp: the default solver's figures, in less time
 .option klu
 
 vsupply   vdd     0       {vdd}

@@ -613,9 +613,9 @@ proc amplifier::shielded {net kind} {
 }
 
 # A met2 strip of the rail under a net's track, span {x1 x2 y}, run from
-# the rail's trunk at trunk_x, on trunk_layer, past the far end of the
-# track and its via pads
-proc amplifier::shield_track {net rail span trunk_x trunk_layer} {
+# the rail's trunk at trunk_x past the far end of the track and its via
+# pads
+proc amplifier::shield_track {net rail span trunk_x} {
     variable pad
     lassign $span x1 x2 y
     set half [shield_half]
@@ -884,12 +884,12 @@ proc amplifier::top {name floorplan placed_rows} {
 
         # rail shields, tied to the first stage's trunk of their rail
         variable shields
-        set trunks [dict create VDD [list $west_x m4] VSS [list $east_x m3]]
+        set trunks [dict create VDD $west_x VSS $east_x]
         foreach {net rail stretches} $shields {
             foreach stretch $stretches {
                 lassign $stretch kind channel
                 if {$kind eq "track"} {
-                    shield_track $net $rail [dict get $spans $net $channel] {*}[dict get $trunks $rail]
+                    shield_track $net $rail [dict get $spans $net $channel] [dict get $trunks $rail]
                 } else {
                     shield_riser $net $rail {*}[dict get $risers $net]
                 }

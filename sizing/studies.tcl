@@ -7,6 +7,7 @@
 # from ngspice runs of the committed sizes, one run folder each.
 
 source [file join [file dirname [file normalize [info script]]] size_opamp.tcl]
+source [file join [file dirname [file normalize [info script]]] supply_share.tcl]
 
 namespace eval studies {
     variable root $sizing::root
@@ -57,26 +58,9 @@ proc studies::write {path lines} {
     close $handle
 }
 
+# Ruled table with every column left aligned
 proc studies::table {header rows} {
-    set widths {}
-    foreach column [lsearch -all $header *] {
-        set width 0
-        foreach row [concat [list $header] $rows] {
-            set width [expr {max($width, [string length [lindex $row $column]])}]
-        }
-        lappend widths $width
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] [list RULE] $rows] {
-        if {$row eq "RULE"} {
-            lappend lines $rule
-            continue
-        }
-        lappend lines [string trimright [join [lmap cell $row width $widths {format "%-*s" $width $cell}] "  "]]
-    }
-    lappend lines $rule
-    return $lines
+    return [share::table $header $rows 1]
 }
 
 proc studies::main {} {

@@ -201,15 +201,21 @@ tests::test bench_ac_cm_ideal {
 # Missing figures
 # ----------------------------------------------------------------------
 
-tests::test bench_figures_refuses_missing_figure {
+# A copy of a bench without the echo of one figure, run on a model, must
+# be refused for that figure
+proc tests::refuses_without_echo {bench figure model figures} {
     variable root
-    set dir [fresh_dir bench_missing_figure]
-    set text [fileutil::cat [file join $root bench step.sp]]
-    set short [regsub -line {^echo "fall_ns = .*\n} $text ""]
-    check {$short ne $text} "no fall_ns echo in bench/step.sp"
-    set copy [file join $dir step_short.sp]
+    set dir [fresh_dir bench_missing_${bench}_$figure]
+    set text [fileutil::cat [file join $root bench $bench.sp]]
+    set short [regsub -line "^echo \"$figure = .*\n" $text ""]
+    check {$short ne $text} "no $figure echo in bench/$bench.sp"
+    set copy [file join $dir ${bench}_short.sp]
     fileutil::writeFile $copy $short
-    refused {bench_figures $copy [list [model bench_ideal]] {settling_ns rise_ns fall_ns}} "printed no fall_ns"
+    refused {bench_figures $copy [list [model $model]] $figures} "printed no $figure"
+}
+
+tests::test bench_figures_refuses_missing_figure {
+    refuses_without_echo step fall_ns bench_ideal {settling_ns rise_ns fall_ns}
 }
 
 tests::test bench_figures_returns_all_present {
@@ -318,14 +324,7 @@ tests::test bench_psrr_vss_ground_returns {
 }
 
 tests::test bench_psrr_vss_refuses_missing_figure {
-    variable root
-    set dir [fresh_dir bench_vss_missing_figure]
-    set text [fileutil::cat [file join $root bench psrr_vss.sp]]
-    set short [regsub -line {^echo "psrr_1m_db = .*\n} $text ""]
-    check {$short ne $text} "no psrr_1m_db echo in bench/psrr_vss.sp"
-    set copy [file join $dir psrr_vss_short.sp]
-    fileutil::writeFile $copy $short
-    refused {bench_figures $copy [list [model bench_vss_inside]] {psrr_10k_db psrr_1m_db}} "printed no psrr_1m_db"
+    refuses_without_echo psrr_vss psrr_1m_db bench_vss_inside {psrr_10k_db psrr_1m_db}
 }
 
 # No gain from VSS leaves nothing to divide, and the run must fail rather

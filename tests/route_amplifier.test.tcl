@@ -131,7 +131,7 @@ tests::test amplifier_shield_riser_without_its_rail_refused {
 tests::test amplifier_shield_track_from_the_trunk {
     with_taken {} {
         locant::draw_cell tests t_shield_track {
-            amplifier::shield_track gp VDD {10000 20000 5000} 0 m4
+            amplifier::shield_track gp VDD {10000 20000 5000} 0
         }
         set strip [taken_of m2 VDD]
         set joint [taken_of m3 VDD]
@@ -145,7 +145,7 @@ tests::test amplifier_shield_track_space_to_other_net {
     foreach {edge free} {5750 1 5745 0} {
         with_taken [list [list m2 vab_p 0 $edge 30000 [expr {$edge + 300}]]] {
             locant::draw_cell tests t_shield_track_$edge {
-                set code [catch {amplifier::shield_track gp VDD {10000 20000 5000} 0 m4} message]
+                set code [catch {amplifier::shield_track gp VDD {10000 20000 5000} 0} message]
             }
         }
         check {$code == !$free} "met2 of vab_p at $edge nm: $code $message"
