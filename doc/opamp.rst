@@ -292,9 +292,10 @@ The pair is two 0.45 um fingers a side (section 5).
 5. Studies
 ==========
 
-The studies of the plan are kept in ``doc/studies/`` and written by ``make studies``, each
-with the commit it ran on. The findings of the first three (``sizing/studies.tcl``), from the
-run on the tree of commit 8afc7d2, and of the study of supply rejection, are summarised below.
+The studies of the plan are kept in ``doc/studies/`` and written by ``make studies``, each with
+the commit it ran on. The findings of the first three (``sizing/studies.tcl``), from the run on
+the tree of commit 8afc7d2, and of the study of supply rejection, from its run on the tree of
+commit d1805ba, are summarised below.
 
 =================  =============================================================================
 Study              Finding
@@ -496,13 +497,13 @@ p-well of row 2 reach ``VSS`` in metal. ``INP``, ``INN`` and ``IBIAS`` are met4 
 north edge, and ``OUT`` a met4 pin on the south edge between the rings of row 5. ``tail`` is
 labelled on its met3 track, so the guard-ring rule can trace the pair's n+ ring to it.
 
-The NMOS bias mirror ``xnmirror`` brings its outputs out on met2 straps side by side. ``fold_m``
-is on its fifth output, whose strap stands beside the source strap on ``VSS``, and ``fold_out``
-on its fourth, beside ``vab_p`` on the third. ``fold_m`` adds to the supply gain through its
-capacitance to a node that follows VDD, while ``fold_out`` subtracts, so ``fold_m`` is kept
-away from ``vab_p``. With the straps as first drawn (``fold_m`` on the fourth output, beside
-``vab_p``) PSRR from VDD at 10 kHz at ``tt`` is 10.09 dB lower (variant (d) of Study: supply
-rejection of the floorplan).
+The NMOS bias mirror ``xnmirror`` brings its outputs out on met2 straps side by side.
+``fold_m`` is on its fifth output, whose strap stands beside the source strap on ``VSS``, and
+``fold_out`` on its fourth, beside ``vab_p`` on the third. ``fold_m`` adds to the supply gain
+through its capacitance to a node that follows VDD, while ``fold_out`` subtracts, so ``fold_m``
+is kept away from ``vab_p``. With the straps as first drawn (``fold_m`` on the fourth output,
+beside ``vab_p``) PSRR from VDD at 10 kHz at ``tt`` is 10.09 dB lower (variant (d) of Study:
+supply rejection of the floorplan, run on the tree of commit d1805ba).
 
 A rail shield is a strip of the rail that a node follows, one layer below the node's track or
 riser, the wire's width plus 0.3 um on each side: ``amplifier::shield_track`` draws it on met2
@@ -510,12 +511,13 @@ under a met3 track, run from the rail's trunk past the track's far end, and
 ``amplifier::shield_riser`` on met3 under a met4 riser, on each stretch that keeps 0.3 um from
 met3 of other nets and meets met3 of the rail, which ties it. Each is a ``locant::wire`` of the
 rail's net, named in the table ``shields`` of ``layout/amplifier.tcl``. The table is empty: no
-shield is adopted. Variant (a) of the study shields ``gp`` (its tracks under rows 2 and 4 and
-its riser), ``top_out``, ``m_bot`` and ``fold_m``, the nodes of the adding sign, and gains 1.93
-dB of PSRR from VDD at 10 kHz at ``tt`` for 1.39 degrees of phase margin at ``ff_cold``, the
-binding row with the least margin (4.36 degrees over the row without the shields), while the
-VDD row at 10 kHz keeps 21.4 dB over its limit at ``ss_hot`` without them. ``m_top`` and
-``top_m``, which subtract, are never shielded.
+shield is adopted. Variant (a) of the study (run on the tree of commit d1805ba) shields ``gp``
+(its tracks under rows 2 and 4 and its riser), ``top_out``, ``m_bot`` and ``fold_m``, the nodes
+of the adding sign, and gains 1.93 dB of PSRR from VDD at 10 kHz at ``tt`` for 1.39 degrees of
+phase margin at ``ff_cold``, the binding row with the least margin (4.36 degrees over the row
+without the shields), while the VDD row at 10 kHz keeps 21.4 dB over its limit at ``ss_hot``
+without them (CI run of commit ac9c3d4). ``m_top`` and ``top_m``, which subtract, are never
+shielded.
 
 In the CI run of commit eab2c22 on two cores, drawing every group cell, the floorplan and the
 wired top cell took 0.85 s, 1.04 s and 1.15 s in three rounds of one Magic session, against a
@@ -559,18 +561,18 @@ commit ac9c3d4), against the 31.9 mV that section 5 predicts for one draw a fing
 Supply rejection was the layout's largest loss. In the CI run of commit eab2c22, PSRR from VDD
 at 10 kHz fell by 9.8 dB to 11.0 dB against the schematic, 74.3 dB against 85.0 dB at ``tt``.
 Its cause was the capacitance from ``gp`` to VSS, 11.9 fF: ``gp`` follows VDD, so its
-capacitance to a node that does not draws a supply current that the first stage supplies,
-while its capacitance to VDD costs nothing. The same holds with the sign of each node's path
-to the output: capacitance to a node that does not follow VDD adds to the supply gain on
-``gp``, ``fold_m``, ``top_out`` and ``m_bot``, and subtracts on ``m_top``, ``gn``,
-``fold_out`` and ``top_m``, which the top mirror returns inverted. The first wired layout also
-ran the strap of ``fold_m`` beside that of ``vab_p`` inside the NMOS bias mirror (6.0 fF). With
-``fold_m`` moved beside the mirror's source strap (section 6.3), the loss at 10 kHz at ``tt`` is
-0.57 dB (84.39 dB against 84.96 dB), and it rests on cancelling terms: the shares of ``gp`` to
-VSS (+2.230 of the supply gain), ``m_top`` to VSS (-1.734) and ``fold_out`` to ``vab_p``
-(-1.149), from Study: supply rejection of the floorplan, section 5. The n-well of ``XMABP``,
-tied to ``gp``, is 5.85 fF of the 11.93 fF from ``gp`` to VSS, and carries +1.094 of the
-supply gain.
+capacitance to a node that does not draws a supply current that the first stage supplies, while
+its capacitance to VDD costs nothing. The same holds with the sign of each node's path to the
+output: capacitance to a node that does not follow VDD adds to the supply gain on ``gp``,
+``fold_m``, ``top_out`` and ``m_bot``, and subtracts on ``m_top``, ``gn``, ``fold_out`` and
+``top_m``, which the top mirror returns inverted. The first wired layout also ran the strap of
+``fold_m`` beside that of ``vab_p`` inside the NMOS bias mirror (6.0 fF). With ``fold_m`` moved
+beside the mirror's source strap (section 6.3), the loss at 10 kHz at ``tt`` is 0.57 dB (84.39
+dB against 84.96 dB), and it rests on cancelling terms: the shares of ``gp`` to VSS (+2.230 of
+the supply gain), ``m_top`` to VSS (-1.734) and ``fold_out`` to ``vab_p`` (-1.149), from Study:
+supply rejection of the floorplan, section 5 (run on the tree of commit d1805ba). The n-well of
+``XMABP``, tied to ``gp``, is 5.85 fF of the 11.93 fF from ``gp`` to VSS, and carries +1.094 of
+the supply gain.
 
 PSRR from VDD and from VSS at the five corners is listed below, before (CI run of commit
 eab2c22) and after the strap of ``fold_m`` was moved (CI run of commit ac9c3d4), in dB.
