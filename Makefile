@@ -17,6 +17,8 @@ CAPS        = cap_small cap_medium cap_large
 DEVICES     = device_n_small device_n_medium device_n_large device_p_small device_p_medium device_p_large
 CELLS       = $(MIRRORS) $(PAIRS) $(RINGS) $(CAPS) $(DEVICES)
 SOURCES     = $(wildcard locant/*.tcl) layout/build.tcl layout/cells.tcl
+SIZING      = $(addprefix sizing/,size_opamp.tcl design.tcl limits.tcl ngspice.tcl tables.tcl operating_point.tcl \
+                sizes_file.tcl offset.tcl confirm.tcl model.tcl loop.tcl search.tcl)
 
 AMPLIFIER_GROUPS = opamp_nmirror opamp_pmirror opamp_pair opamp_top opamp_tail_cascode opamp_pcascode \
                    opamp_ncascode opamp_pcas opamp_ncas opamp_pdiode opamp_ndiode opamp_pfloat opamp_nfloat \
@@ -52,7 +54,7 @@ build/gds/%.gds: $(SOURCES) | kit
 layout: build/gds/opamp.gds
 
 $(AMPLIFIER_GROUPS:%=build/gds/%.gds) build/gds/opamp_floorplan.gds build/gds/opamp.gds &: $(SOURCES) layout/amplifier.tcl \
-  layout/build_amplifier.tcl netlist/opamp_sizes.spice netlist/opamp.spice sizing/size_opamp.tcl sizing/design.tcl | kit
+  layout/build_amplifier.tcl netlist/opamp_sizes.spice netlist/opamp.spice $(SIZING) | kit
 	@mkdir -p build/log
 	@BUILD=build $(MAGIC) layout/build_amplifier.tcl < /dev/null > build/log/amplifier_layout.log 2>&1 \
 	  || { cat build/log/amplifier_layout.log; exit 1; }

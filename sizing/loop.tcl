@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------
+# loop.tcl  small-signal network of the gain-of-2 loop
+# ----------------------------------------------------------------------
+
+# Area capacitance of the MIM at a corner's cap setting over nominal, from
+# the kit's parameter files
+proc sizing::mim_factor {setting} {
+    global env
+    set files [dict create high parameters_cap_high.spice low parameters_cap_low.spice nominal parameters_cap_nom.spice]
+    if {![dict exists $files $setting]} {
+        error "sizing: cap setting $setting is not high, low or nominal"
+    }
+    set path [file join $env(PDK_ROOT) $env(PDK) libs.tech combined continuous [dict get $files $setting]]
+    if {![file readable $path]} {
+        error "sizing: cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {sw_cap_mim_ca\s*=\s*\{([-0-9.eE+]+)\+corner_factor\*([-0-9.eE+]+)\}} $text -> base delta]} {
+        error "sizing: no sw_cap_mim_ca in $path"
+    }
+    return [expr {($base + $delta) / $base}]
+}
+
+# Network of the amplifier at one corner, nodes fold_out, fold_m, mirror
+# (the top mirror's gates), x (both output gates) and out. beta is the
+# feedback fraction: 0 for the open loop, 0.5 for the gain-of-2 loop.
+# Junction capacitance is taken as half the gate capacitance of the same
+# device, since the tables hold gate capacitance only.
+proc sizing::network {result corner cc beta} {
+    set points [dict get $result points $corner]
+    set widths [dict get $result widths]
+    set devices [devices]
+    foreach name [dict keys $devices] {
+        lassign [dict get $devices $name] group current
+        set p [dict get $points $name]
+        set gm($name)  [expr {[dict get $p gm_id] * $current}]
+        set gds($name) [expr {[dict get $p gds_id] * $current}]
+        set cg($name)  [expr {[dict get $p cgg_w] * [dict get $widths $name]}]
+    }
+    set load [expr {10e-12 + 0.5 * ($cg(pout) + $cg(nout))}]
+    set half [expr {$gm(pair) / 2.0}]
+    set g [dict create \
+        fold_out   [expr {$gds(sink) + $gm(cascode)}] \
+        {fold_out x} $gds(cascode) \
+        fold_m     [expr {$gds(sink) + $gm(cascode)}] \
+        mirror     $gm(top) \
+        x          [expr {$gds(top) * $gds(top_cascode) / $gm(top_cascode)}] \
+        out        [expr {$gds(pout) + $gds(nout) + 1.0 / 200e3}]]
+    set c [dict create \
+        fold_out   [expr {$cg(cascode) + 0.5 * ($cg(sink) + $cg(pair))}] \
+        fold_m     [expr {$cg(cascode) + 0.5 * ($cg(sink) + $cg(pair))}] \
+        mirror     [expr {2 * $cg(top) + 0.5 * $cg(top_cascode) + $cg(pfloat) + $cg(nfloat)}] \
+        x          [expr {$cg(pout) + $cg(nout) + 0.5 * ($cg(top_cascode) + $cg(cascode)) + $cg(pfloat) + $cg(nfloat)}] \
+        out        $load \
+        {out fold_out} $cc]
+    set gm_list [list \
+        [list fold_out out [expr {$half * $beta}]] \
+        [list fold_m out [expr {-$half * $beta}]] \
+        [list mirror fold_m $gm(cascode)] \
+        [list x fold_out $gm(cascode)] \
+        [list x mirror [expr {-$gm(top)}]] \
+        [list out x [expr {-($gm(pout) + $gm(nout))}]]]
+    return [dict create nodes {fold_out fold_m mirror x out} g $g c $c gm $gm_list \
+        input [dict create fold_out [expr {-$half}] fold_m $half]]
+}
+
+# Predicted phase margin (degrees), crossover (Hz) and settling (s) of the
+# rising and falling step at one corner, for compensation cc (F)
+proc sizing::predict {result corner cc} {
+    set open [network $result $corner $cc 0.0]
+    lassign [model::phase_margin $open out 0.5] margin crossover
+    set closed [network $result $corner $cc 0.5]
+    set omega 1e7
+    lassign [model::polynomials $closed out $omega] numerator denominator
+    set terms [model::step_terms $numerator $denominator $omega]
+
+    # slewing: the tail current into Cc rising, and what the output
+    # branch's folding cascode can give up falling
+    set c $::design::currents
+    set rise_rate [expr {[dict get $c tail] / $cc}]
+    set fall_rate [expr {min([dict get $c tail], [dict get $c top]) / $cc}]
+    set ideal 2.0
+    set rise [model::settling $terms 1.0 $ideal 0.002 1.2e-6 0.5e-9 $rise_rate]
+    set fall [model::settling $terms 1.0 $ideal 0.002 1.2e-6 0.5e-9 $fall_rate]
+    return [dict create margin $margin crossover $crossover rise $rise fall $fall \
+        final [dict get $terms final]]
+}
