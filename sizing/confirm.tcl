@@ -145,9 +145,7 @@ proc sizing::confirm_candidate {corners folder candidate evaluation} {
     } finally {
         set ::design::currents $kept
     }
-    puts [format "candidate %d: tail %.4g uA, top %.4g uA, output %.4g uA, Cc side %g um, %.4g uA: %s" $tried \
-        [expr {[dict get $currents tail] * 1e6}] [expr {[dict get $currents top] * 1e6}] \
-        [expr {[dict get $currents output] * 1e6}] $side \
+    puts [format "candidate %d: %s, %.4g uA: %s" $tried [describe $currents $evaluation] \
         [expr {[quiescent $currents] * 1e6}] [expr {$reason eq "" ? "confirmed" : $reason}]]
     return [list $figures $reason]
 }

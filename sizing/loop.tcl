@@ -66,8 +66,23 @@ proc sizing::network {result corner cc beta} {
         input [dict create fold_out [expr {-$half}] fold_m $half]]
 }
 
-# Predicted phase margin (degrees), crossover (Hz) and settling (s) of the
-# rising and falling step at one corner, for compensation cc (F)
+# Gain-bandwidth product (Hz) and slew rate of each edge (V/s) from one
+# pair device's gm (S), the tail and top currents (A) and Cc (F), as
+# {gbw rise fall}. The rising edge slews at the tail current and the
+# falling edge at the smaller of the tail and top currents.
+proc sizing::speed {gm_pair tail top cc} {
+    foreach {name value} [list gm_pair $gm_pair tail $tail top $top cc $cc] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizing: speed needs a positive $name, not '$value'"
+        }
+    }
+    set pi [expr {acos(-1)}]
+    return [list [expr {$gm_pair / (2 * $pi * $cc)}] [expr {$tail / $cc}] [expr {min($tail, $top) / $cc}]]
+}
+
+# Predicted phase margin (degrees), crossover (Hz), settling (s) of the
+# rising and falling step, gain-bandwidth product (Hz) and slew rate of
+# each edge (V/s) at one corner, for compensation cc (F)
 proc sizing::predict {result corner cc} {
     set open [network $result $corner $cc 0.0]
     lassign [model::phase_margin $open out 0.5] margin crossover
@@ -76,14 +91,13 @@ proc sizing::predict {result corner cc} {
     lassign [model::polynomials $closed out $omega] numerator denominator
     set terms [model::step_terms $numerator $denominator $omega]
 
-    # slewing: the tail current into Cc rising, and what the output
-    # branch's folding cascode can give up falling
+    # slewing
     set c $::design::currents
-    set rise_rate [expr {[dict get $c tail] / $cc}]
-    set fall_rate [expr {min([dict get $c tail], [dict get $c top]) / $cc}]
+    set gm_pair [expr {[dict get $result points $corner pair gm_id] * [dict get $c tail] / 2.0}]
+    lassign [speed $gm_pair [dict get $c tail] [dict get $c top] $cc] gbw rise_rate fall_rate
     set ideal 2.0
     set rise [model::settling $terms 1.0 $ideal 0.002 1.2e-6 0.5e-9 $rise_rate]
     set fall [model::settling $terms 1.0 $ideal 0.002 1.2e-6 0.5e-9 $fall_rate]
     return [dict create margin $margin crossover $crossover rise $rise fall $fall \
-        final [dict get $terms final]]
+        final [dict get $terms final] gbw $gbw slew_rise $rise_rate slew_fall $fall_rate]
 }

@@ -246,6 +246,29 @@ proc sizing::evaluate {currents corners} {
         evaluations $evaluations]
 }
 
+# Currents, Cc side and, where the model predicted them, the least
+# gain-bandwidth product and slew rates over the corners of a candidate
+proc sizing::describe {currents evaluation} {
+    set text [format "tail %.4g uA, top %.4g uA, output %.4g uA" [expr {[dict get $currents tail] * 1e6}] \
+        [expr {[dict get $currents top] * 1e6}] [expr {[dict get $currents output] * 1e6}]]
+    set predictions [dict get $evaluation predictions]
+    if {[dict get $evaluation side] eq "" || ![dict size $predictions]} {
+        return $text
+    }
+    set least {}
+    dict for {corner prediction} $predictions {
+        foreach key {gbw slew_rise slew_fall} {
+            set value [dict get $prediction $key]
+            if {![dict exists $least $key] || $value < [dict get $least $key]} {
+                dict set least $key $value
+            }
+        }
+    }
+    return [format "%s, Cc side %g um, GBW %.3g MHz, slew %.3g V/us rising and %.3g V/us falling" $text \
+        [dict get $evaluation side] [expr {[dict get $least gbw] / 1e6}] \
+        [expr {[dict get $least slew_rise] / 1e6}] [expr {[dict get $least slew_fall] / 1e6}]]
+}
+
 # The first set of currents, in order of quiescent current, that meets
 # every target at every corner in the model with its chosen Cc and that
 # confirm, when given, confirms. confirm is called with {currents side}
@@ -257,6 +280,8 @@ proc sizing::pick {candidates corners {confirm ""}} {
     foreach currents [order $candidates] {
         set evaluation [evaluate $currents $corners]
         incr count [expr {max(1, [dict get $evaluation evaluations])}]
+        puts [format "model: %s, %s" [describe $currents $evaluation] \
+            [expr {[dict get $evaluation reason] eq "" ? "passed" : [dict get $evaluation reason]}]]
         if {[dict get $evaluation reason] ne ""} {
             continue
         }

@@ -68,16 +68,18 @@ proc sizing::main {arguments} {
     }
 
     puts "predicted against ngspice, and the model with Cc halved:"
-    puts [format "  %-8s %8s %8s %8s %8s %8s %8s %10s %10s" corner pm pm_sim rise fall settle_sim cc_pF pm_half settle_half]
+    puts [format "  %-8s %8s %8s %8s %8s %8s %8s %8s %8s %8s %10s %10s" corner pm pm_sim rise fall settle_sim \
+        cc_pF gbw_MHz sr_rise sr_fall pm_half settle_half]
     dict for {corner spec} $corners {
         set cc [corner_cc $side $corner $spec]
         set p [predict $result $corner $cc]
         set half [predict $result $corner [expr {$cc / 2}]]
         set f [dict get $figures $corner]
-        puts [format "  %-8s %8.1f %8.1f %8.0f %8.0f %8.0f %8.3f %10.1f %10.0f" $corner \
+        puts [format "  %-8s %8.1f %8.1f %8.0f %8.0f %8.0f %8.3f %8.3f %8.3f %8.3f %10.1f %10.0f" $corner \
             [dict get $p margin] [dict get $f phase_margin_deg] \
             [expr {[dict get $p rise] * 1e9}] [expr {[dict get $p fall] * 1e9}] [dict get $f settling_ns] \
-            [expr {$cc * 1e12}] [dict get $half margin] \
+            [expr {$cc * 1e12}] [expr {[dict get $p gbw] / 1e6}] [expr {[dict get $p slew_rise] / 1e6}] \
+            [expr {[dict get $p slew_fall] / 1e6}] [dict get $half margin] \
             [expr {max([dict get $half rise], [dict get $half fall]) * 1e9}]]
     }
 

@@ -136,6 +136,44 @@ tests::test model_refuses_just_past_targets {
 }
 
 # ----------------------------------------------------------------------
+# Gain-bandwidth and slew rate
+# ----------------------------------------------------------------------
+
+# 10 uS over 1 pF is 1.5915 MHz. A 1 uA tail slews 1 V/us rising, and
+# the falling edge takes the smaller of the tail and top currents. With
+# gm/Id 20 a side, 4 pi GBW / (gm/Id) is the rising rate again.
+tests::test model_speed_hand_case {
+    lassign [sizing::speed 10e-6 1e-6 0.625e-6 1e-12] gbw rise fall
+    check {abs($gbw / 1.5915e6 - 1) < 1e-4} "GBW $gbw Hz"
+    check {abs($rise / 1e6 - 1) < 1e-9} "rising $rise V/s"
+    check {abs($fall / 0.625e6 - 1) < 1e-9} "falling $fall V/s with the top under the tail"
+    check {abs(4 * acos(-1) * $gbw / 20 / $rise - 1) < 1e-4} "4 pi GBW / (gm/Id) [expr {4 * acos(-1) * $gbw / 20}] V/s"
+    lassign [sizing::speed 10e-6 1e-6 1.6e-6 1e-12] - rise fall
+    check {abs($fall / 1e6 - 1) < 1e-9} "falling $fall V/s with the tail under the top"
+}
+
+# A weak-inversion pair (gm/Id 21) at 4.6 MHz slews 2.75 V/us rising and,
+# with the top sources at 0.625 of the tail, 1.72 V/us falling, so 1.84 V
+# of slewing takes 1.07 us.
+tests::test model_speed_weak_inversion_pair {
+    set cc 1e-12
+    set gm [expr {2 * acos(-1) * 4.6e6 * $cc}]
+    set tail [expr {2 * $gm / 21}]
+    lassign [sizing::speed $gm $tail [expr {0.625 * $tail}] $cc] gbw rise fall
+    check {abs($gbw / 4.6e6 - 1) < 1e-6} "GBW $gbw Hz"
+    check {abs($rise / 2.75e6 - 1) < 0.005} "rising $rise V/s"
+    check {abs($fall / 1.72e6 - 1) < 0.005} "falling $fall V/s"
+    check {abs(1.84 / $fall / 1.07e-6 - 1) < 0.005} "slewing [expr {1.84 / $fall}] s"
+}
+
+tests::test model_speed_refuses_bad_input {
+    refused {sizing::speed 10e-6 1e-6 1e-6 0} "positive cc"
+    refused {sizing::speed -1e-6 1e-6 1e-6 1e-12} "positive gm_pair"
+    refused {sizing::speed 10e-6 {} 1e-6 1e-12} "positive tail"
+    refused {sizing::speed 10e-6 1e-6 1u 1e-12} "positive top, not '1u'"
+}
+
+# ----------------------------------------------------------------------
 # Kit values
 # ----------------------------------------------------------------------
 
