@@ -68,6 +68,9 @@ namespace eval study {
         substrate untied_substrate
     }
 
+    # script named in the errors of the tool runs, which other studies share
+    variable caller supply_study
+
     # runs made, for the closing line
     variable signoff_runs 0
     variable bench_runs   0
@@ -132,7 +135,7 @@ proc study::run_in {dir log args} {
     close $handle
     if {$code} {
         set tail [join [lrange [split [string trim $output] \n] end-4 end] " / "]
-        error "supply_study: '[join $args]' failed in $dir (log $log): $tail"
+        error "$::study::caller: '[join $args]' failed in $dir (log $log): $tail"
     }
     return $output
 }
@@ -156,15 +159,15 @@ proc study::parse_sim {text benches corner} {
             continue
         }
         if {$where ne $corner} {
-            error "supply_study: signoff sim printed $bench at $where where $corner was run"
+            error "$::study::caller: signoff sim printed $bench at $where where $corner was run"
         }
         if {[dict exists $found $bench]} {
-            error "supply_study: signoff sim printed $bench at $corner twice"
+            error "$::study::caller: signoff sim printed $bench at $corner twice"
         }
         set values [dict create]
         foreach item [split $items ,] {
             if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S*)\s*$} $item -> name value]} {
-                error "supply_study: signoff sim line of $bench at $corner has an unparsed item '[string trim $item]'"
+                error "$::study::caller: signoff sim line of $bench at $corner has an unparsed item '[string trim $item]'"
             }
             dict set values $name $value
         }
@@ -172,15 +175,15 @@ proc study::parse_sim {text benches corner} {
     }
     foreach bench $benches {
         if {![dict exists $found $bench]} {
-            error "supply_study: signoff sim printed no figures of $bench at $corner"
+            error "$::study::caller: signoff sim printed no figures of $bench at $corner"
         }
         foreach name [dict get $wanted $bench] {
             if {![dict exists $found $bench $name]} {
-                error "supply_study: signoff sim printed no $name of $bench at $corner"
+                error "$::study::caller: signoff sim printed no $name of $bench at $corner"
             }
             set value [dict get $found $bench $name]
             if {![number $value]} {
-                error "supply_study: signoff sim printed $name of $bench at $corner as '$value', not a number"
+                error "$::study::caller: signoff sim printed $name of $bench at $corner as '$value', not a number"
             }
         }
     }
@@ -217,7 +220,7 @@ proc study::extract {copy cell} {
     incr signoff_runs
     set netlist [file join $copy build extracted $cell.spice]
     if {![file isfile $netlist]} {
-        error "supply_study: signoff extract wrote no [file join build extracted $cell.spice] in $copy"
+        error "$::study::caller: signoff extract wrote no [file join build extracted $cell.spice] in $copy"
     }
     return [list $netlist [list [join $command] [file join [relative $copy] build signoff $out]]]
 }
