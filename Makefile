@@ -85,9 +85,11 @@ $(DEVICES:%=build/netlist/%.spice) &: netlist/primitives/devices.tcl netlist/pri
 # gm/Id tables, one ngspice run a device, corner and length
 # ----------------------------------------------------------------------
 
+# The sizing reads TABLE_LENGTHS from this file and refuses any other L,
+# so the list must stay on one line of plain numbers in um.
 TABLE_DEVICES = nfet pfet
 TABLE_CORNERS = tt ss_hot ff_cold sf_cold fs_hot
-TABLE_LENGTHS = 0.5 1 2 4
+TABLE_LENGTHS = 0.5 1 2 4 8 20
 table_file    = sizing/tables/$(1)_$(2)_l$(subst .,p,$(3)).tbl
 TABLES        = $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),\
                   $(foreach l,$(TABLE_LENGTHS),$(call table_file,$(d),$(c),$(l)))))
