@@ -76,8 +76,9 @@ proc sizing::devices {} {
 }
 
 # Densities (A/um) of the device groups at the corner that binds each,
-# as {densities bound}
+# as {densities bound}. A group or diode at an untabled L is refused first.
 proc sizing::group_densities {corners} {
+    check_lengths
     set densities [dict create]
     set bound [dict create]
     dict for {group spec} $::design::groups {

@@ -8,6 +8,7 @@
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable tables [dict create]
+    variable lengths [dict create]
 
     # limits of the operating-point checks, V
     variable saturation_margin 0.05

@@ -44,6 +44,71 @@ proc sizing::read_table {path} {
     return $rows
 }
 
+# Lengths (um) of the tables, from TABLE_LENGTHS in the Makefile. make
+# tables writes exactly that list, so the sizing and the tables it can
+# read cannot part silently.
+proc sizing::read_lengths {path} {
+    if {[catch {open $path} handle]} {
+        error "sizing: cannot read $path for TABLE_LENGTHS"
+    }
+    set lines [split [read $handle] \n]
+    close $handle
+    set found {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^\s*TABLE_LENGTHS\s*(\S*=)(.*)$} $line -> sign values]} {
+            lappend found [list $number $sign [string trim $values]]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "sizing: $path sets TABLE_LENGTHS [llength $found] times, not once"
+    }
+    lassign [lindex $found 0] number sign values
+    set lengths [regexp -all -inline {\S+} $values]
+    set numbers [lmap value $lengths {expr {[string is double -strict $value] && $value > 0}}]
+    if {$sign ni {= :=} || ![llength $lengths] || [lsearch -exact $numbers 0] >= 0} {
+        error "sizing: $path line $number: cannot read \"TABLE_LENGTHS $sign $values\" as lengths in um"
+    }
+    return $lengths
+}
+
+proc sizing::tabled_lengths {} {
+    variable root
+    variable lengths
+    set path [file join $root Makefile]
+    if {![dict exists $lengths $path]} {
+        dict set lengths $path [read_lengths $path]
+    }
+    return [dict get $lengths $path]
+}
+
+# Every device group and cascode diode of the design must sit at a
+# tabled length, checked before any table is read
+proc sizing::check_lengths {} {
+    set lengths [tabled_lengths]
+    set untabled {}
+    foreach {kind specs field} [list group $::design::groups 2 diode $::design::diodes 1] {
+        dict for {name spec} $specs {
+            set length [lindex $spec $field]
+            set found 0
+            if {[string is double -strict $length]} {
+                foreach tabled $lengths {
+                    if {abs($length - $tabled) < 1e-6} {
+                        set found 1
+                    }
+                }
+            }
+            if {!$found} {
+                lappend untabled "$kind $name at L = $length um"
+            }
+        }
+    }
+    if {[llength $untabled]} {
+        error "sizing: no table for [join $untabled {, }], the tables hold L = [join $lengths {, }] um (TABLE_LENGTHS in Makefile)"
+    }
+}
+
 proc sizing::table {device corner length} {
     variable root
     variable tables

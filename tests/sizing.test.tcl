@@ -165,6 +165,111 @@ tests::test sizing_value_outside_table_fails {
 }
 
 # ----------------------------------------------------------------------
+# Tabled lengths
+# ----------------------------------------------------------------------
+
+# The design's groups and diodes with one entry replaced, run through the
+# size step with an empty table cache. Returns {code message tables},
+# tables being the keys that the step read.
+proc tests::size_with {kind name spec} {
+    set corners [sizing_corners]
+    set kept_groups $::design::groups
+    set kept_diodes $::design::diodes
+    set kept_tables $sizing::tables
+    set sizing::tables [dict create]
+    try {
+        dict set ::design::$kind $name $spec
+        set code [catch {sizing::size $corners} message]
+        set read [dict keys $sizing::tables]
+    } finally {
+        set ::design::groups $kept_groups
+        set ::design::diodes $kept_diodes
+        set sizing::tables $kept_tables
+    }
+    return [list $code $message $read]
+}
+
+proc tests::check_length_refused {kind name spec label} {
+    lassign [size_with $kind $name $spec] code message read
+    set length [lindex $spec end]
+    check {$code != 0} "$label at L = $length um accepted"
+    check {[llength [split $message \n]] == 1} "message is not one line: $message"
+    foreach pattern [list "$label at L = $length um" "L = 0.5, 1, 2, 4, 8, 20 um" TABLE_LENGTHS] {
+        check {[string match *$pattern* $message]} "message lacks '$pattern': $message"
+    }
+    check {![llength $read]} "tables read before the refusal: $read"
+}
+
+tests::test sizing_group_at_3_um_refused {
+    check_length_refused groups nsink {nfet 8 3} "group nsink"
+}
+
+tests::test sizing_group_just_under_8_um_refused {
+    check_length_refused groups ptail {pfet 8 7.995} "group ptail"
+}
+
+tests::test sizing_diode_at_6_um_refused {
+    check_length_refused diodes ncas {nfet 6} "diode ncas"
+}
+
+tests::test sizing_group_at_8_um_accepted {
+    lassign [size_with groups nsink {nfet 8 8}] code message read
+    check {$code == 0} "refused: $message"
+    check {[lsearch -exact $read {nfet tt 8}] >= 0} "no L = 8 um table read: $read"
+    check {[dict get $message widths sink] > 0} "sink width [dict get $message widths sink]"
+}
+
+tests::test sizing_group_at_20_um_accepted {
+    lassign [size_with groups ptail {pfet 8 20}] code message read
+    check {$code == 0} "refused: $message"
+    check {[lsearch -exact $read {pfet tt 20}] >= 0} "no L = 20 um table read: $read"
+    check {[dict get $message widths tail] > 0} "tail width [dict get $message widths tail]"
+}
+
+# Every length of the Makefile has a table for each device and corner,
+# and no table lies at another length.
+tests::test sizing_tabled_lengths_match_table_files {
+    variable root
+    set lengths [sizing::tabled_lengths]
+    set expected {}
+    foreach device {nfet pfet} {
+        dict for {corner -} [sizing_corners] {
+            foreach length $lengths {
+                lappend expected ${device}_${corner}_l[string map {. p} $length].tbl
+            }
+        }
+    }
+    set present [lmap path [glob -nocomplain -directory [file join $root sizing tables] *.tbl] {file tail $path}]
+    set missing [lmap name $expected {if {$name in $present} continue; set name}]
+    set extra [lmap name $present {if {$name in $expected} continue; set name}]
+    check {![llength $missing]} "no table [join $missing {, }]"
+    check {![llength $extra]} "tables outside TABLE_LENGTHS: [join $extra {, }]"
+}
+
+tests::test sizing_lengths_missing_makefile_refused {
+    refused {sizing::read_lengths [file join [fresh_dir lengths_none] Makefile]} "cannot read" "TABLE_LENGTHS"
+}
+
+tests::test sizing_lengths_garbled_refused {
+    set dir [fresh_dir lengths_garbled]
+    foreach {name text patterns} {
+        word       "TABLE_LENGTHS = 0.5 1 two\n"            {"line 1" "cannot read"}
+        zero       "X = 1\nTABLE_LENGTHS = 0 1 2\n"         {"line 2" "cannot read"}
+        continued  "TABLE_LENGTHS = 0.5 1 \\\n  2 4\n"      {"line 1" "cannot read"}
+        empty      "TABLE_LENGTHS =\n"                      {"line 1" "cannot read"}
+        default    "TABLE_LENGTHS ?= 0.5 1\n"               {"line 1" "cannot read"}
+        appended   "TABLE_LENGTHS = 0.5 1\nTABLE_LENGTHS += 8\n" {"2 times"}
+        absent     "TABLE_CORNERS = tt\n"                   {"0 times"}
+    } {
+        set path [file join $dir $name.mk]
+        fileutil::writeFile $path $text
+        refused {sizing::read_lengths $path} {*}$patterns
+    }
+    fileutil::writeFile [file join $dir good.mk] "TABLE_LENGTHS := 0.5 1 2\n"
+    check {[sizing::read_lengths [file join $dir good.mk]] eq {0.5 1 2}} "good.mk read as [sizing::read_lengths [file join $dir good.mk]]"
+}
+
+# ----------------------------------------------------------------------
 # Whole units
 # ----------------------------------------------------------------------
 

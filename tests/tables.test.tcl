@@ -5,7 +5,7 @@
 namespace eval tests {
     variable table_devices {nfet pfet}
     variable table_corners {tt ss_hot ff_cold sf_cold fs_hot}
-    variable table_lengths {0.5 1 2 4}
+    variable table_lengths {0.5 1 2 4 8 20}
     variable table_header  {gm_id id_w gds_id cgg_w vgs vdsat}
 }
 
@@ -131,6 +131,22 @@ tests::test tables_pfet_tt_l1_matches_op {
 
 tests::test tables_nfet_ss_hot_l0p5_matches_op {
     check_row_against_op tables_nfet_ss_hot_l0p5 nfet ss_hot ss 125 0.5 10
+}
+
+tests::test tables_nfet_sf_cold_l8_matches_op {
+    check_row_against_op tables_nfet_sf_cold_l8 nfet sf_cold sf -40 8 10
+}
+
+tests::test tables_pfet_tt_l8_matches_op {
+    check_row_against_op tables_pfet_tt_l8 pfet tt tt 27 8 12
+}
+
+tests::test tables_pfet_ss_hot_l20_matches_op {
+    check_row_against_op tables_pfet_ss_hot_l20 pfet ss_hot ss 125 20 8
+}
+
+tests::test tables_nfet_fs_hot_l20_matches_op {
+    check_row_against_op tables_nfet_fs_hot_l20 nfet fs_hot fs 125 20 12
 }
 
 # cgg_w is the instance's cgg with the overlap capacitances added, which
