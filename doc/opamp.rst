@@ -83,10 +83,17 @@ options.
 ------------------------
 
 ``sizing/characterise.tcl`` writes gm/Id tables from ngspice DC sweeps of a 10 um device at
-each corner and at L = 0.5, 1, 2 and 4 um (``make tables``). For a given set of branch currents,
-``sizing/size_opamp.tcl`` sizes every device from these tables in the form that its Locant cell
-can draw. Each device group has a gm/Id target, and its density is the one that gives that
-target at the corner that asks for the widest device.
+each corner and at L = 0.5, 1, 2, 4, 8 and 20 um (``make tables``). For a given set of branch
+currents, ``sizing/size_opamp.tcl`` sizes every device from these tables in the form that its
+Locant cell can draw. Each device group has a gm/Id target, and its density is the one that
+gives that target at the corner that asks for the widest device.
+
+The lengths are held once, in ``TABLE_LENGTHS`` of the Makefile, which both ``make tables`` and
+the script read. Before it reads a table the script refuses a device group or cascode diode of
+``sizing/design.tcl`` at any other length, and its one-line message names the group or diode,
+its length and the tabled lengths. At 125 C the nfet tables at L = 20 um run on below the
+plateau that ends the shorter ones, to gm/Id 25 1/V at about 1e-14 A/um (tables of commit
+43cdb6e), which is the model's deep weak inversion and of no use to a design.
 
 A bias mirror is one ``mirror`` cell with several outputs, so all its members share one finger
 width and one length, and every member holds a whole number of two-finger units. The reference
@@ -658,6 +665,12 @@ Test                                      What it covers
 ``sizing_binding_takes_wider_demand``     two corners with unequal demands, both orders
 ``sizing_missing_table_fails``,           a missing and a garbled table stop the script
 ``sizing_garbled_table_fails``
+``sizing_*_um_refused``                   a group at 3 um and at 7.995 um, and a diode at 6 um,
+                                          refused before any table is read
+``sizing_*_um_accepted``                  a group at 8 um and one at 20 um sized
+``sizing_lengths_*``                      a missing or garbled ``TABLE_LENGTHS`` fails
+``sizing_tabled_lengths_match_table``     a table for every device, corner and tabled length,
+``_files``                                and none at another length
 ``op_supply_matches_device_sum``          the supply figure against the sum of the currents of
                                           the devices on VDD
 ``op_worst_*``, ``op_budget_limit``       least margin in both orders, budget just past
