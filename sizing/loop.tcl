@@ -26,8 +26,9 @@ proc sizing::mim_factor {setting} {
 # Network of the amplifier at one corner, nodes fold_out, fold_m, mirror
 # (the top mirror's gates), x (both output gates) and out. beta is the
 # feedback fraction: 0 for the open loop, 0.5 for the gain-of-2 loop.
-# Junction capacitance is taken as half the gate capacitance of the same
-# device, since the tables hold gate capacitance only.
+# A drain adds its overlap and junction capacitance, cdd_w of the tables
+# at its own length and density, so a longer device adds gate area to the
+# node its gate is on and only drain width to the node its drain is on.
 proc sizing::network {result corner cc beta} {
     set points [dict get $result points $corner]
     set widths [dict get $result widths]
@@ -38,8 +39,9 @@ proc sizing::network {result corner cc beta} {
         set gm($name)  [expr {[dict get $p gm_id] * $current}]
         set gds($name) [expr {[dict get $p gds_id] * $current}]
         set cg($name)  [expr {[dict get $p cgg_w] * [dict get $widths $name]}]
+        set cd($name)  [expr {[dict get $p cdd_w] * [dict get $widths $name]}]
     }
-    set load [expr {10e-12 + 0.5 * ($cg(pout) + $cg(nout))}]
+    set load [expr {10e-12 + $cd(pout) + $cd(nout)}]
     set half [expr {$gm(pair) / 2.0}]
     set g [dict create \
         fold_out   [expr {$gds(sink) + $gm(cascode)}] \
@@ -49,10 +51,10 @@ proc sizing::network {result corner cc beta} {
         x          [expr {$gds(top) * $gds(top_cascode) / $gm(top_cascode)}] \
         out        [expr {$gds(pout) + $gds(nout) + 1.0 / 200e3}]]
     set c [dict create \
-        fold_out   [expr {$cg(cascode) + 0.5 * ($cg(sink) + $cg(pair))}] \
-        fold_m     [expr {$cg(cascode) + 0.5 * ($cg(sink) + $cg(pair))}] \
-        mirror     [expr {2 * $cg(top) + 0.5 * $cg(top_cascode) + $cg(pfloat) + $cg(nfloat)}] \
-        x          [expr {$cg(pout) + $cg(nout) + 0.5 * ($cg(top_cascode) + $cg(cascode)) + $cg(pfloat) + $cg(nfloat)}] \
+        fold_out   [expr {$cg(cascode) + $cd(sink) + $cd(pair)}] \
+        fold_m     [expr {$cg(cascode) + $cd(sink) + $cd(pair)}] \
+        mirror     [expr {2 * $cg(top) + $cd(top_cascode) + $cg(pfloat) + $cg(nfloat)}] \
+        x          [expr {$cg(pout) + $cg(nout) + $cd(top_cascode) + $cd(cascode) + $cg(pfloat) + $cg(nfloat)}] \
         out        $load \
         {out fold_out} $cc]
     set gm_list [list \

@@ -166,6 +166,61 @@ tests::test model_speed_weak_inversion_pair {
     check {abs(1.84 / $fall / 1.07e-6 - 1) < 0.005} "slewing [expr {1.84 / $fall}] s"
 }
 
+# ----------------------------------------------------------------------
+# Capacitance of long devices
+# ----------------------------------------------------------------------
+
+# Sizes and the tt network of the committed currents with one group at
+# another length, as {result network}
+proc tests::network_with_length {group length} {
+    set corners [sizing_corners]
+    lassign [committed] currents side
+    set kept_currents $::design::currents
+    set kept_groups $::design::groups
+    set ::design::currents $currents
+    dict set ::design::groups $group [lreplace [dict get $::design::groups $group] 2 2 $length]
+    try {
+        set result [sizing::size $corners]
+        set network [sizing::network $result tt [sizing::corner_cc $side tt [dict get $corners tt]] 0.0]
+    } finally {
+        set ::design::currents $kept_currents
+        set ::design::groups $kept_groups
+    }
+    return [list $result $network]
+}
+
+# The top mirror at 20 um: at one gm/Id the device is about ten times as
+# wide as at 2 um, and its two gates load the mirror node with about
+# 2/3 Cox W L each, Cox = 3.9 e0 / 11.75 nm = 2.94 fF/um2. The pole
+# gm / (2 pi C) of that node then falls under 1 MHz, inside the loop.
+tests::test model_long_top_mirror_loads_its_gate_node {
+    lassign [network_with_length ptail 2] short
+    lassign [network_with_length ptail 20] long network
+    set ratio [expr {[dict get $long widths top] / [dict get $short widths top]}]
+    check {$ratio > 5 && $ratio < 15} "top width grows $ratio times"
+    set cox [expr {3.9 * 8.854e-12 / 11.75e-9}]
+    set hand [expr {2 * 2.0 / 3 * $cox * [dict get $long widths top] * 20 * 1e-12}]
+    set modelled [dict get $network c mirror]
+    check {abs($modelled / $hand - 1) < 0.25} "mirror node $modelled F, 2/3 Cox W L of both gates $hand F"
+    set pole [expr {[dict get $network g mirror] / (2 * acos(-1) * $modelled)}]
+    check {$pole < 1e6} "mirror pole $pole Hz"
+}
+
+# The sinks at 20 um are about ten times as wide, but only their drains
+# are on the folding nodes: overlap and junction, under 1 fF/um, where
+# half the gate (the rule before the drain column) would add some
+# 20 fF/um at 20 um.
+tests::test model_long_sinks_load_folding_nodes_by_drain {
+    lassign [network_with_length nsink 2] short short_network
+    lassign [network_with_length nsink 20] long long_network
+    set added [expr {[dict get $long widths sink] - [dict get $short widths sink]}]
+    set ratio [expr {[dict get $long widths sink] / [dict get $short widths sink]}]
+    check {$ratio > 5 && $ratio < 15} "sink width grows $ratio times"
+    set grown [expr {[dict get $long_network c fold_out] - [dict get $short_network c fold_out]}]
+    set per_um [expr {$grown / $added * 1e15}]
+    check {$per_um > 0.1 && $per_um < 1.0} "fold_out grows [format %.3g $per_um] fF per um of sink"
+}
+
 tests::test model_speed_refuses_bad_input {
     refused {sizing::speed 10e-6 1e-6 1e-6 0} "positive cc"
     refused {sizing::speed -1e-6 1e-6 1e-6 1e-12} "positive gm_pair"

@@ -149,8 +149,11 @@ tests::test sizing_garbled_table_fails {
     set good [file join $root sizing tables pfet_tt_l1.tbl]
     set lines [split [fileutil::cat $good] \n]
 
-    fileutil::writeFile [file join $dir bad_row.tbl] [join [lreplace $lines 5 5 "12.0 3e-7 oops 1e-15 1.1 0.1"] \n]
-    refused {sizing::read_table [file join $dir bad_row.tbl]} "line 6" "six numbers"
+    fileutil::writeFile [file join $dir bad_row.tbl] [join [lreplace $lines 5 5 "12.0 3e-7 oops 1e-15 1.1 0.1 4e-16"] \n]
+    refused {sizing::read_table [file join $dir bad_row.tbl]} "line 6" "seven numbers"
+
+    fileutil::writeFile [file join $dir short_row.tbl] [join [lreplace $lines 5 5 "12.0 3e-7 1e-2 1e-15 1.1 0.1"] \n]
+    refused {sizing::read_table [file join $dir short_row.tbl]} "line 6" "seven numbers"
 
     fileutil::writeFile [file join $dir no_header.tbl] [join [lreplace $lines 0 0 "# a table from elsewhere"] \n]
     refused {sizing::read_table [file join $dir no_header.tbl]} "line 1"
@@ -305,14 +308,15 @@ proc tests::judge {currents side} {
     return [list [dict get $result failures] $reason]
 }
 
-# A tail of 4.5 units lies between two counts. As it stands the mirror
-# cannot draw it; rounded down it keeps every target at the committed Cc,
-# and rounded up the larger pair transconductance costs margin at
-# ff_cold, the corner of the lowest MIM.
+# A tail of 3.5 units lies between two counts. As it stands the mirror
+# cannot draw it; rounded down to the committed 3 units it keeps every
+# target at the committed Cc, and rounded up to 4 units the larger pair
+# transconductance leaves ff_cold, the corner of the lowest MIM, about
+# 2 degrees under the margin target of the measured allowances.
 tests::test sizing_rounding_between_counts {
-    lassign [tail_at 4.5] currents side
+    lassign [tail_at 3.5] currents side
     lassign [judge $currents $side] failures reason
-    check {[lsearch -glob $failures "pmirror: tail carries * 4.5 units of *whole units*"] >= 0} "exact tail passed: $failures"
+    check {[lsearch -glob $failures "pmirror: tail carries * 3.5 units of *whole units*"] >= 0} "exact tail passed: $failures"
 
     set down [sizing::round_units $currents [sizing_corners] down]
     lassign [judge $down $side] failures reason

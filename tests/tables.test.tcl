@@ -6,7 +6,7 @@ namespace eval tests {
     variable table_devices {nfet pfet}
     variable table_corners {tt ss_hot ff_cold sf_cold fs_hot}
     variable table_lengths {0.5 1 2 4 8 20}
-    variable table_header  {gm_id id_w gds_id cgg_w vgs vdsat}
+    variable table_header  {gm_id id_w gds_id cgg_w vgs vdsat cdd_w}
 }
 
 proc tests::table_path {device corner length} {
@@ -15,7 +15,7 @@ proc tests::table_path {device corner length} {
 }
 
 # Returns a dict of the table's comment lines, header and rows. Any line
-# that is not six numbers fails.
+# that is not seven numbers fails.
 proc tests::read_table {path} {
     if {![file isfile $path]} {
         error "no table $path"
@@ -26,7 +26,7 @@ proc tests::read_table {path} {
     foreach line [lrange $lines 3 end] {
         incr number
         set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != 6
+        if {[llength $values] != 7
             || [lsearch -not -exact [lmap value $values {string is double -strict $value}] 1] >= 0} {
             error "[file tail $path]:$number: cannot read '$line'"
         }
@@ -157,6 +157,48 @@ tests::test tables_cgg_matches_gate_admittance {
     set op [device_op [fresh_dir tables_cgg] pfet tt 27 1 $vgs]
     set gate_w [expr {[dict get $op cgate] / 10.0}]
     check {abs($cgg_w / $gate_w - 1) <= 0.02} "cgg_w $cgg_w in the table, $gate_w from the gate admittance"
+}
+
+# Capacitance seen from the drain of a W = 10 um device with the gate
+# and source held, at 1 kHz, with the drain's area and perimeter of a
+# drain shared by two fingers (0.145 um of diffusion a finger)
+proc tests::drain_capacitance {dir device process temp length vgs} {
+    global env
+    set library [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
+    set source [expr {$device eq "nfet" ? 0 : 3.3}]
+    set polarity [expr {$device eq "nfet" ? 1 : -1}]
+    set deck [join [list \
+        "* drain of $device at $process, |Vgs| $vgs V" \
+        ".lib $library $process" \
+        ".temp $temp" \
+        "X1 d g s s sky130_fd_pr__${device}_g5v0d10v5 W=10 L=$length ad=1.45 pd=10.29" \
+        "Vsource s 0 $source" \
+        "Vgate   g 0 [expr {$source + $polarity * $vgs}]" \
+        "Vdrain  d 0 DC [expr {$source + $polarity * 1.0}] AC 1" \
+        ".control" \
+        "ac lin 1 1k 1k" \
+        "let cdrain = abs(imag(i(Vdrain))) / (2 * pi * 1e3)" \
+        "print cdrain" \
+        ".endc" \
+        ".end"] \n]
+    set figures [run_deck $dir $deck]
+    if {![dict exists $figures cdrain]} {
+        error "ngspice printed no cdrain in $dir"
+    }
+    return [dict get $figures cdrain]
+}
+
+# cdd_w is the drain's own capacitance with its overlap and junction,
+# which must equal the capacitance seen from the drain with the gate
+# held, at a short and a long device.
+tests::test tables_cdd_matches_drain_admittance {
+    foreach {device corner process temp length} {pfet tt tt 27 1 nfet ss_hot ss 125 20} {
+        set table [read_table [table_path $device $corner $length]]
+        lassign [nearest_row [dict get $table rows] 10] - - - - vgs - cdd_w
+        set drain [drain_capacitance [fresh_dir tables_cdd_$device] $device $process $temp $length $vgs]
+        set drain_w [expr {$drain / 10.0}]
+        check {abs($cdd_w / $drain_w - 1) <= 0.02} "$device L $length: cdd_w $cdd_w in the table, $drain_w from the drain admittance"
+    }
 }
 
 # At 27 C, Ut = kT/q. In weak inversion gm/Id = 1/(n Ut), with n from
