@@ -96,9 +96,10 @@ proc allowance::write_report {path rows commit runs} {
         [format "The largest margin lost is %.2f degrees, at %s, and the largest settling lost is %.1f ns," \
             $margin $margin_corner $settle] \
         [format "at %s. These are the wiring allowances of \`\`sizing/design.tcl\`\`." $settle_corner] \
-        "" "The runs were made in these folders, on the tree of commit $commit:" ""
-    foreach {command folder} $runs {
-        lappend lines "- \`\`$command\`\` in \`\`$folder\`\`"
+        "" "The commands below were run from the project's root on the tree of commit $commit, each" \
+        "writing its folder under \`\`build/signoff\`\`." ""
+    foreach {command -} $runs {
+        lappend lines "- \`\`$command\`\`"
     }
     set handle [open $path w]
     puts $handle [join $lines \n]

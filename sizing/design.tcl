@@ -75,24 +75,25 @@ namespace eval ::design {
     variable search_cc     {3.0 9.0 0.25}
 
     # Settling target of the model and of the ngspice confirmation: the
-    # 1000 ns row less 15 % for wiring, which neither models. The model's
-    # own error is left to the confirmation, which holds ngspice to the
-    # same target.
-    variable settling_target 850e-9
+    # 1000 ns row less the settling lost to wiring, 127.5 ns at ff_cold
+    # (Study: allowances for wiring, on the tree of commit ca0c29c). The
+    # model's own error is left to the confirmation, which holds ngspice
+    # to the same target.
+    variable settling_row     1000e-9
+    variable settling_wiring  127.5e-9
+    variable settling_target  [expr {$settling_row - $settling_wiring}]
 
-    # Margin targets. ngspice must keep the 55 degree row plus 3.0 degrees
-    # lost to wiring, the estimate made before the layout. The extracted
-    # layout measured a larger loss (Two-stage class-AB amplifier, 3.3 V,
-    # section 6.4), which the committed sizes keep too: this script run
-    # with 9.4 degrees writes the same sizes file. The value stays 3.0
-    # because the case of sizing_rounding_between_counts is built on it.
-    # The model must keep that plus its own error, the most that it read
-    # above ngspice over the five corners. On the committed design it
-    # reads 5.4 to 6.5 degrees below ngspice (Study: prediction of the
-    # sizing model), so the error is -5.4 degrees.
+    # Margin targets. ngspice must keep the 55 degree row plus the margin
+    # lost to wiring, 8.80 degrees at fs_hot (Study: allowances for
+    # wiring, on the tree of commit ca0c29c). The model must keep that
+    # plus its own error, the most that it reads above ngspice over the
+    # five corners: on the committed sizes it reads 4.9 to 6.0 degrees
+    # below ngspice (make sizes on the tree of commit 68c7463, whose model
+    # takes the drain capacitance of the tables), so the error is -4.9
+    # degrees.
     variable margin_row      55
-    variable margin_wiring   3.0
-    variable margin_model    -5.4
+    variable margin_wiring   8.8
+    variable margin_model    -4.9
     variable confirm_margin  [expr {$margin_row + $margin_wiring}]
     variable margin_target   [expr {$confirm_margin + $margin_model}]
 }
