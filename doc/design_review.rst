@@ -256,16 +256,18 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - medium
      - ``Cc`` is chosen for the fastest worst-corner settling among the sides that keep the
        margin target at every corner with its MIM setting. The target is the 55 degree row,
-       3.0 degrees for wiring and the model's measured error (-5.4 degrees), and ngspice
-       confirms 58 degrees. The faults are reported as they fall.
+       the margin lost to wiring as measured on the extracted netlist (8.80 degrees) and the
+       model's measured error (-4.9 degrees), and ngspice confirms 63.8 degrees. The faults
+       are reported as they fall.
      - ``sizing::choose_cc`` and ``sizing::best_side`` with the tests ``sizing_cc_*``, the run of
        ``make sizes`` (0.140 pF, least margin 68.1 degrees at ``ff_cold`` in ngspice) and the
        sweep of ``Cc`` in Study: compensation halved (tree of commit 8afc7d2). On the extracted
        netlist the loss to wiring is 7.8 to 8.8 degrees against the 3.0 degrees set aside,
        and the amplifier keeps 59.3 degrees at ``ff_cold``, 4.3 over the row (CI run of commit
-       eab2c22). ``make sizes`` with 9.4 degrees set aside writes the same sizes file, so the
-       committed sizes keep the measured loss; the value in ``sizing/design.tcl`` stays 3.0,
-       on which the case of ``sizing_rounding_between_counts`` is built.
+       eab2c22). Study: allowances for wiring measures 7.80 to 8.80 degrees and 49.0 to
+       127.5 ns lost to wiring on the tree of commit ca0c29c, and ``sizing/design.tcl`` takes
+       8.80 degrees and 127.5 ns. ``make sizes`` with them writes the committed sizes file,
+       and ``sizing_rounding_between_counts`` is built on the new target.
    * - 26
      - A binding row on PSRR from VSS would fail at every corner. ``Cc`` returns from ``OUT``
        to ``fold_out``, which follows VSS, so with AC on VSS and the loop holding ``OUT`` it
@@ -310,6 +312,31 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        ``amplifier_shield_*`` (a shield tied to its rail, refused where no metal of the rail
        can tie it, and kept 0.3 um from other nets), ``supply_share_*`` and ``supply_study_*``,
        and the amplifier sign-off of the CI run of commit ac9c3d4.
+   * - 28
+     - The low-offset recipe would miss the settling row by slew rate. The rising edge slews at
+       4 pi GBW / (gm/Id of the pair), so a weak-inversion pair (gm/Id 21) at 4.6 MHz slews
+       2.75 V/us rising and, with the top sources at 0.625 of the tail, 1.72 V/us falling:
+       1.84 V of slewing takes 1.07 us against the 1000 ns row. The recipe's 20 um lengths lay
+       outside the tables, which ended at 4 um.
+     - medium
+     - ``sizing::speed`` gives the gain-bandwidth product and the slew rate of each edge, and
+       the search prints them, at the slowest corner, for every candidate that the model
+       judges. The model loads each folding node with the drains on it and the top mirror's
+       gate node with both gates, from the tables at the candidate's sizes: the tables gain
+       ``cdd_w``, the drain's overlap and junction capacitance a width, in place of half the
+       gate capacitance. The tables extend to L = 8 um and 20 um, and the sizing refuses a
+       length that has no table, naming its group.
+     - The tests ``model_speed_hand_case`` (10 uS over 1 pF, 1.5915 MHz),
+       ``model_speed_weak_inversion_pair`` (2.75 and 1.72 V/us, 1.07 us of slewing),
+       ``model_speed_refuses_bad_input``,
+       ``model_long_top_mirror_loads_its_gate_node`` (a 20 um top mirror loads its node within
+       25 % of 2/3 Cox W L of both gates, and that pole falls under 1 MHz),
+       ``model_long_sinks_load_folding_nodes_by_drain``, ``tables_cdd_matches_drain_admittance``
+       (within 2 % at L = 1 um and 20 um), the table tests at 8 um and 20 um
+       (``tables_*_l8_matches_op``, ``tables_*_l20_matches_op``) and the length refusals
+       (``sizing_group_at_3_um_refused``, ``sizing_group_just_under_8_um_refused``,
+       ``sizing_diode_at_6_um_refused``, ``sizing_group_at_8_um_accepted``,
+       ``sizing_group_at_20_um_accepted``), and the ngspice confirmation of ``make sizes``.
 
 2. Study of finding 11
 ======================

@@ -118,23 +118,32 @@ draw, naming the cell and the rule, and ``make sizes`` runs it on the file that 
 The script builds the linear small-signal model of the gain-of-2 loop at each corner from the
 tables: the pair's transconductance into both folding nodes, the folding cascodes, the top
 mirror, one node for both output gates, and the output with its 10 pF and the feedback network.
-Junction capacitance is taken as half the gate capacitance of each device. ``Cc`` takes the
-kit's MIM area capacitance of each corner. The step response comes from the poles and residues
-of the closed loop, and slewing at the tail current over ``Cc`` (rising) or the smaller of the
-tail and top currents over ``Cc`` (falling) delays it. The phase margin comes from the loop gain.
+Each node carries the gate capacitance of the gates on it and the drain capacitance of the
+drains on it, both from the tables at the candidate's sizes. The drain's figure (``cdd_w``)
+holds its overlap and the junction of a drain shared by two fingers, so a longer device loads
+the node of its gate with its gate area and the node of its drain with its width alone.
+``Cc`` takes the kit's MIM area capacitance of each corner. The step response comes from the
+poles and residues of the closed loop, and slewing at the tail current over ``Cc`` (rising) or
+the smaller of the tail and top currents over ``Cc`` (falling) delays it. The phase margin
+comes from the loop gain. For every candidate that it judges, the script prints the
+gain-bandwidth product gm1 / (2 pi ``Cc``) and the slew rate of each edge at the slowest
+corner. The rising rate equals 4 pi GBW / (gm/Id of the pair), so a pair biased for matching
+at a high gm/Id slews slower at the same gain-bandwidth.
 
 The search follows the thesis's objectives in order. It runs through the branch currents of
 ``sizing/design.tcl`` in order of quiescent current. For each set that meets the checks of
 section 2.1 it walks the side of the ``Cc`` unit from 3 um to 9 um in 0.25 um steps, and among
 the sides whose model keeps the margin target at every corner with that corner's MIM setting it
 takes the one whose worst corner settles fastest. The margin target is the 55 degree row, plus
-3.0 degrees for wiring (an estimate until the layout's extraction measures it), plus the
-model's measured error, -5.4 degrees, because the model reads 5.4 to 6.5 degrees below ngspice
-(prediction study, section 5). The settling target is 850 ns. ngspice then confirms each pick
-with the ``step``, ``ac``, ``swing``, ``psrr`` and ``ac_cm`` benches at the five corners, against
-850 ns, 58 degrees and the swing, PSRR and gain rows, at most 200 runs in all.
+8.80 degrees lost to wiring, plus the model's measured error, -4.9 degrees, because the model
+reads 4.9 to 6.0 degrees below ngspice (prediction study, section 5). The settling target is
+the 1000 ns row less 127.5 ns lost to wiring, 872.5 ns. Both allowances are the largest losses
+between the schematic and the extracted netlist at the five corners (Study: allowances for
+wiring, section 5). ngspice then confirms each pick with the ``step``, ``ac``, ``swing``,
+``psrr`` and ``ac_cm`` benches at the five corners, against 872.5 ns, 63.8 degrees and the
+swing, PSRR and gain rows, at most 200 runs in all.
 
-In the run of ``make sizes`` in the CI run of commit 4e08d10, the model judged 24 sets of
+In the run of ``make sizes`` on the tree of commit 52e25fd, the model judged 20 sets of
 currents and ``Cc`` sides and ngspice ran 40 times. The three 28.5 uA candidates (6 uA of output
 current) missed the swing row at ``ss_hot`` by 6.3 mV to 11.3 mV, and the 30.5 uA candidate was
 confirmed with a 0.94 uA tail, 8 uA of output current and ``Cc`` of four 4 um units. The cells
@@ -551,11 +560,11 @@ Net           Capacitance  What it loads
 ============  ===========  ====================================================================
 
 The extracted amplifier meets every binding row at the five corners (CI run of commit ac9c3d4).
-It loses 7.8 to 8.8 degrees of phase margin against the schematic of the same sizes, against
-the 3.0 degrees that the sizing set aside for wiring, and keeps 4.4 degrees over the 55 degree
-row at ``ff_cold``. The sizing
-script run with 9.4 degrees set aside writes the same sizes file (a run on this machine), so the
-committed sizes already keep the measured loss. The capacitance on ``gp`` weighs most. In the
+It loses 7.8 to 8.8 degrees of phase margin against the schematic of the same sizes, and keeps
+4.4 degrees over the 55 degree row at ``ff_cold``. Study: allowances for wiring measures the
+same losses (7.80 to 8.80 degrees, and 49.0 ns to 127.5 ns of settling, on the tree of commit
+ca0c29c), and the sizing's targets take the largest of each (section 2.2), with which ``make
+sizes`` writes the committed sizes file. The capacitance on ``gp`` weighs most. In the
 first wired placement, with both bias mirrors at the west ends of their rows and 0.5 um signal
 wires, ``gp`` carried 43.9 fF and the margin at ``ff_cold`` was 55.7 degrees. The order of
 section 6.2 brought ``gp`` to 31.9 fF and the margin to 58.7 degrees (CI run of commit 5772ff4),
@@ -764,9 +773,8 @@ in SIGNOFF OPEN on the items below. The halved-capacitor settling fault is not c
 Three stretch rows are missed: the offset (section 4) and PSRR from VSS at 10 kHz and 1 MHz
 (section 6.4), which follow gm1 / (omega Cc) with ``Cc`` returned to ``fold_out`` and which no
 variant of the floorplan study moves by more than 0.65 dB. The layout loses 7.8 to 8.8 degrees
-of margin to wiring, against the 3.0 degrees that the sizing's target sets aside (section 6.4).
-The sizes keep the measured loss, but the target of ``sizing/design.tcl`` stays at 3.0 degrees,
-and the amplifier keeps 4.4 degrees over the row at ``ff_cold``. No rail shield is adopted
+of margin to wiring, which the sizing's target now sets aside (section 2.2), and the amplifier
+keeps 4.4 degrees over the row at ``ff_cold``. No rail shield is adopted
 (section 6.3). The model's phase margin reads more than 3 degrees under ngspice on this design,
 so ``model_phase_margin_against_ngspice`` is a listed miss, and the margin target takes the
 measured error. The LEF, the Verilog-A model, the datasheet, the crossings and the two variants

@@ -98,9 +98,10 @@ proc studies::main {} {
         "``ac`` and ``step`` benches run by ngspice on the committed schematic. The margin gap is" \
         "the model less ngspice, and the settling gap the model over ngspice, less one." ""] \
         [table {Corner "PM model (deg)" "PM ngspice (deg)" "Gap (deg)" "Settling model (ns)" "Settling ngspice (ns)" "Gap (%)"} $rows] \
-        [list "" "The model takes junction capacitance as half the gate capacitance of each device," \
-        "because the tables hold gate capacitance only, and it joins both output gates into one" \
-        "node. It is used to screen candidates, and each pick is confirmed in ngspice."]]
+        [list "" "The model loads each node with the gate capacitance of the gates on it and the drain" \
+        "capacitance (overlap and junction) of the drains on it, from the tables, and it joins both" \
+        "output gates into one node. It is used to screen candidates, and each pick is confirmed in" \
+        "ngspice."]]
 
     # compensation options
     set options [list \
