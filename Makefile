@@ -116,6 +116,7 @@ op:
 studies:
 	tclsh sizing/studies.tcl
 	tclsh sizing/supply_study.tcl
+	tclsh sizing/offset_study.tcl
 
 # The committed sizes must be what the script writes, and the operating
 # point must meet its checks at every corner.
