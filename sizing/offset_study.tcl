@@ -5,8 +5,8 @@
 # Usage: tclsh sizing/offset_study.tcl ?-report PATH?
 # Sourced, it only defines its procedures.
 
-if {![llength [info commands share::table]]} {
-    source [file join [file dirname [file normalize [info script]]] supply_share.tcl]
+if {![llength [info commands study::run_in]]} {
+    source [file join [file dirname [file normalize [info script]]] supply_study.tcl]
 }
 
 namespace eval offset {
@@ -404,32 +404,6 @@ proc offset::parse_mc {text corner samples} {
         samples $samples folder [dict get $closing folder]]
 }
 
-# Output of a command run in the project's root, kept in log. A non-zero
-# exit fails.
-proc offset::run {log args} {
-    variable root
-    file mkdir [file dirname $log]
-    set code [catch {exec sh -c {cd "$1" && shift && exec "$@"} sh $root {*}$args 2>@1} output]
-    set handle [open $log w]
-    puts $handle $output
-    close $handle
-    if {$code} {
-        set tail [join [lrange [split [string trim $output] \n] end-3 end] " / "]
-        error "offset_study: '[join $args]' failed (log [relative $log]): $tail"
-    }
-    return $output
-}
-
-proc offset::relative {path} {
-    variable root
-    set path [file normalize $path]
-    set base [file normalize $root]/
-    if {[string first $base $path] == 0} {
-        return [string range $path [string length $base] end]
-    }
-    return $path
-}
-
 # Commit of the tree, noted when tracked files differ from it
 proc offset::commit_of {} {
     variable root
@@ -635,6 +609,7 @@ proc offset::main {arguments} {
     } elseif {[llength $arguments]} {
         error "usage: tclsh sizing/offset_study.tcl ?-report PATH?"
     }
+    set study::caller offset_study
     set commit [commit_of]
     set start [clock milliseconds]
     file delete -force $folder
@@ -665,7 +640,7 @@ proc offset::main {arguments} {
     puts "offset_study: [llength $devices] devices"
     set values [sizing::simulate $bench [file join $folder opamp.spice] $corner [dict get $corners $corner] \
         $folder [sensitivity_lines $devices $step $tolerances]]
-    lappend runs [list "gains at $corner" "ngspice -b run.sp" [relative [file join $folder $bench.$corner]]]
+    lappend runs [list "gains at $corner" "ngspice -b run.sp" [study::relative [file join $folder $bench.$corner]]]
     set gains [gains $values $devices $step]
     lassign [loop_gain $values] closed loop
     set systematic [printed $values systematic_mv]
@@ -694,19 +669,19 @@ proc offset::main {arguments} {
 
     # Monte Carlo of the extracted netlist
     puts "offset_study: layout, extraction and $samples samples"
-    run [file join $root build log offset_study_layout.log] make layout
+    study::run_in $root [file join $root build log offset_study_layout.log] make layout
     lappend runs [list layout "make layout" build/gds]
     if {![file isfile [file join $root build gds opamp.gds]]} {
         error "offset_study: make layout left no build/gds/opamp.gds"
     }
     set command [list signoff extract signoff/opamp.toml opamp --out $extract_out]
-    run [file join $root build log offset_study_extract.log] {*}$command
+    study::run_in $root [file join $root build log offset_study_extract.log] {*}$command
     if {![file isfile [file join $root build extracted opamp.spice]]} {
         error "offset_study: signoff extract wrote no build/extracted/opamp.spice"
     }
     lappend runs [list "extracted netlist" [join $command] $extract_out]
     set command [list signoff sim signoff/opamp.toml $bench --corner $corner --samples $samples --out $sim_out]
-    set output [run [file join $root build log offset_study_mc.log] {*}$command]
+    set output [study::run_in $root [file join $root build log offset_study_mc.log] {*}$command]
     set mc [parse_mc $output $corner $samples]
     lappend runs [list "Monte Carlo" [join $command] [dict get $mc folder]]
 
@@ -725,7 +700,7 @@ proc offset::main {arguments} {
     puts $handle [join [report_lines $data] \n]
     close $handle
     puts [format "offset_study: %s written: study %.2f mV, predictor %.2f mV, Monte Carlo %.2f mV, %.0f s" \
-        [relative $path] [expr {[dict get $study total] * 1e3}] $predicted_mv [dict get $mc sigma] \
+        [study::relative $path] [expr {[dict get $study total] * 1e3}] $predicted_mv [dict get $mc sigma] \
         [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {[llength $failures]} {
         error [join $failures "; "]
