@@ -56,7 +56,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        holds on the schematic at the five corners, worst 68.1 deg at ``ff_cold`` (sign-off run
        on the tree of commit 8afc7d2), and on the extracted layout, worst 59.3 deg at
        ``ff_cold`` (CI run of commit eab2c22). Study: compensation point (tree of commit
-       8afc7d2) gives 72.9 deg and 485 ns at ``tt`` against 53.0 deg and 773 ns for Cc split to
+       e63e836) gives 72.9 deg and 485 ns at ``tt`` against 53.0 deg and 773 ns for Cc split to
        both output gates.
    * - 5
      - Halved ``Cc`` passes both the 55 degree margin row and the settling row at the budgeted
@@ -65,9 +65,9 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - The lowest-current search is expected to bring margin to 60 to 70 degrees, where halving
        fails the margin row. The settling fault stays a listed miss if it is not caught.
      - The two ``[[fault]]`` entries of ``signoff/opamp.toml`` and Study: compensation halved
-       (tree of commit 8afc7d2). With ``Cc`` chosen as finding 25 says (0.140 pF), halving it
-       on the schematic leaves 41.5 to 52.5 degrees at the five corners, and the halved
-       amplifier settles faster at every corner (379 ns to 508 ns). On the extracted layout,
+       (tree of commit e63e836). With ``Cc`` chosen as finding 25 says (0.140 pF), halving it
+       on the schematic leaves 40.7 to 53.2 degrees at the five corners, and the halved
+       amplifier settles faster at every corner (378 ns to 511 ns). On the extracted layout,
        where the faults now run, halving leaves 32.7 to 42.9 degrees, so the margin fault is
        caught, and settles in 615 ns to 846 ns, inside the 1000 ns row, so the settling fault
        is not caught and stands under its ``opamp:faults:`` row with the analysis (CI run of
@@ -261,7 +261,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        are reported as they fall.
      - ``sizing::choose_cc`` and ``sizing::best_side`` with the tests ``sizing_cc_*``, the run of
        ``make sizes`` (0.140 pF, least margin 68.1 degrees at ``ff_cold`` in ngspice) and the
-       sweep of ``Cc`` in Study: compensation halved (tree of commit 8afc7d2). On the extracted
+       sweep of ``Cc`` in Study: compensation halved (tree of commit e63e836). On the extracted
        netlist the loss to wiring is 7.8 to 8.8 degrees against the 3.0 degrees set aside,
        and the amplifier keeps 59.3 degrees at ``ff_cold``, 4.3 over the row (CI run of commit
        eab2c22). Study: allowances for wiring measures 7.80 to 8.80 degrees and 49.0 to

@@ -310,21 +310,22 @@ The pair is two 0.45 um fingers a side (section 5).
 
 The studies of the plan are kept in ``doc/studies/`` and written by ``make studies``, each with
 the commit it ran on. The findings of the first three (``sizing/studies.tcl``), from the run on
-the tree of commit 8afc7d2, and of the study of supply rejection, from its run on the tree of
-commit d1805ba, are summarised below.
+the tree of commit e63e836, of the study of supply rejection, from its run on the tree of
+commit d1805ba, of the allowances for wiring, on the tree of commit ca0c29c, and of the offset
+budget, on the tree of commit 43f46da, are summarised below.
 
 =================  =============================================================================
 Study              Finding
 =================  =============================================================================
-prediction         at all five corners the model's phase margin is 5.4 to 6.5 degrees under
-                   ngspice, and its settling 11 % to 28 % under ngspice, except at ``ff_cold``,
+prediction         at all five corners the model's phase margin is 4.9 to 6.0 degrees under
+                   ngspice, and its settling 11 % to 29 % under ngspice, except at ``ff_cold``,
                    where it is 13 % over
 compensation       cascoded Miller to ``fold_out`` gives the best PSRR (82 dB at 10 kHz, 43 dB
                    at 1 MHz at ``ss_hot``) and settles fastest; Miller to both output gates
                    falls to 53.0 degrees at ``tt``, under the 55 degree row, and a 27 fF
                    capacitor on the PMOS side costs 16 dB of PSRR at 10 kHz
-halved ``Cc``      settling gets faster at every corner (379 ns to 508 ns against 399 ns to
-                   670 ns), and the margin falls to 41.5 to 52.5 degrees, under the 55 degree
+halved ``Cc``      settling gets faster at every corner (378 ns to 511 ns against 399 ns to
+                   670 ns), and the margin falls to 40.7 to 53.2 degrees, under the 55 degree
                    row at every corner, so the margin fault is caught and the settling fault is
                    not
 sweep of ``Cc``    from 0.5 pF down to 0.07 pF at the five corners; above 0.3 pF the 0.94 uA
@@ -339,6 +340,13 @@ supply rejection   on the extracted netlist, the layout loses 0.57 dB of PSRR fr
                    stage beside the input pair loses 3.91 dB; the straps of ``fold_m`` and
                    ``vab_p`` side by side lose 10.09 dB; PSRR from VSS moves by 0.65 dB at
                    most across the variants
+allowances         the extracted netlist loses 7.80 to 8.80 degrees of phase margin and 49.0 ns
+                   to 127.5 ns of settling against the schematic at the five corners; the
+                   sizing's targets take 8.80 degrees and 127.5 ns
+offset budget      the folding sinks (20.40 mV), the pair (17.89 mV) and the top mirror
+                   (17.11 mV) carry 99.9 % of the variance, 32.10 mV in all against 37.34 mV
+                   from the Monte Carlo of the extracted netlist and 31.90 mV from the
+                   sizing's predictor
 =================  =============================================================================
 
 Study: supply rejection of the floorplan is written by ``sizing/supply_study.tcl``, the second
@@ -369,14 +377,32 @@ gain with ``gp`` to VSS removed is 2.843e-4, against 2 omega C / gm1 = 2.802e-4 
 (gm1 = 5.349 uS of one side of the pair), 1.5 % apart. The schematic's PSRR from VSS is
 55.70 dB at 10 kHz at ``tt``, against gm1 / (omega Cc) = 55.82 dB by hand.
 
-The input offset is predicted from the kit's threshold mismatch coefficients (8.2 mV um for the
-NMOS and 12 mV um for the PMOS device) over the area of the pair, the folding sinks and the top
-mirror, each referred to the input by its transconductance over the pair's. With one mismatch
-draw for all fingers of a schematic instance, as in the Monte Carlo of the schematic, the
-prediction is 53.5 mV at ``tt`` against 57.9 mV from the 30 samples of the ``offset`` bench.
-With one draw a finger, as the layout will have, it is 31.9 mV. The predictions come from
-``make sizes`` on the tree of commit 8afc7d2 and the Monte Carlo from ``signoff run`` on the
-same tree.
+The input offset is set by threshold mismatch. Study: input offset budget measures each
+active device's gain to the input in ngspice, with a source in series with its gate in the
+follower at 1.0 V at ``tt``, and takes one mismatch draw a finger, the kit's coefficient (8.2 mV
+um for the NMOS and 12 mV um for the PMOS device) over the square root of the device's whole
+gate area. Its budget by group is listed below against the sizing script's predictor, which
+refers the pair, the folding sinks and the top mirror to the input by their transconductance
+over the pair's from the tables (study on the tree of commit 43f46da).
+
+================  ===========  ==========  ==============
+Group             Gain         Sigma (mV)  Predictor (mV)
+================  ===========  ==========  ==============
+Input pair        1.000        17.89       17.89
+Folding sinks     4.53         20.40       20.29
+Top mirror        3.35         17.11       16.90
+Cascodes          under 0.09   1.19        -
+Other devices     under 0.01   0.05        -
+Total                          32.10       31.90
+================  ===========  ==========  ==============
+
+The Monte Carlo of the extracted netlist gives 37.34 mV over 30 samples in the same study, so
+the predictor lies at 0.854 of it, inside the factor of 1.4 that a 30-sample sigma spans, and
+the study checks that bound. The sinks' gain of 4.53 agrees with gm of a sink over gm of a pair
+side, 4.51, within 0.6 %. With one draw for all fingers of a schematic instance, as in the
+Monte Carlo of the schematic, the predictor gives 53.5 mV against 57.9 mV from the 30 samples
+of the ``offset`` bench (``signoff run`` on the tree of commit 8afc7d2). Without the pair the
+other groups leave 26.6 mV, so a larger pair alone cannot reach the 2 mV stretch row.
 
 6. Layout
 =========
