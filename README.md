@@ -45,14 +45,18 @@ make test   # the test suites, the amplifier's sizes and operating point, then
 ```
 
 The amplifier is sized from gm/Id tables of the kit's devices. `make tables` remakes the
-tables in `sizing/tables` (40 ngspice runs, spread over the cores with `make -j`), `make sizes`
+tables in `sizing/tables` (60 ngspice runs, spread over the cores with `make -j`), `make sizes`
 writes `netlist/opamp_sizes.spice` from them, and `make op` writes the operating point at the
 five corners to `doc/opamp_op.txt`. `make sizes` searches the branch currents and the
 compensation capacitor for the lowest quiescent current, with a small-signal model and at
 most 200 ngspice runs, and `make studies` writes the design studies in `doc/studies/`: the
-three of the sizing (`sizing/studies.tcl`) and the floorplan study of supply rejection
+three of the sizing (`sizing/studies.tcl`), the floorplan study of supply rejection
 (`sizing/supply_study.tcl`), which applies each variant's patch in `doc/studies/` to a copy of
-the project, remakes its layout and runs it through `signoff sim` and `signoff extract`.
+the project, remakes its layout and runs it through `signoff sim` and `signoff extract`, the
+allowances for wiring (`sizing/allowance_study.tcl`) and the offset budget
+(`sizing/offset_study.tcl`). The sizing script `sizing/size_opamp.tcl` sources one file a step:
+`tables.tcl`, `operating_point.tcl`, `sizes_file.tcl`, `offset.tcl`, `confirm.tcl`, `loop.tcl`
+and `search.tcl`.
 `tclsh sizing/supply_share.tcl NETLIST ?-corner tt? ?-bench psrr? ?GROUP ...?` lists the
 capacitance from each signal net of an extracted netlist to each rail, and the share of the
 supply gain that each group of capacitors carries (a group is `net:rail` or `net:net`, several
