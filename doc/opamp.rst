@@ -733,9 +733,18 @@ Test                                      What it covers
 ``model_confirmation_run_limit``          the 200-run limit of the ngspice confirmations, just
                                           past and at it
 ``model_refuses_just_past_targets``       settling and margin just past and just inside
-``sizing_rounding_between_counts``        a tail of 4.5 units refused as it stands, rounded down
-                                          meeting every target, rounded up failing the margin at
-                                          ``ff_cold``
+``sizing_rounding_between_counts``        a tail of 3.5 units refused as it stands, rounded down
+                                          meeting every target, rounded up failing the margin
+                                          target of the measured allowances at ``ff_cold``
+``model_speed_*``                         gain-bandwidth and slew rates of a written case and
+                                          of the weak-inversion pair of review finding 28 by
+                                          hand, the falling edge's current in both orders, and
+                                          bad input refused
+``model_long_*``                          a 20 um top mirror loading its gate node within 25 %
+                                          of 2/3 Cox W L, its pole under 1 MHz, and 20 um sinks
+                                          loading the folding nodes by drain width alone
+``tables_cdd_matches_drain_admittance``   ``cdd_w`` against the drain admittance at 1 kHz, 2 %,
+                                          at L = 1 um and 20 um
 ``sizing_sinks_odd_units_fail``,          odd sink counts and the reference of each bias mirror
 ``sizing_mirror_reference_fingers``       against the rule
 ``sizing_cc_*``                           the ``Cc`` pick: unequal settling in both orders,
@@ -775,8 +784,18 @@ Test                                      What it covers
                                           changes and the groups of the shares with unequal
                                           values in both orders; the well's capacitance of a
                                           written cell by hand; and a written report
+``net_capacitance_*``                     the sums of a written netlist against the sums by
                                           hand, in both orders of the nets, and a garbled line,
                                           a missing file, an unknown net and no net refused
+``allowance_*``                           the margin and settling lost to wiring, each in its
+                                          own sense, the largest of unequal losses in both
+                                          orders, and a missing or garbled figure refused
+``offset_*``                              the budget of a written two-device case by hand with
+                                          unequal terms in both orders, bad terms refused, the
+                                          gains of a written follower, the factor of 1.4 just
+                                          inside and just past either way, the Monte Carlo
+                                          text that ``signoff sim`` prints, complete, garbled
+                                          or missing
 ``faults_patches_apply_and_say_so``       every patch in ``tests/faults`` applies to the tree
                                           and first says that it is a deliberate test bug
 ``sizing_sizes_*``                        sizes files that a primitive cannot draw (an output

@@ -80,23 +80,6 @@ tests::test offset_budget_refuses_empty_list {
     refused {sizing::offset_budget [list [term pair 0.010 4 1 2 1]] device} "per 'device'"
 }
 
-# The committed sizes keep the figures that size_opamp.tcl printed before
-# the budget became a procedure of its own
-tests::test offset_predictor_keeps_committed_figures {
-    variable root
-    set kept $::design::currents
-    try {
-        lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents
-        set ::design::currents $currents
-        set result [sizing::size [sizing_corners]]
-        set finger [format %.2f [expr {[sizing::offset_sigma $result tt finger] * 1e3}]]
-        set instance [format %.2f [expr {[sizing::offset_sigma $result tt instance] * 1e3}]]
-    } finally {
-        set ::design::currents $kept
-    }
-    check {$finger eq "31.90" && $instance eq "53.46"} "finger $finger mV, instance $instance mV"
-}
-
 # ----------------------------------------------------------------------
 # Checks of the study
 # ----------------------------------------------------------------------
@@ -264,6 +247,32 @@ tests::test offset_pair_gain_against_one {
     lassign [offset_gains] gains
     offset::hand_check "gain of xpair.XA" [dict get $gains xpair.XA] 1.0 $offset::hand_tolerance
     offset::hand_check "gain of xpair.XB" [dict get $gains xpair.XB] -1.0 $offset::hand_tolerance
+}
+
+# The predictor, with gains of gm over the pair's gm from the tables,
+# against the same three groups with the gains of the ngspice run, 5 %
+tests::test offset_predictor_against_simulated_gains {
+    variable root
+    lassign [offset_gains] gains
+    set devices [offset::devices [schematic] [sizes]]
+    set kept [list]
+    foreach device $devices {
+        if {[dict get $device group] in {pair sinks top}} {
+            lappend kept $device
+        }
+    }
+    set simulated [dict get [sizing::offset_budget [offset::terms $kept \
+        [lmap device $kept {dict get $gains [dict get $device name]}]]] total]
+    set held $::design::currents
+    try {
+        lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents
+        set ::design::currents $currents
+        set predicted [sizing::offset_sigma [sizing::size [sizing_corners]] tt finger]
+    } finally {
+        set ::design::currents $held
+    }
+    check {[llength $kept] == 6} "[llength $kept] devices in the three groups"
+    check {abs($predicted / $simulated - 1) < 0.05} "predictor $predicted V, simulated gains $simulated V"
 }
 
 tests::test offset_sink_gain_against_tables {
