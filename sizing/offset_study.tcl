@@ -22,9 +22,10 @@ namespace eval offset {
     # gate step of the central difference, V
     variable step 1e-3
 
-    # Tolerances of the sensitivity run. With the defaults ngspice leaves
-    # the follower's output 28 uV from where it settles with these, and the
-    # pair's two 1 mV steps differ by 17 %.
+    # Tolerances of the sensitivity run. With ngspice's defaults the
+    # follower's offset without mismatch reads 47.2 uV against 19.7 uV with
+    # these, and the NMOS bias reference's gain 0.093 against -0.001 (the
+    # deck run both ways at tt on the sizes of commit 43f46da).
     variable tolerances {reltol=1e-8 vntol=1e-12 abstol=1e-16}
 
     # Monte Carlo of the extracted netlist
