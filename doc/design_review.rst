@@ -265,7 +265,7 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        netlist the loss to wiring is 7.8 to 8.8 degrees against the 3.0 degrees set aside,
        and the amplifier keeps 59.3 degrees at ``ff_cold``, 4.3 over the row (CI run of commit
        eab2c22). Study: allowances for wiring measures 7.80 to 8.80 degrees and 49.0 to
-       127.5 ns lost to wiring on the tree of commit ca0c29c, and ``sizing/design.tcl`` takes
+       127.5 ns lost to wiring on the tree of commit 30fe06c, and ``sizing/design.tcl`` takes
        8.80 degrees and 127.5 ns. ``make sizes`` with them writes the committed sizes file,
        and ``sizing_rounding_between_counts`` is built on the new target.
    * - 26

@@ -311,7 +311,7 @@ The pair is two 0.45 um fingers a side (section 5).
 The studies of the plan are kept in ``doc/studies/`` and written by ``make studies``, each with
 the commit it ran on. The findings of the first three (``sizing/studies.tcl``), from the run on
 the tree of commit e63e836, of the study of supply rejection, from its run on the tree of
-commit d1805ba, of the allowances for wiring, on the tree of commit ca0c29c, and of the offset
+commit d1805ba, of the allowances for wiring, on the tree of commit 30fe06c, and of the offset
 budget, on the tree of commit 43f46da, are summarised below.
 
 =================  =============================================================================
@@ -589,7 +589,7 @@ The extracted amplifier meets every binding row at the five corners (CI run of c
 It loses 7.8 to 8.8 degrees of phase margin against the schematic of the same sizes, and keeps
 4.4 degrees over the 55 degree row at ``ff_cold``. Study: allowances for wiring measures the
 same losses (7.80 to 8.80 degrees, and 49.0 ns to 127.5 ns of settling, on the tree of commit
-ca0c29c), and the sizing's targets take the largest of each (section 2.2), with which ``make
+30fe06c), and the sizing's targets take the largest of each (section 2.2), with which ``make
 sizes`` writes the committed sizes file. The capacitance on ``gp`` weighs most. In the
 first wired placement, with both bias mirrors at the west ends of their rows and 0.5 um signal
 wires, ``gp`` carried 43.9 fF and the margin at ``ff_cold`` was 55.7 degrees. The order of

@@ -76,7 +76,7 @@ namespace eval ::design {
 
     # Settling target of the model and of the ngspice confirmation: the
     # 1000 ns row less the settling lost to wiring, 127.5 ns at ff_cold
-    # (Study: allowances for wiring, on the tree of commit ca0c29c). The
+    # (Study: allowances for wiring, on the tree of commit 30fe06c). The
     # model's own error is left to the confirmation, which holds ngspice
     # to the same target.
     variable settling_row     1000e-9
@@ -85,7 +85,7 @@ namespace eval ::design {
 
     # Margin targets. ngspice must keep the 55 degree row plus the margin
     # lost to wiring, 8.80 degrees at fs_hot (Study: allowances for
-    # wiring, on the tree of commit ca0c29c). The model must keep that
+    # wiring, on the tree of commit 30fe06c). The model must keep that
     # plus its own error, the most that it reads above ngspice over the
     # five corners: on the committed sizes it reads 4.9 to 6.0 degrees
     # below ngspice (make sizes on the tree of commit 68c7463, whose model
