@@ -213,24 +213,24 @@ netlist of the wired amplifier ``opamp`` (section 6), with the resistance and ca
 wires, and the offset row on 30 mismatch samples at ``tt``. The conditions of each bench are
 listed below.
 
-===========  ===================================================================================
-Bench        Conditions
-===========  ===================================================================================
-``ac``       open loop, DC bias through the gain-of-2 network over an inductor that is open for
-             AC, input at VDD/4, 10 pF; phase margin of the loop gain, half the open-loop gain
-``step``     gain of 2 (100 kOhm, 100 kOhm), 1 V input steps about VDD/4 with 1 ns edges, both
-             edges in one 2.5 us transient, 0.1 % of the ideal 2 V step, slower edge; the falling
-             band is centred on the output just before the fall, so what the rising edge has
-             left to settle counts against the falling edge
-``psrr``     gain of 2, input at VDD/4, 1 V AC on VDD, 20 log10(2 / abs(vout/vdd))
-``psrr_vss`` as ``psrr`` with the 1 V AC on the amplifier's VSS pin alone; the input, the network
-             and the load return to the bench's ground, 20 log10(2 / abs(vout/vss))
-``swing``    open loop, 100 mV overdrive about 1.0 V, 10 kOhm to VDD/2
-``iq``       follower at 1.0 V, no resistive load, current of VDD plus the 5 uA of ``IBIAS``
-``offset``   follower at 1.0 V, one operating point a mismatch sample, 30 samples at ``tt``
-``ac_cm``    as ``ac`` with both inputs at VSS - 0.1 V and at VDD - 1.75 V, the lower resistor
-             returned to 2 Vcm - VDD/2 so the output sits at VDD/2
-===========  ===================================================================================
+============  ===================================================================================
+Bench         Conditions
+============  ===================================================================================
+``ac``        open loop, DC bias through the gain-of-2 network over an inductor that is open for
+              AC, input at VDD/4, 10 pF; phase margin of the loop gain, half the open-loop gain
+``step``      gain of 2 (100 kOhm, 100 kOhm), 1 V input steps about VDD/4 with 1 ns edges, both
+              edges in one 2.5 us transient, 0.1 % of the ideal 2 V step, slower edge; the falling
+              band is centred on the output just before the fall, so what the rising edge has
+              left to settle counts against the falling edge
+``psrr``      gain of 2, input at VDD/4, 1 V AC on VDD, 20 log10(2 / abs(vout/vdd))
+``psrr_vss``  as ``psrr`` with the 1 V AC on the amplifier's VSS pin alone; the input, the network
+              and the load return to the bench's ground, 20 log10(2 / abs(vout/vss))
+``swing``     open loop, 100 mV overdrive about 1.0 V, 10 kOhm to VDD/2
+``iq``        follower at 1.0 V, no resistive load, current of VDD plus the 5 uA of ``IBIAS``
+``offset``    follower at 1.0 V, one operating point a mismatch sample, 30 samples at ``tt``
+``ac_cm``     as ``ac`` with both inputs at VSS - 0.1 V and at VDD - 1.75 V, the lower resistor
+              returned to 2 Vcm - VDD/2 so the output sits at VDD/2
+============  ===================================================================================
 
 The figures of each row at each corner on the extracted netlist are given below, with the
 worst corner and its margin to the limit, from the CI run of commit ac9c3d4 (``.ci/run`` on a
@@ -619,18 +619,18 @@ the supply gain.
 PSRR from VDD and from VSS at the five corners is listed below, before (CI run of commit
 eab2c22) and after the strap of ``fold_m`` was moved (CI run of commit ac9c3d4), in dB.
 
-=============  =====  ========  ========  ========  ========  ========
-Figure         Run    tt        ss_hot    ff_cold   sf_cold   fs_hot
-=============  =====  ========  ========  ========  ========  ========
-VDD, 10 kHz    before 74.29     72.04     76.09     75.55     72.77
-VDD, 10 kHz    after  84.39     81.42     86.53     83.03     82.79
-VDD, 1 MHz     before 34.18     32.04     35.95     35.48     32.58
-VDD, 1 MHz     after  43.42     39.82     46.16     45.26     41.00
-VSS, 10 kHz    before 55.17     52.08     58.07     56.18     53.85
-VSS, 10 kHz    after  54.52     51.51     57.32     55.53     53.20
-VSS, 1 MHz     before 15.23     12.44     18.02     16.23     13.93
-VSS, 1 MHz     after  14.58     11.87     17.27     15.59     13.28
-=============  =====  ========  ========  ========  ========  ========
+=============  ======  ========  ========  ========  ========  ========
+Figure         Run     tt        ss_hot    ff_cold   sf_cold   fs_hot
+=============  ======  ========  ========  ========  ========  ========
+VDD, 10 kHz    before  74.29     72.04     76.09     75.55     72.77
+VDD, 10 kHz    after   84.39     81.42     86.53     83.03     82.79
+VDD, 1 MHz     before  34.18     32.04     35.95     35.48     32.58
+VDD, 1 MHz     after   43.42     39.82     46.16     45.26     41.00
+VSS, 10 kHz    before  55.17     52.08     58.07     56.18     53.85
+VSS, 10 kHz    after   54.52     51.51     57.32     55.53     53.20
+VSS, 1 MHz     before  15.23     12.44     18.02     16.23     13.93
+VSS, 1 MHz     after   14.58     11.87     17.27     15.59     13.28
+=============  ======  ========  ========  ========  ========  ========
 
 The "before" rows from VSS come from a sign-off run on this machine of the layout of commit
 54adc3d (as drawn since commit a73a860) with the ``psrr_vss`` bench of commit 0cb2574, and
