@@ -35,7 +35,7 @@ proc allowance::losses {schematic extracted corners} {
                     error "allowance_study: no $name of $bench at $corner on the $label"
                 }
                 set value [dict get $figures $key]
-                if {![string is double -strict $value]} {
+                if {![sizing::is_number $value]} {
                     error "allowance_study: $name of $bench at $corner on the $label is '$value', not a number"
                 }
                 lappend values $value

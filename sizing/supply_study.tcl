@@ -140,10 +140,6 @@ proc study::run_in {dir log args} {
     return $output
 }
 
-proc study::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
 # Figures of the benches from the text that signoff sim prints, one line
 # "BENCH CORNER: name=value, ..." a bench, as {bench {name value ...}}.
 # A bench not printed, printed twice or at another corner fails, as does
@@ -182,7 +178,7 @@ proc study::parse_sim {text benches corner} {
                 error "$::study::caller: signoff sim printed no $name of $bench at $corner"
             }
             set value [dict get $found $bench $name]
-            if {![number $value]} {
+            if {![sizing::is_number $value]} {
                 error "$::study::caller: signoff sim printed $name of $bench at $corner as '$value', not a number"
             }
         }
