@@ -29,9 +29,8 @@ namespace eval offset {
     variable tolerances {reltol=1e-8 vntol=1e-12 abstol=1e-16}
 
     # Monte Carlo of the extracted netlist
-    variable samples     30
-    variable extract_out build/signoff/offset_study_extract
-    variable sim_out     build/signoff/offset_study_mc
+    variable samples 30
+    variable sim_out build/signoff/offset_study_mc
 
     # predictor against the Monte Carlo, either way
     variable factor 1.4
@@ -599,7 +598,6 @@ proc offset::main {arguments} {
     variable step
     variable tolerances
     variable samples
-    variable extract_out
     variable sim_out
     variable factor
     variable hand_tolerance
@@ -675,12 +673,8 @@ proc offset::main {arguments} {
     if {![file isfile [file join $root build gds opamp.gds]]} {
         error "offset_study: make layout left no build/gds/opamp.gds"
     }
-    set command [list signoff extract signoff/opamp.toml opamp --out $extract_out]
-    study::run_in $root [file join $root build log offset_study_extract.log] {*}$command
-    if {![file isfile [file join $root build extracted opamp.spice]]} {
-        error "offset_study: signoff extract wrote no build/extracted/opamp.spice"
-    }
-    lappend runs [list "extracted netlist" [join $command] $extract_out]
+    lassign [study::extract $root opamp] - run
+    lappend runs [list "extracted netlist" {*}$run]
     set command [list signoff sim signoff/opamp.toml $bench --corner $corner --samples $samples --out $sim_out]
     set output [study::run_in $root [file join $root build log offset_study_mc.log] {*}$command]
     set mc [parse_mc $output $corner $samples]

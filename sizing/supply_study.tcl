@@ -221,9 +221,13 @@ proc study::extract {copy cell} {
     return [list $netlist [list [join $command] [file join [relative $copy] build signoff $out]]]
 }
 
+# A path under the project's root relative to it, "" for the root itself
 proc study::relative {path} {
     variable root
     set path [file normalize $path]
+    if {$path eq [file normalize $root]} {
+        return ""
+    }
     set base [file normalize $root]/
     if {[string first $base $path] == 0} {
         return [string range $path [string length $base] end]
