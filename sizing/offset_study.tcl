@@ -270,6 +270,17 @@ proc offset::loop_gain {values} {
     return [list $closed [expr {$closed / (1 - $closed)}]]
 }
 
+# Hand figure of a folding sink's gain, gm of a sink over gm of a pair
+# side from the tables, as the predictor takes it
+proc offset::sink_gain {result corner} {
+    foreach term [sizing::offset_terms $result $corner] {
+        if {[dict get $term name] eq "sink_a"} {
+            return [dict get $term gain]
+        }
+    }
+    error "offset_study: the predictor has no term of a folding sink"
+}
+
 # Terms of sizing::offset_budget, one a device
 proc offset::terms {devices gains} {
     set terms {}
@@ -646,11 +657,7 @@ proc offset::main {arguments} {
     set study [sizing::offset_budget [terms $devices $gains] finger]
 
     # gains against their hand figures
-    set points [dict get $result points $corner]
-    set sizing_devices [sizing::devices]
-    set gm_pair [expr {[dict get $points pair gm_id] * [lindex [dict get $sizing_devices pair] 1]}]
-    set gm_sink [expr {[dict get $points sink gm_id] * [lindex [dict get $sizing_devices sink] 1]}]
-    set sink_gain [expr {$gm_sink / $gm_pair}]
+    set sink_gain [sink_gain $result $corner]
     set names [lmap device $devices {dict get $device name}]
     set hands {}
     foreach {name figure_by_hand} [list xpair.XA 1.0 xpair.XB -1.0 \

@@ -232,14 +232,11 @@ proc tests::offset_gains {} {
     try {
         lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents
         set ::design::currents $currents
-        set points [dict get [sizing::size $corners] points tt]
-        set devices [sizing::devices]
-        set gm_pair [expr {[dict get $points pair gm_id] * [lindex [dict get $devices pair] 1]}]
-        set gm_sink [expr {[dict get $points sink gm_id] * [lindex [dict get $devices sink] 1]}]
+        set hand [offset::sink_gain [sizing::size $corners] tt]
     } finally {
         set ::design::currents $kept
     }
-    set offset_measured [list $gains [expr {$gm_sink / $gm_pair}]]
+    set offset_measured [list $gains $hand]
     return $offset_measured
 }
 
