@@ -312,7 +312,7 @@ The studies of the plan are kept in ``doc/studies/`` and written by ``make studi
 the commit it ran on. The findings of the first three (``sizing/studies.tcl``), from the run on
 the tree of commit e63e836, of the study of supply rejection, from its run on the tree of
 commit d1805ba, of the allowances for wiring, on the tree of commit 30fe06c, and of the offset
-budget, on the tree of commit fd1cdca, are summarised below.
+budget, on the tree of commit f099c4e, are summarised below.
 
 =================  =============================================================================
 Study              Finding
@@ -383,7 +383,7 @@ follower at 1.0 V at ``tt``, and takes one mismatch draw a finger, the kit's coe
 um for the NMOS and 12 mV um for the PMOS device) over the square root of the device's whole
 gate area. Its budget by group is listed below against the sizing script's predictor, which
 refers the pair, the folding sinks and the top mirror to the input by their transconductance
-over the pair's from the tables (study on the tree of commit fd1cdca).
+over the pair's from the tables (study on the tree of commit f099c4e).
 
 ================  ===========  ==========  ==============
 Group             Gain         Sigma (mV)  Predictor (mV)
