@@ -34,6 +34,7 @@ proc locant::guard_ring {args} {
         lassign [cell_box $around] x1 y1 x2 y2
         set size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
         set inner_wells [instance_wells $around]
+        set inner_deep [instance_wells $around "" dnwell]
         if {$wells eq "own"} {
             check_well_spacing $caller $around $inner_wells
         }
@@ -58,9 +59,10 @@ proc locant::guard_ring {args} {
         set name [string map {. p} "ring_${moat}_${inner}_w[expr {$w / 1000.0}]_l[expr {$l / 1000.0}]_f${fingers}_m${mult}"]
     }
 
-    # n-wells inside, in the opening's frame
+    # n-wells and deep n-wells inside, in the opening's frame
     set offset {0 0}
     set inside_wells {}
+    set inside_deep {}
     set clearance 500
     if {$around ne ""} {
         set offset [list [on_grid [expr {($w - [lindex $size 0]) / 2}]] [on_grid [expr {($l - [lindex $size 1]) / 2}]]]
@@ -70,10 +72,12 @@ proc locant::guard_ring {args} {
         # across the two cells.
         set clearance [expr {max($clearance, [rule hvi_clearance] - [tcl::mathfunc::min {*}$offset])}]
         set clearance [expr {$clearance + (-$clearance) % [rule grid]}]
-        foreach item $inner_wells {
-            lassign $item instance wx1 wy1 wx2 wy2
-            lappend inside_wells [list [expr {$wx1 - $x1 + [lindex $offset 0]}] [expr {$wy1 - $y1 + [lindex $offset 1]}] \
-                                       [expr {$wx2 - $x1 + [lindex $offset 0]}] [expr {$wy2 - $y1 + [lindex $offset 1]}]]
+        foreach found {inner_wells inner_deep} kept {inside_wells inside_deep} {
+            foreach item [set $found] {
+                lassign $item instance wx1 wy1 wx2 wy2
+                lappend $kept [list [expr {$wx1 - $x1 + [lindex $offset 0]}] [expr {$wy1 - $y1 + [lindex $offset 1]}] \
+                                    [expr {$wx2 - $x1 + [lindex $offset 0]}] [expr {$wy2 - $y1 + [lindex $offset 1]}]]
+            }
         }
     }
 
@@ -115,11 +119,14 @@ proc locant::guard_ring {args} {
             }
 
             # The moat is pushed out to keep nwell.8 from every n-well of
-            # the enclosed cell, which the ring does not tie.
-            foreach box $inside_wells {
-                lassign $box wx1 wy1 wx2 wy2
-                set nearest [expr {min($wx1, $wy1, $w - $wx2, $l - $wy2)}]
-                set moat_in [expr {max($moat_in, $well_gap - $nearest)}]
+            # the enclosed cell, which the ring does not tie, and nwell.7
+            # from every deep n-well of it.
+            foreach boxes [list $inside_wells $inside_deep] gap [list $well_gap [rule dnwell_nwell_spacing]] {
+                foreach box $boxes {
+                    lassign $box wx1 wy1 wx2 wy2
+                    set nearest [expr {min($wx1, $wy1, $w - $wx2, $l - $wy2)}]
+                    set moat_in [expr {max($moat_in, $gap - $nearest)}]
+                }
             }
 
             # moat: n-well ring with its n+ tap, over the deep n-well's edge
@@ -143,12 +150,12 @@ proc locant::guard_ring {args} {
     return $name
 }
 
-# n-well boxes in a cell, one {source x1 y1 x2 y2} for its own paint and
+# Well boxes in a cell, one {source x1 y1 x2 y2} for its own paint and
 # one for the own paint of each cell below it at any depth, in the cell's
-# frame, nm. Each box is the bounding box of one cell's own n-well paint,
-# its source the instance of the first level that holds it, and
-# instances are taken as placed unrotated.
-proc locant::instance_wells {name {source ""}} {
+# frame, nm. Each box is the bounding box of one cell's own paint of the
+# layer (nwell or dnwell), its source the instance of the first level
+# that holds it, and instances are taken as placed unrotated.
+proc locant::instance_wells {name {source ""} {layer nwell}} {
     set grid [rule grid]
     set open [cellname list self]
     load $name -silent
@@ -163,7 +170,7 @@ proc locant::instance_wells {name {source ""}} {
     }
     select clear
     set wells {}
-    set own [well_box $name]
+    set own [well_box $name $layer]
     if {$own ne ""} {
         lappend wells [list [expr {$source eq "" ? $name : $source}] {*}$own]
     }
@@ -172,7 +179,7 @@ proc locant::instance_wells {name {source ""}} {
         lassign [cell_box $cell] cx1 cy1
         set dx [expr {[lindex $box 0] - $cx1}]
         set dy [expr {[lindex $box 1] - $cy1}]
-        foreach well [instance_wells $cell [expr {$source eq "" ? $instance : $source}]] {
+        foreach well [instance_wells $cell [expr {$source eq "" ? $instance : $source}] $layer] {
             lassign $well from x1 y1 x2 y2
             lappend wells [list $from [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
         }
@@ -181,18 +188,18 @@ proc locant::instance_wells {name {source ""}} {
     return $wells
 }
 
-# Bounding box of a cell's own n-well paint, nm, or ""
-proc locant::well_box {cell} {
+# Bounding box of a cell's own paint of the layer, nm, or ""
+proc locant::well_box {cell {layer nwell}} {
     set grid [rule grid]
     lassign [cell_box $cell] x1 y1 x2 y2
     load $cell -silent
     box values [expr {$x1 / $grid}] [expr {$y1 / $grid}] [expr {$x2 / $grid}] [expr {$y2 / $grid}]
     select clear
-    select area nwell
+    select area $layer
     set layers [lindex [what -list] 0]
     set found [select bbox]
     select clear
-    if {"nwell" ni $layers} {
+    if {$layer ni $layers} {
         return ""
     }
     return [lmap value $found {expr {$value * $grid}}]

@@ -47,6 +47,7 @@ namespace eval locant {
         hvi_clearance        -                  1.07   hvi.2a+hvi.4+hvi.4
         dnwell_nwell_inside  -                  1.03   nwell.6
         dnwell_nwell_outside -                  0.40   nwell.5
+        dnwell_nwell_spacing -                  4.50   nwell.7
         capm_spacing         -                  0.84   capm.2a
         m3_capm_surround     -                  0.14   capm.3
         capm_contact_inset   -                  0.08   capm.4-via3.4

@@ -146,6 +146,56 @@ tests::test ring_moat_keeps_nwell_spacing_with_opening_given {
     accepted_ring [list -w 7.71 -l 6.15 -mult 2 -moat dnwell -inner n -around $content -name t_ring]
 }
 
+# Two deep n-well rings in one cell, the one named near on the west or
+# east edge and the one named far 2 um inside every edge
+proc tests::ring_deep_wells {name near_side names} {
+    set deep t_ring_deep
+    if {$deep ni [cellname list allcells]} {
+        locant::guard_ring -w 3 -l 3 -mult 2 -moat dnwell -inner n -name $deep
+    }
+    lassign [locant::cell_box $deep] x1 y1 x2 y2
+    set side [expr {($x2 - $x1) / 1000.0}]
+    set width [expr {3 * $side + 4}]
+    set height [expr {$side + 4}]
+    set near_x [expr {$near_side eq "west" ? 0 : $width - $side}]
+    set far_x [expr {$near_side eq "west" ? $width - $side - 2 : 2}]
+    lassign $names near far
+    return [locant::draw_cell tests::ring_deep_wells $name {
+        locant::place $deep $near $near_x 2
+        locant::place $deep $far $far_x 2
+        locant::paint m1 0 0 300 300
+        locant::paint m1 [locant::nm [expr {$width - 0.3}]] [locant::nm [expr {$height - 0.3}]] \
+            [locant::nm $width] [locant::nm $height]
+    }]
+}
+
+# Deep n-wells 0.4 um and 2.4 um inside the opening, listed in both
+# orders: the moat keeps nwell.7 from the nearer one, and no more
+tests::test ring_moat_keeps_dnwell_spacing_from_deep_wells_inside {
+    foreach {near_side names} {west {a_near b_far} east {b_near a_far}} {
+        set content [ring_deep_wells t_deep_wells $near_side $names]
+        set deep [locant::instance_wells $content "" dnwell]
+        set ring [locant::guard_ring -mult 2 -moat nwell -inner n -around $content -name t_ring_deep_moat]
+        set errors [locant::drc_errors $ring]
+        lassign [locant::cell_box $content] cx1 cy1 cx2 cy2
+        lassign [locant::cell_box $ring] rx1 ry1 rx2 ry2
+        locant::discard $ring
+        locant::discard $content
+        check {$errors eq ""} "near the $near_side edge, DRC: $errors"
+
+        set nearest [tcl::mathfunc::min {*}[lmap box $deep {
+            lassign $box - x1 y1 x2 y2
+            expr {min($x1 - $cx1, $y1 - $cy1, $cx2 - $x2, $cy2 - $y2)}
+        }]]
+        set tap [expr {[locant::rule contact] + 2 * [locant::rule tap_surround]}]
+        set moat_in [expr {($rx2 - $rx1 - ($cx2 - $cx1)) / 2 - $tap - 2 * [locant::rule mv_ntap_enclosure]}]
+        set gap [expr {$moat_in + $nearest}]
+        set least [locant::rule dnwell_nwell_spacing]
+        check {[llength $deep] == 2 && $nearest == 400} "near the $near_side edge, deep n-wells $deep"
+        check {$gap >= $least && $gap < $least + 2 * [locant::rule grid]} "near the $near_side edge, moat $gap nm from the deep n-well"
+    }
+}
+
 tests::test ring_wells_own_accepts_wells_2.0_apart {
     set row [ring_two_wells 2.0 t_wells_2p0]
     set name [locant::guard_ring -mult 1 -inner p -wells own -around $row -name t_ring_wells]
