@@ -470,6 +470,15 @@ The sizes are width by height, from the build of commit eab2c22. The block is 23
 their thick-oxide taps keep HVI 0.7 um apart. The PMOS cells of row 3 and the two ring cells of
 row 5 stand 2.0 um apart, so wells on ``VDD``, ``sd1``, ``m_top`` and ``gp`` keep nwell.8.
 
+Any row can be the widest, since the rows are sized from the sizes file. The block's moat keeps
+2.0 um (nwell.8) from every n-well inside it and 4.5 um (nwell.7) from the deep n-well of row 2.
+With row 2 the widest, the block's rings therefore stand 2.1 um further out on every side. Row 3
+is the widest for the committed sizes, so the block above is unchanged. The tests
+``floorplan_*_row_widest_is_clean`` draw the floorplan from sizes files of ``tests/cases`` in
+which rows 1, 2, 4 and 5 are each the widest, and the top cell too for rows 1, 2 and 5. With
+row 4 the widest the top cell cannot be wired yet, because the first stage's VDD trunk falls on
+the space kept clear round the cap array (listed in ``tests/misses``).
+
 The devices on the output gates ``gp`` and ``gn`` (``XM8``, ``XMABN``, ``XM12``, ``XMABP``) stand
 at the inner ends of rows 2 and 3, next to the bias mirrors, so their wires down to row 5 are
 short (section 6.4).
