@@ -330,8 +330,8 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        ``model_speed_weak_inversion_pair`` (2.75 and 1.72 V/us, 1.07 us of slewing),
        ``model_speed_refuses_bad_input``,
        ``model_long_top_mirror_loads_its_gate_node`` (a 20 um top mirror loads its node within
-       25 % of 2/3 Cox W L of both gates, and that pole falls under 1 MHz),
-       ``model_long_sinks_load_folding_nodes_by_drain``, ``tables_cdd_matches_drain_admittance``
+       25 % of 2/3 Cox W L of both gates, and that pole falls inside the loop's crossover),
+       ``model_long_sinks_load_folding_nodes_by_drain`` (sinks at 8 um against 2 um), ``tables_cdd_matches_drain_admittance``
        (within 2 % at L = 1 um and 20 um), the table tests at 8 um and 20 um
        (``tables_*_l8_matches_op``, ``tables_*_l20_matches_op``) and the length refusals
        (``sizing_group_at_3_um_refused``, ``sizing_group_just_under_8_um_refused``,

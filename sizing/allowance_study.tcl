@@ -19,17 +19,19 @@ namespace eval allowance {
 # Losses
 # ----------------------------------------------------------------------
 
-# Rows {corner pm_schematic pm_extracted loss settle_schematic
-# settle_extracted growth} from figures keyed {bench figure corner} of
-# the schematic and of the extracted netlist. The margin lost is the
-# schematic's less the extracted netlist's, and the settling lost the
-# extracted netlist's less the schematic's.
-proc allowance::losses {schematic extracted corners} {
+# Rows {corner pm_schematic pm_wired pm_extracted lost residual
+# settle_schematic settle_wired settle_extracted lost residual} from
+# figures keyed {bench figure corner} of the schematic, the schematic
+# with the model's wiring and the extracted netlist. A margin lost is
+# the schematic's less the extracted netlist's, and a settling lost the
+# extracted netlist's less the schematic's. The residual is the same
+# against the schematic with the model's wiring.
+proc allowance::losses {schematic wired extracted corners} {
     set rows {}
     foreach corner $corners {
         set values {}
         foreach {bench name} {ac phase_margin_deg step settling_ns} {
-            foreach {label figures} [list schematic $schematic extracted $extracted] {
+            foreach {label figures} [list schematic $schematic "schematic with wiring" $wired extracted $extracted] {
                 set key [list $bench $name $corner]
                 if {![dict exists $figures $key]} {
                     error "allowance_study: no $name of $bench at $corner on the $label"
@@ -41,9 +43,9 @@ proc allowance::losses {schematic extracted corners} {
                 lappend values $value
             }
         }
-        lassign $values pm_schematic pm_extracted settle_schematic settle_extracted
-        lappend rows [list $corner $pm_schematic $pm_extracted [expr {$pm_schematic - $pm_extracted}] \
-            $settle_schematic $settle_extracted [expr {$settle_extracted - $settle_schematic}]]
+        lassign $values pm_s pm_w pm_e st_s st_w st_e
+        lappend rows [list $corner $pm_s $pm_w $pm_e [expr {$pm_s - $pm_e}] [expr {$pm_w - $pm_e}] \
+            $st_s $st_w $st_e [expr {$st_e - $st_s}] [expr {$st_e - $st_w}]]
     }
     return $rows
 }
@@ -64,47 +66,109 @@ proc allowance::largest {rows index} {
     return $best
 }
 
+# Capacitance (F) of every capacitor of an extracted netlist on each
+# named net, a capacitor between two nodes of one net left out. A node
+# belongs to the net named before its first "__".
+proc allowance::net_capacitance {path nets} {
+    if {![file readable $path]} {
+        error "allowance_study: cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set totals [dict create]
+    foreach net $nets {
+        dict set totals $net 0.0
+    }
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp -nocase {^c} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 4 || ![sizing::is_number [lindex $fields 3]]} {
+            error "allowance_study: $path line $number is not a capacitor of two nodes and a value in F: $line"
+        }
+        lassign $fields - a b value
+        set a [lindex [split [string map {__ \x01} $a] \x01] 0]
+        set b [lindex [split [string map {__ \x01} $b] \x01] 0]
+        if {$a eq $b} {
+            continue
+        }
+        foreach net [list $a $b] {
+            if {[dict exists $totals $net]} {
+                dict set totals $net [expr {[dict get $totals $net] + $value}]
+            }
+        }
+    }
+    return $totals
+}
+
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
 
-proc allowance::write_report {path rows commit runs} {
-    lassign [largest $rows 3] margin_corner margin
-    lassign [largest $rows 6] settle_corner settle
+proc allowance::write_report {path rows wiring length commit runs} {
+    lassign [largest $rows 5] margin_corner margin
+    lassign [largest $rows 10] settle_corner settle
+    lassign [largest $rows 4] lost_corner lost
     set table {}
     foreach row $rows {
-        lassign $row corner pm_s pm_e loss st_s st_e growth
-        lappend table [list $corner [format %.2f $pm_s] [format %.2f $pm_e] [format %+.2f $loss] \
-            [format %.1f $st_s] [format %.1f $st_e] [format %+.1f $growth]]
+        lassign $row corner pm_s pm_w pm_e lost_pm residual_pm st_s st_w st_e lost_st residual_st
+        lappend table [list $corner [format %.2f $pm_s] [format %.2f $pm_w] [format %.2f $pm_e] \
+            [format %+.2f $lost_pm] [format %+.2f $residual_pm] [format %.1f $st_s] [format %.1f $st_w] \
+            [format %.1f $st_e] [format %+.1f $lost_st] [format %+.1f $residual_st]]
     }
+    set nodes {}
+    dict for {net value} $wiring {
+        lappend nodes [list $net [format %.1f [expr {$value * 1e15}]]]
+    }
+    set fold [expr {max([dict get $wiring fold_out], [dict get $wiring fold_m]) / $length}]
     set lines [list \
         ".. generated by sizing/allowance_study.tcl on the tree of commit $commit; do not edit" "" \
         "==================================" \
         "Study: allowances for wiring" \
         "==================================" "" \
-        "The sizing keeps two allowances for what the layout adds to the schematic: phase margin and" \
-        "settling time lost to the wiring's resistance and capacitance. Both are measured here on the" \
-        "committed sizes. ``make layout`` draws the amplifier, ``signoff extract`` extracts it with" \
-        "wire resistance and capacitance, and ``signoff sim`` runs the ``ac`` and ``step`` benches at" \
-        "the five corners on the extracted netlist and on the schematic (``--schematic``). The margin" \
-        "lost is the schematic's less the extracted netlist's, and the settling lost is the extracted" \
-        "netlist's less the schematic's." "" \
-        "The figures of each corner are listed below." ""]
-    lappend lines {*}[share::table {Corner "PM schematic (deg)" "PM extracted (deg)" "Lost (deg)" \
-        "Settling schematic (ns)" "Settling extracted (ns)" "Lost (ns)"} $table 1]
+        "The sizing judges each candidate with the wiring of five nodes added to the schematic as" \
+        "capacitors to VSS: the straps of the folding nodes, which run the NMOS mirror's length, and the" \
+        "routes of the output gates and of the top mirror's gates. This study measures that wiring and" \
+        "what it leaves out, on the committed sizes. ``make layout`` draws the amplifier, ``signoff" \
+        "extract`` extracts it with wire resistance and capacitance, and ``signoff sim`` runs the ``ac``" \
+        "and ``step`` benches at the five corners on the extracted netlist and on the schematic" \
+        "(``--schematic``). ngspice runs the same benches on the schematic with the model's wiring, as" \
+        "``make sizes`` confirms a candidate." "" \
+        "1. Wiring of the model's nodes" \
+        "-------------------------------" "" \
+        "The capacitance of every extracted capacitor on each node is listed below, to any other net." ""]
+    lappend lines {*}[share::table {Net "Wiring (fF)"} $nodes 1]
+    lappend lines "" [format "The NMOS mirror's row is %.1f um long, so the larger folding node carries %.3f fF a um of it." \
+        $length [expr {$fold * 1e15}]] \
+        "These are the node wiring and the folding-node wiring of \`\`sizing/design.tcl\`\`." "" \
+        "2. Margin and settling" \
+        "----------------------" "" \
+        "The figures of each corner are listed below. A loss is against the schematic, and a residual is" \
+        "against the schematic with the model's wiring, both positive where the extracted netlist does" \
+        "worse." ""
+    lappend lines {*}[share::table {Corner "PM schematic" "PM wired" "PM extracted" "Lost" "Residual" \
+        "Settling schematic (ns)" "Settling wired (ns)" "Settling extracted (ns)" "Lost (ns)" "Residual (ns)"} $table 1]
     lappend lines "" \
-        [format "The largest margin lost is %.2f degrees, at %s, and the largest settling lost is %.1f ns," \
-            $margin $margin_corner $settle] \
-        [format "at %s. These are the wiring allowances of \`\`sizing/design.tcl\`\`." $settle_corner] \
-        "" "The commands below were run from the project's root on the tree of commit $commit, each" \
-        "writing its folder under \`\`build/signoff\`\`." ""
+        [format "The wiring costs up to %.2f degrees against the schematic, at %s. The largest margin residual" \
+            $lost $lost_corner] \
+        [format "is %+.2f degrees, at %s, and the largest settling residual is %+.1f ns, at %s. These are the" \
+            $margin $margin_corner $settle $settle_corner] \
+        "wiring allowances of \`\`sizing/design.tcl\`\`." \
+        "" "3. Runs" "-------" "" \
+        "The commands below were run from the project's root on the tree of commit $commit, each" \
+        "writing its folder under \`\`build/signoff\`\`, with ngspice on the wired schematic in" \
+        "\`\`build/study/allowance\`\`." ""
     foreach {command -} $runs {
         lappend lines "- \`\`$command\`\`"
     }
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
-    return [list $margin $margin_corner $settle $settle_corner]
+    return [list $margin $margin_corner $settle $settle_corner $fold]
 }
 
 # ----------------------------------------------------------------------
@@ -123,26 +187,50 @@ proc allowance::main {arguments} {
         error "usage: tclsh sizing/allowance_study.tcl ?-report PATH?"
     }
     source [file join $root sizing design.tcl]
-    set corners [dict keys [sizing::corners [file join $root signoff opamp.limits.toml]]]
+    set limits [sizing::corners [file join $root signoff opamp.limits.toml]]
+    set corners [dict keys $limits]
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 
     study::run_in $root [file join $root build log $out.layout.log] make layout
-    lassign [study::extract $root opamp] - run
+    lassign [study::extract $root opamp] netlist run
     set runs $run
     set schematic [dict create]
     set extracted [dict create]
     foreach corner $corners {
-        lassign [study::simulate $root ${out}_$corner {ac step} $corner] figures run
+        lassign [study::simulate $root ${out}_$corner {ac step} $corner 0 1] figures run
         set extracted [dict merge $extracted $figures]
         lappend runs {*}$run
-        lassign [study::simulate $root ${out}_${corner}_schematic {ac step} $corner 1] figures run
+        lassign [study::simulate $root ${out}_${corner}_schematic {ac step} $corner 1 1] figures run
         set schematic [dict merge $schematic $figures]
         lappend runs {*}$run
     }
-    set rows [losses $schematic $extracted $corners]
-    lassign [write_report $report $rows $commit $runs] margin margin_corner settle settle_corner
-    puts [format "allowance_study: %s written; margin lost %.2f deg at %s, settling lost %.1f ns at %s" \
-        [study::relative $report] $margin $margin_corner $settle $settle_corner]
+
+    # the schematic with the model's wiring, as make sizes runs it
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side areas
+    set folder [file join $root build study allowance]
+    file delete -force $folder
+    lassign [sizing::with_design $currents $areas {
+        set result [sizing::size $corners]
+        set wired [dict create]
+        set deck [sizing::candidate_netlist $result $side $folder]
+        foreach corner $corners {
+            foreach bench {ac step} {
+                set values [sizing::simulate $bench $deck $corner [dict get $limits $corner] $folder]
+                foreach name {phase_margin_deg settling_ns} {
+                    if {[dict exists $values $name]} {
+                        dict set wired [list $bench $name $corner] [dict get $values $name]
+                    }
+                }
+            }
+        }
+        list $wired [sizing::mirror_length $result nmirror]
+    }] wired length
+
+    set wiring [net_capacitance $netlist {fold_out fold_m gp gn m_top}]
+    set rows [losses $schematic $wired $extracted $corners]
+    lassign [write_report $report $rows $wiring $length $commit $runs] margin margin_corner settle settle_corner fold
+    puts [format "allowance_study: %s written; residual %+.2f deg at %s and %+.1f ns at %s, folding nodes %.3f fF/um" \
+        [study::relative $report] $margin $margin_corner $settle $settle_corner [expr {$fold * 1e15}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -61,14 +61,32 @@ proc sizing::simulate {bench netlist corner spec folder {extra {}}} {
     return $values
 }
 
-# Netlist of a candidate in a folder of its own, with its sizes file
+# Netlist of a candidate in a folder of its own, with its sizes file and
+# the wiring that the model gives the folding nodes, the output gates and
+# the top mirror's gates, as capacitors to VSS in subcircuit opamp
 proc sizing::candidate_netlist {result side folder} {
     variable root
     file mkdir $folder
     set handle [open [file join $folder opamp_sizes.spice] w]
     puts -nonewline $handle [sizes_text $result $side]
     close $handle
-    file copy -force [file join $root netlist opamp.spice] [file join $folder opamp.spice]
+    set handle [open [file join $root netlist opamp.spice]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set start [lsearch -regexp $lines {^\.subckt\s+opamp\s}]
+    set end [expr {$start < 0 ? -1 : [lsearch -start $start -regexp $lines {^\.ends}]}]
+    if {$end < 0} {
+        error "sizing: [file join $root netlist opamp.spice] holds no subcircuit opamp"
+    }
+    set strap [expr {$::design::fold_wiring * [mirror_length $result nmirror]}]
+    set wiring [dict merge [dict create fold_out $strap fold_m $strap] $::design::node_wiring]
+    set added [list "* wiring of the model"]
+    dict for {node value} $wiring {
+        lappend added [format "CWIRE_%s %s VSS %.4gf" $node $node [expr {$value * 1e15}]]
+    }
+    set handle [open [file join $folder opamp.spice] w]
+    puts -nonewline $handle [join [linsert $lines $end {*}$added] \n]
+    close $handle
     return [file join $folder opamp.spice]
 }
 
@@ -94,26 +112,181 @@ proc sizing::confirm_limits {} {
     return $limits
 }
 
+# Kit transistors of a netlist's subcircuit opamp as {path model}, path
+# from the bench's instance x1
+proc sizing::op_devices {netlist} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set subckts [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $fields 0]] {
+            .subckt { set current [lindex $fields 1]; dict set subckts $current {} }
+            .ends   { set current "" }
+            x* {
+                if {$current ne ""} {
+                    set model [lsearch -inline -glob $fields sky130_fd_pr__*fet*]
+                    if {$model eq ""} {
+                        set model [lsearch -inline -glob $fields opamp_*]
+                    }
+                    dict lappend subckts $current [list [string tolower [lindex $fields 0]] $model]
+                }
+            }
+        }
+    }
+    if {![dict exists $subckts opamp]} {
+        error "sizing: no subcircuit opamp in $netlist"
+    }
+    set found {}
+    foreach item [dict get $subckts opamp] {
+        lassign $item name model
+        if {[string match sky130_fd_pr__*fet* $model]} {
+            lappend found [list $name $model]
+        } elseif {[dict exists $subckts $model]} {
+            foreach inner [dict get $subckts $model] {
+                lassign $inner inner_name inner_model
+                if {[string match sky130_fd_pr__*fet* $inner_model]} {
+                    lappend found [list $name.$inner_name $inner_model]
+                }
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "sizing: no transistors in subcircuit opamp of $netlist"
+    }
+    return $found
+}
+
+# ngspice vector of a device's operating point
+proc sizing::op_vector {path model} {
+    return "@m.x1.$path.m$model"
+}
+
+# Operating point of every transistor at one corner: path -> {id vds vgs
+# vdsat vth}, and the supply current (uA), as {points supply}
+proc sizing::operating_point {netlist corner spec folder} {
+    set devices [op_devices $netlist]
+    set printing {}
+    foreach device $devices {
+        foreach value {id vds vgs vdsat vth} {
+            lappend printing "print [op_vector {*}$device]\[$value\]"
+        }
+    }
+    set values [simulate op $netlist $corner $spec $folder $printing]
+    if {![dict exists $values supply_ua]} {
+        error "sizing: ngspice printed no supply_ua at $corner"
+    }
+    set points [dict create]
+    foreach device $devices {
+        lassign $device path model
+        foreach value {id vds vgs vdsat vth} {
+            set key [string tolower "[op_vector $path $model]\[$value\]"]
+            if {![dict exists $values $key] || ![is_number [dict get $values $key]]} {
+                error "sizing: ngspice printed no $value of $path at $corner"
+            }
+            dict set points $path $value [dict get $values $key]
+        }
+    }
+    return [list $points [dict get $values supply_ua]]
+}
+
+# The least saturation margin |Vds| - |Vdsat| over the devices that carry
+# 1 nA or more, as {margin path}
+proc sizing::least_saturation {points} {
+    set least ""
+    dict for {path op} $points {
+        if {abs([dict get $op id]) < 1e-9} {
+            continue
+        }
+        set margin [expr {abs([dict get $op vds]) - abs([dict get $op vdsat])}]
+        if {$least eq "" || $margin < [lindex $least 0]} {
+            set least [list $margin $path]
+        }
+    }
+    if {$least eq ""} {
+        error "sizing: no device carries current"
+    }
+    return $least
+}
+
+# Stretch figures that a pass holds, as {figure sense limit} with the
+# layout's loss added to each PSRR row
+proc sizing::stretch_limits {rows} {
+    set limits {}
+    if {"psrr_1m" in $rows} {
+        lappend limits psrr_1m_db min [expr {$::design::psrr_1m_row + $::design::psrr_1m_layout}]
+    }
+    if {"vss" in $rows} {
+        lappend limits vss_psrr_10k_db min [expr {$::design::vss_10k_row + $::design::vss_10k_layout}]
+    }
+    return $limits
+}
+
 # ngspice figures of a candidate at every corner: corner -> figures, and
-# the reason it fails a target or ""
-proc sizing::confirm {result side corners folder} {
+# the reason it fails a target or "". Every device that carries current
+# keeps the saturation margin, the supply current at tt keeps the 200 uA
+# budget, and the stretch rows of the pass hold.
+proc sizing::confirm {result side corners folder {rows {}}} {
     variable confirm_benches
+    variable saturation_margin
     set netlist [candidate_netlist $result $side $folder]
     set figures [dict create]
     set reason ""
-    foreach corner [lsort -command sizing::corner_order [dict keys $corners]] {
-        set spec [dict get $corners $corner]
-        set found [dict create]
-        foreach bench $confirm_benches {
-            set found [dict merge $found [simulate $bench $netlist $corner $spec $folder]]
-        }
+    set order [lsort -command sizing::corner_order [dict keys $corners]]
+
+    # gain and margin at every corner first, the quickest refusal
+    foreach corner $order {
+        set found [simulate ac $netlist $corner [dict get $corners $corner] $folder]
         dict set figures $corner $found
         foreach {name sense limit} [confirm_limits] {
+            if {[dict exists $found $name]} {
+                set reason [verdict "$name in ngspice" $corner [dict get $found $name] $sense $limit]
+                if {$reason ne ""} {
+                    return [list $figures $reason]
+                }
+            }
+        }
+    }
+
+    foreach corner $order {
+        set spec [dict get $corners $corner]
+        set found [dict get $figures $corner]
+        foreach bench $confirm_benches {
+            if {$bench eq "ac"} {
+                continue
+            }
+            set values [simulate $bench $netlist $corner $spec $folder]
+            if {$bench eq "psrr_vss"} {
+                set renamed [dict create]
+                dict for {name value} $values {
+                    dict set renamed vss_$name $value
+                }
+                set values $renamed
+            }
+            set found [dict merge $found $values]
+        }
+        lassign [operating_point $netlist $corner $spec $folder] points supply
+        lassign [least_saturation $points] least device
+        dict set found saturation_v $least
+        dict set found saturation_device $device
+        dict set found supply_ua $supply
+        dict set figures $corner $found
+
+        set limits [concat [confirm_limits] saturation_v min $saturation_margin [stretch_limits $rows]]
+        if {$corner eq "tt"} {
+            lappend limits supply_ua max 200
+        }
+        foreach {name sense limit} $limits {
             if {![dict exists $found $name]} {
                 error "sizing: ngspice printed no $name at $corner"
             }
             set reason [verdict "$name in ngspice" $corner [dict get $found $name] $sense $limit]
             if {$reason ne ""} {
+                if {$name eq "saturation_v"} {
+                    append reason " ($device)"
+                }
                 break
             }
         }
@@ -124,28 +297,61 @@ proc sizing::confirm {result side corners folder} {
     return [list $figures $reason]
 }
 
-# Confirmation of one candidate that the model passes, for the search:
-# its ngspice figures and the reason it fails or "", with a line printed.
-# It refuses to start when its runs could pass the run limit.
-proc sizing::confirm_candidate {corners folder candidate evaluation} {
+# Unit side (um, on the 0.01 um grid) whose four units hold half the
+# capacitance of units of the given side
+proc sizing::halved_side {side} {
+    set unit [expr {[cc_of $side] / 2.0 / $::design::cc_units * 1e15}]
+    set half [expr {(-0.76 + sqrt(0.5776 + 8.0 * $unit)) / 4.0}]
+    return [expr {round($half * 100) / 100.0}]
+}
+
+# Settling (ns) and phase margin (degrees) at every corner with Cc
+# halved, for the report: corner -> {settling_ns phase_margin_deg}
+proc sizing::halved_figures {result side corners folder} {
+    set netlist [candidate_netlist $result [halved_side $side] $folder]
+    set figures [dict create]
+    foreach corner [lsort -command sizing::corner_order [dict keys $corners]] {
+        set spec [dict get $corners $corner]
+        set found [dict merge [simulate step $netlist $corner $spec $folder] \
+            [simulate ac $netlist $corner $spec $folder]]
+        foreach name {settling_ns phase_margin_deg} {
+            if {![dict exists $found $name]} {
+                error "sizing: ngspice printed no $name at $corner with Cc halved"
+            }
+        }
+        dict set figures $corner [dict filter $found key settling_ns phase_margin_deg]
+    }
+    return $figures
+}
+
+# Confirmation of one candidate {currents areas side} that the model
+# passes, for the search: its ngspice figures and the reason it fails or
+# "", with a line printed. A confirmed candidate also gets its figures
+# with Cc halved, which the search never reads. It refuses to start when
+# its runs could pass the run limit.
+proc sizing::confirm_candidate {corners folder candidate evaluation {rows {}}} {
     variable runs
     variable run_limit
     variable tried
     variable confirm_benches
-    set need [expr {[llength $confirm_benches] * 5}]
+    set need [expr {([llength $confirm_benches] + 3) * [dict size $corners]}]
     if {$runs + $need > $run_limit} {
         error "sizing: the next confirmation would pass $run_limit ngspice runs"
     }
-    lassign $candidate currents side
-    set kept $::design::currents
-    set ::design::currents $currents
-    try {
-        lassign [confirm [dict get $evaluation result] $side $corners \
-            [file join $folder candidate[incr tried]]] figures reason
-    } finally {
-        set ::design::currents $kept
+    lassign $candidate currents areas side
+    set dir [file join $folder candidate[incr tried]]
+    with_design $currents $areas {
+        lassign [confirm [dict get $evaluation result] $side $corners $dir $rows] figures reason
+        if {$reason eq ""} {
+            set halved [halved_figures [dict get $evaluation result] $side $corners [file join $dir halved]]
+            dict for {corner values} $halved {
+                dict for {name value} $values {
+                    dict set figures $corner halved_$name $value
+                }
+            }
+        }
     }
-    puts [format "candidate %d: %s, %.4g uA: %s" $tried [describe $currents $evaluation] \
+    puts [format "candidate %d: %s, %.4g uA: %s" $tried [describe [lrange $candidate 0 1] $evaluation] \
         [expr {[quiescent $currents] * 1e6}] [expr {$reason eq "" ? "confirmed" : $reason}]]
     return [list $figures $reason]
 }

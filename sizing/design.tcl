@@ -16,10 +16,12 @@ namespace eval ::design {
     }
 
     # device groups: type, gm/Id (1/V) at the corner that binds it, L (um).
-    # Members of one group share a current density, so mirrors copy.
+    # Members of one group share a current density, so mirrors copy. The
+    # search sets pair, ptop and nsink from search_area.
     variable groups {
         pair      {pfet 10  1}
         ptail     {pfet 8   2}
+        ptop      {pfet 8   2}
         pcascode  {pfet 12  0.5}
         nsink     {nfet 8   2}
         ncascode  {nfet 12  0.5}
@@ -60,40 +62,102 @@ namespace eval ::design {
 
     # Search space. The tail and the folding sinks are counted in whole
     # units of their mirrors, and the legs are half or all of the
-    # reference. The swing row sets the output current: with 6 uA every
-    # candidate misses it at ss_hot by 6.3 mV or more (make sizes), so no
-    # smaller output is tried.
+    # reference. The swing row sets the least output current: with 6 uA
+    # the candidates missed it at ss_hot by 6.3 mV or more (make sizes on
+    # the tree of commit 94be0d1), so the list starts at 8 uA.
     variable search_leg    {2.5e-6 5e-6}
     variable search_tail   {1 64}
     variable search_sink   {2 32}
-    variable search_output {6e-6 8e-6 10e-6 12e-6 16e-6 24e-6 48e-6 84e-6}
+    variable search_output {8e-6 10e-6 12e-6 16e-6 20e-6 24e-6 32e-6 48e-6 64e-6 84e-6}
+
+    # Gate area of the pair, the top mirror and the NMOS mirror that
+    # holds the folding sinks: gm/Id at the binding corner and L (um) of
+    # each, which set the width and so the finger count. The pair runs
+    # in weak inversion for matching, the sinks and the top mirror at a
+    # low gm/Id so that their gain to the input stays small. The sinks'
+    # gm/Id stops at 6, where Vdsat near 0.26 V and the fold margin
+    # already take the folding node to 0.46 V of its 0.5 V.
+    variable search_area {
+        pair   {gm_id {12 14 16}  length {1 2 4 8}}
+        ptop   {gm_id {5 6 8}     length {2 4 8 20}}
+        nsink  {gm_id {6 7 8}     length {2 4 8}}
+    }
+
+    # A mirror's reference takes fingers whose count times L is at most
+    # this, um, so that a long mirror is drawn with fewer, wider fingers
+    variable reference_span 64
+
+    # Stretch rows of the search: the offset sigma predicted with one
+    # draw a finger, PSRR from VDD at 1 MHz, and the project's row on
+    # PSRR from VSS at 10 kHz. Each PSRR row is held with the loss that
+    # the layout showed against the schematic, the largest of tt and
+    # ss_hot (Study: supply rejection of the floorplan, on the tree of
+    # commit d1805ba). The project's row at 1 MHz is not searched: it
+    # needs a gain-bandwidth product of 37 MHz at every corner, a
+    # crossover of 18 MHz into 10 pF, whose output pole alone asks for
+    # about 2 mS, near 200 uA of output current.
+    variable offset_target     2e-3
+    variable psrr_1m_row       30
+    variable psrr_1m_layout    2.84
+    variable vss_10k_row       60
+    variable vss_10k_layout    1.18
+
+    # Counts that bound the search: the gate areas tried for one set of
+    # currents, smallest first, and the candidates that the model judges
+    # in one pass of the search
+    variable area_tries    2
+    variable model_limit   120
 
     # Cc is four square MIM units, two by two inside a ring of twelve
     # dummies. The search takes the side of the unit, um, in 0.25 um steps
     # between these ends, inside the cap array's 2 um to 30 um plates.
     variable cc_units      4
-    variable search_cc     {3.0 9.0 0.25}
+    variable search_cc     {2.0 12.0 0.25}
 
     # Settling target of the model and of the ngspice confirmation: the
-    # 1000 ns row less the settling lost to wiring, 127.5 ns at ff_cold
-    # (Study: allowances for wiring, on the tree of commit 30fe06c). The
-    # model's own error is left to the confirmation, which holds ngspice
-    # to the same target.
+    # 1000 ns row less the settling that the extracted amplifier lost
+    # against the schematic with the model's wiring, 82 ns at ss_hot
+    # (signoff sim of the extracted first layout of this search against
+    # ngspice on its schematic with the wiring below, on the tree of
+    # commit 7ede392 with its sizes). The model's own error is left to
+    # the confirmation, which holds ngspice to the same target.
     variable settling_row     1000e-9
-    variable settling_wiring  127.5e-9
+    variable settling_wiring  82e-9
     variable settling_target  [expr {$settling_row - $settling_wiring}]
 
-    # Margin targets. ngspice must keep the 55 degree row plus the margin
-    # lost to wiring, 8.80 degrees at fs_hot (Study: allowances for
-    # wiring, on the tree of commit 30fe06c). The model must keep that
-    # plus its own error, the most that it reads above ngspice over the
-    # five corners: on the committed sizes it reads 4.9 to 6.0 degrees
-    # below ngspice (make sizes on the tree of commit 68c7463, whose model
-    # takes the drain capacitance of the tables), so the error is -4.9
-    # degrees.
-    variable margin_row      55
-    variable margin_wiring   8.8
-    variable margin_model    -4.9
-    variable confirm_margin  [expr {$margin_row + $margin_wiring}]
-    variable margin_target   [expr {$confirm_margin + $margin_model}]
+    # Wiring of the folding nodes, F/um of the NMOS mirror's length, and
+    # the pitch of a mirror finger over its L, um. The straps of fold_out
+    # and fold_m run the whole mirror, and on the first layout of the
+    # search with gate areas (nmirror of 54 fingers at L = 8 um, 449.6 um
+    # long) fold_out carried 216.0 fF of wiring and fold_m 157.8 fF
+    # (signoff extract on the tree of commit 7ede392 with its sizes).
+    variable fold_wiring   0.48e-15
+    variable finger_pitch  0.33
+
+    # Wiring of the output gates and of the top mirror's gates, F, from
+    # the same extraction. A capacitance on gp, which the signal reaches
+    # only through the class-AB pair, costs the most: 56 fF added to the
+    # schematic's gp took the margin at tt from 71.3 to 56.5 degrees.
+    variable node_wiring {
+        gp     56.0e-15
+        gn     53.9e-15
+        m_top  48.4e-15
+    }
+
+    # Margin targets. The extracted amplifier must keep 58 degrees at its
+    # worst corner, 3 over the 55 degree row for the spread of the wiring
+    # between layouts. ngspice on the schematic with the wiring below
+    # must keep that plus the margin that extraction lost against it:
+    # on the first layout of this search the extracted amplifier kept
+    # 5.0 to 7.1 degrees more than the schematic with this wiring, so the
+    # allowance is -5.0 degrees (same runs as the settling). The model
+    # must keep that plus its own error, the most that it reads above
+    # ngspice over the five corners, 2.0 degrees at ff_cold on the same
+    # sizes and wiring (39.0 against 37.0 degrees).
+    variable margin_row       55
+    variable margin_extracted 58
+    variable margin_wiring    -5.0
+    variable margin_model     2.0
+    variable confirm_margin   [expr {$margin_extracted + $margin_wiring}]
+    variable margin_target    [expr {$confirm_margin + $margin_model}]
 }

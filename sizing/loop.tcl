@@ -24,11 +24,16 @@ proc sizing::mim_factor {setting} {
 }
 
 # Network of the amplifier at one corner, nodes fold_out, fold_m, mirror
-# (the top mirror's gates), x (both output gates) and out. beta is the
-# feedback fraction: 0 for the open loop, 0.5 for the gain-of-2 loop.
+# (the top mirror's gates), gp and gn (the output gates) and out. beta is the
+# feedback fraction: 0 for the open loop, as the ac bench holds INN, or
+# that of a divider of 200 kOhm in all, whose tap inn carries half the
+# gate capacitance of one pair side, because the common source follows
+# the mean of both inputs.
 # A drain adds its overlap and junction capacitance, cdd_w of the tables
 # at its own length and density, so a longer device adds gate area to the
 # node its gate is on and only drain width to the node its drain is on.
+# The folding nodes add the wiring of their straps, which run the length
+# of the NMOS mirror.
 proc sizing::network {result corner cc beta} {
     set points [dict get $result points $corner]
     set widths [dict get $result widths]
@@ -42,30 +47,61 @@ proc sizing::network {result corner cc beta} {
         set cd($name)  [expr {[dict get $p cdd_w] * [dict get $widths $name]}]
     }
     set load [expr {10e-12 + $cd(pout) + $cd(nout)}]
+    set strap [expr {$::design::fold_wiring * [mirror_length $result nmirror]}]
+    set wiring $::design::node_wiring
     set half [expr {$gm(pair) / 2.0}]
     set g [dict create \
         fold_out   [expr {$gds(sink) + $gm(cascode)}] \
-        {fold_out x} $gds(cascode) \
+        {fold_out gn} $gds(cascode) \
         fold_m     [expr {$gds(sink) + $gm(cascode)}] \
         mirror     $gm(top) \
-        x          [expr {$gds(top) * $gds(top_cascode) / $gm(top_cascode)}] \
+        gp         [expr {$gds(top) * $gds(top_cascode) / $gm(top_cascode)}] \
+        {gp gn}    [expr {$gds(pfloat) + $gds(nfloat)}] \
         out        [expr {$gds(pout) + $gds(nout) + 1.0 / 200e3}]]
     set c [dict create \
-        fold_out   [expr {$cg(cascode) + $cd(sink) + $cd(pair)}] \
-        fold_m     [expr {$cg(cascode) + $cd(sink) + $cd(pair)}] \
-        mirror     [expr {2 * $cg(top) + $cd(top_cascode) + $cg(pfloat) + $cg(nfloat)}] \
-        x          [expr {$cg(pout) + $cg(nout) + $cd(top_cascode) + $cd(cascode) + $cg(pfloat) + $cg(nfloat)}] \
+        fold_out   [expr {$cg(cascode) + $cd(sink) + $cd(pair) + $strap}] \
+        fold_m     [expr {$cg(cascode) + $cd(sink) + $cd(pair) + $strap}] \
+        mirror     [expr {2 * $cg(top) + $cd(top_cascode) + $cg(pfloat) + $cg(nfloat) + [dict get $wiring m_top]}] \
+        gp         [expr {$cg(pout) + $cd(top_cascode) + $cg(pfloat) + $cd(nfloat) + [dict get $wiring gp]}] \
+        gn         [expr {$cg(nout) + $cd(cascode) + $cg(nfloat) + $cd(pfloat) + [dict get $wiring gn]}] \
         out        $load \
         {out fold_out} $cc]
+
+    # the class-AB pair: each floating device is driven at its source,
+    # pfloat's on gp and nfloat's on gn
     set gm_list [list \
-        [list fold_out out [expr {$half * $beta}]] \
-        [list fold_m out [expr {-$half * $beta}]] \
         [list mirror fold_m $gm(cascode)] \
-        [list x fold_out $gm(cascode)] \
-        [list x mirror [expr {-$gm(top)}]] \
-        [list out x [expr {-($gm(pout) + $gm(nout))}]]]
-    return [dict create nodes {fold_out fold_m mirror x out} g $g c $c gm $gm_list \
+        [list gn fold_out $gm(cascode)] \
+        [list gp mirror [expr {-$gm(top)}]] \
+        [list gp gp [expr {-$gm(pfloat)}]] [list gn gp $gm(pfloat)] \
+        [list gn gn [expr {-$gm(nfloat)}]] [list gp gn $gm(nfloat)] \
+        [list out gp [expr {-$gm(pout)}]] \
+        [list out gn [expr {-$gm(nout)}]]]
+    set nodes {fold_out fold_m mirror gp gn out}
+    if {$beta > 0} {
+        lappend nodes inn
+        dict set g out [expr {$gds(pout) + $gds(nout)}]
+        dict set g {out inn} [expr {1.0 / (200e3 * (1 - $beta))}]
+        dict set g inn [expr {1.0 / (200e3 * $beta)}]
+        dict set c inn [expr {$cg(pair) / 2.0}]
+        lappend gm_list [list fold_out inn $half] [list fold_m inn [expr {-$half}]]
+    }
+    return [dict create nodes $nodes g $g c $c gm $gm_list \
         input [dict create fold_out [expr {-$half}] fold_m $half]]
+}
+
+# Length (um) of a mirror cell's row of fingers, dummies included, from
+# the drawn finger counts and the group's L
+proc sizing::mirror_length {result cell} {
+    lassign [dict get $::design::cells $cell] form reference fixed searched
+    set devices [devices]
+    set group [lindex [dict get $devices $reference] 0]
+    set length [lindex [dict get $::design::groups $group] 2]
+    set fingers 2
+    foreach member [concat $reference $fixed $searched] {
+        incr fingers [lindex [dict get $result drawn $member] 1]
+    }
+    return [expr {$fingers * ($length + $::design::finger_pitch)}]
 }
 
 # Gain-bandwidth product (Hz) and slew rate of each edge (V/s) from one

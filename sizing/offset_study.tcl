@@ -630,8 +630,9 @@ proc offset::main {arguments} {
     # committed sizes through the sizing script
     source [file join $root sizing design.tcl]
     set corners [sizing::corners [file join $root signoff opamp.limits.toml]]
-    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents - areas
     set ::design::currents $currents
+    set ::design::groups [sizing::with_areas $::design::groups $areas]
     set result [sizing::size $corners]
     set predictor [sizing::offset_budget [sizing::offset_terms $result $corner] finger]
     set instance [sizing::offset_sigma $result $corner instance]

@@ -55,7 +55,7 @@ proc sizing::devices {} {
     return [dict create \
         pair          [list pair     [expr {$tail / 2.0}]] \
         tail          [list ptail    $tail] \
-        top           [list ptail    $top] \
+        top           [list ptop     $top] \
         pbias         [list ptail    $leg] \
         ncas_source   [list ptail    $leg] \
         nstack_source [list ptail    [dict get $c stack]] \
@@ -104,17 +104,19 @@ proc sizing::on_grid {width direction} {
 # Reference fingers, unit current (A) and finger width (um) of a mirror
 # cell. The reference takes the most fingers that give each fixed output
 # an even number of two-finger units, so the palindrome's one odd group
-# is left to the searched outputs, and that keep the finger at the
-# narrowest width or wider at the group's density.
+# is left to the searched outputs, that keep the finger at the narrowest
+# width or wider at the group's density, and whose count times L stays
+# within the design's reference span.
 proc sizing::mirror_unit {cell densities} {
     variable narrowest
     lassign [dict get $::design::cells $cell] form reference fixed
     set devices [devices]
     lassign [dict get $devices $reference] group current
     set density [dict get $densities $group]
+    set length [lindex [dict get $::design::groups $group] 2]
     for {set fingers 64} {$fingers >= 2} {incr fingers -2} {
         set finger [expr {$current / ($fingers * $density)}]
-        if {$finger < $narrowest} {
+        if {$finger < $narrowest || $fingers * $length > $::design::reference_span + 1e-9} {
             continue
         }
         set even 1
@@ -128,7 +130,7 @@ proc sizing::mirror_unit {cell densities} {
             return [list $fingers [expr {2.0 * $current / $fingers}] [on_grid $finger up]]
         }
     }
-    error "sizing: no reference of $cell gives its fixed outputs even units at [format %.3g $narrowest] um fingers or wider"
+    error "sizing: no reference of $cell gives its fixed outputs even units at [format %.3g $narrowest] um fingers or wider within [format %g $::design::reference_span] um of fingers times L"
 }
 
 # Whole two-finger units of a current, "" when it is not whole

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# search.tcl  search over branch currents and Cc
+# search.tcl  search over currents, gate areas and Cc
 # ----------------------------------------------------------------------
 
 # Supply and reference current of a set of branch currents, A
@@ -41,23 +41,45 @@ proc sizing::whole {direction value} {
     return [expr {$direction eq "up" ? int(ceil($value - 1e-9)) : int(floor($value + 1e-9))}]
 }
 
-# Branch currents to search, in whole units of the mirrors that carry
-# them: the tail in units of the PMOS bias mirror, the folding sinks in
-# pairs of units of the NMOS bias mirror (two equal outputs, so an odd
-# count would give the palindrome two odd groups). The top sources carry
-# the sink less half the tail and must be 0.625 of the tail or more.
-proc sizing::candidates {corners} {
+# ----------------------------------------------------------------------
+# Candidates
+# ----------------------------------------------------------------------
+
+# Every {gm_id length} of one searched group
+proc sizing::area_options {group} {
+    set spec [dict get $::design::search_area $group]
+    set options {}
+    foreach gm_id [dict get $spec gm_id] {
+        foreach length [dict get $spec length] {
+            lappend options [list $gm_id $length]
+        }
+    }
+    return $options
+}
+
+# Sets of branch currents with the NMOS mirror's area, in whole units of
+# the mirrors that carry them: the tail in units of the PMOS bias mirror,
+# the folding sinks in pairs of units of the NMOS bias mirror (two equal
+# outputs, so an odd count would give the palindrome two odd groups). The
+# top sources carry the sink less half the tail and must be 0.625 of the
+# tail or more. Returns {currents areas} items in the order of
+# order_sets, areas holding nsink alone.
+proc sizing::current_sets {corners} {
     variable top_fraction
-    lassign [group_densities $corners] densities
     lassign $::design::search_tail tail_low tail_high
     lassign $::design::search_sink sink_low sink_high
-    set kept $::design::currents
-    set list {}
-    try {
+    set sets {}
+    foreach nsink [area_options nsink] {
         foreach leg $::design::search_leg {
-            dict set ::design::currents leg $leg
-            dict set ::design::currents stack $leg
-            lassign [search_units $::design::currents $densities] tail_unit sink_unit
+            set base [dict replace $::design::currents leg $leg stack $leg]
+            set areas [dict create nsink $nsink]
+            if {[catch {with_design $base $areas {
+                lassign [group_densities $corners] densities
+                search_units $base $densities
+            }} units]} {
+                continue
+            }
+            lassign $units tail_unit sink_unit
             for {set tail_units $tail_low} {$tail_units <= $tail_high} {incr tail_units} {
                 set tail [expr {$tail_units * $tail_unit}]
                 for {set sink_units $sink_low} {$sink_units <= $sink_high} {incr sink_units 2} {
@@ -66,34 +88,130 @@ proc sizing::candidates {corners} {
                         continue
                     }
                     foreach output $::design::search_output {
-                        set currents $::design::currents
-                        dict set currents tail $tail
-                        dict set currents top $top
-                        dict set currents output $output
-                        lappend list $currents
+                        lappend sets [list [dict replace $base tail $tail top $top output $output] $areas]
                     }
                 }
             }
         }
-    } finally {
-        set ::design::currents $kept
     }
-    return $list
+    return [order_sets $sets]
 }
 
-# Candidates by quiescent current, then by tail and output current
-proc sizing::order {candidates} {
-    return [lsort -command {apply {{a b} {
-        foreach key {quiescent tail output} {
-            set va [expr {$key eq "quiescent" ? [sizing::quiescent $a] : [dict get $a $key]}]
-            set vb [expr {$key eq "quiescent" ? [sizing::quiescent $b] : [dict get $b $key]}]
-            if {abs($va - $vb) > 1e-12} {
-                return [expr {$va < $vb ? -1 : 1}]
+# {currents areas} items by quiescent current, then tail and output
+# current
+proc sizing::order_sets {sets} {
+    set keyed [lmap set $sets {
+        set currents [lindex $set 0]
+        list [quiescent $currents] [dict get $currents tail] [dict get $currents output] $set
+    }]
+    set keyed [lsort -real -index 2 $keyed]
+    set keyed [lsort -real -index 1 $keyed]
+    set keyed [lsort -real -index 0 $keyed]
+    return [lmap item $keyed {lindex $item 3}]
+}
+
+# Density at the binding corner (A/um) and gm/Id at tt of a group's
+# device at one gm/Id and L, cached
+proc sizing::group_point {device gm_id length corners} {
+    variable points
+    set key [list $device $gm_id $length]
+    if {![info exists points] || ![dict exists $points $key]} {
+        set density ""
+        foreach corner [dict keys $corners] {
+            set here [density_at $device $corner $length $gm_id]
+            if {$density eq "" || $here < $density} {
+                set density $here
             }
         }
-        return 0
-    }}} $candidates]
+        set tt [dict get [at_density $device tt $length $density] gm_id]
+        dict set points $key [list $density $tt]
+    }
+    return [dict get $points $key]
 }
+
+proc sizing::coefficient {device} {
+    variable coefficients
+    if {![info exists coefficients] || ![dict exists $coefficients $device]} {
+        dict set coefficients $device [mismatch_coefficient $device]
+    }
+    return [dict get $coefficients $device]
+}
+
+# Offset sigma (V) with one draw a finger and the gate area of the pair,
+# the sinks and the top mirror (um2, both sides of each), estimated from
+# the widths before rounding, as {sigma area}
+proc sizing::offset_estimate {currents areas corners} {
+    set groups [with_areas $::design::groups $areas]
+    set pair [expr {[dict get $currents tail] / 2.0}]
+    set flows [dict create pair $pair nsink [expr {[dict get $currents top] + $pair}] ptop [dict get $currents top]]
+    set gm_pair ""
+    set variance 0.0
+    set area 0.0
+    foreach group {pair nsink ptop} {
+        lassign [dict get $groups $group] device gm_id length
+        lassign [group_point $device $gm_id $length $corners] density tt
+        set current [dict get $flows $group]
+        set gate [expr {$current / $density * $length}]
+        if {$gm_pair eq ""} {
+            set gm_pair [expr {$tt * $current}]
+        }
+        set gain [expr {$tt * $current / $gm_pair}]
+        set variance [expr {$variance + 2 * pow([coefficient $device] * $gain, 2) / $gate}]
+        set area [expr {$area + 2 * $gate}]
+    }
+    return [list [expr {sqrt($variance)}] $area]
+}
+
+# Estimated offset and gate area of every pair and top-mirror area for
+# one tail, top current and NMOS mirror area, as {sigma area areas}
+# items, cached because the legs and the output do not enter
+proc sizing::area_estimates {currents nsink corners} {
+    variable estimates
+    set key [list [dict get $currents tail] [dict get $currents top] $nsink]
+    if {![info exists estimates] || ![dict exists $estimates $key]} {
+        set found {}
+        foreach pair [area_options pair] {
+            foreach ptop [area_options ptop] {
+                set areas [dict create pair $pair ptop $ptop nsink $nsink]
+                if {![catch {offset_estimate $currents $areas $corners} estimate]} {
+                    lappend found [list {*}$estimate $areas]
+                }
+            }
+        }
+        dict set estimates $key $found
+    }
+    return [dict get $estimates $key]
+}
+
+# Gate areas for one set of currents whose estimated offset meets the
+# target, smallest area first, at most count of them
+proc sizing::areas_meeting {currents nsink corners count} {
+    set found {}
+    foreach item [area_estimates $currents $nsink $corners] {
+        lassign $item sigma area areas
+        if {$sigma <= $::design::offset_target} {
+            lappend found [list $area $areas]
+        }
+    }
+    return [lrange [lmap item [lsort -real -index 0 $found] {lindex $item 1}] 0 [expr {$count - 1}]]
+}
+
+# The gate area of the least estimated offset for one set of currents,
+# as {sigma areas}, or ""
+proc sizing::least_offset_areas {currents nsink corners} {
+    set best ""
+    foreach item [area_estimates $currents $nsink $corners] {
+        lassign $item sigma area areas
+        if {$best eq "" || $sigma < [lindex $best 0]} {
+            set best [list $sigma $areas]
+        }
+    }
+    return $best
+}
+
+# ----------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------
 
 # "" when a prediction meets the targets, else why not
 proc sizing::refusal {corner prediction} {
@@ -129,6 +247,40 @@ proc sizing::corner_order {a b} {
     set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 9}]
     set rb [expr {[dict exists $rank $b] ? [dict get $rank $b] : 9}]
     return [expr {$ra - $rb}]
+}
+
+# Checks of one Cc side that need no step response: the slower edge must
+# slew 2 V within the settling target, the top mirror's gate pole must lie
+# above the loop's crossover (half the gain-bandwidth product), and with
+# vss set the rejection of VSS at 10 kHz, about the gain-bandwidth
+# product over the frequency, must meet the project's row with the
+# layout's loss. Returns "" or the first failure.
+proc sizing::screen {result side corners vss} {
+    set c $::design::currents
+    set pi [expr {acos(-1)}]
+    foreach corner [lsort -command sizing::corner_order [dict keys $corners]] {
+        set cc [corner_cc $side $corner [dict get $corners $corner]]
+        set gm_pair [expr {[dict get $result points $corner pair gm_id] * [dict get $c tail] / 2.0}]
+        lassign [speed $gm_pair [dict get $c tail] [dict get $c top] $cc] gbw rise fall
+        set slewing [expr {2.0 / min($rise, $fall)}]
+        if {$slewing > $::design::settling_target} {
+            return [format "%s slews 2 V in %.0f ns" $corner [expr {$slewing * 1e9}]]
+        }
+        set network [network $result $corner $cc 0.0]
+        set pole [expr {[dict get $network g mirror] / (2 * $pi * [dict get $network c mirror])}]
+        set crossover [expr {$gbw / 2.0}]
+        if {$pole <= $crossover} {
+            return [format "%s has the top mirror's pole at %.3g MHz inside the loop's %.3g MHz" $corner \
+                [expr {$pole / 1e6}] [expr {$crossover / 1e6}]]
+        }
+        if {$vss} {
+            set rejection [expr {20 * log10($gbw / 1e4) - $::design::vss_10k_layout}]
+            if {$rejection < $::design::vss_10k_row} {
+                return [format "%s rejects VSS by %.1f dB at 10 kHz" $corner $rejection]
+            }
+        }
+    }
+    return ""
 }
 
 # Least phase margin over the corners with Cc of the given side
@@ -184,24 +336,55 @@ proc sizing::best_side {measured} {
     return [lindex $best 0]
 }
 
-# The Cc choice for sized currents, by best_side over the sides that keep
-# the margin target at every corner with its MIM setting. Settling is
-# taken to fall and then rise as Cc grows, so the sides are walked from
-# the smallest and the walk stops two sides after the fastest so far.
-# Returns {side predictions reason evaluations}, side "" when no side
-# passes.
-proc sizing::choose_cc {result corners} {
+# The Cc choice for sized currents, by best_side over the sides that pass
+# the screens and keep the margin target at every corner with its MIM
+# setting. The margin grows with Cc, so the smallest side that keeps the
+# target is found by bisection. Settling is taken to fall and then rise
+# as Cc grows, so the sides are walked up from there and the walk stops
+# two sides after the fastest so far. Returns {side predictions reason
+# evaluations}, side "" when no side passes.
+proc sizing::choose_cc {result corners {vss 0}} {
+    set sides {}
+    set reason ""
+    foreach side [cc_sides] {
+        set why [screen $result $side $corners $vss]
+        if {$why eq ""} {
+            lappend sides $side
+        } elseif {$reason eq ""} {
+            set reason $why
+        }
+    }
+    if {![llength $sides]} {
+        return [list "" {} $reason 0]
+    }
+
+    # smallest side that keeps the margin
     set evaluations 0
+    set low 0
+    set high [expr {[llength $sides] - 1}]
+    incr evaluations
+    set margin [least_margin $result [lindex $sides $high] $corners]
+    if {$margin < $::design::margin_target} {
+        return [list "" {} [format "no Cc side keeps %g degrees, %.1f at %g um" $::design::margin_target \
+            $margin [lindex $sides $high]] $evaluations]
+    }
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        incr evaluations
+        if {[least_margin $result [lindex $sides $middle] $corners] >= $::design::margin_target} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+
     set measured {}
     set predictions [dict create]
-    set reason "no Cc side keeps $::design::margin_target degrees"
+    set reason ""
     set since 0
-    foreach side [cc_sides] {
-        set margin [least_margin $result $side $corners]
-        if {$margin < $::design::margin_target} {
-            continue
-        }
+    foreach side [lrange $sides $high end] {
         incr evaluations
+        set margin [least_margin $result $side $corners]
         set best [best_side $measured]
         set slowest [expr {$best eq "" ? "" : [lindex [lsearch -inline -exact -index 0 $measured $best] 2]}]
         lassign [predict_side $result $side $corners $slowest] found worst why
@@ -224,33 +407,48 @@ proc sizing::choose_cc {result corners} {
     return [list $side [dict get $predictions $side] "" $evaluations]
 }
 
-# Sizes and predictions of one set of currents, with its Cc side and the
-# reason it fails or ""
-proc sizing::evaluate {currents corners} {
-    set kept $::design::currents
-    set ::design::currents $currents
-    try {
+# Sizes and predictions of one candidate {currents areas}, with its Cc
+# side, its offset sigma with one draw a finger, and the reason it fails
+# or "". With offset set the offset target is held, and with vss the
+# rejection of VSS.
+proc sizing::evaluate {candidate corners {offset 0} {vss 0}} {
+    lassign $candidate currents areas
+    return [with_design $currents $areas {
         set result [size $corners]
         set side ""
         set predictions {}
         set evaluations 0
+        set sigma ""
         if {[llength [dict get $result failures]]} {
             set reason "headroom: [lindex [dict get $result failures] 0]"
         } else {
-            lassign [choose_cc $result $corners] side predictions reason evaluations
+            set sigma [offset_sigma $result tt finger]
+            if {$offset && $sigma > $::design::offset_target} {
+                set reason [format "offset sigma %.2f mV" [expr {$sigma * 1e3}]]
+            } else {
+                lassign [choose_cc $result $corners $vss] side predictions reason evaluations
+            }
         }
-    } finally {
-        set ::design::currents $kept
-    }
-    return [dict create result $result side $side predictions $predictions reason $reason \
-        evaluations $evaluations]
+        dict create result $result side $side predictions $predictions reason $reason \
+            evaluations $evaluations offset $sigma
+    }]
 }
 
-# Currents, Cc side and, where the model predicted them, the least
-# gain-bandwidth product and slew rates over the corners of a candidate
-proc sizing::describe {currents evaluation} {
+# Currents, gate areas, Cc side and, where the model predicted them, the
+# offset, the least gain-bandwidth product and slew rates over the
+# corners of a candidate
+proc sizing::describe {candidate evaluation} {
+    lassign $candidate currents areas
     set text [format "tail %.4g uA, top %.4g uA, output %.4g uA" [expr {[dict get $currents tail] * 1e6}] \
         [expr {[dict get $currents top] * 1e6}] [expr {[dict get $currents output] * 1e6}]]
+    foreach group {pair ptop nsink} {
+        if {[dict exists $areas $group]} {
+            append text [format ", %s %g/%g" $group {*}[dict get $areas $group]]
+        }
+    }
+    if {[dict exists $evaluation offset] && [dict get $evaluation offset] ne ""} {
+        append text [format ", offset %.2f mV" [expr {[dict get $evaluation offset] * 1e3}]]
+    }
     set predictions [dict get $evaluation predictions]
     if {[dict get $evaluation side] eq "" || ![dict size $predictions]} {
         return $text
@@ -269,31 +467,118 @@ proc sizing::describe {currents evaluation} {
         [expr {[dict get $least slew_rise] / 1e6}] [expr {[dict get $least slew_fall] / 1e6}]]
 }
 
-# The first set of currents, in order of quiescent current, that meets
-# every target at every corner in the model with its chosen Cc and that
-# confirm, when given, confirms. confirm is called with {currents side}
-# and the evaluation and returns {figures reason}, reason "" for a pass.
-# Returns {{currents side} evaluation evaluations figures}, evaluations
-# counting the sets of currents and Cc sides that the model judged.
-proc sizing::pick {candidates corners {confirm ""}} {
-    set count 0
-    foreach currents [order $candidates] {
-        set evaluation [evaluate $currents $corners]
-        incr count [expr {max(1, [dict get $evaluation evaluations])}]
-        puts [format "model: %s, %s" [describe $currents $evaluation] \
-            [expr {[dict get $evaluation reason] eq "" ? "passed" : [dict get $evaluation reason]}]]
-        if {[dict get $evaluation reason] ne ""} {
-            continue
-        }
-        set candidate [list $currents [dict get $evaluation side]]
-        set figures {}
-        if {$confirm ne ""} {
-            lassign [{*}$confirm $candidate $evaluation] figures reason
-            if {$reason ne ""} {
+# ----------------------------------------------------------------------
+# Passes
+# ----------------------------------------------------------------------
+
+# The first candidate, in order, that meets every target of the pass at
+# every corner in the model with its chosen Cc and that confirm, when
+# given, confirms. The candidates are those that expand gives for each
+# set of currents in turn ({currents areas} items). A pass holds rows, a
+# list of offset, psrr_1m and vss. confirm is called with the candidate,
+# the evaluation and the rows, and returns {figures reason}, reason ""
+# for a pass. Once ngspice refuses a candidate, the other gate areas of
+# its currents are not tried, because its refusals (gain, swing and
+# settling at one corner) follow the currents. At most limit candidates
+# reach the model. Returns
+# {candidate evaluation evaluations figures}, evaluations counting the
+# sets of sizes and Cc sides that the model judged, or {} when none
+# passes.
+proc sizing::pick {sets expand corners rows {confirm ""} {limit ""}} {
+    variable evaluations
+    set offset [expr {"offset" in $rows}]
+    set vss [expr {"vss" in $rows}]
+    set judged 0
+    set refused {}
+    foreach set $sets {
+        foreach candidate [{*}$expand $set] {
+            if {$limit ne "" && $judged >= $limit} {
+                return {}
+            }
+            if {[lindex $candidate 0] in $refused} {
                 continue
             }
+            set evaluation [evaluate $candidate $corners $offset $vss]
+            incr evaluations [dict get $evaluation evaluations]
+            if {[dict get $evaluation evaluations] > 0} {
+                incr judged
+            }
+            puts [format "model: %s, %s" [describe $candidate $evaluation] \
+                [expr {[dict get $evaluation reason] eq "" ? "passed" : [dict get $evaluation reason]}]]
+            if {[dict get $evaluation reason] ne ""} {
+                continue
+            }
+            set candidate [list {*}$candidate [dict get $evaluation side]]
+            set figures {}
+            if {$confirm ne ""} {
+                lassign [{*}$confirm $candidate $evaluation $rows] figures reason
+                if {$reason ne ""} {
+                    lappend refused [lindex $candidate 0]
+                    continue
+                }
+            }
+            return [list $candidate $evaluation $evaluations $figures]
         }
-        return [list $candidate $evaluation $count $figures]
     }
-    error "sizing: no candidate of [llength $candidates] meets the targets"
+    return {}
+}
+
+# The set itself, as one candidate
+proc sizing::as_given {corners set} {
+    return [list $set]
+}
+
+# Candidates of a set of currents in a pass that holds the offset target:
+# its smallest gate areas that meet the estimate
+proc sizing::offset_candidates {corners set} {
+    lassign $set currents areas
+    return [lmap found [areas_meeting $currents [dict get $areas nsink] $corners $::design::area_tries] {
+        list $currents $found
+    }]
+}
+
+# Sets of currents with the gate areas of their least estimated offset,
+# least offset first, for the last pass
+proc sizing::least_offset_sets {sets corners} {
+    set keyed {}
+    foreach set $sets {
+        lassign $set currents areas
+        set best [least_offset_areas $currents [dict get $areas nsink] $corners]
+        if {$best ne ""} {
+            lappend keyed [list [lindex $best 0] [list $currents [lindex $best 1]]]
+        }
+    }
+    return [lmap item [lsort -real -index 0 $keyed] {lindex $item 1}]
+}
+
+# The search in the order of the plan: every stretch row, then the
+# specification's stretch rows without the project's VSS row, then the
+# binding rows alone with the least offset first. Every set of currents
+# keeps the 200 uA budget. Returns {pass candidate evaluation
+# evaluations figures}.
+proc sizing::search {corners confirm} {
+    variable evaluations 0
+    set sets [lmap set [current_sets $corners] {
+        if {[quiescent [lindex $set 0]] > 200e-6} continue
+        set set
+    }]
+    puts "sets of currents within 200 uA: [llength $sets]"
+    foreach {pass rows} {
+        "every stretch row"           {offset psrr_1m vss}
+        "the specification's rows"    {offset psrr_1m}
+        "the binding rows"            {}
+    } {
+        puts "pass: $pass"
+        if {"offset" in $rows} {
+            set found [pick $sets [list sizing::offset_candidates $corners] $corners $rows $confirm \
+                $::design::model_limit]
+        } else {
+            set found [pick [least_offset_sets $sets $corners] [list sizing::as_given $corners] $corners $rows \
+                $confirm $::design::model_limit]
+        }
+        if {[llength $found]} {
+            return [list $pass {*}$found]
+        }
+    }
+    error "sizing: no candidate meets the binding rows"
 }

@@ -18,6 +18,12 @@ proc sizing::sizes_text {result side} {
         [format "* currents: leg %g uA, stack %g uA, tail %g uA, top %g uA, output %g uA; Cc side %g um" \
             [expr {[dict get $c leg] * 1e6}] [expr {[dict get $c stack] * 1e6}] [expr {[dict get $c tail] * 1e6}] \
             [expr {[dict get $c top] * 1e6}] [expr {[dict get $c output] * 1e6}] $side]]
+    set areas {}
+    foreach group [dict keys $::design::search_area] {
+        lassign [dict get $::design::groups $group] - gm_id length
+        lappend areas [format "%s gm/Id %g L %g um" $group $gm_id $length]
+    }
+    lappend lines "* areas: [join $areas {, }]"
     dict for {cell spec} [dict get $result units] {
         lassign $spec fingers unit finger
         lappend lines [format "* %s: reference of %d fingers, %g uA a two-finger unit" $cell $fingers [expr {$unit * 1e6}]]
@@ -45,8 +51,9 @@ proc sizing::sizes_file {path} {
     return $text
 }
 
-# Branch currents and the Cc side that a sizes file records in its
-# header, as {currents side}
+# Branch currents, the Cc side and the searched groups' gm/Id and L
+# that a sizes file records in its header, as {currents side areas},
+# areas being group -> {gm_id length}
 proc sizing::committed {path} {
     set text [sizes_file $path]
     set currents $::design::currents
@@ -59,7 +66,39 @@ proc sizing::committed {path} {
     if {![regexp {Cc side (\S+) um} $text -> side] || ![string is double -strict $side]} {
         error "sizing: $path names no Cc side"
     }
-    return [list $currents $side]
+    set areas [dict create]
+    foreach group [dict keys $::design::search_area] {
+        if {![regexp "\\m$group gm/Id (\\S+) L (\\S+) um" $text -> gm_id length]
+                || ![string is double -strict $gm_id] || ![string is double -strict $length]} {
+            error "sizing: $path names no gm/Id and L of group $group"
+        }
+        dict set areas $group [list $gm_id $length]
+    }
+    return [list $currents $side $areas]
+}
+
+# The design's groups with the searched ones set from areas
+proc sizing::with_areas {groups areas} {
+    dict for {group area} $areas {
+        lassign $area gm_id length
+        dict set groups $group [lreplace [dict get $groups $group] 1 2 $gm_id $length]
+    }
+    return $groups
+}
+
+# Runs script in the caller with the design's currents and searched
+# groups set, and puts both back after
+proc sizing::with_design {currents areas script} {
+    set kept_currents $::design::currents
+    set kept_groups $::design::groups
+    set ::design::currents $currents
+    set ::design::groups [with_areas $kept_groups $areas]
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ::design::currents $kept_currents
+        set ::design::groups $kept_groups
+    }
 }
 
 # The .param values of a sizes file, name -> number

@@ -69,8 +69,9 @@ proc studies::main {} {
     source [file join $root sizing design.tcl]
     file delete -force $folder
     set corners [sizing::corners [file join $root signoff opamp.limits.toml]]
-    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side areas
     set ::design::currents $currents
+    set ::design::groups [sizing::with_areas $::design::groups $areas]
     set result [sizing::size $corners]
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
     set baseline [variant baseline {}]

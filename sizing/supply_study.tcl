@@ -128,16 +128,38 @@ proc study::apply_patch {dir patch} {
 
 # Output of a command run in dir, kept in log. A non-zero exit fails.
 proc study::run_in {dir log args} {
+    return [run_missed 0 $dir $log {*}$args]
+}
+
+# run_in for signoff sim, which exits non-zero when a figure misses its
+# row. With missed set, such a run is kept when every line that it prints
+# about the rows is a met or missed row and it says it is not a sign-off.
+proc study::run_missed {missed dir log args} {
     file mkdir [file dirname $log]
     set code [catch {exec sh -c {cd "$1" && shift && exec "$@"} sh $dir {*}$args 2>@1} output]
     set handle [open $log w]
     puts $handle $output
     close $handle
+    if {$code && $missed && [missed_only $output]} {
+        return $output
+    }
     if {$code} {
         set tail [join [lrange [split [string trim $output] \n] end-4 end] " / "]
         error "$::study::caller: '[join $args]' failed in $dir (log $log): $tail"
     }
     return $output
+}
+
+# True when the text of a failed signoff sim shows missed rows and
+# nothing else gone wrong: one row missed or more, every row line met or
+# missed, and the closing line that it is not a sign-off
+proc study::missed_only {text} {
+    set lines [split [string trim $text] \n]
+    set rows [lsearch -all -inline -regexp $lines {^row }]
+    set missed [lsearch -all -inline -regexp $rows {^row \S+, missed: }]
+    set other [lsearch -all -inline -not -regexp $rows {^row \S+, (met|missed): }]
+    set last [lindex [lsearch -all -inline -not -regexp $lines {^child process}] end]
+    return [expr {[llength $missed] && ![llength $other] && [string match "Not a sign-off*" $last]}]
 }
 
 # Figures of the benches from the text that signoff sim prints, one line
@@ -187,15 +209,16 @@ proc study::parse_sim {text benches corner} {
 }
 
 # Figures of one signoff sim run in a copy, keyed {bench figure corner},
-# and its run as {command folder}
-proc study::simulate {copy out benches corner {schematic 0}} {
+# and its run as {command folder}. With missed set, a run whose only
+# failures are missed rows still gives its figures.
+proc study::simulate {copy out benches corner {schematic 0} {missed 0}} {
     variable signoff_runs
     variable bench_runs
     set command [list signoff sim signoff/opamp.toml {*}$benches --corner $corner --out build/signoff/$out]
     if {$schematic} {
         lappend command --schematic
     }
-    set output [run_in $copy [file join $copy build log $out.log] {*}$command]
+    set output [run_missed $missed $copy [file join $copy build log $out.log] {*}$command]
     incr signoff_runs
     set found [parse_sim $output $benches $corner]
     incr bench_runs [llength $benches]

@@ -17,7 +17,8 @@ proc tests::single_pole {} {
         gm {} input [dict create out 1e-5]]
 }
 
-# Branch currents and Cc side of the committed sizes, from its header
+# Branch currents, Cc side and searched gate areas of the committed
+# sizes, from its header
 proc tests::committed {} {
     variable root
     return [sizing::committed [file join $root netlist opamp_sizes.spice]]
@@ -69,16 +70,11 @@ tests::test model_slewing_shifts_the_response {
 tests::test model_phase_margin_against_ngspice {
     variable root
     set corners [sizing_corners]
-    lassign [committed] currents side
-    set kept $::design::currents
-    set ::design::currents $currents
-    try {
-        set result [sizing::size $corners]
-        set predicted [dict get [sizing::predict $result tt \
-            [sizing::corner_cc $side tt [dict get $corners tt]]] margin]
-    } finally {
-        set ::design::currents $kept
-    }
+    lassign [committed] currents side areas
+    set predicted [sizing::with_design $currents $areas {
+        dict get [sizing::predict [sizing::size $corners] tt \
+            [sizing::corner_cc $side tt [dict get $corners tt]]] margin
+    }]
     set netlist [file join $root netlist opamp.spice]
     set figures [run_deck [fresh_dir model_margin] [bench_deck ac tt 3.3 27 [list $netlist]]]
     set simulated [dict get $figures phase_margin_deg]
@@ -91,37 +87,116 @@ tests::test model_phase_margin_against_ngspice {
 
 tests::test model_search_picks_lower_current_in_both_orders {
     set corners [sizing_corners]
-    lassign [committed] low side
-    set high [dict replace $low output 48e-6]
-    foreach order [list [list $low $high] [list $high $low]] {
-        lassign [sizing::pick $order $corners] picked
-        lassign $picked currents picked_side
-        check {$currents eq $low && $picked_side == $side} "picked $picked"
+    lassign [committed] low side areas
+    set high [dict replace $low output [expr {[dict get $low output] + 6e-6}]]
+    foreach given [list [list $low $high] [list $high $low]] {
+        set sets [sizing::order_sets [lmap currents $given {list $currents $areas}]]
+        set found [sizing::pick $sets [list sizing::as_given $corners] $corners {}]
+        lassign [lindex $found 0] currents picked_areas picked_side
+        check {$currents eq $low && $picked_areas eq $areas} "picked [lindex $found 0]"
     }
 }
 
-# A confirmation takes up to 25 runs, five benches at five corners, so the
-# search refuses one from 176 runs on and starts one at 175. The one
-# started runs at tt alone.
+# With the offset row held, a candidate whose predicted offset is just
+# over the target is refused before the model, and the same candidate
+# passes when the row is not held.
+tests::test model_search_offset_row_comes_before_current {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    set sigma [sizing::with_design $currents $areas {sizing::offset_sigma [sizing::size $corners] tt finger}]
+    set kept $::design::offset_target
+    try {
+        set ::design::offset_target [expr {$sigma * 0.999}]
+        set refused [sizing::evaluate [list $currents $areas] $corners 1]
+        set ::design::offset_target [expr {$sigma * 1.001}]
+        set kept_offset [sizing::evaluate [list $currents $areas] $corners 1]
+    } finally {
+        set ::design::offset_target $kept
+    }
+    check {[string match "offset sigma *" [dict get $refused reason]]} "just over: '[dict get $refused reason]'"
+    check {[dict get $refused evaluations] == 0} "the model judged a refused offset"
+    check {[dict get $kept_offset reason] eq ""} "just under: '[dict get $kept_offset reason]'"
+}
+
+# The first pass holds the offset. Of two sets, the one of less current
+# (a tail and top an eighth of the committed ones) has a least estimated
+# offset above that of the committed currents. With the target between
+# the two, the search skips the first whichever order they are given in.
+tests::test model_search_offset_pass_skips_lower_current {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    set small [dict replace $currents tail [expr {[dict get $currents tail] / 8.0}] \
+        top [expr {[dict get $currents top] / 8.0}]]
+    set nsink [dict get $areas nsink]
+    set low [lindex [sizing::least_offset_areas $small $nsink $corners] 0]
+    set high [lindex [sizing::least_offset_areas $currents $nsink $corners] 0]
+    check {$low > $high} "small currents reach $low V, committed $high V"
+    set kept $::design::offset_target
+    set ::design::offset_target [expr {sqrt($low * $high)}]
+    try {
+        foreach given [list [list $small $currents] [list $currents $small]] {
+            set sets [sizing::order_sets [lmap set $given {list $set [dict create nsink $nsink]}]]
+            check {[lindex $sets 0 0] eq $small} "order_sets did not put the small set first"
+            set candidates [concat {*}[lmap set $sets {sizing::offset_candidates $corners $set}]]
+            check {[llength $candidates] >= 1} "no candidate"
+            check {[lindex $candidates 0 0] eq $currents} "first candidate [lindex $candidates 0]"
+        }
+    } finally {
+        set ::design::offset_target $kept
+    }
+}
+
+# The gate areas of one set that meet the offset estimate, smallest area
+# first, and none of smaller area left out
+tests::test model_search_areas_smallest_first {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    set nsink [dict get $areas nsink]
+    set all [sizing::area_estimates $currents $nsink $corners]
+    set meeting [lsort -real -index 1 [lmap item $all {
+        if {[lindex $item 0] > $::design::offset_target} continue
+        set item
+    }]]
+    set picked [sizing::areas_meeting $currents $nsink $corners 3]
+    check {[llength $picked] == min(3, [llength $meeting])} "[llength $picked] picked of [llength $meeting]"
+    foreach choice $picked item [lrange $meeting 0 2] {
+        check {$choice eq [lindex $item 2]} "picked $choice, smallest [lindex $item 2]"
+    }
+}
+
+# The estimate before rounding against the predictor on the rounded
+# sizes, within 10 %
+tests::test model_offset_estimate_against_predictor {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    lassign [sizing::offset_estimate $currents $areas $corners] estimate
+    set predicted [sizing::with_design $currents $areas {sizing::offset_sigma [sizing::size $corners] tt finger}]
+    check {abs($estimate / $predicted - 1) < 0.10} "estimate $estimate V, predictor $predicted V"
+}
+
+# A confirmation takes up to 45 runs, six benches, the operating point
+# and two benches with Cc halved at five corners, so the search refuses
+# one from 256 runs on and starts one at 255. The one started runs at tt
+# alone, nine runs.
 tests::test model_confirmation_run_limit {
     set corners [sizing_corners]
-    lassign [committed] currents side
+    lassign [committed] currents side areas
     set kept_runs $::sizing::runs
     set ::sizing::tried 0
     try {
-        set evaluation [sizing::evaluate $currents $corners]
-        set candidate [list $currents $side]
-        set ::sizing::runs 176
+        set evaluation [sizing::evaluate [list $currents $areas] $corners]
+        set candidate [list $currents $areas $side]
+        set ::sizing::runs 256
         refused {sizing::confirm_candidate $corners [fresh_dir model_run_limit] $candidate $evaluation} \
-            "would pass 200 ngspice runs"
-        set ::sizing::runs 175
+            "would pass 300 ngspice runs"
+        set ::sizing::runs 255
         set tt [dict create tt [dict get $corners tt]]
         lassign [sizing::confirm_candidate $tt [fresh_dir model_run_limit] $candidate $evaluation] figures reason
         set after $::sizing::runs
     } finally {
         set ::sizing::runs $kept_runs
     }
-    check {$reason eq "" && $after == 180} "reason '$reason', $after runs after the confirmation"
+    check {$reason eq "" && $after == 264} "reason '$reason', $after runs after the confirmation"
 }
 
 tests::test model_refuses_just_past_targets {
@@ -174,28 +249,24 @@ tests::test model_speed_weak_inversion_pair {
 # another length, as {result network}
 proc tests::network_with_length {group length} {
     set corners [sizing_corners]
-    lassign [committed] currents side
-    set kept_currents $::design::currents
-    set kept_groups $::design::groups
-    set ::design::currents $currents
-    dict set ::design::groups $group [lreplace [dict get $::design::groups $group] 2 2 $length]
-    try {
+    lassign [committed] currents side areas
+    return [sizing::with_design $currents $areas {
+        dict set ::design::groups $group [lreplace [dict get $::design::groups $group] 2 2 $length]
         set result [sizing::size $corners]
-        set network [sizing::network $result tt [sizing::corner_cc $side tt [dict get $corners tt]] 0.0]
-    } finally {
-        set ::design::currents $kept_currents
-        set ::design::groups $kept_groups
-    }
-    return [list $result $network]
+        list $result [sizing::network $result tt [sizing::corner_cc $side tt [dict get $corners tt]] 0.0]
+    }]
 }
 
 # The top mirror at 20 um: at one gm/Id the device is about ten times as
 # wide as at 2 um, and its two gates load the mirror node with about
 # 2/3 Cox W L each, Cox = 3.9 e0 / 11.75 nm = 2.94 fF/um2. The pole
-# gm / (2 pi C) of that node then falls under 1 MHz, inside the loop.
+# gm / (2 pi C) of that node then falls inside the loop, under half the
+# gain-bandwidth product at tt.
 tests::test model_long_top_mirror_loads_its_gate_node {
-    lassign [network_with_length ptail 2] short
-    lassign [network_with_length ptail 20] long network
+    set corners [sizing_corners]
+    lassign [committed] currents side
+    lassign [network_with_length ptop 2] short
+    lassign [network_with_length ptop 20] long network
     set ratio [expr {[dict get $long widths top] / [dict get $short widths top]}]
     check {$ratio > 5 && $ratio < 15} "top width grows $ratio times"
     set cox [expr {3.9 * 8.854e-12 / 11.75e-9}]
@@ -203,19 +274,22 @@ tests::test model_long_top_mirror_loads_its_gate_node {
     set modelled [dict get $network c mirror]
     check {abs($modelled / $hand - 1) < 0.25} "mirror node $modelled F, 2/3 Cox W L of both gates $hand F"
     set pole [expr {[dict get $network g mirror] / (2 * acos(-1) * $modelled)}]
-    check {$pole < 1e6} "mirror pole $pole Hz"
+    set gm_pair [expr {[dict get $long points tt pair gm_id] * [dict get $currents tail] / 2.0}]
+    set cc [sizing::corner_cc $side tt [dict get $corners tt]]
+    set crossover [expr {$gm_pair / (2 * acos(-1) * $cc) / 2.0}]
+    check {$pole < $crossover} "mirror pole $pole Hz, crossover $crossover Hz"
 }
 
-# The sinks at 20 um are about ten times as wide, but only their drains
-# are on the folding nodes: overlap and junction, under 1 fF/um, where
-# half the gate (the rule before the drain column) would add some
-# 20 fF/um at 20 um.
+# The sinks at 8 um are about four times as wide as at 2 um, but only
+# their drains are on the folding nodes: overlap and junction, under
+# 1 fF/um, where half the gate (the rule before the drain column) would
+# add some 8 fF/um at 8 um.
 tests::test model_long_sinks_load_folding_nodes_by_drain {
     lassign [network_with_length nsink 2] short short_network
-    lassign [network_with_length nsink 20] long long_network
+    lassign [network_with_length nsink 8] long long_network
     set added [expr {[dict get $long widths sink] - [dict get $short widths sink]}]
     set ratio [expr {[dict get $long widths sink] / [dict get $short widths sink]}]
-    check {$ratio > 5 && $ratio < 15} "sink width grows $ratio times"
+    check {$ratio > 2.5 && $ratio < 6} "sink width grows $ratio times"
     set grown [expr {[dict get $long_network c fold_out] - [dict get $short_network c fold_out]}]
     set per_um [expr {$grown / $added * 1e15}]
     check {$per_um > 0.1 && $per_um < 1.0} "fold_out grows [format %.3g $per_um] fF per um of sink"
@@ -244,4 +318,192 @@ tests::test model_mim_factor_from_kit {
 tests::test model_mismatch_coefficients_from_kit {
     check {[sizing::mismatch_coefficient nfet] == 8.2e-3} "nfet [sizing::mismatch_coefficient nfet]"
     check {[sizing::mismatch_coefficient pfet] == 1.2e-2} "pfet [sizing::mismatch_coefficient pfet]"
+}
+
+# ----------------------------------------------------------------------
+# Screens before the step response
+# ----------------------------------------------------------------------
+
+# The slowest slewing over the corners, 2 V over the smaller of the tail
+# and top currents over Cc, at a Cc unit of the given side, s
+proc tests::slewing_at {result side corners} {
+    set c $::design::currents
+    set worst 0.0
+    dict for {corner spec} $corners {
+        set cc [sizing::corner_cc $side $corner $spec]
+        set worst [expr {max($worst, 2.0 * $cc / min([dict get $c tail], [dict get $c top]))}]
+    }
+    return $worst
+}
+
+# Side (um) at which f(side) reaches target, f rising with the side
+proc tests::side_where {script target} {
+    set low 0.5
+    set high 40.0
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[uplevel 1 [list apply [list side $script] $middle]] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# A side just past the one whose slowest edge slews 2 V in the settling
+# target is refused by the model, naming the slewing, and one just under
+# it is not refused for slewing.
+tests::test model_screen_slewing_just_past {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    sizing::with_design $currents $areas {
+        set result [sizing::size $corners]
+        set edge [side_where "tests::slewing_at [list $result] \$side [list $corners]" $::design::settling_target]
+        set past [sizing::screen $result [expr {$edge * 1.001}] $corners 0]
+        set inside [sizing::screen $result [expr {$edge * 0.999}] $corners 0]
+    }
+    check {[string match "* slews 2 V in *" $past]} "just past: '$past'"
+    check {![string match "* slews 2 V in *" $inside]} "just inside: '$inside'"
+}
+
+# The least ratio over the corners of the top mirror's pole to the
+# loop's crossover, half the gain-bandwidth product
+proc tests::pole_ratio_at {result side corners} {
+    set least ""
+    dict for {corner spec} $corners {
+        set cc [sizing::corner_cc $side $corner $spec]
+        set network [sizing::network $result $corner $cc 0.0]
+        set pole [expr {[dict get $network g mirror] / (2 * acos(-1) * [dict get $network c mirror])}]
+        set gm [expr {[dict get $result points $corner pair gm_id] * [dict get $::design::currents tail] / 2.0}]
+        set crossover [expr {$gm / (2 * acos(-1) * $cc) / 2.0}]
+        set ratio [expr {$pole / $crossover}]
+        if {$least eq "" || $ratio < $least} {
+            set least $ratio
+        }
+    }
+    return $least
+}
+
+# The top mirror's pole against the loop's crossover: a Cc just smaller
+# than the one that puts them together is refused, naming the pole, and
+# one just larger is not refused for it.
+tests::test model_screen_top_mirror_pole_just_past {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    sizing::with_design $currents $areas {
+        set result [sizing::size $corners]
+        set edge [side_where "tests::pole_ratio_at [list $result] \$side [list $corners]" 1.0]
+        set past [sizing::screen $result [expr {$edge * 0.999}] $corners 0]
+        set inside [sizing::screen $result [expr {$edge * 1.001}] $corners 0]
+    }
+    check {[string match "* top mirror's pole at *" $past]} "just past: '$past'"
+    check {![string match "* top mirror's pole at *" $inside]} "just inside: '$inside'"
+}
+
+# The least rejection of VSS at 10 kHz over the corners, 20 log10 of the
+# gain-bandwidth product over 10 kHz less the layout's loss, dB
+proc tests::vss_at {result side corners} {
+    set least ""
+    dict for {corner spec} $corners {
+        set cc [sizing::corner_cc $side $corner $spec]
+        set gm [expr {[dict get $result points $corner pair gm_id] * [dict get $::design::currents tail] / 2.0}]
+        set rejection [expr {20 * log10($gm / (2 * acos(-1) * $cc) / 1e4) - $::design::vss_10k_layout}]
+        if {$least eq "" || $rejection < $least} {
+            set least $rejection
+        }
+    }
+    return $least
+}
+
+# With the VSS row held, a Cc just larger than the one at which the
+# rejection meets 60 dB is refused, naming it, and one just smaller is
+# not; without the row neither is refused for it.
+tests::test model_screen_vss_just_past {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    sizing::with_design $currents $areas {
+        set result [sizing::size $corners]
+        set edge [side_where "expr {-\[tests::vss_at [list $result] \$side [list $corners]\]}" -$::design::vss_10k_row]
+        set past [sizing::screen $result [expr {$edge * 1.001}] $corners 1]
+        set inside [sizing::screen $result [expr {$edge * 0.999}] $corners 1]
+        set free [sizing::screen $result [expr {$edge * 1.001}] $corners 0]
+    }
+    check {[string match "* rejects VSS by *" $past]} "just past: '$past'"
+    check {![string match "* rejects VSS by *" $inside]} "just inside: '$inside'"
+    check {![string match "* rejects VSS by *" $free]} "without the row: '$free'"
+}
+
+# ----------------------------------------------------------------------
+# Confirmation
+# ----------------------------------------------------------------------
+
+# Four units of 4.00 um hold 140.2 fF at 2.0 fF/um2 and 0.19 fF/um, and
+# four of 2.78 um 70.3 fF, half within 0.5 %.
+tests::test model_halved_side_by_hand {
+    check {[sizing::halved_side 4.0] == 2.78} "4.00 um halved to [sizing::halved_side 4.0] um"
+    foreach side {4.0 9.5 12.0} {
+        set ratio [expr {[sizing::cc_of [sizing::halved_side $side]] / [sizing::cc_of $side]}]
+        check {abs($ratio - 0.5) < 0.005} "$side um: ratio $ratio"
+    }
+}
+
+# The least margin of the devices that carry current, in both orders; a
+# device under 1 nA (a dummy) is left out, and no device fails.
+tests::test model_least_saturation_in_both_orders {
+    set a [dict create id 5e-6 vds 0.40 vdsat 0.30 vgs 1.0 vth 0.8]
+    set b [dict create id -3e-6 vds -0.36 vdsat -0.30 vgs -1.0 vth -0.8]
+    set dummy [dict create id 1e-12 vds 0.0 vdsat 0.2 vgs 0.0 vth 0.8]
+    set one [sizing::least_saturation [dict create xa $a xb $b xd $dummy]]
+    set two [sizing::least_saturation [dict create xd $dummy xb $b xa $a]]
+    foreach found [list $one $two] {
+        check {[lindex $found 1] eq "xb" && abs([lindex $found 0] - 0.06) < 1e-9} "least $found"
+    }
+    refused {sizing::least_saturation [dict create xd $dummy]} "no device carries current"
+}
+
+# The saturation limit of the confirmation, just past and just inside
+tests::test model_saturation_limit_of_confirmation {
+    set limit $sizing::saturation_margin
+    check {[sizing::verdict "saturation_v in ngspice" fs_hot [expr {$limit - 0.0005}] min $limit] ne ""} "just under passed"
+    check {[sizing::verdict "saturation_v in ngspice" fs_hot [expr {$limit + 0.0005}] min $limit] eq ""} "just over failed"
+}
+
+tests::test model_stretch_limits_of_each_pass {
+    check {[sizing::stretch_limits {}] eq {}} "binding pass holds [sizing::stretch_limits {}]"
+    set spec [sizing::stretch_limits {offset psrr_1m}]
+    check {[lindex $spec 0] eq "psrr_1m_db" && [lindex $spec 2] == $::design::psrr_1m_row + $::design::psrr_1m_layout} "$spec"
+    set every [sizing::stretch_limits {offset psrr_1m vss}]
+    check {[lindex $every 3] eq "vss_psrr_10k_db" && [lindex $every 5] == $::design::vss_10k_row + $::design::vss_10k_layout} "$every"
+}
+
+# The candidate's netlist holds the model's wiring in subcircuit opamp,
+# and a schematic without that subcircuit is refused.
+tests::test model_candidate_netlist_carries_wiring {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    set dir [fresh_dir model_candidate]
+    sizing::with_design $currents $areas {
+        set result [sizing::size $corners]
+        set path [sizing::candidate_netlist $result $side $dir]
+        set strap [expr {$::design::fold_wiring * [sizing::mirror_length $result nmirror] * 1e15}]
+    }
+    set text [fileutil::cat $path]
+    set inside [string range $text [string first ".subckt opamp " $text] end]
+    foreach {node value} [list fold_out $strap fold_m $strap gp [expr {[dict get $::design::node_wiring gp] * 1e15}]] {
+        check {[regexp "CWIRE_$node $node VSS (\\S+)f" $inside -> found] && abs($found / $value - 1) < 1e-3} \
+            "$node wiring [expr {[info exists found] ? $found : "none"}] fF against $value fF"
+    }
+    set kept $::sizing::root
+    set empty [fresh_dir model_candidate_root]
+    file mkdir [file join $empty netlist]
+    fileutil::writeFile [file join $empty netlist opamp.spice] "* no amplifier\n.subckt other A\n.ends\n"
+    set ::sizing::root $empty
+    try {
+        sizing::with_design $currents $areas {
+            refused {sizing::candidate_netlist $result $side [fresh_dir model_candidate_bad]} "holds no subcircuit opamp"
+        }
+    } finally {
+        set ::sizing::root $kept
+    }
 }

@@ -228,14 +228,8 @@ proc tests::offset_gains {} {
     foreach device $devices gain [offset::gains $values $devices $offset::step] {
         dict set gains [dict get $device name] $gain
     }
-    set kept $::design::currents
-    try {
-        lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents
-        set ::design::currents $currents
-        set hand [offset::sink_gain [sizing::size $corners] tt]
-    } finally {
-        set ::design::currents $kept
-    }
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents - areas
+    set hand [sizing::with_design $currents $areas {offset::sink_gain [sizing::size $corners] tt}]
     set offset_measured [list $gains $hand]
     return $offset_measured
 }
@@ -260,14 +254,10 @@ tests::test offset_predictor_against_simulated_gains {
     }
     set simulated [dict get [sizing::offset_budget [offset::terms $kept \
         [lmap device $kept {dict get $gains [dict get $device name]}]]] total]
-    set held $::design::currents
-    try {
-        lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents
-        set ::design::currents $currents
-        set predicted [sizing::offset_sigma [sizing::size [sizing_corners]] tt finger]
-    } finally {
-        set ::design::currents $held
-    }
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents - areas
+    set predicted [sizing::with_design $currents $areas {
+        sizing::offset_sigma [sizing::size [sizing_corners]] tt finger
+    }]
     check {[llength $kept] == 6} "[llength $kept] devices in the three groups"
     check {abs($predicted / $simulated - 1) < 0.05} "predictor $predicted V, simulated gains $simulated V"
 }

@@ -223,10 +223,10 @@ tests::test sizing_group_at_8_um_accepted {
 }
 
 tests::test sizing_group_at_20_um_accepted {
-    lassign [size_with groups ptail {pfet 8 20}] code message read
+    lassign [size_with groups ptop {pfet 8 20}] code message read
     check {$code == 0} "refused: $message"
     check {[lsearch -exact $read {pfet tt 20}] >= 0} "no L = 20 um table read: $read"
-    check {[dict get $message widths tail] > 0} "tail width [dict get $message widths tail]"
+    check {[dict get $message widths top] > 0} "top width [dict get $message widths top]"
 }
 
 # Every length of the Makefile has a table for each device and corner,
@@ -277,54 +277,52 @@ tests::test sizing_lengths_garbled_refused {
 # ----------------------------------------------------------------------
 
 # Committed currents with the tail at tail_units of the PMOS mirror's
-# unit, the sinks unchanged
+# unit, the sinks unchanged, as {currents side areas}
 proc tests::tail_at {tail_units} {
     variable root
     set corners [sizing_corners]
-    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side
-    lassign [sizing::group_densities $corners] densities
-    lassign [sizing::search_units $currents $densities] tail_unit
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side areas
+    lassign [sizing::with_design $currents $areas {
+        lassign [sizing::group_densities $corners] densities
+        sizing::search_units $currents $densities
+    }] tail_unit
     set sink [expr {[dict get $currents top] + [dict get $currents tail] / 2.0}]
     set tail [expr {$tail_units * $tail_unit}]
     dict set currents tail $tail
     dict set currents top [expr {$sink - $tail / 2.0}]
-    return [list $currents $side]
+    return [list $currents $side $areas]
 }
 
 # Sizes, failures and the model's refusal at a fixed Cc side
-proc tests::judge {currents side} {
+proc tests::judge {currents side areas} {
     set corners [sizing_corners]
-    set kept $::design::currents
-    set ::design::currents $currents
-    try {
+    return [sizing::with_design $currents $areas {
         set result [sizing::size $corners]
         set reason ""
         if {![llength [dict get $result failures]]} {
             lassign [sizing::predict_side $result $side $corners] - - reason
         }
-    } finally {
-        set ::design::currents $kept
-    }
-    return [list [dict get $result failures] $reason]
+        list [dict get $result failures] $reason
+    }]
 }
 
-# A tail of 3.5 units lies between two counts. As it stands the mirror
-# cannot draw it; rounded down to the committed 3 units it keeps every
-# target at the committed Cc, and rounded up to 4 units the larger pair
-# transconductance leaves ff_cold, the corner of the lowest MIM, about
-# 2 degrees under the margin target of the measured allowances.
+# A tail of 28.5 units lies between two counts. As it stands the mirror
+# cannot draw it; rounded down to the committed 28 units it keeps every
+# target at the committed Cc, and rounded up to 29 units the top sources,
+# which carry the sinks less half the tail, fall to 0.60 of the tail,
+# under the 0.625 of the slewing rule.
 tests::test sizing_rounding_between_counts {
-    lassign [tail_at 3.5] currents side
-    lassign [judge $currents $side] failures reason
-    check {[lsearch -glob $failures "pmirror: tail carries * 3.5 units of *whole units*"] >= 0} "exact tail passed: $failures"
+    lassign [tail_at 28.5] currents side areas
+    lassign [judge $currents $side $areas] failures reason
+    check {[lsearch -glob $failures "pmirror: tail carries * 28.5 units of *whole units*"] >= 0} "exact tail passed: $failures"
 
-    set down [sizing::round_units $currents [sizing_corners] down]
-    lassign [judge $down $side] failures reason
+    set down [sizing::with_design $currents $areas {sizing::round_units $currents [sizing_corners] down}]
+    lassign [judge $down $side $areas] failures reason
     check {$failures eq "" && $reason eq ""} "rounded down: $failures $reason"
 
-    set up [sizing::round_units $currents [sizing_corners] up]
-    lassign [judge $up $side] failures reason
-    check {$failures eq "" && [string match "ff_cold has * degrees of margin" $reason]} "rounded up: $failures '$reason'"
+    set up [sizing::with_design $currents $areas {sizing::round_units $currents [sizing_corners] up}]
+    lassign [judge $up $side $areas] failures reason
+    check {[lsearch -glob $failures "*top source over tail*0.6034 under*"] >= 0} "rounded up: $failures '$reason'"
     check {[dict get $up tail] > [dict get $down tail]} "rounding went the same way"
 }
 
@@ -333,38 +331,67 @@ tests::test sizing_rounding_between_counts {
 tests::test sizing_sinks_odd_units_fail {
     variable root
     set corners [sizing_corners]
-    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side
-    lassign [sizing::group_densities $corners] densities
-    lassign [sizing::search_units $currents $densities] - sink_unit
-    dict set currents top [expr {3 * $sink_unit - [dict get $currents tail] / 2.0}]
-    lassign [judge $currents $side] failures
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side areas
+    lassign [sizing::with_design $currents $areas {
+        lassign [sizing::group_densities $corners] densities
+        sizing::search_units $currents $densities
+    }] - sink_unit
+    set units [expr {int(round(([dict get $currents top] + [dict get $currents tail] / 2.0) / $sink_unit))}]
+    set odd [expr {$units % 2 ? $units : $units + 1}]
+    dict set currents top [expr {$odd * $sink_unit - [dict get $currents tail] / 2.0}]
+    lassign [judge $currents $side $areas] failures
     check {[lsearch -glob $failures "nmirror: sink, sink have odd unit counts*"] >= 0} "failures $failures"
 }
 
 # The reference of each bias mirror against the rule: the most fingers
-# that give the fixed outputs even units at 0.42 um or wider
+# that give the fixed outputs even units at 0.42 um or wider, with the
+# count times L within the reference span
 tests::test sizing_mirror_reference_fingers {
     variable root
     set corners [sizing_corners]
-    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents
-    lassign [sizing::group_densities $corners] densities
-    set kept $::design::currents
-    set ::design::currents $currents
-    try {
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side areas
+    sizing::with_design $currents $areas {
+        lassign [sizing::group_densities $corners] densities
         foreach cell {nmirror pmirror} {
             lassign [sizing::mirror_unit $cell $densities] fingers unit finger
             lassign [dict get $::design::cells $cell] - reference
             lassign [dict get [sizing::devices] $reference] group current
             set density [dict get $densities $group]
+            set length [lindex [dict get $::design::groups $group] 2]
             check {$current / ($fingers * $density) >= 0.42} "$cell: $fingers fingers under 0.42 um"
+            check {$fingers * $length <= $::design::reference_span} "$cell: $fingers fingers of L = $length um"
             set more [expr {$fingers + 2}]
             set wider [expr {$current / ($more * $density)}]
             set even [expr {$more % 4 == 0 && ($cell ne "nmirror" || $more % 8 == 0)}]
-            check {$wider < 0.42 || !$even} "$cell: $more fingers would also do"
+            check {$wider < 0.42 || !$even || $more * $length > $::design::reference_span} \
+                "$cell: $more fingers would also do"
         }
-    } finally {
-        set ::design::currents $kept
     }
+}
+
+# A span of exactly the committed reference's fingers times L keeps its
+# count, and one just under it leaves the reference fewer fingers or
+# none that the rule allows.
+tests::test sizing_mirror_reference_span {
+    variable root
+    set corners [sizing_corners]
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents side areas
+    sizing::with_design $currents $areas {
+        lassign [sizing::group_densities $corners] densities
+        set length [lindex [dict get $::design::groups nsink] 2]
+        set kept $::design::reference_span
+        try {
+            lassign [sizing::mirror_unit nmirror $densities] fingers
+            set ::design::reference_span [expr {$fingers * $length}]
+            lassign [sizing::mirror_unit nmirror $densities] inside
+            set ::design::reference_span [expr {$fingers * $length - 0.01}]
+            set code [catch {sizing::mirror_unit nmirror $densities} past]
+        } finally {
+            set ::design::reference_span $kept
+        }
+    }
+    check {$inside == $fingers} "span of exactly $fingers fingers gave $inside"
+    check {$code != 0 || [lindex $past 0] < $fingers} "span just under $fingers fingers gave $past"
 }
 
 # ----------------------------------------------------------------------
