@@ -4,7 +4,8 @@
 #
 # Usage: tclsh sizing/studies.tcl
 # Writes doc/studies/prediction.rst, compensation.rst and halved_cc.rst
-# from ngspice runs of the committed sizes, one run folder each.
+# from ngspice runs of the committed sizes, one run folder each. Sourced,
+# it only defines its procedures.
 
 source [file join [file dirname [file normalize [info script]]] size_opamp.tcl]
 source [file join [file dirname [file normalize [info script]]] supply_share.tcl]
@@ -40,6 +41,28 @@ proc studies::copy_mapped {file dir map unchanged} {
     set handle [open [file join $dir $file] w]
     puts -nonewline $handle $changed
     close $handle
+}
+
+# The schematic, its sizes and the layout script copied and patched as
+# sign-off's halved-Cc fault is; returns the schematic's path. The patch
+# must apply exactly, as it does in a copy of the project.
+proc studies::halved_variant {} {
+    variable root
+    variable folder
+    set dir [file join $folder halved]
+    file delete -force $dir
+    foreach file {netlist/opamp.spice netlist/opamp_sizes.spice layout/amplifier.tcl} {
+        file mkdir [file join $dir [file dirname $file]]
+        file copy [file join $root $file] [file join $dir $file]
+    }
+    set patch [file join $root tests faults compensation_halved.patch]
+    if {[catch {exec patch -p1 --forward --batch -d $dir -i $patch 2>@1} output]} {
+        error "studies: $patch does not apply: [string trim $output]"
+    }
+    if {[regexp -nocase -line {^.*(fuzz|reject|FAILED|ignoring).*$} $output line]} {
+        error "studies: $patch does not apply exactly: [string trim $line]"
+    }
+    return [file join $dir netlist opamp.spice]
 }
 
 proc studies::figures {benches netlist corner corners name} {
@@ -138,11 +161,7 @@ proc studies::main {} {
     set limits [file join $root signoff opamp.limits.toml]
     set settling_row [dict get [limits::row $limits settling] max]
     set margin_row [dict get [limits::row $limits phase_margin] min]
-    set halved [variant halved {}]
-    set patch [file join $root tests faults compensation_halved.patch]
-    if {[catch {exec patch --quiet -d [file dirname $halved] -p2 -i $patch} message]} {
-        error "studies: $patch does not apply: $message"
-    }
+    set halved [halved_variant]
     set rows {}
     set least {}
     set slowest {}
@@ -223,8 +242,10 @@ proc studies::main {} {
     puts "ngspice runs $sizing::runs"
 }
 
-if {[catch {studies::main} message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {studies::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
 }
-exit 0
