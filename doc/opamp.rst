@@ -649,8 +649,8 @@ schematic and 54.52 dB after extraction. Both VSS rows are missed at every corne
 ``make check-guard CELL=opamp`` runs the rule of the plan on ``build/gds/opamp.gds`` round the
 instance of ``opamp_pair``, with the n+ ring on ``tail``, the p+ ring on ``VSS`` and the moat on
 ``VDD``, and passes. The three faults of ``signoff/opamp.toml`` are planted in copies of the
-project and rebuilt with ``make layout``, and their verdicts in the CI run of commit ac9c3d4
-are listed below.
+project and rebuilt with ``make layout``, and their verdicts in the faults run of commit d5d2998
+(``signoff run signoff/opamp.toml --only faults``, on two cores) are listed below.
 
 ================================  ===============================================  ====================================
 Fault                             Patch                                            Verdict
@@ -658,13 +658,20 @@ Fault                             Patch                                         
 ``input_guard_ring_removed``      leaves the pair's ring call and its straps to    caught: the copy builds and the rule
                                   ``tail``, ``VSS`` and ``VDD`` out of the layout  prints ``guard_ring: FAIL`` (3 of 3
                                   script; the block's rings stay                   rings)
-``compensation_halved_margin``    the four units of ``Cc`` from a 4.00 um to a     caught: 32.8 to 43.0 degrees
-                                  2.78 um side in the sizes file, read by the
-                                  schematic and the layout script
+``compensation_halved_margin``    gives every unit of ``Cc``, dummies included,    caught: 32.7 to 42.8 degrees against
+                                  the side of half its MIM estimate on the 5 nm    59.4 to 69.0 degrees with the whole
+                                  grid (4.00 um to 2.775 um), worked out in the    ``Cc``
+                                  schematic and in the layout script from
+                                  whatever the sizes file holds
 ``compensation_halved_settling``  the same patch                                   not caught: 615 ns to 846 ns against
                                                                                    527 ns to 723 ns with the whole
                                                                                    ``Cc``, inside 1000 ns
 ================================  ===============================================  ====================================
+
+The patch leaves the sizes file alone, so it still applies after the amplifier is resized, and
+``tests/compensation_fault.test.tcl`` applies it to a sizes file of 6.25 um units as well. The
+earlier patch wrote a 2.78 um side into the sizes file and gave 32.8 to 43.0 degrees and the
+same settling figures in the CI run of commit ac9c3d4.
 
 The halved settling is slower after extraction, where on the schematic it was faster (section
 5), but it stays inside the row, so the settling fault stands in ``signoff/pending``.
