@@ -297,12 +297,12 @@ proc sizing::confirm {result side corners folder {rows {}}} {
     return [list $figures $reason]
 }
 
-# Unit side (um, on the 0.01 um grid) whose four units hold half the
-# capacitance of units of the given side
+# Unit side (um) whose units hold half the capacitance of units of the
+# given side by cc_of, at the nearest point of the 5 nm drawing grid, as
+# the halved-capacitor fault draws it
 proc sizing::halved_side {side} {
-    set unit [expr {[cc_of $side] / 2.0 / $::design::cc_units * 1e15}]
-    set half [expr {(-0.76 + sqrt(0.5776 + 8.0 * $unit)) / 4.0}]
-    return [expr {round($half * 100) / 100.0}]
+    set half [expr {(sqrt(0.5776 + 8.0 * ($side * $side + 0.38 * $side)) - 0.76) / 4.0}]
+    return [expr {0.005 * floor($half / 0.005 + 0.5)}]
 }
 
 # Settling (ns) and phase margin (degrees) at every corner with Cc

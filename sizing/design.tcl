@@ -130,7 +130,7 @@ namespace eval ::design {
     # and fold_m run the whole mirror, and on the first layout of the
     # search with gate areas (nmirror of 54 fingers at L = 8 um, 449.6 um
     # long) fold_out carried 216.0 fF of wiring and fold_m 157.8 fF
-    # (signoff extract on the tree of commit 7ede392 with its sizes).
+    # (signoff extract on the tree of commit ae00e32).
     variable fold_wiring   0.48e-15
     variable finger_pitch  0.33
 

@@ -35,7 +35,7 @@ proc sizing::sizes_text {result side} {
             w_$name $finger l_$name [dict get $lengths $name] nf_$name $fingers]
     }
     set across [expr {int(round(sqrt($::design::cc_units)))}]
-    lappend lines [format ".param %-18s = %7.2f  %-18s = %5d  %-18s = %3d" w_cc $side n_cc $::design::cc_units \
+    lappend lines [format ".param %-18s = %7.3f  %-18s = %5d  %-18s = %3d" w_cc $side n_cc $::design::cc_units \
         n_cc_dummy [expr {($across + 2) * ($across + 2) - $::design::cc_units}]]
     return [join $lines \n]\n
 }

@@ -439,9 +439,9 @@ tests::test model_screen_vss_just_past {
 # ----------------------------------------------------------------------
 
 # Four units of 4.00 um hold 140.2 fF at 2.0 fF/um2 and 0.19 fF/um, and
-# four of 2.78 um 70.3 fF, half within 0.5 %.
+# four of 2.775 um 70.0 fF, half within 0.5 %.
 tests::test model_halved_side_by_hand {
-    check {[sizing::halved_side 4.0] == 2.78} "4.00 um halved to [sizing::halved_side 4.0] um"
+    check {abs([sizing::halved_side 4.0] - 2.775) < 1e-9} "4.00 um halved to [sizing::halved_side 4.0] um"
     foreach side {4.0 9.5 12.0} {
         set ratio [expr {[sizing::cc_of [sizing::halved_side $side]] / [sizing::cc_of $side]}]
         check {abs($ratio - 0.5) < 0.005} "$side um: ratio $ratio"
