@@ -210,7 +210,7 @@ proc allowance::main {arguments} {
     set folder [file join $root build study allowance]
     file delete -force $folder
     lassign [sizing::with_design $currents $areas {
-        set result [sizing::size $corners]
+        set result [sizing::size $limits]
         set wired [dict create]
         set deck [sizing::candidate_netlist $result $side $folder]
         foreach corner $corners {

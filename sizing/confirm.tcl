@@ -34,8 +34,9 @@ proc sizing::corner_header {spec} {
 
 # Values that one bench prints (name = value, names in lower case) for a
 # netlist at a corner, in a run folder of its own with one thread. Extra
-# control lines go before the bench's .endc.
-proc sizing::simulate {bench netlist corner spec folder {extra {}}} {
+# control lines go before the bench's .endc, and the bench's lines listed
+# in dropped are left out.
+proc sizing::simulate {bench netlist corner spec folder {extra {}} {dropped {}}} {
     variable root
     variable runs
     incr runs
@@ -44,6 +45,9 @@ proc sizing::simulate {bench netlist corner spec folder {extra {}}} {
     set handle [open [file join $root bench $bench.sp]]
     set body {}
     foreach line [lrange [split [read $handle] \n] 1 end] {
+        if {[string trim $line] in $dropped} {
+            continue
+        }
         if {[string trim $line] eq ".endc"} {
             lappend body {*}$extra
         }
@@ -62,8 +66,8 @@ proc sizing::simulate {bench netlist corner spec folder {extra {}}} {
 }
 
 # Netlist of a candidate in a folder of its own, with its sizes file and
-# the wiring that the model gives the folding nodes, the output gates and
-# the top mirror's gates, as capacitors to VSS in subcircuit opamp
+# the wiring that the model gives its nodes, as capacitors to VSS in
+# subcircuit opamp
 proc sizing::candidate_netlist {result side folder} {
     variable root
     file mkdir $folder
@@ -78,10 +82,8 @@ proc sizing::candidate_netlist {result side folder} {
     if {$end < 0} {
         error "sizing: [file join $root netlist opamp.spice] holds no subcircuit opamp"
     }
-    set strap [expr {$::design::fold_wiring * [mirror_length $result nmirror]}]
-    set wiring [dict merge [dict create fold_out $strap fold_m $strap] $::design::node_wiring]
     set added [list "* wiring of the model"]
-    dict for {node value} $wiring {
+    dict for {node value} [wiring $result] {
         lappend added [format "CWIRE_%s %s VSS %.4gf" $node $node [expr {$value * 1e15}]]
     }
     set handle [open [file join $folder opamp.spice] w]

@@ -61,12 +61,12 @@ namespace eval ::design {
     }
 
     # Search space. The tail and the folding sinks are counted in whole
-    # units of their mirrors, and the legs are half or all of the
-    # reference. The swing row sets the least output current: with 6 uA
+    # units of their mirrors, the tail every second unit, and the legs
+    # are half or all of the reference. The swing row sets the least output current: with 6 uA
     # the candidates missed it at ss_hot by 6.3 mV or more (make sizes on
     # the tree of commit 94be0d1), so the list starts at 8 uA.
     variable search_leg    {2.5e-6 5e-6}
-    variable search_tail   {1 64}
+    variable search_tail   {1 64 2}
     variable search_sink   {2 32}
     variable search_output {8e-6 10e-6 12e-6 16e-6 20e-6 24e-6 32e-6 48e-6 64e-6 84e-6}
 
@@ -77,9 +77,13 @@ namespace eval ::design {
     # low gm/Id so that their gain to the input stays small. The sinks'
     # gm/Id stops at 6, where Vdsat near 0.26 V and the fold margin
     # already take the folding node to 0.46 V of its 0.5 V.
+    # The top mirror stops at 8 um: its gate pole, gm over both gates'
+    # capacitance, does not depend on the current at one gm/Id and L, and
+    # at 20 um it lies at 1.05 MHz for gm/Id 5 at ss_hot, inside the loop
+    # of any candidate that settles in time (6.8 MHz at 8 um).
     variable search_area {
         pair   {gm_id {12 14 16}  length {1 2 4 8}}
-        ptop   {gm_id {5 6 8}     length {2 4 8 20}}
+        ptop   {gm_id {5 6 8}     length {2 4 8}}
         nsink  {gm_id {6 7 8}     length {2 4 8}}
     }
 
@@ -105,8 +109,8 @@ namespace eval ::design {
     # Counts that bound the search: the gate areas tried for one set of
     # currents, smallest first, and the candidates that the model judges
     # in one pass of the search
-    variable area_tries    2
-    variable model_limit   120
+    variable area_tries    1
+    variable model_limit   600
 
     # Cc is four square MIM units, two by two inside a ring of twelve
     # dummies. The search takes the side of the unit, um, in 0.25 um steps
@@ -116,48 +120,48 @@ namespace eval ::design {
 
     # Settling target of the model and of the ngspice confirmation: the
     # 1000 ns row less the settling that the extracted amplifier lost
-    # against the schematic with the model's wiring, 82 ns at ss_hot
-    # (signoff sim of the extracted first layout of this search against
-    # ngspice on its schematic with the wiring below, on the tree of
-    # commit 7ede392 with its sizes). The model's own error is left to
-    # the confirmation, which holds ngspice to the same target.
+    # against the schematic with the model's wiring, 56 ns at ss_hot on
+    # the sizes of commit 75c6d80 (Study: allowances for wiring). The
+    # model's own error is left to the confirmation, which holds ngspice
+    # to the same target.
     variable settling_row     1000e-9
-    variable settling_wiring  82e-9
+    variable settling_wiring  56e-9
     variable settling_target  [expr {$settling_row - $settling_wiring}]
 
-    # Wiring of the folding nodes, F/um of the NMOS mirror's length, and
-    # the pitch of a mirror finger over its L, um. The straps of fold_out
-    # and fold_m run the whole mirror, and on the first layout of the
-    # search with gate areas (nmirror of 54 fingers at L = 8 um, 449.6 um
-    # long) fold_out carried 216.0 fF of wiring and fold_m 157.8 fF
-    # (signoff extract on the tree of commit ae00e32).
-    variable fold_wiring   0.48e-15
-    variable finger_pitch  0.33
-
-    # Wiring of the output gates and of the top mirror's gates, F, from
-    # the same extraction. A capacitance on gp, which the signal reaches
-    # only through the class-AB pair, costs the most: 56 fF added to the
-    # schematic's gp took the margin at tt from 71.3 to 56.5 degrees.
-    variable node_wiring {
-        gp     56.0e-15
-        gn     53.9e-15
-        m_top  48.4e-15
+    # Wiring of the nodes that the model and the confirmation carry, from
+    # the extracted layout of the sizes of commit 75c6d80 (Study:
+    # allowances for wiring). The straps of fold_out and fold_m run the
+    # NMOS mirror, 38 fingers at L = 8 um and 316.5 um long, and fold_out
+    # carried 211.7 fF: F a um of the mirror. The common source carried
+    # 411.4 fF, mostly the pair's n-well, and INN 84.3 fF, over a pair row
+    # of 56 fingers of 9.29 um at L = 2 um, 1212 um2: F a um2 of that
+    # row. The output gates and the top mirror's gates carried the rest,
+    # F. A finger's pitch is its L and 0.33 um.
+    variable fold_wiring   0.669e-15
+    variable pair_wiring {
+        tail   0.339e-15
+        INN    0.0696e-15
     }
+    variable node_wiring {
+        gp     48.2e-15
+        gn     46.9e-15
+        m_top  56.5e-15
+    }
+    variable finger_pitch  0.33
 
     # Margin targets. The extracted amplifier must keep 58 degrees at its
     # worst corner, 3 over the 55 degree row for the spread of the wiring
-    # between layouts. ngspice on the schematic with the wiring below
-    # must keep that plus the margin that extraction lost against it:
-    # on the first layout of this search the extracted amplifier kept
-    # 5.0 to 7.1 degrees more than the schematic with this wiring, so the
-    # allowance is -5.0 degrees (same runs as the settling). The model
-    # must keep that plus its own error, the most that it reads above
-    # ngspice over the five corners, 2.0 degrees at ff_cold on the same
-    # sizes and wiring (39.0 against 37.0 degrees).
+    # between layouts. ngspice on the schematic with the model's wiring
+    # must keep that plus the margin that extraction lost against it: on
+    # the sizes of commit 75c6d80 the extracted amplifier kept 0.6 to 1.1
+    # degrees more, so the allowance is -0.6 degrees (Study: allowances
+    # for wiring). The model must keep that plus its own error, the most
+    # that it reads above ngspice over the five corners, 3.5 degrees at
+    # sf_cold on the same sizes and wiring (73.8 against 70.3 degrees).
     variable margin_row       55
     variable margin_extracted 58
-    variable margin_wiring    -5.0
-    variable margin_model     2.0
+    variable margin_wiring    -0.6
+    variable margin_model     3.5
     variable confirm_margin   [expr {$margin_extracted + $margin_wiring}]
     variable margin_target    [expr {$confirm_margin + $margin_model}]
 }

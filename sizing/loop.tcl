@@ -32,8 +32,8 @@ proc sizing::mim_factor {setting} {
 # A drain adds its overlap and junction capacitance, cdd_w of the tables
 # at its own length and density, so a longer device adds gate area to the
 # node its gate is on and only drain width to the node its drain is on.
-# The folding nodes add the wiring of their straps, which run the length
-# of the NMOS mirror.
+# Every node adds its wiring, the folding nodes' straps running the
+# length of the NMOS mirror.
 proc sizing::network {result corner cc beta} {
     set points [dict get $result points $corner]
     set widths [dict get $result widths]
@@ -47,8 +47,8 @@ proc sizing::network {result corner cc beta} {
         set cd($name)  [expr {[dict get $p cdd_w] * [dict get $widths $name]}]
     }
     set load [expr {10e-12 + $cd(pout) + $cd(nout)}]
-    set strap [expr {$::design::fold_wiring * [mirror_length $result nmirror]}]
-    set wiring $::design::node_wiring
+    set wiring [wiring $result]
+    set strap [dict get $wiring fold_out]
     set half [expr {$gm(pair) / 2.0}]
     set g [dict create \
         fold_out   [expr {$gds(sink) + $gm(cascode)}] \
@@ -83,11 +83,32 @@ proc sizing::network {result corner cc beta} {
         dict set g out [expr {$gds(pout) + $gds(nout)}]
         dict set g {out inn} [expr {1.0 / (200e3 * (1 - $beta))}]
         dict set g inn [expr {1.0 / (200e3 * $beta)}]
-        dict set c inn [expr {$cg(pair) / 2.0}]
+        dict set c inn [expr {$cg(pair) / 2.0 + [dict get $wiring INN]}]
         lappend gm_list [list fold_out inn $half] [list fold_m inn [expr {-$half}]]
     }
     return [dict create nodes $nodes g $g c $c gm $gm_list \
         input [dict create fold_out [expr {-$half}] fold_m $half]]
+}
+
+# Area (um2) of the input pair's row of fingers, both sides and the end
+# dummies, from the drawn finger width and count and its L
+proc sizing::pair_area {result} {
+    lassign [dict get $result drawn pair] finger fingers
+    set length [lindex [dict get $::design::groups pair] 2]
+    return [expr {(2 * $fingers + 4) * ($length + $::design::finger_pitch) * $finger}]
+}
+
+# Wiring capacitance (F) that the model and the confirmation add to each
+# node: the folding nodes' straps by the NMOS mirror's length, the common
+# source and INN by the pair's area, and the measured routes of the rest
+proc sizing::wiring {result} {
+    set strap [expr {$::design::fold_wiring * [mirror_length $result nmirror]}]
+    set wiring [dict create fold_out $strap fold_m $strap]
+    set area [pair_area $result]
+    dict for {node value} $::design::pair_wiring {
+        dict set wiring $node [expr {$value * $area}]
+    }
+    return [dict merge $wiring $::design::node_wiring]
 }
 
 # Length (um) of a mirror cell's row of fingers, dummies included, from
@@ -136,6 +157,11 @@ proc sizing::predict {result corner cc} {
     set ideal 2.0
     set rise [model::settling $terms 1.0 $ideal 0.002 1.2e-6 0.5e-9 $rise_rate]
     set fall [model::settling $terms 1.0 $ideal 0.002 1.2e-6 0.5e-9 $fall_rate]
+
+    # the rising edge first lifts the common source by the 1 V input step,
+    # charging its well and wiring from the tail current
+    set tail_node [dict get [wiring $result] tail]
+    set rise [expr {min(1.2e-6, $rise + $tail_node * 1.0 / [dict get $c tail])}]
     return [dict create margin $margin crossover $crossover rise $rise fall $fall \
         final [dict get $terms final] gbw $gbw slew_rise $rise_rate slew_fall $fall_rate]
 }

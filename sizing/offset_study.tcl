@@ -28,6 +28,12 @@ namespace eval offset {
     # deck run both ways at tt on the sizes of commit 43f46da).
     variable tolerances {reltol=1e-8 vntol=1e-12 abstol=1e-16}
 
+    # Lines of the offset bench left out of the sensitivity run. With KLU
+    # the operating point of the probed netlist of the sizes of commit
+    # 75c6d80 fails to converge at tt, where the default solver finds it
+    # (0.1032 mV without mismatch, as the plain bench with KLU).
+    variable dropped {{.option klu}}
+
     # Monte Carlo of the extracted netlist
     variable samples 30
     variable sim_out build/signoff/offset_study_mc
@@ -608,6 +614,7 @@ proc offset::main {arguments} {
     variable corner
     variable step
     variable tolerances
+    variable dropped
     variable samples
     variable sim_out
     variable factor
@@ -650,7 +657,7 @@ proc offset::main {arguments} {
     file copy -force [file join $root netlist opamp_sizes.spice] [file join $folder opamp_sizes.spice]
     puts "offset_study: [llength $devices] devices"
     set values [sizing::simulate $bench [file join $folder opamp.spice] $corner [dict get $corners $corner] \
-        $folder [sensitivity_lines $devices $step $tolerances]]
+        $folder [sensitivity_lines $devices $step $tolerances] $dropped]
     lappend runs [list "gains at $corner" "ngspice -b run.sp" [study::relative [file join $folder $bench.$corner]]]
     set gains [gains $values $devices $step]
     lassign [loop_gain $values] closed loop

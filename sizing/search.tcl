@@ -66,7 +66,7 @@ proc sizing::area_options {group} {
 # order_sets, areas holding nsink alone.
 proc sizing::current_sets {corners} {
     variable top_fraction
-    lassign $::design::search_tail tail_low tail_high
+    lassign $::design::search_tail tail_low tail_high tail_step
     lassign $::design::search_sink sink_low sink_high
     set sets {}
     foreach nsink [area_options nsink] {
@@ -80,7 +80,7 @@ proc sizing::current_sets {corners} {
                 continue
             }
             lassign $units tail_unit sink_unit
-            for {set tail_units $tail_low} {$tail_units <= $tail_high} {incr tail_units} {
+            for {set tail_units $tail_low} {$tail_units <= $tail_high} {incr tail_units $tail_step} {
                 set tail [expr {$tail_units * $tail_unit}]
                 for {set sink_units $sink_low} {$sink_units <= $sink_high} {incr sink_units 2} {
                     set top [expr {$sink_units * $sink_unit - $tail / 2.0}]

@@ -31,7 +31,7 @@ namespace eval sizing {
 
     # benches of a confirmation, run at every corner with the operating
     # point
-    variable confirm_benches {ac swing ac_cm step psrr psrr_vss}
+    variable confirm_benches {ac step swing ac_cm psrr psrr_vss}
 }
 
 source [file join $sizing::root sizing limits.tcl]

@@ -67,16 +67,18 @@ tests::test model_slewing_shifts_the_response {
 # ----------------------------------------------------------------------
 
 # The committed amplifier at tt: the model's margin against the ac bench
+# on the schematic with the model's wiring, as make sizes confirms it
 tests::test model_phase_margin_against_ngspice {
     variable root
     set corners [sizing_corners]
     lassign [committed] currents side areas
-    set predicted [sizing::with_design $currents $areas {
-        dict get [sizing::predict [sizing::size $corners] tt \
-            [sizing::corner_cc $side tt [dict get $corners tt]]] margin
-    }]
-    set netlist [file join $root netlist opamp.spice]
-    set figures [run_deck [fresh_dir model_margin] [bench_deck ac tt 3.3 27 [list $netlist]]]
+    set dir [fresh_dir model_margin]
+    lassign [sizing::with_design $currents $areas {
+        set result [sizing::size $corners]
+        list [dict get [sizing::predict $result tt [sizing::corner_cc $side tt [dict get $corners tt]]] margin] \
+            [sizing::candidate_netlist $result $side [file join $dir netlist]]
+    }] predicted netlist
+    set figures [run_deck $dir [bench_deck ac tt 3.3 27 [list $netlist]]]
     set simulated [dict get $figures phase_margin_deg]
     check {abs($predicted - $simulated) <= 3} "model $predicted degrees, ngspice $simulated degrees"
 }
@@ -246,14 +248,15 @@ tests::test model_speed_weak_inversion_pair {
 # ----------------------------------------------------------------------
 
 # Sizes and the tt network of the committed currents with one group at
-# another length, as {result network}
+# another length, as {result network mirror_length}
 proc tests::network_with_length {group length} {
     set corners [sizing_corners]
     lassign [committed] currents side areas
     return [sizing::with_design $currents $areas {
         dict set ::design::groups $group [lreplace [dict get $::design::groups $group] 2 2 $length]
         set result [sizing::size $corners]
-        list $result [sizing::network $result tt [sizing::corner_cc $side tt [dict get $corners tt]] 0.0]
+        list $result [sizing::network $result tt [sizing::corner_cc $side tt [dict get $corners tt]] 0.0] \
+            [sizing::mirror_length $result nmirror]
     }]
 }
 
@@ -283,14 +286,16 @@ tests::test model_long_top_mirror_loads_its_gate_node {
 # The sinks at 8 um are about four times as wide as at 2 um, but only
 # their drains are on the folding nodes: overlap and junction, under
 # 1 fF/um, where half the gate (the rule before the drain column) would
-# add some 8 fF/um at 8 um.
+# add some 8 fF/um at 8 um. The straps, which grow with the mirror's
+# length, are taken out first.
 tests::test model_long_sinks_load_folding_nodes_by_drain {
-    lassign [network_with_length nsink 2] short short_network
-    lassign [network_with_length nsink 8] long long_network
+    lassign [network_with_length nsink 2] short short_network short_length
+    lassign [network_with_length nsink 8] long long_network long_length
     set added [expr {[dict get $long widths sink] - [dict get $short widths sink]}]
     set ratio [expr {[dict get $long widths sink] / [dict get $short widths sink]}]
     check {$ratio > 2.5 && $ratio < 6} "sink width grows $ratio times"
-    set grown [expr {[dict get $long_network c fold_out] - [dict get $short_network c fold_out]}]
+    set straps [expr {$::design::fold_wiring * ($long_length - $short_length)}]
+    set grown [expr {[dict get $long_network c fold_out] - [dict get $short_network c fold_out] - $straps}]
     set per_um [expr {$grown / $added * 1e15}]
     check {$per_um > 0.1 && $per_um < 1.0} "fold_out grows [format %.3g $per_um] fF per um of sink"
 }

@@ -171,7 +171,9 @@ tests::test offset_probes_every_active_device {
     check {[lsearch -nocase $names *dum*] < 0} "a dummy probed: $names"
     set pair [lindex $devices [lsearch -exact $names xpair.XA]]
     check {[dict get $pair group] eq "pair" && [dict get $pair source] eq "v.x1.xpair.vgxa"} "pair $pair"
-    check {[dict get $pair finger] == 0.45 && [dict get $pair fingers] == 2 && [dict get $pair type] eq "pfet"} "pair $pair"
+    set sizes [sizes]
+    check {[dict get $pair finger] == [dict get $sizes w_pair] && [dict get $pair fingers] == [dict get $sizes nf_pair]
+        && [dict get $pair type] eq "pfet"} "pair $pair"
     set cascode [lindex $devices [lsearch -exact $names XM7]]
     check {[dict get $cascode source] eq "v.x1.xm7.vgxd" && [dict get $cascode group] eq "cascodes"} "XM7 $cascode"
     check {[dict get [lindex $devices [lsearch -exact $names XMPO]] group] eq "others"} "XMPO not in others"
@@ -223,7 +225,7 @@ proc tests::offset_gains {} {
     file copy [file join $root netlist opamp_sizes.spice] [file join $dir opamp_sizes.spice]
     set corners [sizing_corners]
     set values [sizing::simulate offset [file join $dir opamp.spice] tt [dict get $corners tt] $dir \
-        [offset::sensitivity_lines $devices $offset::step $offset::tolerances]]
+        [offset::sensitivity_lines $devices $offset::step $offset::tolerances] $offset::dropped]
     set gains [dict create]
     foreach device $devices gain [offset::gains $values $devices $offset::step] {
         dict set gains [dict get $device name] $gain
@@ -266,4 +268,17 @@ tests::test offset_sink_gain_against_tables {
     lassign [offset_gains] gains hand
     offset::hand_check "gain of xnmirror.XOUT4" [dict get $gains xnmirror.XOUT4] $hand $offset::hand_tolerance
     offset::hand_check "gain of xnmirror.XOUT5" [dict get $gains xnmirror.XOUT5] [expr {-$hand}] $offset::hand_tolerance
+}
+
+# The sensitivity run leaves the bench's KLU line out, and only that line
+tests::test offset_sensitivity_run_drops_klu {
+    variable root
+    set dir [fresh_dir offset_dropped]
+    set corners [sizing_corners]
+    sizing::simulate offset [file join $root netlist opamp.spice] tt [dict get $corners tt] $dir {} $offset::dropped
+    set deck [fileutil::cat [file join $dir offset.tt run.sp]]
+    check {[string first ".option klu" $deck] < 0} "KLU line kept"
+    check {[string first "let offset_mv" $deck] >= 0} "bench body lost"
+    set kept [fileutil::cat [file join $root bench offset.sp]]
+    check {[string first ".option klu" $kept] >= 0} "the bench itself has no KLU line to drop"
 }
