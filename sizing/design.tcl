@@ -92,7 +92,10 @@ namespace eval ::design {
     variable reference_span 64
 
     # Stretch rows of the search: the offset sigma predicted with one
-    # draw a finger, PSRR from VDD at 1 MHz, and the project's row on
+    # draw a finger, held at the 2 mV row over the ratio of the extracted
+    # netlist's Monte Carlo to the predictor, 2.039 against 1.950 mV on
+    # the sizes of commit ba5cfd6 (sign-off run on that tree, 30 samples
+    # at tt), PSRR from VDD at 1 MHz, and the project's row on
     # PSRR from VSS at 10 kHz. Each PSRR row is held with the loss that
     # the layout showed against the schematic, the largest of tt and
     # ss_hot (Study: supply rejection of the floorplan, on the tree of
@@ -100,7 +103,7 @@ namespace eval ::design {
     # needs a gain-bandwidth product of 37 MHz at every corner, a
     # crossover of 18 MHz into 10 pF, whose output pole alone asks for
     # about 2 mS, near 200 uA of output current.
-    variable offset_target     2e-3
+    variable offset_target     1.91e-3
     variable psrr_1m_row       30
     variable psrr_1m_layout    2.84
     variable vss_10k_row       60
@@ -110,7 +113,7 @@ namespace eval ::design {
     # currents, smallest first, and the candidates that the model judges
     # in one pass of the search
     variable area_tries    1
-    variable model_limit   600
+    variable model_limit   250
 
     # Cc is four square MIM units, two by two inside a ring of twelve
     # dummies. The search takes the side of the unit, um, in 0.25 um steps
@@ -120,32 +123,33 @@ namespace eval ::design {
 
     # Settling target of the model and of the ngspice confirmation: the
     # 1000 ns row less the settling that the extracted amplifier lost
-    # against the schematic with the model's wiring, 56 ns at ss_hot on
-    # the sizes of commit 75c6d80 (Study: allowances for wiring). The
+    # against the schematic with the model's wiring. On the sizes of
+    # commit ba5cfd6 the extracted amplifier settled 3.5 ns (tt) to
+    # 40.5 ns faster (Study: allowances for wiring), and a residual under
+    # zero is taken as zero, so no allowance loosens the row. The
     # model's own error is left to the confirmation, which holds ngspice
     # to the same target.
     variable settling_row     1000e-9
-    variable settling_wiring  56e-9
+    variable settling_wiring  0.0
     variable settling_target  [expr {$settling_row - $settling_wiring}]
 
     # Wiring of the nodes that the model and the confirmation carry, from
-    # the extracted layout of the sizes of commit 75c6d80 (Study:
+    # the extracted layout of the sizes of commit ba5cfd6 (Study:
     # allowances for wiring). The straps of fold_out and fold_m run the
-    # NMOS mirror, 38 fingers at L = 8 um and 316.5 um long, and fold_out
-    # carried 211.7 fF: F a um of the mirror. The common source carried
-    # 411.4 fF, mostly the pair's n-well, and INN 84.3 fF, over a pair row
-    # of 56 fingers of 9.29 um at L = 2 um, 1212 um2: F a um2 of that
-    # row. The output gates and the top mirror's gates carried the rest,
-    # F. A finger's pitch is its L and 0.33 um.
-    variable fold_wiring   0.669e-15
+    # NMOS mirror, and fold_out carried 0.690 fF a um of its 303.1 um.
+    # The common source, mostly the pair's n-well, carried 289.1 fF and
+    # INN 52.6 fF over a pair row of 792.7 um2. The output gates and the
+    # top mirror's gates carried the rest, F. A finger's pitch is its L
+    # and 0.33 um.
+    variable fold_wiring   0.690e-15
     variable pair_wiring {
-        tail   0.339e-15
-        INN    0.0696e-15
+        tail   0.3647e-15
+        INN    0.0664e-15
     }
     variable node_wiring {
-        gp     48.2e-15
-        gn     46.9e-15
-        m_top  56.5e-15
+        gp     54.2e-15
+        gn     47.4e-15
+        m_top  43.7e-15
     }
     variable finger_pitch  0.33
 
@@ -153,15 +157,16 @@ namespace eval ::design {
     # worst corner, 3 over the 55 degree row for the spread of the wiring
     # between layouts. ngspice on the schematic with the model's wiring
     # must keep that plus the margin that extraction lost against it: on
-    # the sizes of commit 75c6d80 the extracted amplifier kept 0.6 to 1.1
-    # degrees more, so the allowance is -0.6 degrees (Study: allowances
-    # for wiring). The model must keep that plus its own error, the most
-    # that it reads above ngspice over the five corners, 3.5 degrees at
-    # sf_cold on the same sizes and wiring (73.8 against 70.3 degrees).
+    # the sizes of commit ba5cfd6 the extracted amplifier kept 1.80 to
+    # 3.02 degrees more (Study: allowances for wiring), and a residual
+    # under zero is taken as zero. The model must keep that plus its own
+    # error, the most that it reads above ngspice over the five corners,
+    # 3.7 degrees at sf_cold on the same sizes and wiring (69.4 against
+    # 65.7 degrees, make sizes on that tree).
     variable margin_row       55
     variable margin_extracted 58
-    variable margin_wiring    -0.6
-    variable margin_model     3.5
+    variable margin_wiring    0.0
+    variable margin_model     3.7
     variable confirm_margin   [expr {$margin_extracted + $margin_wiring}]
     variable margin_target    [expr {$confirm_margin + $margin_model}]
 }
