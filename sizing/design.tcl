@@ -93,9 +93,10 @@ namespace eval ::design {
 
     # Stretch rows of the search: the offset sigma predicted with one
     # draw a finger, held at the 2 mV row over the ratio of the extracted
-    # netlist's Monte Carlo to the predictor, 2.039 against 1.950 mV on
-    # the sizes of commit ba5cfd6 (sign-off run on that tree, 30 samples
-    # at tt), PSRR from VDD at 1 MHz, and the project's row on
+    # netlist's Monte Carlo to the predictor, 2.198 against 1.830 mV on
+    # the sizes of commit 731545d (sign-off run on that tree, 30 samples
+    # at tt; 2.039 against 1.950 mV on those of commit ba5cfd6), PSRR
+    # from VDD at 1 MHz, and the project's row on
     # PSRR from VSS at 10 kHz. Each PSRR row is held with the loss that
     # the layout showed against the schematic, the largest of tt and
     # ss_hot (Study: supply rejection of the floorplan, on the tree of
@@ -103,7 +104,7 @@ namespace eval ::design {
     # needs a gain-bandwidth product of 37 MHz at every corner, a
     # crossover of 18 MHz into 10 pF, whose output pole alone asks for
     # about 2 mS, near 200 uA of output current.
-    variable offset_target     1.91e-3
+    variable offset_target     1.66e-3
     variable psrr_1m_row       30
     variable psrr_1m_layout    2.84
     variable vss_10k_row       60
@@ -123,33 +124,32 @@ namespace eval ::design {
 
     # Settling target of the model and of the ngspice confirmation: the
     # 1000 ns row less the settling that the extracted amplifier lost
-    # against the schematic with the model's wiring. On the sizes of
-    # commit ba5cfd6 the extracted amplifier settled 3.5 ns (tt) to
-    # 40.5 ns faster (Study: allowances for wiring), and a residual under
-    # zero is taken as zero, so no allowance loosens the row. The
-    # model's own error is left to the confirmation, which holds ngspice
-    # to the same target.
+    # against the schematic with the model's wiring, 33.0 ns at ss_hot on
+    # the sizes of commit 731545d (Study: allowances for wiring). A
+    # residual under zero would be taken as zero, so that no allowance
+    # loosens the row. The model's own error is left to the
+    # confirmation, which holds ngspice to the same target.
     variable settling_row     1000e-9
-    variable settling_wiring  0.0
+    variable settling_wiring  33e-9
     variable settling_target  [expr {$settling_row - $settling_wiring}]
 
     # Wiring of the nodes that the model and the confirmation carry, from
-    # the extracted layout of the sizes of commit ba5cfd6 (Study:
+    # the extracted layout of the sizes of commit 731545d (Study:
     # allowances for wiring). The straps of fold_out and fold_m run the
-    # NMOS mirror, and fold_out carried 0.690 fF a um of its 303.1 um.
-    # The common source, mostly the pair's n-well, carried 289.1 fF and
-    # INN 52.6 fF over a pair row of 792.7 um2. The output gates and the
+    # NMOS mirror, and fold_out carried 0.536 fF a um of its 383.2 um.
+    # The common source, mostly the pair's n-well, carried 215.4 fF and
+    # INN 31.1 fF over a pair row of 674.8 um2. The output gates and the
     # top mirror's gates carried the rest, F. A finger's pitch is its L
     # and 0.33 um.
-    variable fold_wiring   0.690e-15
+    variable fold_wiring   0.536e-15
     variable pair_wiring {
-        tail   0.3647e-15
-        INN    0.0664e-15
+        tail   0.3192e-15
+        INN    0.0461e-15
     }
     variable node_wiring {
-        gp     54.2e-15
-        gn     47.4e-15
-        m_top  43.7e-15
+        gp     52.4e-15
+        gn     51.6e-15
+        m_top  60.2e-15
     }
     variable finger_pitch  0.33
 
@@ -157,16 +157,16 @@ namespace eval ::design {
     # worst corner, 3 over the 55 degree row for the spread of the wiring
     # between layouts. ngspice on the schematic with the model's wiring
     # must keep that plus the margin that extraction lost against it: on
-    # the sizes of commit ba5cfd6 the extracted amplifier kept 1.80 to
-    # 3.02 degrees more (Study: allowances for wiring), and a residual
+    # the sizes of commit 731545d the extracted amplifier kept 1.27 to
+    # 2.18 degrees more (Study: allowances for wiring), and a residual
     # under zero is taken as zero. The model must keep that plus its own
     # error, the most that it reads above ngspice over the five corners,
-    # 3.7 degrees at sf_cold on the same sizes and wiring (69.4 against
-    # 65.7 degrees, make sizes on that tree).
+    # 1.3 degrees at sf_cold on the same sizes and wiring (70.6 against
+    # 69.3 degrees, make sizes on that tree).
     variable margin_row       55
     variable margin_extracted 58
     variable margin_wiring    0.0
-    variable margin_model     3.7
+    variable margin_model     1.3
     variable confirm_margin   [expr {$margin_extracted + $margin_wiring}]
     variable margin_target    [expr {$confirm_margin + $margin_model}]
 }

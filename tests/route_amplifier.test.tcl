@@ -195,6 +195,39 @@ proc tests::amplifier_guard_expect {gds faults} {
     guard_ring_cell_expect $gds opamp $faults [amplifier_guard_rings] opamp_pair
 }
 
+# Transistors of the amplifier outside the input pair, fingers and
+# dummies each one, from the schematic's m= and the committed sizes
+proc tests::amplifier_other_transistors {} {
+    variable root
+    set sizes [sizing::read_sizes [file join $root netlist opamp_sizes.spice]]
+    set fingers [dict create]
+    set instances {}
+    set current ""
+    foreach line [split [fileutil::cat [file join $root netlist opamp.spice]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $fields 0]] {
+            .subckt { set current [lindex $fields 1]; dict set fingers $current 0 }
+            .ends   { set current "" }
+            x* {
+                if {$current eq "opamp"} {
+                    lappend instances [list [lindex $fields 0] [lindex $fields end]]
+                } elseif {$current ne "" && [string match *fet* $line] && [regexp {m=\{?(\w+)\}?} $line -> count]} {
+                    set count [expr {[string is integer -strict $count] ? $count : [dict get $sizes $count]}]
+                    dict incr fingers $current [expr {int($count)}]
+                }
+            }
+        }
+    }
+    set total 0
+    foreach item $instances {
+        lassign $item name cell
+        if {$name ne "xpair" && [dict exists $fingers $cell]} {
+            incr total [dict get $fingers $cell]
+        }
+    }
+    return $total
+}
+
 tests::test amplifier_guard_rings_of_make {
     set rings [amplifier_guard_rings]
     check {$rings eq {ntap:tail ptap:VSS moat:VDD}} "rings $rings"
@@ -210,8 +243,9 @@ tests::test amplifier_guard_pair_tap_ring_removed_fails {
 }
 
 tests::test amplifier_guard_moat_cut_one_grid_step_fails {
+    set others [amplifier_other_transistors]
     amplifier_guard_expect [amplifier_guard_variant moat_gap] \
-        {"moat:VDD  fail: the only closed moat ring also encloses 160 other transistors"}
+        [list "moat:VDD  fail: the only closed moat ring also encloses $others other transistors"]
 }
 
 tests::test amplifier_guard_substrate_ring_strapped_to_tail_fails {
@@ -222,10 +256,30 @@ tests::test amplifier_guard_substrate_ring_strapped_to_tail_fails {
 # With the pair's own rings gone, the block's p+ ring and moat still
 # enclose it, with every other transistor of the amplifier
 tests::test amplifier_guard_block_rings_only_fails {
+    set others [amplifier_other_transistors]
     amplifier_guard_expect [amplifier_guard_variant own_rings_removed] \
-        {"ntap:tail  fail: no closed ntap ring in its n-well encloses the instance"
-         "ptap:VSS  fail: the only closed ptap ring also encloses 160 other transistors"
-         "moat:VDD  fail: the only closed moat ring also encloses 160 other transistors"}
+        [list "ntap:tail  fail: no closed ntap ring in its n-well encloses the instance" \
+         "ptap:VSS  fail: the only closed ptap ring also encloses $others other transistors" \
+         "moat:VDD  fail: the only closed moat ring also encloses $others other transistors"]
+}
+
+# The count of the other transistors by hand on the sizes of commit
+# 94be0d1: the NMOS mirror's 30 fingers, the PMOS mirror's 56, the top
+# mirror's 6 and 17 device cells of 4, 160 in all
+tests::test amplifier_other_transistors_by_hand {
+    variable root
+    set dir [fresh_dir other_transistors]
+    file mkdir [file join $dir netlist]
+    file copy [file join $root netlist opamp.spice] [file join $dir netlist opamp.spice]
+    fileutil::writeFile [file join $dir netlist opamp_sizes.spice] [fileutil::cat [file join $root tests cases opamp_sizes_94be0d1.spice]]
+    set kept $tests::root
+    set tests::root $dir
+    try {
+        set others [amplifier_other_transistors]
+    } finally {
+        set tests::root $kept
+    }
+    check {$others == 160} "$others other transistors"
 }
 
 # ----------------------------------------------------------------------

@@ -47,9 +47,12 @@ make test   # the test suites, the amplifier's sizes and operating point, then
 The amplifier is sized from gm/Id tables of the kit's devices. `make tables` remakes the
 tables in `sizing/tables` (60 ngspice runs, spread over the cores with `make -j`), `make sizes`
 writes `netlist/opamp_sizes.spice` from them, and `make op` writes the operating point at the
-five corners to `doc/opamp_op.txt`. `make sizes` searches the branch currents and the
-compensation capacitor for the lowest quiescent current, with a small-signal model and at
-most 200 ngspice runs, and `make studies` writes the design studies in `doc/studies/`: the
+five corners to `doc/opamp_op.txt`. `make sizes` searches the branch currents, the gate
+areas of the input pair, the top mirror and the folding sinks, and the compensation capacitor:
+every binding row first, then the stretch rows, then the least quiescent current. A
+small-signal model that carries the wiring measured on the extracted layout screens each
+candidate, and ngspice confirms it in at most 300 runs. `make studies` writes the design
+studies in `doc/studies/`: the
 three of the sizing (`sizing/studies.tcl`), the floorplan study of supply rejection
 (`sizing/supply_study.tcl`), which applies each variant's patch in `doc/studies/` to a copy of
 the project, remakes its layout and runs it through `signoff sim` and `signoff extract`, the
