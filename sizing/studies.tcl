@@ -214,7 +214,7 @@ proc studies::main {} {
     set present [expr {[sizing::cc_of [dict get $params w_cc]] * 1e15}]
     set before 500.7
     set values [list $before 400 300 200 $present [expr {0.75 * $present}] [expr {0.5 * $present}]]
-    set line [format ".param %-18s = %7.2f" w_cc [dict get $params w_cc]]
+    set line [format ".param %-18s = %7.3f" w_cc [dict get $params w_cc]]
     set margins {}
     set settlings {}
     foreach value $values {

@@ -307,8 +307,8 @@ proc tests::judge {currents side areas} {
 }
 
 # A tail of 21.5 units lies between two counts. As it stands the mirror
-# cannot draw it; rounded down to 21 units, two over the committed 19, it
-# keeps every target at the committed Cc, and rounded up to 22 units the
+# cannot draw it; rounded down to the committed 21 units it keeps every
+# target at the committed Cc, and rounded up to 22 units the
 # top sources, which carry the sinks less half the tail, fall to 0.591
 # of the tail, under the 0.625 of the slewing rule.
 tests::test sizing_rounding_between_counts {
