@@ -220,7 +220,12 @@ proc studies::main {} {
     foreach value $values {
         set unit_side [expr {round((sqrt(0.5776 + 2.0 * $value) - 0.76) / 4.0 * 200) / 200.0}]
         set name [format "cc_%03.0f" $value]
-        set netlist [variant $name {} [list $line [format ".param %-18s = %7.3f" w_cc $unit_side]]]
+        set swept [format ".param %-18s = %7.3f" w_cc $unit_side]
+        if {$swept eq $line} {
+            set netlist [file join $folder baseline opamp.spice]
+        } else {
+            set netlist [variant $name {} [list $line $swept]]
+        }
         set margin_row [list [format %.3f [expr {[sizing::cc_of $unit_side] * 1e12}]] $unit_side]
         set settling_row $margin_row
         foreach corner [dict keys $corners] {

@@ -422,20 +422,30 @@ proc tests::vss_at {result side corners} {
 }
 
 # With the VSS row held, a Cc just larger than the one at which the
-# rejection meets 60 dB is refused, naming it, and one just smaller is
-# not; without the row neither is refused for it.
+# rejection meets the row is refused, naming it, and one just smaller is
+# not; without the row neither is refused for it. The row is set for
+# the test where the top mirror's pole lies well above the crossover,
+# at half again the side that puts them together, so that no other
+# screen binds there.
 tests::test model_screen_vss_just_past {
     set corners [sizing_corners]
     lassign [committed] currents side areas
-    sizing::with_design $currents $areas {
-        set result [sizing::size $corners]
-        set edge [side_where "expr {-\[tests::vss_at [list $result] \$side [list $corners]\]}" -$::design::vss_10k_row]
-        set past [sizing::screen $result [expr {$edge * 1.001}] $corners 1]
-        set inside [sizing::screen $result [expr {$edge * 0.999}] $corners 1]
-        set free [sizing::screen $result [expr {$edge * 1.001}] $corners 0]
+    set kept $::design::vss_10k_row
+    try {
+        sizing::with_design $currents $areas {
+            set result [sizing::size $corners]
+            set pole_edge [side_where "tests::pole_ratio_at [list $result] \$side [list $corners]" 1.0]
+            set ::design::vss_10k_row [tests::vss_at $result [expr {1.5 * $pole_edge}] $corners]
+            set edge [side_where "expr {-\[tests::vss_at [list $result] \$side [list $corners]\]}" -$::design::vss_10k_row]
+            set past [sizing::screen $result [expr {$edge * 1.001}] $corners 1]
+            set inside [sizing::screen $result [expr {$edge * 0.999}] $corners 1]
+            set free [sizing::screen $result [expr {$edge * 1.001}] $corners 0]
+        }
+    } finally {
+        set ::design::vss_10k_row $kept
     }
     check {[string match "* rejects VSS by *" $past]} "just past: '$past'"
-    check {![string match "* rejects VSS by *" $inside]} "just inside: '$inside'"
+    check {$inside eq ""} "just inside: '$inside'"
     check {![string match "* rejects VSS by *" $free]} "without the row: '$free'"
 }
 

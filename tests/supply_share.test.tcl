@@ -164,15 +164,20 @@ tests::test supply_share_hand_gain {
 }
 
 # gm against gm/Id of the sizing table at the same current density times
-# Id. The table is drawn at W = 10 um and |Vds| 1.0 V, so 10 % is allowed.
+# Id. The table is drawn at W = 10 um and |Vds| 1.0 V, so 10 % is allowed,
+# and 15 % against the committed tail's half, which ngspice's bias moves.
 tests::test supply_share_pair_gm_at_tt {
     variable root
     set spec [dict get [sizing_corners] tt]
     set schematic [file join $root netlist opamp.spice]
     set gm [share::pair_gm $schematic tt $spec [fresh_dir share_pair_gm]]
-    check {$gm > 1e-6 && $gm < 20e-6} "gm $gm S"
     set point [share::pair_point $schematic tt $spec [fresh_dir share_pair_point]]
     set sizes [sizing::read_sizes [file join $root netlist opamp_sizes.spice]]
+    lassign [sizing::committed [file join $root netlist opamp_sizes.spice]] currents
+    set half [expr {[dict get $currents tail] / 2.0}]
+    set width [expr {[dict get $sizes w_pair] * [dict get $sizes nf_pair]}]
+    set design [expr {$half * [dict get [sizing::at_density pfet tt [dict get $sizes l_pair] [expr {$half / $width}]] gm_id]}]
+    check {abs($gm / $design - 1) < 0.15} "gm $gm S against $design S at the committed tail's half"
     set id [expr {abs([dict get $point id])}]
     set width [expr {[dict get $sizes w_pair] * [dict get $sizes nf_pair]}]
     set table [dict get [sizing::at_density pfet tt [dict get $sizes l_pair] [expr {$id / $width}]] gm_id]
