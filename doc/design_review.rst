@@ -64,14 +64,11 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - The lowest-current search is expected to bring margin to 60 to 70 degrees, where halving
        fails the margin row. The settling fault stays a listed miss if it is not caught.
-     - The two ``[[fault]]`` entries of ``signoff/opamp.toml`` and Study: compensation halved
-       (tree of commit e63e836). With ``Cc`` chosen as finding 25 says (0.140 pF), halving it
-       on the schematic leaves 40.7 to 53.2 degrees at the five corners, and the halved
-       amplifier settles faster at every corner (378 ns to 511 ns). On the extracted layout,
-       where the faults now run, halving leaves 32.7 to 42.9 degrees, so the margin fault is
-       caught, and settles in 615 ns to 846 ns, inside the 1000 ns row, so the settling fault
-       is not caught and stands under its ``opamp:faults:`` row with the analysis (CI run of
-       commit eab2c22).
+     - The two ``[[fault]]`` entries of ``signoff/opamp.toml``. On the amplifier sized for every
+       row (40.5 uA, ``Cc`` of four 12 um units, 1.188 pF), halving ``Cc`` on the extracted
+       layout leaves 37.1 to 50.6 degrees, so the margin fault is caught, and the step settles
+       in 938 ns to 1200 ns, over the 1000 ns row at four corners, so the settling fault is
+       caught as well (sign-off run of commit 4bc027e). Finding 29 gives why.
    * - 6
      - A ``[[fault]]`` without ``build`` leaves the copied GDS unpatched, so the guard-ring rule
        passes.
@@ -255,19 +252,18 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        target at typical MIM left ``ff_cold`` near 56.5 degrees before wiring.
      - medium
      - ``Cc`` is chosen for the fastest worst-corner settling among the sides that keep the
-       margin target at every corner with its MIM setting. The target is the 55 degree row,
-       the margin lost to wiring as measured on the extracted netlist (8.80 degrees) and the
-       model's measured error (-4.9 degrees), and ngspice confirms 63.8 degrees. The faults
-       are reported as they fall.
-     - ``sizing::choose_cc`` and ``sizing::best_side`` with the tests ``sizing_cc_*``, the run of
-       ``make sizes`` (0.140 pF, least margin 68.1 degrees at ``ff_cold`` in ngspice) and the
-       sweep of ``Cc`` in Study: compensation halved (tree of commit e63e836). On the extracted
-       netlist the loss to wiring is 7.8 to 8.8 degrees against the 3.0 degrees set aside,
-       and the amplifier keeps 59.3 degrees at ``ff_cold``, 4.3 over the row (CI run of commit
-       eab2c22). Study: allowances for wiring measures 7.80 to 8.80 degrees and 49.0 to
-       127.5 ns lost to wiring on the tree of commit 30fe06c, and ``sizing/design.tcl`` takes
-       8.80 degrees and 127.5 ns. ``make sizes`` with them writes the committed sizes file,
-       and ``sizing_rounding_between_counts`` is built on the new target.
+       margin target at every corner with its MIM setting. The extracted amplifier must keep
+       58 degrees, ngspice on the schematic with the model's wiring must keep that plus the
+       margin that extraction lost against it, and the model that plus its measured error. The
+       faults are reported as they fall.
+     - ``sizing::choose_cc`` and ``sizing::best_side`` with the tests ``sizing_cc_*``, and
+       Study: allowances for wiring, which measures the wiring of the model's nodes and the
+       residual between the extracted netlist and the schematic with that wiring. On the sizes
+       of commit 731545d the extracted amplifier kept 1.27 to 2.18 degrees more than the wired
+       schematic and settled up to 33.0 ns slower, and ``sizing/design.tcl`` takes 0 degrees
+       and 33 ns with a model error of 1.3 degrees. The amplifier that ``make sizes`` writes
+       with them keeps 71.3 degrees at ``ff_cold`` after extraction (sign-off run of commit
+       4bc027e), and ``sizing_rounding_between_counts`` is built on the committed sizes.
    * - 26
      - A binding row on PSRR from VSS would fail at every corner. ``Cc`` returns from ``OUT``
        to ``fold_out``, which follows VSS, so with AC on VSS and the loop holding ``OUT`` it
@@ -337,6 +333,25 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        (``sizing_group_at_3_um_refused``, ``sizing_group_just_under_8_um_refused``,
        ``sizing_diode_at_6_um_refused``, ``sizing_group_at_8_um_accepted``,
        ``sizing_group_at_20_um_accepted``), and the ngspice confirmation of ``make sizes``.
+
+   * - 29
+     - The argument that the settling fault cannot be caught did not hold. A fixed output pole
+       predicted halved margins well above those run, because with cascoded compensation the
+       non-dominant pole moves with ``Cc``, and a design that settles mostly linearly settles
+       slower with ``Cc`` halved.
+     - medium
+     - The search reports ngspice's settling and margin with ``Cc`` halved for every candidate
+       that it confirms, at every corner, and never chooses by them. No choice is made with a
+       fault in view, and the faults are reported as they fall.
+     - ``sizing::halved_figures`` in the report of ``make sizes``: on the committed sizes the
+       schematic with the model's wiring keeps 31.9 to 46.9 degrees with ``Cc`` halved and
+       settles in 1130 ns to 1200 ns, the bench's end. The extracted amplifier of the sign-off
+       run of commit 4bc027e settles in 529 ns to 720 ns with the whole ``Cc`` and in 938 ns
+       to 1200 ns with it halved, so the settling fault is caught at four corners (``ss_hot``
+       settles in 938 ns), and its margin falls from 71.3 to 78.6 degrees to 37.1 to 50.6
+       degrees. The design settles mostly by slewing at the whole ``Cc`` (3.2 to 6.2 V/us) and
+       rings with it halved. The tests ``model_halved_side_by_hand`` and the fault tests
+       ``compensation_fault_*`` hold the halved side.
 
 2. Study of finding 11
 ======================
