@@ -93,22 +93,25 @@ namespace eval ::design {
 
     # Stretch rows of the search: the offset sigma predicted with one
     # draw a finger, held at the 2 mV row over the ratio of the extracted
-    # netlist's Monte Carlo to the predictor, 2.198 against 1.830 mV on
-    # the sizes of commit 731545d (sign-off run on that tree, 30 samples
-    # at tt; 2.039 against 1.950 mV on those of commit ba5cfd6), PSRR
-    # from VDD at 1 MHz, and the project's row on
-    # PSRR from VSS at 10 kHz. Each PSRR row is held with the loss that
-    # the layout showed against the schematic, the largest of tt and
-    # ss_hot (Study: supply rejection of the floorplan, on the tree of
-    # commit d1805ba). The project's row at 1 MHz is not searched: it
-    # needs a gain-bandwidth product of 37 MHz at every corner, a
-    # crossover of 18 MHz into 10 pF, whose output pole alone asks for
-    # about 2 mS, near 200 uA of output current.
-    variable offset_target     1.66e-3
+    # netlist's Monte Carlo to the predictor, 2.200 against 1.660 mV on
+    # the sizes of commit 4bc027e (sign-off run on that tree, 30 samples
+    # at tt; 2.198 against 1.830 mV on those of commit 731545d and 2.039
+    # against 1.950 mV on those of commit ba5cfd6), PSRR
+    # from VDD at 1 MHz, and the project's row on PSRR from VSS at
+    # 10 kHz. Each PSRR row is held with the loss that the extracted
+    # layout showed against the schematic, the largest over the five
+    # corners on the sizes of commit 4bc027e: 10.19 dB from VDD at 1 MHz
+    # (51.30 against 41.11 dB at fs_hot) and 0.57 dB from VSS at 10 kHz
+    # (58.78 against 58.21 dB at ff_cold), signoff sim with --schematic
+    # against that tree's sign-off run. The project's row at 1 MHz is
+    # not searched: it needs a gain-bandwidth product of 37 MHz at every
+    # corner, a crossover of 18 MHz into 10 pF, whose output pole alone
+    # asks for about 2 mS, near 200 uA of output current.
+    variable offset_target     1.51e-3
     variable psrr_1m_row       30
-    variable psrr_1m_layout    2.84
+    variable psrr_1m_layout    10.19
     variable vss_10k_row       60
-    variable vss_10k_layout    1.18
+    variable vss_10k_layout    0.57
 
     # Counts that bound the search: the gate areas tried for one set of
     # currents, smallest first, and the candidates that the model judges

@@ -522,3 +522,72 @@ tests::test model_candidate_netlist_carries_wiring {
         set ::sizing::root $kept
     }
 }
+
+# ----------------------------------------------------------------------
+# Gate areas and wiring
+# ----------------------------------------------------------------------
+
+# Of three estimates for one set, the least offset and, among those that
+# meet the target, the least area are picked whichever order the cache
+# holds them in.
+tests::test model_search_least_picks_in_both_orders {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    set nsink [dict get $areas nsink]
+    set key [list [dict get $currents tail] [dict get $currents top] $nsink]
+    set a [list 1.5e-3 400.0 [dict create pair {12 1} ptop {5 2} nsink $nsink]]
+    set b [list 1.2e-3 900.0 [dict create pair {14 4} ptop {5 4} nsink $nsink]]
+    set c [list 2.5e-3 100.0 [dict create pair {16 1} ptop {8 2} nsink $nsink]]
+    set kept [expr {[info exists ::sizing::estimates] ? $::sizing::estimates : [dict create]}]
+    try {
+        foreach order [list [list $a $b $c] [list $c $b $a]] {
+            dict set ::sizing::estimates $key $order
+            set least [sizing::least_offset_areas $currents $nsink $corners]
+            check {[lindex $least 1] eq [lindex $b 2]} "least offset $least"
+            set meeting [sizing::areas_meeting $currents $nsink $corners 2]
+            check {$meeting eq [list [lindex $a 2] [lindex $b 2]]} "meeting $meeting"
+        }
+    } finally {
+        set ::sizing::estimates $kept
+    }
+}
+
+# The NMOS mirror of the committed sizes: 8, 4, 4, 4, 12 and 12 fingers
+# and two dummies at L = 8 um and a pitch of L and 0.33 um, 383.18 um,
+# against 383.2 um that Study: allowances for wiring read from the
+# drawn cell's extraction. The pair's row: 2 x 8 fingers and 4 dummies
+# of 8.08 um at a pitch of 4.33 um, 699.73 um2.
+tests::test model_mirror_length_and_pair_area_by_hand {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    sizing::with_design $currents $areas {
+        set result [sizing::size $corners]
+        set length [sizing::mirror_length $result nmirror]
+        set area [sizing::pair_area $result]
+        set wiring [sizing::wiring $result]
+    }
+    check {abs($length - 383.18) < 0.01} "mirror length $length um"
+    check {abs($area - 699.728) < 0.01} "pair area $area um2"
+    check {abs([dict get $wiring fold_out] / ($::design::fold_wiring * 383.18) - 1) < 1e-6} "fold_out [dict get $wiring fold_out]"
+    check {abs([dict get $wiring tail] / ([dict get $::design::pair_wiring tail] * 699.728) - 1) < 1e-5} "tail [dict get $wiring tail]"
+    check {[dict get $wiring gp] == [dict get $::design::node_wiring gp]} "gp [dict get $wiring gp]"
+}
+
+# A sizes file whose header names no searched gate area is refused
+tests::test model_committed_refuses_missing_areas {
+    variable root
+    set dir [fresh_dir committed_areas]
+    set text [fileutil::cat [file join $root netlist opamp_sizes.spice]]
+    fileutil::writeFile [file join $dir no_areas.spice] [regsub -line {^\* areas:.*$} $text "* areas: none"]
+    refused {sizing::committed [file join $dir no_areas.spice]} "names no gm/Id and L of group pair"
+    fileutil::writeFile [file join $dir garbled.spice] [regsub {ptop gm/Id \S+ L} $text "ptop gm/Id five L"]
+    refused {sizing::committed [file join $dir garbled.spice]} "group ptop"
+}
+
+# The devices of the operating point come from subcircuit opamp, and a
+# schematic without it is refused
+tests::test model_op_devices_refuse_missing_subcircuit {
+    set dir [fresh_dir op_devices]
+    fileutil::writeFile [file join $dir other.spice] ".subckt other A B\nXA A B A A sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1\n.ends\n"
+    refused {sizing::op_devices [file join $dir other.spice]} "no subcircuit opamp"
+}
