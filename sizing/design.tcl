@@ -164,12 +164,12 @@ namespace eval ::design {
     # 2.18 degrees more (Study: allowances for wiring), and a residual
     # under zero is taken as zero. The model must keep that plus its own
     # error, the most that it reads above ngspice over the five corners,
-    # 1.3 degrees at sf_cold on the same sizes and wiring (70.6 against
-    # 69.3 degrees, make sizes on that tree).
+    # 6.9 degrees at ff_cold on the sizes and wiring of commit eb8628a
+    # (65.5 against 58.6 degrees, make sizes on that tree).
     variable margin_row       55
     variable margin_extracted 58
     variable margin_wiring    0.0
-    variable margin_model     1.3
+    variable margin_model     6.9
     variable confirm_margin   [expr {$margin_extracted + $margin_wiring}]
     variable margin_target    [expr {$confirm_margin + $margin_model}]
 }

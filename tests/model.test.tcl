@@ -552,11 +552,11 @@ tests::test model_search_least_picks_in_both_orders {
     }
 }
 
-# The NMOS mirror of the committed sizes: 8, 4, 4, 4, 12 and 12 fingers
-# and two dummies at L = 8 um and a pitch of L and 0.33 um, 383.18 um,
-# against 383.2 um that Study: allowances for wiring read from the
-# drawn cell's extraction. The pair's row: 2 x 8 fingers and 4 dummies
-# of 8.08 um at a pitch of 4.33 um, 699.73 um2.
+# The NMOS mirror of the committed sizes by hand: 8, 4, 4, 4, 24 and 24
+# fingers and two dummies at L = 8 um and a pitch of L and 0.33 um,
+# 583.1 um, and the drawn cell within 2 % of it (582.19 um as built on
+# the tree of commit eb8628a). The pair's row: 2 x 16 fingers and 4
+# dummies of 9.45 um at a pitch of 2.33 um, 792.666 um2.
 tests::test model_mirror_length_and_pair_area_by_hand {
     set corners [sizing_corners]
     lassign [committed] currents side areas
@@ -566,10 +566,17 @@ tests::test model_mirror_length_and_pair_area_by_hand {
         set area [sizing::pair_area $result]
         set wiring [sizing::wiring $result]
     }
-    check {abs($length - 383.18) < 0.01} "mirror length $length um"
-    check {abs($area - 699.728) < 0.01} "pair area $area um2"
-    check {abs([dict get $wiring fold_out] / ($::design::fold_wiring * 383.18) - 1) < 1e-6} "fold_out [dict get $wiring fold_out]"
-    check {abs([dict get $wiring tail] / ([dict get $::design::pair_wiring tail] * 699.728) - 1) < 1e-5} "tail [dict get $wiring tail]"
+    check {abs($length - 583.1) < 0.01} "mirror length $length um"
+    set xs {}
+    foreach {- left - right -} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} \
+            [fileutil::cat [built_cell opamp_nmirror]]] {
+        lappend xs $left $right
+    }
+    set drawn [expr {([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]) / 200.0}]
+    check {abs($drawn / $length - 1) < 0.02} "drawn mirror $drawn um against $length um"
+    check {abs($area - 792.666) < 0.01} "pair area $area um2"
+    check {abs([dict get $wiring fold_out] / ($::design::fold_wiring * 583.1) - 1) < 1e-6} "fold_out [dict get $wiring fold_out]"
+    check {abs([dict get $wiring tail] / ([dict get $::design::pair_wiring tail] * 792.666) - 1) < 1e-5} "tail [dict get $wiring tail]"
     check {[dict get $wiring gp] == [dict get $::design::node_wiring gp]} "gp [dict get $wiring gp]"
 }
 
