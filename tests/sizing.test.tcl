@@ -306,15 +306,15 @@ proc tests::judge {currents side areas} {
     }]
 }
 
-# A tail of 42.5 units lies between two counts. As it stands the mirror
-# cannot draw it; rounded down to 42 units, one over the committed 41, it
-# keeps every target at the committed Cc, and rounded up to 43 units the
-# top sources, which carry the sinks less half the tail, fall to 0.616
-# of the tail, under the 0.625 of the slewing rule.
+# A tail of 41.5 units lies between two counts. As it stands the mirror
+# cannot draw it; rounded down to the committed 41 units it keeps every
+# target at the committed Cc, and rounded up to 42 units the larger pair
+# transconductance leaves ff_cold at 64.3 degrees in the model, under
+# the margin target of the measured allowances and model error.
 tests::test sizing_rounding_between_counts {
-    lassign [tail_at 42.5] currents side areas
+    lassign [tail_at 41.5] currents side areas
     lassign [judge $currents $side $areas] failures reason
-    check {[lsearch -glob $failures "pmirror: tail carries * 42.5 units of *whole units*"] >= 0} "exact tail passed: $failures"
+    check {[lsearch -glob $failures "pmirror: tail carries * 41.5 units of *whole units*"] >= 0} "exact tail passed: $failures"
 
     set down [sizing::with_design $currents $areas {sizing::round_units $currents [sizing_corners] down}]
     lassign [judge $down $side $areas] failures reason
@@ -322,7 +322,7 @@ tests::test sizing_rounding_between_counts {
 
     set up [sizing::with_design $currents $areas {sizing::round_units $currents [sizing_corners] up}]
     lassign [judge $up $side $areas] failures reason
-    check {[lsearch -glob $failures "*top source over tail*0.6163 under*"] >= 0} "rounded up: $failures '$reason'"
+    check {$failures eq "" && [string match "ff_cold has * degrees of margin" $reason]} "rounded up: $failures '$reason'"
     check {[dict get $up tail] > [dict get $down tail]} "rounding went the same way"
 }
 
