@@ -65,10 +65,10 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - The lowest-current search is expected to bring margin to 60 to 70 degrees, where halving
        fails the margin row. The settling fault stays a listed miss if it is not caught.
      - The two ``[[fault]]`` entries of ``signoff/opamp.toml``. On the amplifier sized for every
-       row (40.5 uA, ``Cc`` of four 12 um units, 1.188 pF), halving ``Cc`` on the extracted
-       layout leaves 37.1 to 50.6 degrees, so the margin fault is caught, and the step settles
-       in 938 ns to 1200 ns, over the 1000 ns row at four corners, so the settling fault is
-       caught as well (sign-off run of commit 4bc027e). Finding 29 gives why.
+       row (67.5 uA, ``Cc`` of four 12 um units, 1.188 pF), halving ``Cc`` on the extracted
+       layout leaves 6.0 to 20.8 degrees, so the margin fault is caught, and the step does not
+       settle within the bench's 1200 ns at any corner, so the settling fault is caught as
+       well (sign-off run of commit eb8628a). Finding 29 gives why.
    * - 6
      - A ``[[fault]]`` without ``build`` leaves the copied GDS unpatched, so the guard-ring rule
        passes.
@@ -261,9 +261,10 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        residual between the extracted netlist and the schematic with that wiring. On the sizes
        of commit 731545d the extracted amplifier kept 1.27 to 2.18 degrees more than the wired
        schematic and settled up to 33.0 ns slower, and ``sizing/design.tcl`` takes 0 degrees
-       and 33 ns with a model error of 1.3 degrees. The amplifier that ``make sizes`` writes
-       with them keeps 71.3 degrees at ``ff_cold`` after extraction (sign-off run of commit
-       4bc027e), and ``sizing_rounding_between_counts`` is built on the committed sizes.
+       and 33 ns, with the model's error of 6.9 degrees measured on the sizes of commit
+       eb8628a. The amplifier that ``make sizes`` writes with them keeps 61.4 degrees at
+       ``ff_cold`` after extraction (sign-off run of commit eb8628a), and
+       ``sizing_rounding_between_counts`` is built on the committed sizes.
    * - 26
      - A binding row on PSRR from VSS would fail at every corner. ``Cc`` returns from ``OUT``
        to ``fold_out``, which follows VSS, so with AC on VSS and the loop holding ``OUT`` it
@@ -344,14 +345,14 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        that it confirms, at every corner, and never chooses by them. No choice is made with a
        fault in view, and the faults are reported as they fall.
      - ``sizing::halved_figures`` in the report of ``make sizes``: on the committed sizes the
-       schematic with the model's wiring keeps 31.9 to 46.9 degrees with ``Cc`` halved and
-       settles in 1130 ns to 1200 ns, the bench's end. The extracted amplifier of the sign-off
-       run of commit 4bc027e settles in 529 ns to 720 ns with the whole ``Cc`` and in 938 ns
-       to 1200 ns with it halved, so the settling fault is caught at four corners (``ss_hot``
-       settles in 938 ns), and its margin falls from 71.3 to 78.6 degrees to 37.1 to 50.6
-       degrees. The design settles mostly by slewing at the whole ``Cc`` (3.2 to 6.2 V/us) and
-       rings with it halved. The tests ``model_halved_side_by_hand`` and the fault tests
-       ``compensation_fault_*`` hold the halved side.
+       schematic with the model's wiring keeps 3.6 to 20.1 degrees with ``Cc`` halved and does
+       not settle within the bench's 1200 ns. The extracted amplifier of the sign-off run of
+       commit eb8628a settles in 404 ns to 423 ns with the whole ``Cc``, and with it halved
+       it does not settle within 1200 ns at any corner, so the settling fault is caught, and
+       its margin falls from 61.4 to 74.4 degrees to 6.0 to 20.8 degrees. The design slews at
+       6.5 to 12.1 V/us with the whole ``Cc`` and rings with it halved. The tests
+       ``model_halved_side_by_hand`` and the fault tests ``compensation_fault_*`` hold the
+       halved side.
 
 2. Study of finding 11
 ======================

@@ -356,18 +356,25 @@ proc tests::side_where {script target} {
     return [expr {($low + $high) / 2.0}]
 }
 
+# The screens of the committed sizes just past and just inside the Cc
+# side at which a figure (a proc of result, side and corners, rising
+# with the side) reaches its target; past is the side's factor past it
+proc tests::screens_around {figure target past} {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    return [sizing::with_design $currents $areas {
+        set result [sizing::size $corners]
+        set edge [side_where "$figure [list $result] \$side [list $corners]" $target]
+        list [sizing::screen $result [expr {$edge * $past}] $corners 0] \
+            [sizing::screen $result [expr {$edge * (2.0 - $past)}] $corners 0]
+    }]
+}
+
 # A side just past the one whose slowest edge slews 2 V in the settling
 # target is refused by the model, naming the slewing, and one just under
 # it is not refused for slewing.
 tests::test model_screen_slewing_just_past {
-    set corners [sizing_corners]
-    lassign [committed] currents side areas
-    sizing::with_design $currents $areas {
-        set result [sizing::size $corners]
-        set edge [side_where "tests::slewing_at [list $result] \$side [list $corners]" $::design::settling_target]
-        set past [sizing::screen $result [expr {$edge * 1.001}] $corners 0]
-        set inside [sizing::screen $result [expr {$edge * 0.999}] $corners 0]
-    }
+    lassign [screens_around tests::slewing_at $::design::settling_target 1.001] past inside
     check {[string match "* slews 2 V in *" $past]} "just past: '$past'"
     check {![string match "* slews 2 V in *" $inside]} "just inside: '$inside'"
 }
@@ -394,14 +401,7 @@ proc tests::pole_ratio_at {result side corners} {
 # than the one that puts them together is refused, naming the pole, and
 # one just larger is not refused for it.
 tests::test model_screen_top_mirror_pole_just_past {
-    set corners [sizing_corners]
-    lassign [committed] currents side areas
-    sizing::with_design $currents $areas {
-        set result [sizing::size $corners]
-        set edge [side_where "tests::pole_ratio_at [list $result] \$side [list $corners]" 1.0]
-        set past [sizing::screen $result [expr {$edge * 0.999}] $corners 0]
-        set inside [sizing::screen $result [expr {$edge * 1.001}] $corners 0]
-    }
+    lassign [screens_around tests::pole_ratio_at 1.0 0.999] past inside
     check {[string match "* top mirror's pole at *" $past]} "just past: '$past'"
     check {![string match "* top mirror's pole at *" $inside]} "just inside: '$inside'"
 }
