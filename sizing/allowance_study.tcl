@@ -149,7 +149,8 @@ proc allowance::write_report {path rows wiring length area commit runs} {
         $length [expr {$fold * 1e15}]] \
         [format "The input pair's row of fingers covers %.1f um2, so the common source carries %.4f fF and INN" \
             $area [expr {$tail * 1e15}]] \
-        [format "%.4f fF a um2 of it. These are the wiring figures of \`\`sizing/design.tcl\`\`." [expr {$inn * 1e15}]] "" \
+        [format "%.4f fF a um2 of it. The search takes its wiring from such a measurement, named in" [expr {$inn * 1e15}]] \
+        "\`\`sizing/design.tcl\`\`, and this one is of the committed sizes." "" \
         "2. Margin and settling" \
         "----------------------" "" \
         "The figures of each corner are listed below. A loss is against the schematic, and a residual is" \
@@ -162,7 +163,8 @@ proc allowance::write_report {path rows wiring length area commit runs} {
             $lost $lost_corner] \
         [format "is %+.2f degrees, at %s, and the largest settling residual is %+.1f ns, at %s. These are the" \
             $margin $margin_corner $settle $settle_corner] \
-        "wiring allowances of \`\`sizing/design.tcl\`\`, which takes a residual under zero as zero." \
+        "allowances of the committed sizes. The search takes its allowances from such a measurement," \
+        "named in \`\`sizing/design.tcl\`\`, and a residual under zero as zero." \
         "" "3. Runs" "-------" "" \
         "The commands below were run from the project's root on the tree of commit $commit, each" \
         "writing its folder under \`\`build/signoff\`\`, with ngspice on the wired schematic in" \
