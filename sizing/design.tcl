@@ -62,9 +62,10 @@ namespace eval ::design {
 
     # Search space. The tail and the folding sinks are counted in whole
     # units of their mirrors, the tail every second unit, and the legs
-    # are half or all of the reference. The swing row sets the least output current: with 6 uA
-    # the candidates missed it at ss_hot by 6.3 mV or more (make sizes on
-    # the tree of commit 94be0d1), so the list starts at 8 uA.
+    # are half or all of the reference. The swing row sets the least
+    # output current: with 6 uA the candidates missed it at ss_hot by
+    # 6.3 mV or more (make sizes on the tree of commit 94be0d1), so the
+    # list starts at 8 uA.
     variable search_leg    {2.5e-6 5e-6}
     variable search_tail   {1 64 2}
     variable search_sink   {2 32}
@@ -128,7 +129,8 @@ namespace eval ::design {
     # Settling target of the model and of the ngspice confirmation: the
     # 1000 ns row less the settling that the extracted amplifier lost
     # against the schematic with the model's wiring, 33.0 ns at ss_hot on
-    # the sizes of commit 731545d (Study: allowances for wiring). A
+    # the sizes of commit 731545d (Study: allowances for wiring, as
+    # written on that tree and committed with commit 4bc027e). A
     # residual under zero would be taken as zero, so that no allowance
     # loosens the row. The model's own error is left to the
     # confirmation, which holds ngspice to the same target.
@@ -138,8 +140,15 @@ namespace eval ::design {
 
     # Wiring of the nodes that the model and the confirmation carry, from
     # the extracted layout of the sizes of commit 731545d (Study:
-    # allowances for wiring). The straps of fold_out and fold_m run the
-    # NMOS mirror, and fold_out carried 0.536 fF a um of its 383.2 um.
+    # allowances for wiring, as written on that tree and committed with
+    # commit 4bc027e), on which the committed sizes were searched. The
+    # layout of the committed sizes measures more on the output gates
+    # (69.7 and 64.5 fF), less on the straps (0.499 fF a um) and 22.0 ns
+    # of settling residual, and the search with those figures takes
+    # 24 uA of output current where it took 20 uA, so they wait for the
+    # next layout (Study: allowances for wiring, tree of commit fc4aefa).
+    # The straps of fold_out and fold_m run the NMOS mirror, and
+    # fold_out carried 0.536 fF a um of its 383.2 um.
     # The common source, mostly the pair's n-well, carried 215.4 fF and
     # INN 31.1 fF over a pair row of 674.8 um2. The output gates and the
     # top mirror's gates carried the rest, F. A finger's pitch is its L
@@ -161,7 +170,8 @@ namespace eval ::design {
     # between layouts. ngspice on the schematic with the model's wiring
     # must keep that plus the margin that extraction lost against it: on
     # the sizes of commit 731545d the extracted amplifier kept 1.27 to
-    # 2.18 degrees more (Study: allowances for wiring), and a residual
+    # 2.18 degrees more (same study), and 0.31 to 2.77 degrees on the
+    # committed sizes, and a residual
     # under zero is taken as zero. The model must keep that plus its own
     # error, the most that it reads above ngspice over the five corners,
     # 6.9 degrees at ff_cold on the sizes and wiring of commit eb8628a
