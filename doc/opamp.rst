@@ -48,21 +48,23 @@ stack, which sets the quiescent current of the output devices ``XMPO`` and ``XMN
 PMOS diode ``XMD2`` and the PMOS transistors of both floating pairs sit in n-wells tied to their
 sources, so the VDD-referred stack keeps its headroom at ``sf_cold``.
 
-The top sources carry 2.03 uA each against a 0.94 uA tail, 2.2 times the tail, so each
-folding cascode keeps current when the whole tail is steered to its side during slewing.
+The top sources carry 8.59 uA each against a 12.81 uA tail, 0.67 of the tail. When the whole
+tail is steered to one side during slewing, that side's folding cascode still carries the top
+current less half the tail, 2.19 uA, so it never cuts off.
 
 1.3 Bias
 --------
 
-All bias comes from ``IBIAS`` through the reference of the NMOS bias mirror ``xnmirror``. Its
-five outputs carry 2.5 uA each: the PMOS source bias ``pbias``, which is the reference of the
-PMOS bias mirror ``xpmirror``, the PMOS cascode bias ``pcas`` into the diode ``XMB5``, the
-VDD-referred class-AB stack, and the two folding sinks. The PMOS bias mirror gives 2.5 uA to
-the NMOS cascode bias ``ncas`` (diode ``XMB7``) and to the VSS-referred stack, and 0.94 uA to
-the tail. The cascode bias diodes are narrow devices whose gate voltage covers the cascode and
-the saturation voltage of the device under it with a margin. ``ncas`` holds both folding nodes
-between 0.28 V and 0.36 V at the five corners (section 3), under the 0.5 V that keeps the input
-devices saturated with the inputs at VSS - 0.1 V.
+All bias comes from ``IBIAS`` through the reference of the NMOS bias mirror ``xnmirror``. Three
+of its outputs carry 2.5 uA each: the PMOS source bias ``pbias``, which is the reference of the
+PMOS bias mirror ``xpmirror``, the PMOS cascode bias ``pcas`` into the diode ``XMB5``, and the
+VDD-referred class-AB stack. The other two are the folding sinks, 15.0 uA each, the top current
+and half the tail. The PMOS bias mirror gives 2.5 uA to the NMOS cascode bias ``ncas`` (diode
+``XMB7``) and to the VSS-referred stack, and 12.81 uA to the tail. The cascode bias diodes are
+narrow devices whose gate voltage covers the cascode and the saturation voltage of the device
+under it with a margin. ``ncas`` holds both folding nodes between 0.27 V and 0.37 V at the five
+corners (section 3), under the 0.5 V that keeps the input devices saturated with the inputs at
+VSS - 0.1 V.
 
 1.4 Compensation
 ----------------
@@ -70,8 +72,8 @@ devices saturated with the inputs at VSS - 0.1 V.
 The compensation capacitor ``Cc`` is cascoded Miller compensation from ``OUT`` to ``fold_out``,
 the source of the output-branch NMOS cascode, a node referred to VSS. The mirror-branch folding
 node carries no capacitor. ``Cc`` is subcircuit ``opamp_cc`` in the form of the cap array: four
-units of ``cap_mim_m3_1``, 4 um x 4 um, two by two inside a ring of twelve dummy units on the
-bottom plate, 0.140 pF at nominal MIM. The top plates are on ``fold_out`` and the bottom plates
+units of ``cap_mim_m3_1``, 12 um x 12 um, two by two inside a ring of twelve dummy units on the
+bottom plate, 1.188 pF at nominal MIM. The top plates are on ``fold_out`` and the bottom plates
 on ``OUT``, so the bottom plate's capacitance to the substrate loads the output and not the
 folding node. The compensation study (section 5) compares this choice with the plan's two other
 options.
@@ -86,7 +88,9 @@ options.
 each corner and at L = 0.5, 1, 2, 4, 8 and 20 um (``make tables``). For a given set of branch
 currents, ``sizing/size_opamp.tcl`` sizes every device from these tables in the form that its
 Locant cell can draw. Each device group has a gm/Id target, and its density is the one that
-gives that target at the corner that asks for the widest device.
+gives that target at the corner that asks for the widest device. The targets and lengths of the
+input pair, the top mirror and the NMOS mirror that holds the folding sinks are search variables
+(section 2.3), and those of the other groups are fixed in ``sizing/design.tcl``.
 
 The lengths are held once, in ``TABLE_LENGTHS`` of the Makefile, which both ``make tables`` and
 the script read. Before it reads a table the script refuses a device group or cascode diode of
@@ -98,12 +102,14 @@ plateau that ends the shorter ones, to gm/Id 25 1/V at about 1e-14 A/um (tables 
 A bias mirror is one ``mirror`` cell with several outputs, so all its members share one finger
 width and one length, and every member holds a whole number of two-finger units. The reference
 takes the most fingers that give the fixed outputs (the legs) an even number of units while
-each finger stays 0.42 um wide or more at the group's density, and the finger is that width
-rounded up to 0.01 um. The tail and the folding sinks are searched in whole units of their
-mirror, the sinks in pairs of units, because they are two equal outputs and a palindrome takes
-one group of an odd count at most. Every other device is a cell of its own with an even finger
-count, at most 10 um a finger, its finger width rounded up so that it keeps its gm/Id. The two
-cascode bias diodes are sized at the corner that asks for the narrowest device and rounded down.
+each finger stays 0.42 um wide or more at the group's density and the finger count times L stays
+within 64 um (``reference_span``), so a long mirror is drawn with fewer, wider fingers. The
+finger is that width rounded up to 0.01 um. The tail is searched in every second unit of its
+mirror and the folding sinks in pairs of units, because the sinks are two equal outputs and a
+palindrome takes one group of an odd count at most. Every other device is a cell of its own
+with an even finger count, at most 10 um a finger, its finger width rounded up so that it keeps
+its gm/Id. The two cascode bias diodes are sized at the corner that asks for the narrowest
+device and rounded down.
 
 The operating points, the checks and the model then use the drawn sizes. The script checks at
 every corner the saturation margin of every device (at least 50 mV), the class-AB stack bottoms
@@ -112,71 +118,219 @@ every corner the saturation margin of every device (at least 50 mV), the class-A
 one odd group a mirror. ``sizing::check_sizes`` refuses a sizes file that a primitive could not
 draw, naming the cell and the rule, and ``make sizes`` runs it on the file that it writes.
 
-2.2 Time-domain search
-----------------------
+2.2 Model
+---------
 
-The script builds the linear small-signal model of the gain-of-2 loop at each corner from the
-tables: the pair's transconductance into both folding nodes, the folding cascodes, the top
-mirror, one node for both output gates, and the output with its 10 pF and the feedback network.
-Each node carries the gate capacitance of the gates on it and the drain capacitance of the
-drains on it, both from the tables at the candidate's sizes. The drain's figure (``cdd_w``)
-holds its overlap and the junction of a drain shared by two fingers, so a longer device loads
-the node of its gate with its gate area and the node of its drain with its width alone.
-``Cc`` takes the kit's MIM area capacitance of each corner. The step response comes from the
-poles and residues of the closed loop, and slewing at the tail current over ``Cc`` (rising) or
-the smaller of the tail and top currents over ``Cc`` (falling) delays it. The phase margin
-comes from the loop gain. For every candidate that it judges, the script prints the
-gain-bandwidth product gm1 / (2 pi ``Cc``) and the slew rate of each edge at the slowest
-corner. The rising rate equals 4 pi GBW / (gm/Id of the pair), so a pair biased for matching
-at a high gm/Id slews slower at the same gain-bandwidth.
+The script builds the linear small-signal model of the amplifier at each corner from the
+tables. Its nodes are the folding nodes ``fold_out`` and ``fold_m``, the top mirror's gates,
+the output gates ``gp`` and ``gn`` and the output with its 10 pF. The two output gates are
+joined by the class-AB pair, each floating device driven at its source. In the gain-of-2 loop
+the feedback tap ``INN`` is a node too, loaded by half the gate capacitance of one pair side,
+because the common source follows the mean of both inputs. Each node carries the gate
+capacitance of the gates on it and the drain capacitance of the drains on it, both from the
+tables at the candidate's sizes. The drain's figure (``cdd_w``) holds its overlap and the
+junction of a drain shared by two fingers, so a longer device loads the node of its gate with
+its gate area and the node of its drain with its width alone. ``Cc`` takes the kit's MIM area
+capacitance of each corner.
 
-The search follows the thesis's objectives in order. It runs through the branch currents of
-``sizing/design.tcl`` in order of quiescent current. For each set that meets the checks of
-section 2.1 it walks the side of the ``Cc`` unit from 3 um to 9 um in 0.25 um steps, and among
-the sides whose model keeps the margin target at every corner with that corner's MIM setting it
-takes the one whose worst corner settles fastest. The margin target is the 55 degree row, plus
-8.80 degrees lost to wiring, plus the model's measured error, -4.9 degrees, because the model
-reads 4.9 to 6.0 degrees below ngspice (prediction study, section 5). The settling target is
-the 1000 ns row less 127.5 ns lost to wiring, 872.5 ns. Both allowances are the largest losses
-between the schematic and the extracted netlist at the five corners (Study: allowances for
-wiring, section 5). ngspice then confirms each pick with the ``step``, ``ac``, ``swing``,
-``psrr`` and ``ac_cm`` benches at the five corners, against 872.5 ns, 63.8 degrees and the
-swing, PSRR and gain rows, at most 200 runs in all.
+Every node also carries the wiring measured on the extracted layout of the sizes of commit
+731545d (Study: allowances for wiring). Where a wire grows with a cell, the figure is taken per
+um of that cell. The wiring of ``sizing/design.tcl`` is listed below.
 
-In the run of ``make sizes`` on the tree of commit 52e25fd, the model judged 20 sets of
-currents and ``Cc`` sides and ngspice ran 40 times. The three 28.5 uA candidates (6 uA of output
-current) missed the swing row at ``ss_hot`` by 6.3 mV to 11.3 mV, and the 30.5 uA candidate was
-confirmed with a 0.94 uA tail, 8 uA of output current and ``Cc`` of four 4 um units. The cells
-and their currents are listed below. W is the finger width, and the whole width is W times NF.
+========================  ===============  ==============================================
+Node                      Wiring           Taken per
+========================  ===============  ==============================================
+``fold_out``, ``fold_m``  0.536 fF/um      um of the NMOS mirror's row (the straps)
+``tail``                  0.3192 fF/um2    um2 of the input pair's row (mostly its n-well)
+``INN``                   0.0461 fF/um2    um2 of the input pair's row
+``gp``                    52.4 fF          fixed
+``gn``                    51.6 fF          fixed
+``m_top``                 60.2 fF          fixed
+========================  ===============  ==============================================
+
+On the committed sizes the NMOS mirror's row is 583.1 um long and the pair's row covers
+792.7 um2 (``model_mirror_length_and_pair_area_by_hand``), so each folding node carries
+312.5 fF, the common source 253.0 fF and ``INN`` 36.5 fF of wiring.
+
+The step response comes from the poles and residues of the closed loop. Slewing delays it, at
+the tail current over ``Cc`` on the rising edge and at the smaller of the tail and top currents
+over ``Cc`` on the falling edge. The rising edge first lifts the common source by the 1 V input
+step, charging its wiring from the tail current. The phase margin comes from the loop gain. For
+every candidate that it judges, the script prints the gain-bandwidth product gm1 / (2 pi
+``Cc``) and the slew rate of each edge at the slowest corner. The rising rate equals 4 pi GBW /
+(gm/Id of the pair), so a pair biased for matching at a high gm/Id slews slower at the same
+gain-bandwidth.
+
+2.3 Search
+----------
+
+The search variables are the branch currents and the gate areas of three device groups, listed
+below. A group's gm/Id is taken at its binding corner, and with L it sets the width and so the
+finger count.
+
+============  ===============================================================
+Variable      Values searched
+============  ===============================================================
+leg           2.5 uA or 5 uA, half or all of the NMOS mirror's reference
+tail          every second unit of the PMOS bias mirror, 1 to 64 units
+sinks         pairs of units of the NMOS bias mirror, 2 to 32 units
+output        8, 10, 12, 16, 20, 24, 32, 48, 64 or 84 uA
+``pair``      gm/Id 12, 14 or 16 1/V, L 1, 2, 4 or 8 um
+``ptop``      gm/Id 5, 6 or 8 1/V, L 2, 4 or 8 um
+``nsink``     gm/Id 6, 7 or 8 1/V, L 2, 4 or 8 um
+``Cc``        side of the four units, 2 um to 12 um in 0.25 um steps
+============  ===============================================================
+
+The top sources carry the sink current less half the tail and must carry 0.625 of the tail or
+more. The swing row sets the least output current, because with 6 uA the candidates missed it
+at ``ss_hot`` by 6.3 mV or more (``make sizes`` on the tree of commit 94be0d1). The pair runs in
+weak inversion for matching, and the sinks and the top mirror run at a low gm/Id so that their
+gain to the input stays small. The sinks stop at gm/Id 6, where a Vdsat near 0.26 V and the
+fold margin already take the folding node to 0.46 V of its 0.5 V. The top mirror stops at 8 um.
+The pole of its gates, gm over both gates' capacitance, does not depend on the current at one
+gm/Id and L, and at 20 um it lies at 1.05 MHz for gm/Id 5 at ``ss_hot``, inside the loop of any
+candidate that settles in time.
+
+The search follows the order of the plan in three passes:
+
+1. Every stretch row: the offset sigma predicted with one mismatch draw a finger at most the
+   offset target, PSRR from VDD at 1 MHz at least 30 dB and PSRR from VSS at 10 kHz at least
+   60 dB, each PSRR row with the layout's loss added.
+2. The specification's stretch rows, as the first pass without the row from VSS.
+3. The binding rows alone, each set of currents with the gate areas of its least predicted
+   offset, least offset first.
+
+Within a pass the sets of currents come in order of quiescent current, each within the 200 uA
+budget at ``tt``. In the first two passes each set takes the gate areas of the pair and the top
+mirror with the least total gate area among those whose estimated offset meets the target. The
+estimate works from the widths before rounding, and the predictor of the drawn sizes then holds
+the target again. At most 250 candidates reach the model in one pass. The project's row on PSRR
+from VSS at 1 MHz is not searched. It needs a gain-bandwidth product of 37 MHz at every corner,
+a crossover of 18 MHz into 10 pF, whose output pole alone asks for about 2 mS, near 200 uA of
+output current.
+
+The offset target is the 2 mV row over the ratio of the extracted netlist's Monte Carlo to the
+predictor, 2.200 mV against 1.660 mV on the sizes of commit 4bc027e, which gives 1.51 mV
+(section 4). The layout's losses are the largest over the five corners on the same sizes,
+10.19 dB from VDD at 1 MHz (``fs_hot``) and 0.57 dB from VSS at 10 kHz (``ff_cold``), from
+``signoff sim --schematic`` against that tree's sign-off run.
+
+Each side of ``Cc`` is screened at every corner before any step response. The slower edge must
+slew 2 V within the settling target, and the pole of the top mirror's gates must lie above the
+loop's crossover, half the gain-bandwidth product. In the first pass the rejection of VSS at
+10 kHz, 20 log10(GBW / 10 kHz) less the layout's loss, must meet 60 dB as well. The margin
+grows with ``Cc``, so the smallest side that keeps the margin target at every corner with that
+corner's MIM setting is found by bisection. The walk up from there takes the side whose worst
+corner settles fastest.
+
+The targets of ``sizing/design.tcl`` and the runs that set them are listed below.
+
+====================  =========  ==================================================================
+Target                Value      Reason
+====================  =========  ==================================================================
+margin, extracted     58 deg     the 55 degree row and 3 degrees for the spread of the wiring
+                                 between layouts
+margin, ngspice       58 deg     the extracted target and what extraction loses against the
+                                 schematic with the model's wiring: the extracted layout of the
+                                 sizes of commit 731545d kept 1.27 to 2.18 degrees more, and a
+                                 residual under zero is taken as zero
+margin, model         64.9 deg   the ngspice target and the model's error, 6.9 degrees over
+                                 ngspice at ``ff_cold`` (65.5 against 58.6 degrees, ``make
+                                 sizes`` on the tree of commit eb8628a)
+settling              967 ns     the 1000 ns row less 33.0 ns that the extracted layout lost
+                                 against the schematic with the model's wiring at ``ss_hot`` on
+                                 the sizes of commit 731545d, held by the model and ngspice
+====================  =========  ==================================================================
+
+ngspice confirms each candidate that the model passes, on its schematic with the model's wiring
+as capacitors to VSS. It runs the ``ac`` bench at every corner first, the quickest refusal, and
+then ``step``, ``swing``, ``ac_cm``, ``psrr``, ``psrr_vss`` and the operating point at each
+corner. The candidate must keep the settling and margin targets and the gain and swing rows,
+50 mV of saturation margin on every device that carries current at every corner, at most 200 uA
+of supply current at ``tt``, and the stretch rows of its pass. Once ngspice refuses a candidate, the
+other gate areas of the same currents are not tried, because its refusals (gain, swing and
+settling at one corner) follow the currents. Every confirmed candidate also gets ngspice's
+settling and margin with ``Cc`` halved, units of the side whose ``cc_of`` is half on the 5 nm
+grid as the fault draws them (section 6.5). They are printed and never used to choose. The
+search refuses a confirmation that could take it past 300 ngspice runs.
+
+2.4 The committed design
+------------------------
+
+In the run of ``make sizes`` on the tree of commit 08b1ef3, which took 2 min 16 s, the first
+pass found the design. Of 61980 sets of currents within 200 uA, the screen refused all 1601
+candidates whose top mirror was 8 um long, because the pole of its gates, 5.5 MHz to 6.2 MHz at
+``ss_hot``, lay inside the loop's crossover at every side of ``Cc``. The model judged 76
+candidates with a 4 um top mirror in 81 evaluations, and 75 of them kept no side at 64.9
+degrees (28.4 to 62.1 degrees at 12 um). The 76th was the first that ngspice ran, and it was
+confirmed in 45 runs: a 12.81 uA tail, 8.59 uA top sources, 20 uA of output current and ``Cc``
+of four 12 um units, 1.188 pF, 67.5 uA in all by the branch currents. Its side is the largest
+that the search takes. The model's figures against ngspice's on the schematic with the model's
+wiring are listed below, from the same run.
+
+=======  ========  ========  ========  ========  ========  =======  =======  =========  =========
+Corner   PM model  PM        Rise      Fall      Settling  Cc (pF)  GBW      Slew rise  Slew fall
+         (deg)     ngspice   model     model     ngspice            (MHz)    (V/us)     (V/us)
+                   (deg)     (ns)      (ns)      (ns)
+=======  ========  ========  ========  ========  ========  =======  =======  =========  =========
+tt       70.5      67.3      502       615       392       1.188    14.43    10.78      7.23
+ss_hot   75.4      74.1      536       654       429       1.325    10.77    9.67       6.49
+ff_cold  65.5      58.6      533       642       435       1.058    18.71    12.11      8.13
+sf_cold  71.5      65.3      499       612       390       1.188    16.53    10.78      7.23
+fs_hot   69.2      69.0      591       704       441       1.188    12.08    10.78      7.23
+=======  ========  ========  ========  ========  ========  =======  =======  =========  =========
+
+The model's margin reads 0.2 to 6.9 degrees over ngspice, and its slower edge takes 1.48 to
+1.60 times ngspice's settling, so the model errs on the slow side. The
+confirmation's other figures, with the margin and settling that ngspice gives with ``Cc``
+halved (four units of 8.43 um), are listed below.
+
+=======  ==============  ===============  ==================  ===========  ================
+Corner   PSRR from VDD   PSRR from VSS    Least saturation    PM, ``Cc``   Settling, ``Cc``
+         1 MHz (dB)      10 kHz (dB)      margin (mV)         halved       halved (ns)
+                                                              (deg)
+=======  ==============  ===============  ==================  ===========  ================
+tt       64.62           65.97            88.6                10.2         1200
+ss_hot   58.10           62.47            106.0               20.1         1200
+ff_cold  70.75           69.72            80.8                3.6          1200
+sf_cold  66.89           67.43            72.5                13.0         1200
+fs_hot   60.76           64.08            100.8               8.7          1200
+=======  ==============  ===============  ==================  ===========  ================
+
+The limits of the first pass are 40.19 dB and 60.57 dB. With ``Cc`` halved the step does not
+settle within the bench's 1200 ns at any corner. The cells and their currents are listed below.
+W is the finger width, and the whole width is W times NF.
 
 ======================  ================================  ====  ===========  ======  ======  ==  ======
 Cell                    Devices                           Type  gm/Id (1/V)  W (um)  L (um)  NF  I (uA)
 ======================  ================================  ====  ===========  ======  ======  ==  ======
-``opamp_pair``          ``xpair`` (a side)                pfet  10           0.45    1       2   0.47
+``opamp_pair``          ``xpair`` (a side)                pfet  14           9.45    2       16  6.41
 ``opamp_pmirror``       reference ``pbias``               pfet  8            0.43    2       16  2.5
                         ``ncas``, ``vab_n``               pfet  8            0.43    2       16  2.5
-                        ``tail_d`` (tail source)          pfet  8            0.43    2       6   0.94
-``opamp_top``           ``xtop`` (a side)                 pfet  8            2.76    2       2   2.03
-``opamp_nmirror``       reference ``IBIAS``               nfet  8            0.83    2       8   5
-                        ``pbias``, ``pcas``, ``vab_p``    nfet  8            0.83    2       4   2.5
-                        ``fold_m``, ``fold_out`` (sinks)  nfet  8            0.83    2       4   2.5
-``opamp_tail_cascode``  ``XM4``                           pfet  12           0.91    0.5     2   0.94
-``opamp_pcascode``      ``XM11``, ``XM12``                pfet  12           1.97    0.5     2   2.03
-``opamp_ncascode``      ``XM7``, ``XM8``                  nfet  12           0.82    0.5     2   2.03
+                        ``tail_d`` (tail source)          pfet  8            0.43    2       82  12.81
+``opamp_top``           ``xtop`` (a side)                 pfet  5            8.61    4       2   8.59
+``opamp_nmirror``       reference ``IBIAS``               nfet  8            3.41    8       8   5
+                        ``pbias``, ``pcas``, ``vab_p``    nfet  8            3.41    8       4   2.5
+                        ``fold_m``, ``fold_out`` (sinks)  nfet  8            3.41    8       24  15.0
+``opamp_tail_cascode``  ``XM4``                           pfet  12           6.20    0.5     4   12.81
+``opamp_pcascode``      ``XM11``, ``XM12``                pfet  12           8.32    0.5     2   8.59
+``opamp_ncascode``      ``XM7``, ``XM8``                  nfet  12           3.43    0.5     2   8.59
 ``opamp_pdiode``        ``XMD1``, ``XMD2``                pfet  10           2.38    1       2   2.5
-``opamp_pfloat``        ``XMFP``, ``XMABP``               pfet  10           0.97    1       2   1.02
-``opamp_pout``          ``XMPO``                          pfet  10           7.60    1       2   8
+``opamp_pfloat``        ``XMFP``, ``XMABP``               pfet  10           4.08    1       2   4.30
+``opamp_pout``          ``XMPO``                          pfet  10           9.50    1       4   20
 ``opamp_ndiode``        ``XMD3``, ``XMD4``                nfet  10           1.22    1       2   2.5
-``opamp_nfloat``        ``XMFN``, ``XMABN``               nfet  10           0.50    1       2   1.02
-``opamp_nout``          ``XMNO``                          nfet  10           3.90    1       2   8
-``opamp_pcas``          ``XMB5``                          pfet  -            0.66    2       2   2.5
-``opamp_ncas``          ``XMB7``                          nfet  -            0.60    4       2   2.5
-``opamp_cc``            ``xcc``, four units               MIM   -            4.00    4.00    4   -
+``opamp_nfloat``        ``XMFN``, ``XMABN``               nfet  10           2.10    1       2   4.30
+``opamp_nout``          ``XMNO``                          nfet  10           9.73    1       2   20
+``opamp_pcas``          ``XMB5``                          pfet  -            0.43    2       2   2.5
+``opamp_ncas``          ``XMB7``                          nfet  -            0.58    4       2   2.5
+``opamp_cc``            ``xcc``, four units               MIM   -            12.00   12.00   4   -
 ======================  ================================  ====  ===========  ======  ======  ==  ======
 
+The sizes are those of ``netlist/opamp_sizes.spice`` and the currents those of the sizing.
 Every group is bound at ``ss_hot``, the PMOS cascode bias diode at ``sf_cold`` and the NMOS
 cascode bias diode at ``fs_hot``. The NMOS cascode bias diode is 4 um long so that its two
-fingers stay 0.42 um wide. Every cell of the table is a form that its primitive accepts, which
+fingers stay 0.42 um wide. The NMOS mirror's reference takes 8 fingers of 8 um, the 64 um of
+its span. Every cell of the table is a form that its primitive accepts, which
 ``sizing::check_sizes`` confirms.
 
 3. Operating point
@@ -185,25 +339,29 @@ fingers stay 0.42 um wide. Every cell of the table is a form that its primitive 
 ``make op`` runs ``bench/op.sp`` once at each corner, with the amplifier as a unity-gain
 follower at 1.0 V, a 10 pF load and 5 uA into ``IBIAS``, and writes ``doc/opamp_op.txt`` with
 every transistor's region, current, \|Vds\|, \|Vdsat\| and margin. The figures below are from
-the run of ``make op`` in the CI run of commit 4e08d10, whose report equals the committed one.
+the run of ``make op`` on the tree of commit 08b1ef3, whose report is the committed one.
 
 =======  =======  ======  =======  =========  ================  =========================
 Corner   VDD (V)  Supply  Output   Folding    VDD stack bottom  Least margin (V)
                   (uA)    devices  nodes (V)  over sink Vdsat
                           (uA)                (V)
 =======  =======  ======  =======  =========  ================  =========================
-tt       3.3      34.1    11.5     0.31       0.932             0.147 (``xtop``)
-ss_hot   3.0      32.8    10.2     0.36       0.791             0.150 (``xtop``)
-ff_cold  3.6      35.8    13.0     0.28       1.151             0.147 (``xtop``)
-sf_cold  3.0      34.1    11.7     0.30       0.274             0.120 (``xtop``)
-fs_hot   3.6      34.4    11.5     0.33       1.675             0.139 (``xnmirror`` sink)
+tt       3.3      65.3    18.3     0.31       0.934             0.089 (``xtop``)
+ss_hot   3.0      66.7    19.6     0.37       0.799             0.106 (``xtop``)
+ff_cold  3.6      63.5    16.5     0.27       1.149             0.081 (``xtop``)
+sf_cold  3.0      60.2    13.4     0.29       0.274             0.073 (``xtop``)
+fs_hot   3.6      69.8    22.6     0.35       1.677             0.101 (``xtop``)
 =======  =======  ======  =======  =========  ================  =========================
 
 The supply column is the current of ``VDD`` plus the 5 uA of ``IBIAS``. At ``tt`` it is
-34.1 uA, under the plan's budget of 200 uA. Every transistor that carries current is saturated
-at every corner, and the least margin is 120 mV, at the top sources at ``sf_cold``. The output
-devices carry 10.2 uA to 13.0 uA against the 8 uA of the sizing, because the translinear loops
-run at the drawn finger widths. The dummies carry no current.
+65.3 uA, under the plan's budget of 200 uA, against 67.5 uA by the branch currents of the
+sizing. Every transistor that carries current is saturated at every corner, and the least
+margin is 73 mV, at the top mirror at ``sf_cold``. The folding sinks keep 149 mV or more. The
+output devices carry 13.4 uA to 22.6 uA against the 20 uA of the sizing, because the
+translinear loops run at the drawn finger widths. The floating current source does not share
+the mirror branch as the sizing assumes: ``XMFN`` carries 8.3 uA to 8.6 uA of it and ``XMFP``
+37 nA to 85 nA, in weak inversion, while the class-AB pair in the output branch splits 2.6 uA
+to 3.0 uA (``XMABP``) against 5.6 uA to 5.9 uA (``XMABN``). The dummies carry no current.
 
 4. Specification
 ================
@@ -233,9 +391,31 @@ Bench         Conditions
 ============  ===================================================================================
 
 The figures of each row at each corner on the extracted netlist are given below, with the
-worst corner and its margin to the limit, from the CI run of commit ac9c3d4 (``.ci/run`` on a
-clean clone, two cores). ``psrr_vss_10k`` and ``psrr_vss_1m`` are the project's own stretch
-rows, with the limits of the VDD rows, and are missed at every corner (section 6.4).
+worst corner and its margin to the limit, from ``signoff run signoff/opamp.toml`` on the tree of
+commit eb8628a, which ended in SIGNOFF PASS. ``psrr_vss_10k`` and ``psrr_vss_1m`` are the
+project's own stretch rows, with the limits of the VDD rows. The first is met at every corner,
+and the second is missed at every corner (section 6.4).
+
+===================  ========  ========  ========  ========  ========  ========  ====  ================
+Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit  Worst (margin)
+===================  ========  ========  ========  ========  ========  ========  ====  ================
+``dc_gain``          >= 70     98.7      94.8      100.6     99.5      95.3      dB    ss_hot (24.8)
+``phase_margin``     >= 55     68.3      74.4      61.4      66.3      70.0      deg   ff_cold (6.4)
+``settling``         <= 1000   405.2     404.3     423.2     411.7     408.3     ns    ff_cold (576.8)
+``psrr_10k``         >= 60     102.1     98.9      102.8     101.7     100.5     dB    ss_hot (38.9)
+``swing_high``       <= 250    67.9      87.0      54.8      57.6      82.8      mV    ss_hot (163.0)
+``swing_low``        <= 250    41.8      58.7      33.2      31.1      60.4      mV    fs_hot (189.6)
+``quiescent``        <= 250    65.3      66.9      63.5      60.2      69.8      uA    fs_hot (180.2)
+``psrr_1m``          >= 30     54.9      47.8      60.3      58.3      50.2      dB    ss_hot (17.8)
+``dc_gain_cm_low``   >= 70     100.4     96.5      102.6     101.3     96.6      dB    ss_hot (26.5)
+``dc_gain_cm_high``  >= 70     97.2      93.6      98.5      98.4      93.6      dB    fs_hot (23.6)
+``psrr_vss_10k``     >= 60     64.0      61.0      66.8      65.3      62.3      dB    ss_hot (1.0)
+``psrr_vss_1m``      >= 30     23.9      21.0      26.7      25.1      22.2      dB    ss_hot (-9.0)
+===================  ========  ========  ========  ========  ========  ========  ====  ================
+
+The least-current design of commit 94be0d1 (a 0.94 uA tail, 8 uA of output current and
+0.140 pF of ``Cc``) gave the figures below on its extracted netlist, in the CI run of commit
+ac9c3d4.
 
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
 Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit  Worst (margin)
@@ -254,56 +434,52 @@ Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot   
 ``psrr_vss_1m``      >= 30     14.6      11.9      17.3      15.6      13.3      dB    ss_hot (-18.1)
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
 
-The same rows on the schematic of the same sizes, before the layout, and then for the design
-before the whole-finger sizes, are given below. The first table comes from ``signoff run
-signoff/opamp.toml`` on the tree of commit 8afc7d2, and the second from the sign-off run of
-commit 15a95fb in CI. The schematic's devices carry no drain and source areas, and its nets no
-wiring, so its figures are the layout's less those parasitics.
-
-===================  ========  ========  ========  ========  ========  ========  ====  ===============
-Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit  Worst (margin)
-===================  ========  ========  ========  ========  ========  ========  ====  ===============
-``dc_gain``          >= 70     81.7      77.3      85.1      83.9      77.6      dB    ss_hot (7.3)
-``phase_margin``     >= 55     72.9      76.8      68.1      73.1      72.9      deg   ff_cold (13.1)
-``settling``         <= 1000   485.2     670.2     399.2     467.2     523.8     ns    ss_hot (329.8)
-``psrr_10k``         >= 60     85.0      82.0      87.1      85.3      83.4      dB    ss_hot (22.0)
-``swing_high``       <= 250    150.8     199.5     114.9     128.5     185.0     mV    ss_hot (50.5)
-``swing_low``        <= 250    88.0      135.1     63.1      62.1      133.8     mV    ss_hot (114.9)
-``quiescent``        <= 250    34.1      32.8      35.8      34.0      34.4      uA    ff_cold (214.2)
-``dc_gain_cm_low``   >= 70     83.9      79.5      87.1      85.1      80.2      dB    ss_hot (9.5)
-``dc_gain_cm_high``  >= 70     79.9      75.9      83.1      83.1      75.0      dB    fs_hot (5.0)
-``psrr_1m``          >= 30     45.3      42.7      47.3      46.6      43.6      dB    ss_hot (12.7)
-===================  ========  ========  ========  ========  ========  ========  ====  ===============
-
-The design before the whole-finger sizes (a 4 uA tail, 8 uA of output current, 0.5 pF of
-``Cc``) gave the figures below.
-
-===================  ========  ========  ========  ========  ========  ========  =====  ==================
-Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit   Worst (margin)
-===================  ========  ========  ========  ========  ========  ========  =====  ==================
-``dc_gain``          >= 70     87.5      82.7      91.9      90.7      83.4      dB     ss_hot (12.7)
-``phase_margin``     >= 55     85.5      87.7      82.9      84.8      86.4      deg    ff_cold (27.9)
-``settling``         <= 1000   441.8     575.8     349.2     407.8     491.8     ns     ss_hot (424.2)
-``psrr_10k``         >= 60     92.8      89.0      90.6      93.3      91.2      dB     ss_hot (29.0)
-``swing_high``       <= 250    146.3     192.2     113.2     124.4     178.9     mV     ss_hot (57.8)
-``swing_low``        <= 250    83.6      125.8     61.1      59.1      126.7     mV     fs_hot (123.3)
-``quiescent``        <= 250    36.5      35.8      37.9      36.0      37.1      uA     ff_cold (212.1)
-``dc_gain_cm_low``   >= 70     90.6      85.6      94.7      93.2      86.5      dB     ss_hot (15.6)
-``dc_gain_cm_high``  >= 70     85.0      80.8      89.3      89.1      80.0      dB     fs_hot (10.0)
-``psrr_1m``          >= 30     53.2      49.8      50.8      54.4      51.4      dB     ss_hot (19.8)
-===================  ========  ========  ========  ========  ========  ========  =====  ==================
-
 Every binding row and both rows of the input range are met at every corner on the extracted
-netlist, and on the schematic before and after the whole-finger sizes. The whole-finger design draws 2.1 uA less at its worst corner (35.8 uA
-against 37.9 uA) and settles in 399 ns to 670 ns against 349 ns to 576 ns, with 68.1 degrees of
-margin at the least against 82.9. The high output swing at ``ss_hot`` stopped the
-lowest-current search in both, and the cheaper candidates missed it. The gain rows lost 5 dB to
-7 dB with the smaller tail and remain 5 dB or more inside their limits. The offset row (a
-stretch row) reads a sigma of 37.3 mV against 2 mV on the extracted netlist of commit ac9c3d4
-(35.5 mV on that of commit eab2c22), where each finger draws its own mismatch, and 57.9 mV on
-the schematic, where one sample covers all fingers of an instance (17.0 mV before the
-whole-finger sizes). It stands as ``stretch:opamp:offset_sigma``.
-The pair is two 0.45 um fingers a side (section 5).
+netlist of both designs. The resized amplifier draws 65.3 uA at ``tt`` against 34.1 uA, and
+69.8 uA against 35.7 uA at its worst corner, within the budget of 200 uA. For that current its
+tail is 13.6 times as large, at a pair gm/Id of 14 1/V against 10, and its ``Cc`` 8.5 times.
+It settles in 404 ns to 423 ns against 527 ns to 723 ns, and keeps 61.4 degrees of margin at
+``ff_cold`` against 59.4. The gain rows gain 15 dB to 19 dB, PSRR from VDD 16 dB to 19 dB at
+10 kHz and 8 dB to 14 dB at 1 MHz, and PSRR from VSS 9 dB to 10 dB at both frequencies, which
+brings the row at 10 kHz inside its limit. The output swings 40 mV to 122 mV closer to each
+rail, with 20 uA of output current against 8 uA.
+
+The offset row (a stretch row) reads a sigma of 1.47 mV against 2 mV over 30 mismatch samples
+at ``tt`` on the extracted netlist, where each finger draws its own mismatch (sign-off run on
+the tree of commit eb8628a). The sizing's predictor gives 1.51 mV with one draw a finger, so
+the Monte Carlo lies at 0.97 of it, and 5.21 mV with one draw for all fingers of a schematic
+instance, as in the Monte Carlo of the schematic. Its budget by group, from ``make sizes`` on
+the tree of commit 08b1ef3, is listed below against the predictor of the least-current design
+(Study: input offset budget, on the tree of commit f099c4e).
+
+=============  ===============  =========================
+Group          Predictor (mV)   Least-current design (mV)
+=============  ===============  =========================
+Input pair     0.98             17.89
+Folding sinks  0.65             20.29
+Top mirror     0.95             16.90
+Total          1.51             31.90
+=============  ===============  =========================
+
+The pair and the top mirror now carry nearly equal shares, and the sinks less. The offset target of the search came from four
+designs in turn, each target the 2 mV row over the ratio of the Monte Carlo to the predictor
+measured on the design before it. They are listed below with their quiescent current by the
+branch currents and their Monte Carlo over 30 samples at ``tt`` on the extracted netlist, each
+from the sign-off run on its own tree.
+
+=======  ===========  ===============  ==============  ================  =========
+Commit   Target (mV)  Quiescent (uA)   Predicted (mV)  Monte Carlo (mV)  Row
+=======  ===========  ===============  ==============  ================  =========
+ba5cfd6  2.00         67.5             1.95            2.039             missed
+731545d  1.91         40.5             1.83            2.198             missed
+4bc027e  1.66         40.5             1.66            2.200             missed
+eb8628a  1.51         67.5             1.51            1.470             met
+=======  ===========  ===============  ==============  ================  =========
+
+The ratio of the Monte Carlo to the predictor ran from 0.97 to 1.33 over these designs, inside
+the factor of 1.4 that a 30-sample sigma spans (section 5), so the committed design meets the
+row by 0.53 mV with one set of 30 seeds. The design of commit ba5cfd6 had the committed
+currents with 4 um sinks at gm/Id 6 1/V and ``Cc`` of 11.5 um units.
 
 5. Studies
 ==========
@@ -311,8 +487,9 @@ The pair is two 0.45 um fingers a side (section 5).
 The studies of the plan are kept in ``doc/studies/`` and written by ``make studies``, each with
 the commit it ran on. The findings of the first three (``sizing/studies.tcl``), from the run on
 the tree of commit e63e836, of the study of supply rejection, from its run on the tree of
-commit d1805ba, of the allowances for wiring, on the tree of commit 30fe06c, and of the offset
-budget, on the tree of commit f099c4e, are summarised below.
+commit d1805ba, of the allowances for wiring, on the tree of commit 731545d, and of the offset
+budget, on the tree of commit f099c4e, are summarised below. All but the allowances ran on the
+least-current design of commit 94be0d1.
 
 =================  =============================================================================
 Study              Finding
@@ -340,9 +517,11 @@ supply rejection   on the extracted netlist, the layout loses 0.57 dB of PSRR fr
                    stage beside the input pair loses 3.91 dB; the straps of ``fold_m`` and
                    ``vab_p`` side by side lose 10.09 dB; PSRR from VSS moves by 0.65 dB at
                    most across the variants
-allowances         the extracted netlist loses 7.80 to 8.80 degrees of phase margin and 49.0 ns
-                   to 127.5 ns of settling against the schematic at the five corners; the
-                   sizing's targets take 8.80 degrees and 127.5 ns
+allowances         on the sizes of commit 731545d the extracted netlist loses 4.23 to 5.36
+                   degrees of phase margin and 15.0 ns to 64.5 ns of settling against the
+                   schematic; against the schematic with the model's wiring it keeps 1.27 to
+                   2.18 degrees more and settles up to 33.0 ns slower, which the sizing's
+                   targets take (0 degrees, 33.0 ns), with the wiring of section 2.2
 offset budget      the folding sinks (20.40 mV), the pair (17.89 mV) and the top mirror
                    (17.11 mV) carry 99.9 % of the variance, 32.10 mV in all against 37.34 mV
                    from the Monte Carlo of the extracted netlist and 31.90 mV from the
@@ -415,31 +594,31 @@ Locant procedure, so the script paints no device. A size that a procedure refuse
 build with that procedure's message and leaves no cell. ``make`` runs it through
 ``layout/build_amplifier.tcl``, which checks every cell with Magic's full DRC. Each group cell
 is a cell of ``signoff/opamp.toml`` under its subcircuit's name, with ``netlist/opamp.spice`` as
-its schematic. In the CI sign-off run of the tree of commit f8b552e all 16 passed drc, lvs and
+its schematic. In the sign-off run on the tree of commit eb8628a all 16 passed drc, lvs and
 pex. Their areas are listed below, from that run.
 
-======================  =========================================================  ==========
-Cell                    Call                                                       Area (um2)
-======================  =========================================================  ==========
-``opamp_nmirror``       ``mirror -type n -fingers 8 -mult {0.5 0.5 0.5 0.5 0.5}``  564.5
-``opamp_pmirror``       ``mirror -type p -fingers 16 -mult {1 1 0.375}``           808.3
-``opamp_pair``          ``diff_pair -type p -fingers 2 -mult 1``                   73.0
-``opamp_top``           ``diff_pair -type p -fingers 2 -mult 1``                   127.1
-``opamp_tail_cascode``  ``device -type p -fingers 2 -body B``                      28.9
-``opamp_pcascode``      ``device -type p -fingers 2 -body B``                      34.9
-``opamp_ncascode``      ``device -type n -fingers 2 -body B``                      25.9
-``opamp_pcas``          ``device -type p -fingers 2``                              56.3
-``opamp_ncas``          ``device -type n -fingers 2``                              88.0
-``opamp_pdiode``        ``device -type p -fingers 2``                              50.3
-``opamp_ndiode``        ``device -type n -fingers 2 -body B``                      38.3
-``opamp_pfloat``        ``device -type p -fingers 2``                              39.5
-``opamp_nfloat``        ``device -type n -fingers 2 -body B``                      33.0
-``opamp_pout``          ``device -type p -fingers 2``                              90.6
-``opamp_nout``          ``device -type n -fingers 2``                              58.3
-``opamp_cc``            ``cap_array -fingers 4 -mult 4 -dummy_ring 1``             633.8
-======================  =========================================================  ==========
+======================  ============================================================  ==========
+Cell                    Call                                                          Area (um2)
+======================  ============================================================  ==========
+``opamp_nmirror``       ``mirror -type n -fingers 8 -mult {0.5 0.5 0.5 3 3}``         6134.8
+``opamp_pmirror``       ``mirror -type p -fingers 16 -mult {1 1 5.125}``              1883.8
+``opamp_pair``          ``diff_pair -type p -fingers 16 -mult 1``                     1165.1
+``opamp_top``           ``diff_pair -type p -fingers 2 -mult 1``                      386.2
+``opamp_tail_cascode``  ``device -type p -fingers 4 -body B``                         75.5
+``opamp_pcascode``      ``device -type p -fingers 2 -body B``                         71.2
+``opamp_ncascode``      ``device -type n -fingers 2 -body B``                         40.1
+``opamp_pcas``          ``device -type p -fingers 2``                                 53.6
+``opamp_ncas``          ``device -type n -fingers 2``                                 87.6
+``opamp_pdiode``        ``device -type p -fingers 2``                                 50.3
+``opamp_ndiode``        ``device -type n -fingers 2 -body B``                         38.3
+``opamp_pfloat``        ``device -type p -fingers 2``                                 63.5
+``opamp_nfloat``        ``device -type n -fingers 2 -body B``                         44.9
+``opamp_pout``          ``device -type p -fingers 4``                                 140.5
+``opamp_nout``          ``device -type n -fingers 2``                                 101.8
+``opamp_cc``            ``cap_array -fingers 4 -mult 4 -dummy_ring 1 -assign {A 4}``  3277.6
+======================  ============================================================  ==========
 
-The widths and lengths of each call are those of section 2.2.
+The widths and lengths of each call are those of section 2.4.
 
 6.2 Floorplan
 -------------
@@ -454,26 +633,27 @@ east.
 ===  ============================================  ===========================================  ================
 Row  Cells, west to east                           Rings                                        Size (um)
 ===  ============================================  ===========================================  ================
-1    ``xpair``                                     n+ ring, p+ ring and n-well moat, one call   20.05 x 16.85
-2    ``XMD4``, ``XMD3``, ``XMB7``, ``XMFN``,       p+ ring and deep n-well moat                 142.32 x 14.20
+1    ``xpair``                                     n+ ring, p+ ring and n-well moat, one call   90.17 x 24.25
+2    ``XMD4``, ``XMD3``, ``XMB7``, ``XMFN``,       p+ ring and deep n-well moat                 653.92 x 16.78
      ``XM7``, ``XMABN``, ``XM8``, ``xnmirror``
-3    ``XMD2``, ``XMD1``, ``XMB5``, ``xtop``,       p+ ring alone, each cell with its own well   227.72 x 10.76
+3    ``XMD2``, ``XMD1``, ``XMB5``, ``xtop``,       p+ ring alone, each cell with its own well   415.34 x 16.61
      ``XM11``, ``XMFP``, ``XM4``, ``XM12``,        and n+ taps, wells 2.0 um apart
      ``XMABP``, ``xpmirror``
-4    ``xcc``                                       none; nothing else on met3 or met4 over it   27.92 x 22.70
-5    ``XMPO``, ``XMNO``                            an n+ ring and a p+ ring, one each           23.34 x 15.37
+4    ``xcc``                                       none; nothing else on met3 or met4 over it   59.92 x 54.70
+5    ``XMPO``, ``XMNO``                            an n+ ring and a p+ ring, one each           25.92 x 17.27
 ===  ============================================  ===========================================  ================
 
-The sizes are width by height, from the build of commit eab2c22. The block is 233.86 um by
-139.02 um, 32511 um2 (``opamp.area_um2`` of the sign-off run). The tail cascode ``XM4``, whose well is on
+The sizes are width by height, from ``make layout`` on the tree of commit 018b5d6, whose sizes
+file is that of commit eb8628a. The block is 664.26 um by 192.95 um, 128169 um2
+(``opamp.area_um2`` of the sign-off run on the tree of commit eb8628a). The tail cascode ``XM4``, whose well is on
 ``VDD``, sits in row 3 outside the pair's rings. The NMOS cells of row 2 stand 1.1 um apart, so
 their thick-oxide taps keep HVI 0.7 um apart. The PMOS cells of row 3 and the two ring cells of
 row 5 stand 2.0 um apart, so wells on ``VDD``, ``sd1``, ``m_top`` and ``gp`` keep nwell.8.
 
 Any row can be the widest, since the rows are sized from the sizes file. The block's moat keeps
 2.0 um (nwell.8) from every n-well inside it and 4.5 um (nwell.7) from the deep n-well of row 2.
-With row 2 the widest, the block's rings therefore stand 2.1 um further out on every side. Row 3
-is the widest for the committed sizes, so the block above is unchanged. The tests
+With row 2 the widest, the block's rings therefore stand 2.1 um further out on every side, as
+they do for the committed sizes, whose NMOS row is the widest. The tests
 ``floorplan_*_row_widest_is_clean`` draw the floorplan from sizes files of ``tests/cases`` in
 which rows 1, 2, 4 and 5 are each the widest, and the top cell too for rows 1, 2 and 5. With
 row 4 the widest the top cell cannot be wired yet, because the first stage's VDD trunk falls on
@@ -580,7 +760,15 @@ build's time.
 
 ``opamp`` passes drc, lvs and pex in ``signoff run signoff/opamp.toml``, with every group cell,
 and the benches of section 4 run on its extracted netlist with wire resistance and capacitance.
-The capacitance on the nets that matter, summed by ``layout/net_capacitance.py`` over every
+The resized amplifier meets every binding row at the five corners after extraction (sign-off
+run on the tree of commit eb8628a), with 61.4 degrees of margin at ``ff_cold``, 3.4 degrees
+over the 58 degrees that the sizing sets for the extracted amplifier. Against the figures that
+ngspice gave on the schematic with the model's wiring (section 2.4), it keeps 0.3 to 2.8
+degrees more margin, and it settles between 33 ns faster and 22 ns slower, inside the 33 ns
+that the settling target sets aside.
+
+The rest of this section is the record of the least-current design of commit 94be0d1, whose
+layout set the order of the rows and the straps. The capacitance on the nets that matter, summed by ``layout/net_capacitance.py`` over every
 capacitor of the extracted netlist with one end on the net (its own wires, those inside the
 group cells and the coupling to other nets), is listed below from the CI run of commit
 ac9c3d4.
@@ -594,20 +782,20 @@ Net           Capacitance  What it loads
 ``gn``        28.3 fF      the gate of the output NMOS
 ============  ===========  ====================================================================
 
-The extracted amplifier meets every binding row at the five corners (CI run of commit ac9c3d4).
-It loses 7.8 to 8.8 degrees of phase margin against the schematic of the same sizes, and keeps
-4.4 degrees over the 55 degree row at ``ff_cold``. Study: allowances for wiring measures the
-same losses (7.80 to 8.80 degrees, and 49.0 ns to 127.5 ns of settling, on the tree of commit
-30fe06c), and the sizing's targets take the largest of each (section 2.2), with which ``make
-sizes`` writes the committed sizes file. The capacitance on ``gp`` weighs most. In the
+That design met every binding row at the five corners after extraction (CI run of commit
+ac9c3d4). It lost 7.8 to 8.8 degrees of phase margin against the schematic of the same sizes,
+and kept 4.4 degrees over the 55 degree row at ``ff_cold``. Study: allowances for wiring
+measured the same losses (7.80 to 8.80 degrees, and 49.0 ns to 127.5 ns of settling, on the
+tree of commit 30fe06c), and the sizing's targets then took the largest of each. The
+capacitance on ``gp`` weighed most. In the
 first wired placement, with both bias mirrors at the west ends of their rows and 0.5 um signal
 wires, ``gp`` carried 43.9 fF and the margin at ``ff_cold`` was 55.7 degrees. The order of
 section 6.2 brought ``gp`` to 31.9 fF and the margin to 58.7 degrees (CI run of commit 5772ff4),
 and 0.3 um signal wires to 30.0 fF and 59.3 degrees (CI run of commit eab2c22). The first
 placement's figures come from a sign-off run on this machine of a tree that was not committed.
-Settling grows by 48 ns to 128 ns against the schematic, still inside its row. The offset's
-sigma on the extracted netlist, where each finger draws its own mismatch, is 37.3 mV (CI run of
-commit ac9c3d4), against the 31.9 mV that section 5 predicts for one draw a finger.
+Settling grew by 48 ns to 128 ns against the schematic, still inside its row. The offset's
+sigma on the extracted netlist, where each finger draws its own mismatch, was 37.3 mV (CI run
+of commit ac9c3d4), against the 31.9 mV that section 5 predicts for one draw a finger.
 
 Supply rejection was the layout's largest loss. In the CI run of commit eab2c22, PSRR from VDD
 at 10 kHz fell by 9.8 dB to 11.0 dB against the schematic, 74.3 dB against 85.0 dB at ``tt``.
@@ -648,9 +836,11 @@ Variant (d) of Study: supply rejection of the floorplan, which draws the old str
 gives the same figures at ``tt`` and ``ss_hot``.
 PSRR from VSS follows gm1 / (omega Cc), because ``Cc`` returns to ``fold_out``, which follows
 VSS: 55.82 dB at 10 kHz at ``tt`` by hand (gm1 = 5.349 uS, Cc = 0.1378 pF), 55.70 dB on the
-schematic and 54.52 dB after extraction. Both VSS rows are missed at every corner and stand in
-``signoff/pending``; meeting 60 dB at 10 kHz needs gm1 / Cc 2.7 times as large at ``ss_hot``
-(8.5 dB short), which the resizing of the amplifier for every row takes up.
+schematic and 54.52 dB after extraction. On that design both VSS rows were missed at every
+corner, 8.5 dB short at 10 kHz at ``ss_hot``. The search of the resized amplifier holds
+20 log10(GBW / 10 kHz) to the row at 10 kHz (section 2.3), and after extraction it reads
+61.0 dB to 66.8 dB there, which meets the row, and 21.0 dB to 26.7 dB at 1 MHz, which stands in
+``signoff/pending``.
 
 6.5 Guard-ring rule and faults
 ------------------------------
@@ -658,32 +848,37 @@ schematic and 54.52 dB after extraction. Both VSS rows are missed at every corne
 ``make check-guard CELL=opamp`` runs the rule of the plan on ``build/gds/opamp.gds`` round the
 instance of ``opamp_pair``, with the n+ ring on ``tail``, the p+ ring on ``VSS`` and the moat on
 ``VDD``, and passes. The three faults of ``signoff/opamp.toml`` are planted in copies of the
-project and rebuilt with ``make layout``, and their verdicts in the faults run of commit d5d2998
-(``signoff run signoff/opamp.toml --only faults``, on two cores) are listed below.
+project and rebuilt with ``make layout``, and their verdicts in the sign-off run on the tree of
+commit eb8628a are listed below.
 
 ================================  ===============================================  ====================================
 Fault                             Patch                                            Verdict
 ================================  ===============================================  ====================================
 ``input_guard_ring_removed``      leaves the pair's ring call and its straps to    caught: the copy builds and the rule
-                                  ``tail``, ``VSS`` and ``VDD`` out of the layout  prints ``guard_ring: FAIL`` (3 of 3
-                                  script; the block's rings stay                   rings)
-``compensation_halved_margin``    gives every unit of ``Cc``, dummies included,    caught: 32.7 to 42.8 degrees against
-                                  the side of half its MIM estimate on the 5 nm    59.4 to 69.0 degrees with the whole
-                                  grid (4.00 um to 2.775 um), worked out in the    ``Cc``
+                                  ``tail``, ``VSS`` and ``VDD`` out of the layout  prints ``guard_ring: FAIL``
+                                  script; the block's rings stay
+``compensation_halved_margin``    gives every unit of ``Cc``, dummies included,    caught: 6.0 to 20.8 degrees against
+                                  the side of half its MIM estimate on the 5 nm    61.4 to 74.4 degrees with the whole
+                                  grid (12.00 um to 8.43 um), worked out in the    ``Cc``
                                   schematic and in the layout script from
                                   whatever the sizes file holds
-``compensation_halved_settling``  the same patch                                   not caught: 615 ns to 846 ns against
-                                                                                   527 ns to 723 ns with the whole
-                                                                                   ``Cc``, inside 1000 ns
+``compensation_halved_settling``  the same patch                                   caught: the step does not settle
+                                                                                   within the bench's 1200 ns at any
+                                                                                   corner, against 404 ns to 423 ns
+                                                                                   with the whole ``Cc``
 ================================  ===============================================  ====================================
 
-The patch leaves the sizes file alone, so it still applies after the amplifier is resized, and
-``tests/compensation_fault.test.tcl`` applies it to a sizes file of 6.25 um units as well. The
-earlier patch wrote a 2.78 um side into the sizes file and gave 32.8 to 43.0 degrees and the
-same settling figures in the CI run of commit ac9c3d4.
+The patch leaves the sizes file alone, so it applied unchanged after the amplifier was
+resized, and ``tests/compensation_fault.test.tcl`` applies it to a sizes file of 6.25 um units
+as well. On the least-current design (4.00 um to 2.775 um) it gave 32.7 to 42.8 degrees, and
+615 ns to 846 ns against 527 ns to 723 ns, inside the row, so the settling fault was not caught
+(faults run of commit d5d2998). The earlier patch wrote a 2.78 um side into the sizes file and
+gave 32.8 to 43.0 degrees and the same settling figures in the CI run of commit ac9c3d4.
 
-The halved settling is slower after extraction, where on the schematic it was faster (section
-5), but it stays inside the row, so the settling fault stands in ``signoff/pending``.
+Halving ``Cc`` leaves the resized amplifier 6.0 to 20.8 degrees of margin, and its step does
+not settle within the bench's 1200 ns at any corner, so the settling fault is caught as well
+and has left ``signoff/pending``. The schematic with the model's wiring gave the same picture
+in ``make sizes``, 3.6 to 20.1 degrees and no settling within 1200 ns (section 2.4).
 
 A fault's copy is built with ``make layout``, which draws only the amplifier and its group
 cells (``make cells`` draws the 33 primitive test cells), so a fault costs its build, its
@@ -713,9 +908,13 @@ Test                                      What it covers
 ``_sweep``
 ``tables_*_matches_op``                   a table row against a direct operating point, 2 %
 ``sizing_*_limit``                        each headroom limit just past and just inside
-``sizing_binding_takes_wider_demand``     two corners with unequal demands, both orders
-``sizing_missing_table_fails``,           a missing and a garbled table stop the script
-``sizing_garbled_table_fails``
+``sizing_binding_takes_wider_demand``,    two corners with unequal demands, both orders, and no
+``sizing_binding_refuses_no_corner``      corner refused
+``sizing_group_meets_gm_id_everywhere``   the pair's width giving at least its gm/Id at every
+                                          corner
+``sizing_missing_table_fails``,           a missing and a garbled table, and a value outside a
+``sizing_garbled_table_fails``,           table, stop the script
+``sizing_value_outside_table_fails``
 ``sizing_*_um_refused``                   a group at 3 um and at 7.995 um, and a diode at 6 um,
                                           refused before any table is read
 ``sizing_*_um_accepted``                  a group at 8 um and one at 20 um sized
@@ -724,48 +923,95 @@ Test                                      What it covers
 ``_files``                                and none at another length
 ``op_supply_matches_device_sum``          the supply figure against the sum of the currents of
                                           the devices on VDD
-``op_worst_*``, ``op_budget_limit``       least margin in both orders, budget just past
+``op_worst_*``, ``op_budget_limit``,      least margin in both orders, budget just past, and
+``op_region_classes``                     the region of a device that is off, in triode, just
+                                          saturated and in weak inversion
 ``bench_step_*``                          settling of single-pole models against tau ln(1000),
-                                          either side of 1000 ns, the slower of unequal edges in
-                                          both orders, and models that never settle
+                                          either side of 1000 ns, the slower of unequal edges
+                                          in both orders, and models that never settle
 ``bench_ac_two_pole``                     phase margin of a two-pole model against the analytic
                                           margin, 1 degree
 ``bench_psrr_flat_supply_gain``           PSRR of a known supply gain, 0.5 dB
 ``bench_psrr_vss_*``                      PSRR from VSS of behavioural cases just inside and
-                                          just past each limit, 0.02 dB; each bench reading
-                                          its own supply alone; the load, the network or the
-                                          input returned to VSS missing the hand figure; a
-                                          figure missing; no VSS path refused; and the
-                                          schematic at ``tt`` against gm1 / (omega Cc), 2 dB
-``bench_swing_clamped``                   headroom of an output that clips at known levels, 5 mV
+                                          just past each limit, 0.02 dB; each bench reading its
+                                          own supply alone; the load, the network or the input
+                                          returned to VSS missing the hand figure; a figure
+                                          missing; no VSS path refused; and the schematic at
+                                          ``tt`` against gm1 / (omega Cc), 2 dB
+``bench_swing_clamped``                   headroom of an output that clips at known levels,
+                                          5 mV
+``bench_iq_ideal``,                       the supply current of 33 kOhm across the supply, the
+``bench_offset_reads_model_offset``,      offset of a 1.5 mV model and both input levels of a
+``bench_ac_cm_ideal``                     gain of 1e5, against hand figures
 ``bench_figures_*``                       a bench that does not print a figure fails
 ``model_single_pole_settles_in_tau``      the model's settling of one pole against
 ``_ln_1000``                              tau ln(1000), 1 %, and slewing against a hand figure
+``model_slewing_shifts_the_response``     a single pole slewing at 1 V/us against its ramp and
+                                          tau ln(50) after it, 2 %
 ``model_two_pole_overshoot``              overshoot of a loop of damping 0.4, 1 %
 ``model_phase_margin_against_ngspice``    the model's margin of the committed amplifier against
-                                          the ``ac`` bench at ``tt``, 3 degrees
+                                          the ``ac`` bench at ``tt`` on the schematic with the
+                                          model's wiring, 3 degrees (a listed miss, section 8)
 ``model_search_picks_lower_current``      the lower-current of two feasible candidates, given
 ``_in_both_orders``                       in both orders
-``model_confirmation_run_limit``          the 200-run limit of the ngspice confirmations, just
-                                          past and at it
+``model_search_offset_row_comes_before``  with the offset row held, a candidate just over the
+``_current``                              target refused before the model, and one just under
+                                          it passed
+``model_search_offset_pass_skips_lower``  a set of less current whose least offset misses the
+``_current``                              target skipped in the first pass, given in both
+                                          orders
+``model_search_areas_smallest_first``,    the gate areas of one set that meet the estimate,
+``model_search_least_picks_in_both``      smallest first and none left out, and the least
+``_orders``                               offset and least area of written estimates in both
+                                          orders
+``model_offset_estimate_against``         the offset estimate before rounding against the
+``_predictor``                            predictor on the drawn sizes, 10 %
+``model_confirmation_run_limit``          the 300-run limit of the ngspice confirmations, one
+                                          refused from 256 runs and one run from 255
 ``model_refuses_just_past_targets``       settling and margin just past and just inside
-``sizing_rounding_between_counts``        a tail of 3.5 units refused as it stands, rounded down
-                                          meeting every target, rounded up failing the margin
-                                          target of the measured allowances at ``ff_cold``
+``sizing_rounding_between_counts``        a tail of 41.5 units refused as it stands, rounded
+                                          down to the committed 41 meeting every target,
+                                          rounded up leaving ``ff_cold`` under the model's
+                                          margin target
 ``model_speed_*``                         gain-bandwidth and slew rates of a written case and
                                           of the weak-inversion pair of review finding 28 by
                                           hand, the falling edge's current in both orders, and
                                           bad input refused
 ``model_long_*``                          a 20 um top mirror loading its gate node within 25 %
-                                          of 2/3 Cox W L, its pole under 1 MHz, and 20 um sinks
-                                          loading the folding nodes by drain width alone
+                                          of 2/3 Cox W L, its pole inside the loop's crossover
+                                          at ``tt``, and 8 um sinks loading the folding nodes
+                                          by drain width alone, the straps taken out
 ``tables_cdd_matches_drain_admittance``   ``cdd_w`` against the drain admittance at 1 kHz, 2 %,
                                           at L = 1 um and 20 um
-``sizing_sinks_odd_units_fail``,          odd sink counts and the reference of each bias mirror
-``sizing_mirror_reference_fingers``       against the rule
+``sizing_sinks_odd_units_fail``,          odd sink counts, the reference of each bias mirror
+``sizing_mirror_reference_fingers``,      against the rule, and a span of exactly the
+``sizing_mirror_reference_span``          reference's fingers times L and one just under it
 ``sizing_cc_*``                           the ``Cc`` pick: unequal settling in both orders,
                                           margins either side of the target, a tie, a refused
                                           side
+``model_screen_*``                        each screen of a ``Cc`` side just past and just
+                                          inside: the slower edge's slewing, the top mirror's
+                                          pole against the crossover, and the rejection of VSS
+                                          with and without its row
+``model_halved_side_by_hand``             the halved side of 4.00 um units (2.775 um) by hand,
+                                          and half the capacitance at 4.0 um, 9.5 um and
+                                          12.0 um, 0.5 %
+``model_least_saturation_in_both``        the least saturation margin in both orders with a
+``_orders``,                              dummy left out, no device carrying current refused,
+``model_saturation_limit_of``             and the 50 mV limit just past and just inside
+``_confirmation``
+``model_stretch_limits_of_each_pass``     the stretch rows of each pass with the layout's
+                                          losses
+``model_candidate_netlist_carries``       the candidate's netlist holding the model's wiring in
+``_wiring``                               subcircuit ``opamp``, and a schematic without it
+                                          refused
+``model_mirror_length_and_pair_area``     the NMOS mirror's row (583.1 um) by hand and against
+``_by_hand``                              the drawn cell, 2 %, and the pair's row (792.666 um2)
+                                          by hand, with the wiring they give
+``model_committed_refuses_missing``       a sizes header that names no gate area or a garbled
+``_areas``,                               one, and a schematic without subcircuit ``opamp`` for
+``model_op_devices_refuse_missing``       the operating point, refused
+``_subcircuit``
 ``amplifier_*``                           a refused size stops the layout with the procedure's
                                           message and leaves no cell, the mirrors' calls from
                                           the sizes, the channel nets of a written case, and
@@ -777,48 +1023,63 @@ Test                                      What it covers
                                           side in turn, no free place, an overfull channel, a
                                           garbled terminal, and a port named on two nets
                                           refused before the top cell is begun
-``amplifier_guard_*``                     the rings that ``make check-guard CELL=opamp`` passes,
-                                          the built amplifier passing, and planted copies of it
-                                          failing: the pair's n+ ring removed, its moat cut by
-                                          one grid step, its p+ ring cut from ``VSS`` and
-                                          strapped to ``tail``, and all its rings removed with
-                                          the block's rings present
+``amplifier_guard_*``                     the rings that ``make check-guard CELL=opamp``
+                                          passes, the built amplifier passing, and planted
+                                          copies of it failing: the pair's n+ ring removed, its
+                                          moat cut by one grid step, its p+ ring cut from
+                                          ``VSS`` and strapped to ``tail``, and all its rings
+                                          removed with the block's rings present
 ``amplifier_shield_*``                    a rail shield under a track run from its trunk, one
-                                          under a riser tied only on the stretch that meets
-                                          its rail, a shield 0.3 um from another net, and a
-                                          riser that no metal of its rail can tie refused
+                                          under a riser tied only on the stretch that meets its
+                                          rail, a shield 0.3 um from another net, and a riser
+                                          that no metal of its rail can tie refused
 ``supply_share_*``                        the rail table of a written netlist against sums by
                                           hand, groups of net and rail or of two nets, shares
                                           of a written circuit against hand figures with the
                                           groups in both orders, and a garbled line, a missing
                                           file, an unknown net and a failed run refused
 ``supply_study_*``                        the figures that ``signoff sim`` prints, complete,
-                                          garbled, missing, at another corner or twice; a
-                                          patch that applies exactly, one that needs fuzz,
-                                          one already applied, a stale and a garbled one;
-                                          every variant applying to the tracked files; the
-                                          changes and the groups of the shares with unequal
-                                          values in both orders; the well's capacitance of a
-                                          written cell by hand; and a written report
+                                          garbled, missing, at another corner or twice; a patch
+                                          that applies exactly, one that needs fuzz, one
+                                          already applied, a stale and a garbled one; every
+                                          variant applying to the tracked files; the changes
+                                          and the groups of the shares with unequal values in
+                                          both orders; the well's capacitance of a written cell
+                                          by hand; and a written report
 ``net_capacitance_*``                     the sums of a written netlist against the sums by
                                           hand, in both orders of the nets, and a garbled line,
                                           a missing file, an unknown net and no net refused
-``allowance_*``                           the margin and settling lost to wiring, each in its
-                                          own sense, the largest of unequal losses in both
-                                          orders, and a missing or garbled figure refused
+``allowance_*``                           the margin and settling lost to wiring and the
+                                          residuals against the schematic with the model's
+                                          wiring, each in its own sense, the largest of unequal
+                                          figures in both orders, the wiring of a written
+                                          netlist by hand, a missing or garbled figure or
+                                          netlist refused, and a run whose only failures are
+                                          missed rows kept
 ``offset_*``                              the budget of a written two-device case by hand with
                                           unequal terms in both orders, bad terms refused, the
                                           gains of a written follower, the factor of 1.4 just
-                                          inside and just past either way, the Monte Carlo
-                                          text that ``signoff sim`` prints, complete, garbled
-                                          or missing
+                                          inside and just past either way, the Monte Carlo text
+                                          that ``signoff sim`` prints, complete, garbled or
+                                          missing
 ``faults_patches_apply_and_say_so``       every patch in ``tests/faults`` applies to the tree
                                           and first says that it is a deliberate test bug
+``compensation_fault_*``                  the halved-Cc patch on a copy of the tree: the
+                                          committed sizes and a 6.25 um case halved in the
+                                          schematic and the layout script alike with the sizes
+                                          file untouched, 2.90 um halved to the array's least
+                                          side and 2.89 um refused, a missing, garbled or cut
+                                          sizes file refused by the layout, the build and the
+                                          schematic, and the variant of the study
+``floorplan_*_row_widest_is_clean``,      floorplans of sizes files in which rows 1, 2, 4 and 5
+``floorplan_cap_row_widest_top_is``       are each the widest, clean, and the wired top cell
+``_wired``                                for rows 1, 2 and 5; the top cell with row 4 the
+                                          widest is a listed miss (section 6.2)
 ``sizing_sizes_*``                        sizes files that a primitive cannot draw (an output
-                                          not in whole units, an odd pair split, two odd groups,
-                                          unequal mirror fingers, an odd device, a ``Cc`` plate
-                                          under 2 um, a garbled or missing file) refused with
-                                          the cell and the rule
+                                          not in whole units, an odd pair split, two odd
+                                          groups, unequal mirror fingers, an odd device, a
+                                          ``Cc`` plate under 2 um, a garbled or missing file)
+                                          refused with the cell and the rule
 ``limits_*``                              rows of the sign-off file, and an array over lines
                                           refused
 ``model_mim_factor_from_kit``,            the kit's MIM corner factors and mismatch
@@ -828,15 +1089,15 @@ Test                                      What it covers
 8. Open items
 =============
 
-Every binding row is met on the extracted netlist of the wired amplifier, and the sign-off ends
-in SIGNOFF OPEN on the items below. The halved-capacitor settling fault is not caught (sections
-5 and 6.5) and stands in ``signoff/pending`` under its ``opamp:faults:`` key with its figures.
-Three stretch rows are missed: the offset (section 4) and PSRR from VSS at 10 kHz and 1 MHz
-(section 6.4), which follow gm1 / (omega Cc) with ``Cc`` returned to ``fold_out`` and which no
-variant of the floorplan study moves by more than 0.65 dB. The layout loses 7.8 to 8.8 degrees
-of margin to wiring, which the sizing's target now sets aside (section 2.2), and the amplifier
-keeps 4.4 degrees over the row at ``ff_cold``. No rail shield is adopted
-(section 6.3). The model's phase margin reads more than 3 degrees under ngspice on this design,
-so ``model_phase_margin_against_ngspice`` is a listed miss, and the margin target takes the
-measured error. The LEF, the Verilog-A model, the datasheet, the crossings and the two variants
-are not built yet and stand in ``signoff/pending``.
+Every binding row is met on the extracted netlist of the wired amplifier, and the sign-off run
+on the tree of commit eb8628a ends in SIGNOFF PASS with the items below in ``signoff/pending``.
+One stretch row is missed: PSRR from VSS at 1 MHz, 21.0 dB against 30 dB at ``ss_hot``
+(section 4), which would need a gain-bandwidth product of 37 MHz at every corner and is not
+searched (section 2.3). The offset and the row from VSS at 10 kHz are met, the latter by 1.0 dB
+at ``ss_hot``. Both halved-capacitor faults are caught (section 6.5). No rail shield is adopted
+(section 6.3). The model's phase margin reads up to 6.9 degrees over ngspice on this design
+(section 2.4), so ``model_phase_margin_against_ngspice`` is a listed miss, and the margin target
+takes the measured error. In the operating point the floating PMOS ``XMFP`` carries under
+0.1 uA of the 4.30 uA that the sizing gives it (section 3). The LEF, the Verilog-A model, the
+datasheet, the crossings and the two variants are not built yet and stand in
+``signoff/pending``.
