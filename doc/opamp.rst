@@ -247,8 +247,8 @@ as capacitors to VSS. It runs the ``ac`` bench at every corner first, the quicke
 then ``step``, ``swing``, ``ac_cm``, ``psrr``, ``psrr_vss`` and the operating point at each
 corner. The candidate must keep the settling and margin targets and the gain and swing rows,
 50 mV of saturation margin on every device that carries current at every corner, at most 200 uA
-of supply current at ``tt``, and the stretch rows of its pass. Once ngspice refuses a candidate, the
-other gate areas of the same currents are not tried, because its refusals (gain, swing and
+of supply current at ``tt``, and the stretch rows of its pass. Once ngspice refuses a candidate,
+the other gate areas of the same currents are not tried, because its refusals (gain, swing and
 settling at one corner) follow the currents. Every confirmed candidate also gets ngspice's
 settling and margin with ``Cc`` halved, units of the side whose ``cc_of`` is half on the 5 nm
 grid as the fault draws them (section 6.5). They are printed and never used to choose. The
@@ -281,9 +281,9 @@ fs_hot   69.2      69.0      591       704       441       1.188    12.08    10.
 =======  ========  ========  ========  ========  ========  =======  =======  =========  =========
 
 The model's margin reads 0.2 to 6.9 degrees over ngspice, and its slower edge takes 1.48 to
-1.60 times ngspice's settling, so the model errs on the slow side. The
-confirmation's other figures, with the margin and settling that ngspice gives with ``Cc``
-halved (four units of 8.43 um), are listed below.
+1.60 times ngspice's settling, so the model errs on the slow side. The confirmation's other
+figures, with the margin and settling that ngspice gives with ``Cc`` halved (four units of
+8.43 um), are listed below.
 
 =======  ==============  ===============  ==================  ===========  ================
 Corner   PSRR from VDD   PSRR from VSS    Least saturation    PM, ``Cc``   Settling, ``Cc``
@@ -461,11 +461,12 @@ Top mirror     0.95             16.90
 Total          1.51             31.90
 =============  ===============  =========================
 
-The pair and the top mirror now carry nearly equal shares, and the sinks less. The offset target of the search came from four
-designs in turn, each target the 2 mV row over the ratio of the Monte Carlo to the predictor
-measured on the design before it. They are listed below with their quiescent current by the
-branch currents and their Monte Carlo over 30 samples at ``tt`` on the extracted netlist, each
-from the sign-off run on its own tree.
+The pair and the top mirror now carry nearly equal shares, and the sinks less. The offset
+target of the search came from four designs in turn. The first target was the row itself, and
+each later one the 2 mV row over the ratio of the Monte Carlo to the predictor measured on the
+design before it. The designs are listed below with their quiescent current by the branch
+currents and their Monte Carlo over 30 samples at ``tt`` on the extracted netlist, each from
+the sign-off run on its own tree.
 
 =======  ===========  ===============  ==============  ================  =========
 Commit   Target (mV)  Quiescent (uA)   Predicted (mV)  Monte Carlo (mV)  Row
@@ -477,8 +478,8 @@ eb8628a  1.51         67.5             1.51            1.470             met
 =======  ===========  ===============  ==============  ================  =========
 
 The ratio of the Monte Carlo to the predictor ran from 0.97 to 1.33 over these designs, inside
-the factor of 1.4 that a 30-sample sigma spans (section 5), so the committed design meets the
-row by 0.53 mV with one set of 30 seeds. The design of commit ba5cfd6 had the committed
+the factor of 1.4 that a 30-sample sigma spans (section 5). The committed design meets the row
+by 0.53 mV on one set of 30 seeds. The design of commit ba5cfd6 had the committed
 currents with 4 um sinks at gm/Id 6 1/V and ``Cc`` of 11.5 um units.
 
 5. Studies
@@ -645,10 +646,11 @@ Row  Cells, west to east                           Rings                        
 
 The sizes are width by height, from ``make layout`` on the tree of commit 018b5d6, whose sizes
 file is that of commit eb8628a. The block is 664.26 um by 192.95 um, 128169 um2
-(``opamp.area_um2`` of the sign-off run on the tree of commit eb8628a). The tail cascode ``XM4``, whose well is on
-``VDD``, sits in row 3 outside the pair's rings. The NMOS cells of row 2 stand 1.1 um apart, so
-their thick-oxide taps keep HVI 0.7 um apart. The PMOS cells of row 3 and the two ring cells of
-row 5 stand 2.0 um apart, so wells on ``VDD``, ``sd1``, ``m_top`` and ``gp`` keep nwell.8.
+(``opamp.area_um2`` of the sign-off run on the tree of commit eb8628a). The tail cascode
+``XM4``, whose well is on ``VDD``, sits in row 3 outside the pair's rings. The NMOS cells of row
+2 stand 1.1 um apart, so their thick-oxide taps keep HVI 0.7 um apart. The PMOS cells of row 3
+and the two ring cells of row 5 stand 2.0 um apart, so wells on ``VDD``, ``sd1``, ``m_top`` and
+``gp`` keep nwell.8.
 
 Any row can be the widest, since the rows are sized from the sizes file. The block's moat keeps
 2.0 um (nwell.8) from every n-well inside it and 4.5 um (nwell.7) from the deep n-well of row 2.
@@ -768,10 +770,10 @@ degrees more margin, and it settles between 33 ns faster and 22 ns slower, insid
 that the settling target sets aside.
 
 The rest of this section is the record of the least-current design of commit 94be0d1, whose
-layout set the order of the rows and the straps. The capacitance on the nets that matter, summed by ``layout/net_capacitance.py`` over every
-capacitor of the extracted netlist with one end on the net (its own wires, those inside the
-group cells and the coupling to other nets), is listed below from the CI run of commit
-ac9c3d4.
+layout set the order of the rows and the straps. The capacitance on the nets that matter, summed
+by ``layout/net_capacitance.py`` over every capacitor of the extracted netlist with one end on
+the net (its own wires, those inside the group cells and the coupling to other nets), is listed
+below from the CI run of commit ac9c3d4.
 
 ============  ===========  ====================================================================
 Net           Capacitance  What it loads
@@ -785,17 +787,17 @@ Net           Capacitance  What it loads
 That design met every binding row at the five corners after extraction (CI run of commit
 ac9c3d4). It lost 7.8 to 8.8 degrees of phase margin against the schematic of the same sizes,
 and kept 4.4 degrees over the 55 degree row at ``ff_cold``. Study: allowances for wiring
-measured the same losses (7.80 to 8.80 degrees, and 49.0 ns to 127.5 ns of settling, on the
-tree of commit 30fe06c), and the sizing's targets then took the largest of each. The
-capacitance on ``gp`` weighed most. In the
-first wired placement, with both bias mirrors at the west ends of their rows and 0.5 um signal
-wires, ``gp`` carried 43.9 fF and the margin at ``ff_cold`` was 55.7 degrees. The order of
-section 6.2 brought ``gp`` to 31.9 fF and the margin to 58.7 degrees (CI run of commit 5772ff4),
-and 0.3 um signal wires to 30.0 fF and 59.3 degrees (CI run of commit eab2c22). The first
-placement's figures come from a sign-off run on this machine of a tree that was not committed.
-Settling grew by 48 ns to 128 ns against the schematic, still inside its row. The offset's
-sigma on the extracted netlist, where each finger draws its own mismatch, was 37.3 mV (CI run
-of commit ac9c3d4), against the 31.9 mV that section 5 predicts for one draw a finger.
+measured the same losses (7.80 to 8.80 degrees, and 49.0 ns to 127.5 ns of settling, on the tree
+of commit 30fe06c), and the sizing's targets then took the largest of each. The capacitance on
+``gp`` weighed most. In the first wired placement, with both bias mirrors at the west ends of
+their rows and 0.5 um signal wires, ``gp`` carried 43.9 fF and the margin at ``ff_cold`` was
+55.7 degrees. The order of section 6.2 brought ``gp`` to 31.9 fF and the margin to 58.7 degrees
+(CI run of commit 5772ff4), and 0.3 um signal wires to 30.0 fF and 59.3 degrees (CI run of
+commit eab2c22). The first placement's figures come from a sign-off run on this machine of a
+tree that was not committed. Settling grew by 48 ns to 128 ns against the schematic, still
+inside its row. The offset's sigma on the extracted netlist, where each finger draws its own
+mismatch, was 37.3 mV (CI run of commit ac9c3d4), against the 31.9 mV that section 5 predicts
+for one draw a finger.
 
 Supply rejection was the layout's largest loss. In the CI run of commit eab2c22, PSRR from VDD
 at 10 kHz fell by 9.8 dB to 11.0 dB against the schematic, 74.3 dB against 85.0 dB at ``tt``.
