@@ -150,7 +150,9 @@ Node                      Wiring           Taken per
 
 On the committed sizes the NMOS mirror's row is 583.1 um long and the pair's row covers
 792.7 um2 (``model_mirror_length_and_pair_area_by_hand``), so each folding node carries
-312.5 fF, the common source 253.0 fF and ``INN`` 36.5 fF of wiring.
+312.5 fF, the common source 253.0 fF and ``INN`` 36.5 fF of wiring. The extracted layout of
+these sizes carries 290.9 fF on ``fold_out``, 210.6 fF on ``fold_m``, 289.6 fF on the common
+source and 52.8 fF on ``INN`` (section 5).
 
 The step response comes from the poles and residues of the closed loop. Slewing delays it, at
 the tail current over ``Cc`` on the rising edge and at the smaller of the tail and top currents
@@ -486,52 +488,69 @@ currents with 4 um sinks at gm/Id 6 1/V and ``Cc`` of 11.5 um units.
 ==========
 
 The studies of the plan are kept in ``doc/studies/`` and written by ``make studies``, each with
-the commit it ran on. The findings of the first three (``sizing/studies.tcl``), from the run on
-the tree of commit e63e836, of the study of supply rejection, from its run on the tree of
-commit d1805ba, of the allowances for wiring, on the tree of commit 731545d, and of the offset
-budget, on the tree of commit f099c4e, are summarised below. All but the allowances ran on the
-least-current design of commit 94be0d1.
+the commit it ran on, all on the committed sizes. The findings of the first three
+(``sizing/studies.tcl``), from the run on the tree of commit eb8628a, of the study of supply
+rejection, from its run on the tree of commit f26b7c6, and of the allowances for wiring and the
+offset budget, on the tree of commit fc4aefa, are summarised below.
 
 =================  =============================================================================
 Study              Finding
 =================  =============================================================================
-prediction         at all five corners the model's phase margin is 4.9 to 6.0 degrees under
-                   ngspice, and its settling 11 % to 29 % under ngspice, except at ``ff_cold``,
-                   where it is 13 % over
-compensation       cascoded Miller to ``fold_out`` gives the best PSRR (82 dB at 10 kHz, 43 dB
-                   at 1 MHz at ``ss_hot``) and settles fastest; Miller to both output gates
-                   falls to 53.0 degrees at ``tt``, under the 55 degree row, and a 27 fF
-                   capacitor on the PMOS side costs 16 dB of PSRR at 10 kHz
-halved ``Cc``      settling gets faster at every corner (378 ns to 511 ns against 399 ns to
-                   670 ns), and the margin falls to 40.7 to 53.2 degrees, under the 55 degree
-                   row at every corner, so the margin fault is caught and the settling fault is
-                   not
-sweep of ``Cc``    from 0.5 pF down to 0.07 pF at the five corners; above 0.3 pF the 0.94 uA
-                   tail cannot slew 2 V in time and the step never settles within the bench's
-                   1200 ns, at 0.105 pF the margin falls to 56.7 degrees at ``ff_cold``, and
-                   each halving of ``Cc`` in the sweep (0.4 to 0.2, 0.2 to 0.105, 0.14 to
-                   0.07 pF) settles faster
-supply rejection   on the extracted netlist, the layout loses 0.57 dB of PSRR from VDD at
-                   10 kHz at ``tt`` to the schematic (84.39 against 84.96 dB); rail shields on
-                   the four nodes of the adding sign gain 1.93 dB and cost 1.39 degrees at
-                   ``ff_cold``; shared supply trunks change no figure by 0.01 dB; the output
-                   stage beside the input pair loses 3.91 dB; the straps of ``fold_m`` and
-                   ``vab_p`` side by side lose 10.09 dB; PSRR from VSS moves by 0.65 dB at
-                   most across the variants
-allowances         on the sizes of commit 731545d the extracted netlist loses 4.23 to 5.36
-                   degrees of phase margin and 15.0 ns to 64.5 ns of settling against the
-                   schematic; against the schematic with the model's wiring it keeps 1.27 to
-                   2.18 degrees more and settles up to 33.0 ns slower, which the sizing's
-                   targets take (0 degrees, 33.0 ns), with the wiring of section 2.2
-offset budget      the folding sinks (20.40 mV), the pair (17.89 mV) and the top mirror
-                   (17.11 mV) carry 99.9 % of the variance, 32.10 mV in all against 37.34 mV
-                   from the Monte Carlo of the extracted netlist and 31.90 mV from the
-                   sizing's predictor
+prediction         the model, which carries its wiring, against ngspice on the schematic
+                   without it: the model's margin is 4.6 to 10.5 degrees under ngspice, and
+                   its settling (612 ns to 704 ns) 1.95 to 2.27 times ngspice's (308 ns to
+                   315 ns); section 2.4 gives the model against the schematic with its wiring
+compensation       cascoded Miller to ``fold_out`` gives the best PSRR (94.9 dB at 10 kHz,
+                   55.7 dB at 1 MHz at ``ss_hot``) and settles fastest; Miller to both output
+                   gates falls to 36.9 degrees at ``tt`` and does not settle within 1200 ns
+                   there, and a 27 fF capacitor on the PMOS side costs 6.7 dB to 7.8 dB of
+                   PSRR at 10 kHz
+halved ``Cc``      the margin falls to 21.9 to 45.5 degrees, under the 55 degree row at every
+                   corner, and settling slows at every corner (588 ns to 1200 ns against
+                   308 ns to 315 ns), past the 1000 ns row at ``ff_cold`` and ``sf_cold``, so
+                   both faults are caught
+sweep of ``Cc``    from 0.2 pF to the committed 1.188 pF at the five corners; at 0.5 pF and
+                   below the margin falls to 32.3 degrees or less and the step settles within
+                   1200 ns at one corner at most, 0.891 pF keeps 55.0 degrees at ``ff_cold``
+                   and settles in 323 ns to 377 ns, and 1.188 pF keeps 72.5 degrees and settles
+                   in 308 ns to 315 ns
+supply rejection   on the extracted netlist PSRR from VDD at ``tt`` is 2.71 dB above the
+                   schematic's at 10 kHz (102.14 against 99.43 dB) and 5.51 dB under it at
+                   1 MHz; rail shields on the four nodes of the adding sign lose 2.05 dB at
+                   10 kHz and cost 3.23 degrees at ``ff_cold``; shared supply trunks change no
+                   figure by 0.01 dB; the output stage beside the input pair loses 1.40 dB;
+                   the straps of ``fold_m`` and ``vab_p`` side by side lose 16.71 dB; PSRR from
+                   VSS moves by 0.85 dB at most across the variants
+allowances         the extracted netlist loses 7.98 to 11.12 degrees of phase margin and
+                   92.5 ns to 108.0 ns of settling against the schematic; against the
+                   schematic with the model's wiring it keeps 0.31 to 2.77 degrees more and
+                   settles between 33.0 ns faster and 22.0 ns slower
+offset budget      the pair (0.98 mV), the top mirror (0.97 mV) and the folding sinks
+                   (0.65 mV) carry 99.0 % of the variance, 1.53 mV in all against 1.47 mV
+                   from the Monte Carlo of the extracted netlist and 1.51 mV from the sizing's
+                   predictor
 =================  =============================================================================
 
+The allowance study also measures the wiring of the model's nodes on the extracted layout of
+the committed sizes. ``sizing/design.tcl`` still holds the figures of the sizes of commit
+731545d (section 2.2), and the two are listed below.
+
+============  =======================  =================
+Node          Committed sizes          Sizes of 731545d,
+              (fc4aefa)                in the search
+============  =======================  =================
+``fold_out``  290.9 fF, 0.499 fF/um    0.536 fF/um
+``fold_m``    210.6 fF                 0.536 fF/um
+``tail``      289.6 fF, 0.3654 fF/um2  0.3192 fF/um2
+``INN``       52.8 fF, 0.0666 fF/um2   0.0461 fF/um2
+``gp``        69.7 fF                  52.4 fF
+``gn``        64.5 fF                  51.6 fF
+``m_top``     56.4 fF                  60.2 fF
+============  =======================  =================
+
 Study: supply rejection of the floorplan is written by ``sizing/supply_study.tcl``, the second
-command of ``make studies``, here on the tree of commit d1805ba. Each variant is a patch in
-``doc/studies/`` that the script applies to a copy of the project's tracked files; the copy's
+command of ``make studies``, here on the tree of commit f26b7c6. Each variant is a patch in
+``doc/studies/`` that the script applies to a copy of the project's tracked files. The copy's
 layout is remade with ``make layout`` and its extracted netlist run by ``signoff sim`` at
 ``tt``, ``ss_hot`` and ``ff_cold``. Its figures are listed below, in dB and degrees, with the
 schematic's.
@@ -540,49 +559,52 @@ schematic's.
 Variant               VDD 10k    VDD 1M    VSS 10k    VSS 1M    VDD 10k      VDD 1M      PM
                       ``tt``     ``tt``    ``tt``     ``tt``    ``ss_hot``   ``ss_hot``  ``ff_cold``
 ====================  =========  ========  =========  ========  ===========  ==========  ===========
-layout                84.39      43.42     54.52      14.58     81.42        39.82       59.36
-(a) rail shields      86.31      45.12     54.46      14.49     83.16        41.12       57.97
-(b) shared trunks     84.39      43.42     54.52      14.58     81.42        39.82       59.36
-(c) output by pair    80.48      39.99     54.49      14.54     77.86        37.09       59.03
-(d) straps together   74.29      34.18     55.17      15.23     72.04        32.04       59.34
-schematic             84.96      45.34     55.70      15.90     81.97        42.66       68.06
+layout                102.14     54.94     64.00      23.88     98.86        47.79       61.39
+(a) rail shields      100.09     54.93     63.96      23.83     97.98        48.25       58.16
+(b) shared trunks     102.14     54.94     64.00      23.88     98.86        47.79       61.38
+(c) output by pair    100.74     54.43     64.00      23.87     98.37        47.62       61.43
+(d) straps together   85.43      45.33     64.85      24.72     83.37        41.96       60.67
+schematic             99.43      60.45     64.24      24.17     94.85        55.72       72.51
 ====================  =========  ========  =========  ========  ===========  ==========  ===========
 
-The layout's loss to the schematic now rests on cancelling terms. With each group of
+The layout's difference from the schematic rests on cancelling terms. With each group of
 capacitors removed in turn from the layout's extracted netlist, the largest shares of the
-supply gain at 10 kHz at ``tt`` are ``gp`` to VSS (11.93 fF, +2.230, of which the n-well of
-``XMABP`` is 5.85 fF and +1.094), ``m_top`` to VSS (9.23 fF, -1.734) and ``fold_out`` to
-``vab_p`` (6.30 fF, -1.149); a positive share adds to the supply gain. The change in supply
-gain with ``gp`` to VSS removed is 2.843e-4, against 2 omega C / gm1 = 2.802e-4 by hand
-(gm1 = 5.349 uS of one side of the pair), 1.5 % apart. The schematic's PSRR from VSS is
-55.70 dB at 10 kHz at ``tt``, against gm1 / (omega Cc) = 55.82 dB by hand.
+supply gain at 10 kHz at ``tt`` are ``fold_out`` to ``vab_p`` (49.54 fF, +2.661), ``gp`` to
+VSS (22.82 fF, -1.255, of which the n-well of ``XMABP`` is 8.34 fF and -0.459) and ``fold_m``
+to VDD (19.09 fF, -1.025). A positive share adds to the supply gain. The change in supply gain
+with ``fold_out`` to ``vab_p`` removed is 5.957e-5, against 2 omega C / gm1 = 6.004e-5 by hand
+(gm1 = 103.683 uS of one side of the pair), 0.8 % apart. The schematic's PSRR from VSS is
+64.24 dB at 10 kHz at ``tt``.
 
 The input offset is set by threshold mismatch. Study: input offset budget measures each
 active device's gain to the input in ngspice, with a source in series with its gate in the
-follower at 1.0 V at ``tt``, and takes one mismatch draw a finger, the kit's coefficient (8.2 mV
-um for the NMOS and 12 mV um for the PMOS device) over the square root of the device's whole
-gate area. Its budget by group is listed below against the sizing script's predictor, which
-refers the pair, the folding sinks and the top mirror to the input by their transconductance
-over the pair's from the tables (study on the tree of commit f099c4e).
+follower at 1.0 V at ``tt``, and takes one mismatch draw a finger, the kit's coefficient
+(8.2 mV um for the NMOS and 12 mV um for the PMOS device) over the square root of the device's
+whole gate area. Its budget by group is listed below against the sizing script's predictor,
+which refers the pair, the folding sinks and the top mirror to the input by their
+transconductance over the pair's from the tables (study on the tree of commit fc4aefa).
 
-================  ===========  ==========  ==============
-Group             Gain         Sigma (mV)  Predictor (mV)
-================  ===========  ==========  ==============
-Input pair        1.000        17.89       17.89
-Folding sinks     4.53         20.40       20.29
-Top mirror        3.35         17.11       16.90
-Cascodes          under 0.09   1.19        -
-Other devices     under 0.01   0.05        -
-Total                          32.10       31.90
-================  ===========  ==========  ==============
+================  ============  ==========  ==============
+Group             Gain          Sigma (mV)  Predictor (mV)
+================  ============  ==========  ==============
+Input pair        1.000         0.98        0.98
+Folding sinks     1.43          0.65        0.65
+Top mirror        0.473         0.97        0.95
+Cascodes          under 0.024   0.15        -
+Other devices     under 0.004   0.01        -
+Total                           1.53        1.51
+================  ============  ==========  ==============
 
-The Monte Carlo of the extracted netlist gives 37.34 mV over 30 samples in the same study, so
-the predictor lies at 0.854 of it, inside the factor of 1.4 that a 30-sample sigma spans, and
-the study checks that bound. The sinks' gain of 4.53 agrees with gm of a sink over gm of a pair
-side, 4.51, within 0.6 %. With one draw for all fingers of a schematic instance, as in the
-Monte Carlo of the schematic, the predictor gives 53.5 mV against 57.9 mV from the 30 samples
-of the ``offset`` bench (``signoff run`` on the tree of commit 8afc7d2). Without the pair the
-other groups leave 26.6 mV, so a larger pair alone cannot reach the 2 mV stretch row.
+The Monte Carlo of the extracted netlist gives 1.47 mV over 30 samples in the same study, so
+the predictor lies at 1.026 of it, inside the factor of 1.4 that a 30-sample sigma spans, and
+the study checks that bound. The study's own sum lies at 1.038 of it, and the cascodes, which
+the predictor leaves out, carry 0.15 mV. The sinks' gain of 1.427 agrees with gm of a sink over
+gm of a pair side, 1.430, within 0.5 %. With one draw for all fingers of a schematic instance,
+as in the Monte Carlo of the schematic, the predictor gives 5.21 mV. On the least-current
+design (study on the tree of commit f099c4e) the sinks and the top mirror had gains of 4.53
+and 3.35, and the three groups carried 20.40 mV, 17.89 mV and 17.11 mV, 32.10 mV in all
+against 37.34 mV from its Monte Carlo. The resized amplifier reaches the row by lowering those
+gains with long devices at a low gm/Id and a pair at a higher gm/Id, and by adding gate area.
 
 6. Layout
 =========
@@ -735,8 +757,9 @@ The NMOS bias mirror ``xnmirror`` brings its outputs out on met2 straps side by 
 ``fold_out`` on its fourth, beside ``vab_p`` on the third. ``fold_m`` adds to the supply gain
 through its capacitance to a node that follows VDD, while ``fold_out`` subtracts, so ``fold_m``
 is kept away from ``vab_p``. With the straps as first drawn (``fold_m`` on the fourth output,
-beside ``vab_p``) PSRR from VDD at 10 kHz at ``tt`` is 10.09 dB lower (variant (d) of Study:
-supply rejection of the floorplan, run on the tree of commit d1805ba).
+beside ``vab_p``) PSRR from VDD at 10 kHz at ``tt`` is 16.71 dB lower (variant (d) of Study:
+supply rejection of the floorplan, run on the tree of commit f26b7c6), and it was 10.09 dB lower
+on the least-current design (run on the tree of commit d1805ba).
 
 A rail shield is a strip of the rail that a node follows, one layer below the node's track or
 riser, the wire's width plus 0.3 um on each side: ``amplifier::shield_track`` draws it on met2
@@ -744,13 +767,13 @@ under a met3 track, run from the rail's trunk past the track's far end, and
 ``amplifier::shield_riser`` on met3 under a met4 riser, on each stretch that keeps 0.3 um from
 met3 of other nets and meets met3 of the rail, which ties it. Each is a ``locant::wire`` of the
 rail's net, named in the table ``shields`` of ``layout/amplifier.tcl``. The table is empty: no
-shield is adopted. Variant (a) of the study (run on the tree of commit d1805ba) shields ``gp``
+shield is adopted. Variant (a) of the study (run on the tree of commit f26b7c6) shields ``gp``
 (its tracks under rows 2 and 4 and its riser), ``top_out``, ``m_bot`` and ``fold_m``, the nodes
-of the adding sign, and gains 1.93 dB of PSRR from VDD at 10 kHz at ``tt`` for 1.39 degrees of
-phase margin at ``ff_cold``, the binding row with the least margin (4.36 degrees over the row
-without the shields), while the VDD row at 10 kHz keeps 21.4 dB over its limit at ``ss_hot``
-without them (CI run of commit ac9c3d4). ``m_top`` and ``top_m``, which subtract, are never
-shielded.
+of the adding sign, and loses 2.05 dB of PSRR from VDD at 10 kHz at ``tt`` and 3.23 degrees of
+phase margin at ``ff_cold``, the binding row with the least margin. On the least-current design
+it gained 1.93 dB for 1.39 degrees (run on the tree of commit d1805ba). The VDD row at 10 kHz
+keeps 38.9 dB over its limit at ``ss_hot`` without shields (section 4). ``m_top`` and
+``top_m``, which subtract, are never shielded.
 
 In the CI run of commit eab2c22 on two cores, drawing every group cell, the floorplan and the
 wired top cell took 0.85 s, 1.04 s and 1.15 s in three rounds of one Magic session, against a
@@ -767,7 +790,8 @@ run on the tree of commit eb8628a), with 61.4 degrees of margin at ``ff_cold``, 
 over the 58 degrees that the sizing sets for the extracted amplifier. Against the figures that
 ngspice gave on the schematic with the model's wiring (section 2.4), it keeps 0.3 to 2.8
 degrees more margin, and it settles between 33 ns faster and 22 ns slower, inside the 33 ns
-that the settling target sets aside.
+that the settling target sets aside. Against the schematic without wiring it loses 7.98 to
+11.12 degrees and 92.5 ns to 108.0 ns of settling (Study: allowances for wiring, section 5).
 
 The rest of this section is the record of the least-current design of commit 94be0d1, whose
 layout set the order of the rows and the straps. The capacitance on the nets that matter, summed
@@ -796,7 +820,7 @@ their rows and 0.5 um signal wires, ``gp`` carried 43.9 fF and the margin at ``f
 commit eab2c22). The first placement's figures come from a sign-off run on this machine of a
 tree that was not committed. Settling grew by 48 ns to 128 ns against the schematic, still
 inside its row. The offset's sigma on the extracted netlist, where each finger draws its own
-mismatch, was 37.3 mV (CI run of commit ac9c3d4), against the 31.9 mV that section 5 predicts
+mismatch, was 37.3 mV (CI run of commit ac9c3d4), against the 31.9 mV that section 4 gives
 for one draw a finger.
 
 Supply rejection was the layout's largest loss. In the CI run of commit eab2c22, PSRR from VDD
@@ -811,7 +835,7 @@ output: capacitance to a node that does not follow VDD adds to the supply gain o
 beside the mirror's source strap (section 6.3), the loss at 10 kHz at ``tt`` is 0.57 dB (84.39
 dB against 84.96 dB), and it rests on cancelling terms: the shares of ``gp`` to VSS (+2.230 of
 the supply gain), ``m_top`` to VSS (-1.734) and ``fold_out`` to ``vab_p`` (-1.149), from Study:
-supply rejection of the floorplan, section 5 (run on the tree of commit d1805ba). The n-well of
+supply rejection of the floorplan as run on the tree of commit d1805ba. The n-well of
 ``XMABP``, tied to ``gp``, is 5.85 fF of the 11.93 fF from ``gp`` to VSS, and carries +1.094 of
 the supply gain.
 
@@ -834,8 +858,8 @@ VSS, 1 MHz     after   14.58     11.87     17.27     15.59     13.28
 The "before" rows from VSS come from a sign-off run on this machine of the layout of commit
 54adc3d (as drawn since commit a73a860) with the ``psrr_vss`` bench of commit 0cb2574, and
 those from VDD from the same run, which agrees with the CI run of commit eab2c22 to 0.05 dB.
-Variant (d) of Study: supply rejection of the floorplan, which draws the old straps again,
-gives the same figures at ``tt`` and ``ss_hot``.
+Variant (d) of Study: supply rejection of the floorplan, which draws the old straps again, gave
+the same figures at ``tt`` and ``ss_hot`` in its run on the tree of commit d1805ba.
 PSRR from VSS follows gm1 / (omega Cc), because ``Cc`` returns to ``fold_out``, which follows
 VSS: 55.82 dB at 10 kHz at ``tt`` by hand (gm1 = 5.349 uS, Cc = 0.1378 pF), 55.70 dB on the
 schematic and 54.52 dB after extraction. On that design both VSS rows were missed at every
