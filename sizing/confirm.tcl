@@ -167,7 +167,8 @@ proc sizing::op_vector {path model} {
 }
 
 # Operating point of every transistor at one corner: path -> {id vds vgs
-# vdsat vth}, and the supply current (uA), as {points supply}
+# vdsat vth}, and the values that the bench prints (supply_ua, out_v), as
+# {points values}
 proc sizing::operating_point {netlist corner spec folder} {
     set devices [op_devices $netlist]
     set printing {}
@@ -177,8 +178,10 @@ proc sizing::operating_point {netlist corner spec folder} {
         }
     }
     set values [simulate op $netlist $corner $spec $folder $printing]
-    if {![dict exists $values supply_ua]} {
-        error "sizing: ngspice printed no supply_ua at $corner"
+    foreach key {supply_ua out_v} {
+        if {![dict exists $values $key]} {
+            error "sizing: ngspice printed no $key at $corner"
+        }
     }
     set points [dict create]
     foreach device $devices {
@@ -191,7 +194,7 @@ proc sizing::operating_point {netlist corner spec folder} {
             dict set points $path $value [dict get $values $key]
         }
     }
-    return [list $points [dict get $values supply_ua]]
+    return [list $points $values]
 }
 
 # The least saturation margin |Vds| - |Vdsat| over the devices that carry
@@ -269,7 +272,8 @@ proc sizing::confirm {result side corners folder {rows {}}} {
             }
             set found [dict merge $found $values]
         }
-        lassign [operating_point $netlist $corner $spec $folder] points supply
+        lassign [operating_point $netlist $corner $spec $folder] points printed
+        set supply [dict get $printed supply_ua]
         lassign [least_saturation $points] least device
         dict set found saturation_v $least
         dict set found saturation_device $device

@@ -38,27 +38,27 @@ proc tests::check_clean {cells} {
 # Each row the widest
 # ----------------------------------------------------------------------
 
+# The floorplan and wired top cell of a case, with the row that must be
+# widest checked first and both cells then checked for DRC errors
+proc tests::check_wired_widest {case suffix row} {
+    lassign [draw_floorplan $case $suffix] block placed
+    set top [amplifier::top opamp$suffix $block $placed]
+    check_widest $placed $row
+    check_clean [list $block $top]
+}
+
 # The deep n-well of row 2 then stands 0.4 um inside the block's opening,
 # and the block's moat must keep nwell.7 from it.
 tests::test floorplan_nmos_row_widest_is_clean {
-    lassign [draw_floorplan opamp_sizes_nmos_widest.spice _t_nmos] block placed
-    set top [amplifier::top opamp_t_nmos $block $placed]
-    check_widest $placed 2
-    check_clean [list $block $top]
+    check_wired_widest opamp_sizes_nmos_widest.spice _t_nmos 2
 }
 
 tests::test floorplan_pair_row_widest_is_clean {
-    lassign [draw_floorplan opamp_sizes_pair_widest.spice _t_pair] block placed
-    set top [amplifier::top opamp_t_pair $block $placed]
-    check_widest $placed 1
-    check_clean [list $block $top]
+    check_wired_widest opamp_sizes_pair_widest.spice _t_pair 1
 }
 
 tests::test floorplan_output_row_widest_is_clean {
-    lassign [draw_floorplan opamp_sizes_output_widest.spice _t_output] block placed
-    set top [amplifier::top opamp_t_output $block $placed]
-    check_widest $placed 5
-    check_clean [list $block $top]
+    check_wired_widest opamp_sizes_output_widest.spice _t_output 5
 }
 
 tests::test floorplan_cap_row_widest_is_clean {
