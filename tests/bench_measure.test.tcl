@@ -37,21 +37,29 @@ proc tests::settling_hand_ns {tau_ns} {
     return [expr {$tau_ns * log(1000)}]
 }
 
-# Margin of T0 / ((1 + s tau1)(1 + s tau2)) in degrees. The crossover is
-# found by bisection on a log scale of angular frequency.
-proc tests::two_pole_margin_deg {loop_gain tau1 tau2} {
+# Margin in degrees of T0 over the product of (1 + s tau) for each tau in
+# TAUS. The crossover is found by bisection on a log scale of angular
+# frequency.
+proc tests::pole_margin_deg {loop_gain taus} {
     set low  1.0
     set high 1e12
     for {set i 0} {$i < 100} {incr i} {
         set omega [expr {sqrt($low * $high)}]
-        set magnitude [expr {$loop_gain / sqrt((1 + ($omega * $tau1) ** 2) * (1 + ($omega * $tau2) ** 2))}]
+        set magnitude $loop_gain
+        foreach tau $taus {
+            set magnitude [expr {$magnitude / sqrt(1 + ($omega * $tau) ** 2)}]
+        }
         if {$magnitude > 1} {
             set low $omega
         } else {
             set high $omega
         }
     }
-    return [expr {180 - (atan($omega * $tau1) + atan($omega * $tau2)) * 180 / acos(-1)}]
+    set phase 0.0
+    foreach tau $taus {
+        set phase [expr {$phase + atan($omega * $tau) * 180 / acos(-1)}]
+    }
+    return [expr {180 - $phase}]
 }
 
 # ----------------------------------------------------------------------
@@ -138,10 +146,26 @@ tests::test bench_step_ripple_never_settles {
 # 436 kHz with 61.3 degrees of margin.
 tests::test bench_ac_two_pole {
     set figures [bench_figures ac [list [model bench_two_pole]] {dc_gain_db phase_margin_deg}]
-    set margin [two_pole_margin_deg 5e3 1.6e-3 0.2e-6]
+    set margin [pole_margin_deg 5e3 {1.6e-3 0.2e-6}]
     set gain   [expr {20 * log10(1e4)}]
     check {abs([dict get $figures phase_margin_deg] - $margin) <= 1} \
         "margin [dict get $figures phase_margin_deg] deg against $margin deg"
+    check {abs([dict get $figures dc_gain_db] - $gain) <= 0.1} \
+        "gain [dict get $figures dc_gain_db] dB against $gain dB"
+}
+
+# The same amplifier with 5 pF on each input. INN sees the network's
+# 50 kOhm, a third time constant of 0.25 us in the loop, which then
+# crosses at 384 kHz with 33.2 degrees of margin, 28 degrees under the
+# figure with INN held at AC ground.
+tests::test bench_ac_input_capacitance {
+    set figures [bench_figures ac [list [model bench_two_pole_cin]] {dc_gain_db phase_margin_deg crossover_hz}]
+    set margin [pole_margin_deg 5e3 {1.6e-3 0.2e-6 0.25e-6}]
+    set gain   [expr {20 * log10(1e4)}]
+    check {abs([dict get $figures phase_margin_deg] - $margin) <= 1} \
+        "margin [dict get $figures phase_margin_deg] deg against $margin deg"
+    check {abs([dict get $figures crossover_hz] / 383.70e3 - 1) <= 0.02} \
+        "crossover [dict get $figures crossover_hz] Hz against 383.70 kHz"
     check {abs([dict get $figures dc_gain_db] - $gain) <= 0.1} \
         "gain [dict get $figures dc_gain_db] dB against $gain dB"
 }
