@@ -122,9 +122,9 @@ namespace eval ::design {
 
     # Cc is four square MIM units, two by two inside a ring of twelve
     # dummies. The search takes the side of the unit, um, in 0.25 um steps
-    # between these ends, inside the cap array's 2 um to 30 um plates.
+    # between the ends of the cap array's plates, 2 um and 30 um.
     variable cc_units      4
-    variable search_cc     {2.0 12.0 0.25}
+    variable search_cc     {2.0 30.0 0.25}
 
     # Settling target of the model and of the ngspice confirmation: the
     # 1000 ns row less the settling that the extracted amplifier lost
@@ -165,21 +165,24 @@ namespace eval ::design {
     }
     variable finger_pitch  0.33
 
-    # Margin targets. The extracted amplifier must keep 58 degrees at its
-    # worst corner, 3 over the 55 degree row for the spread of the wiring
-    # between layouts. ngspice on the schematic with the model's wiring
-    # must keep that plus the margin that extraction lost against it: on
-    # the sizes of commit 731545d the extracted amplifier kept 1.27 to
-    # 2.18 degrees more (same study), and 0.31 to 2.77 degrees on the
-    # committed sizes, and a residual
-    # under zero is taken as zero. The model must keep that plus its own
-    # error, the most that it reads above ngspice over the five corners,
-    # 6.9 degrees at ff_cold on the sizes and wiring of commit eb8628a
-    # (65.5 against 58.6 degrees, make sizes on that tree).
+    # Margin targets, on the loop gain of the gain-of-2 configuration with
+    # the network on INN, as the ac bench measures it. The extracted
+    # amplifier must keep 58 degrees at its worst corner, 3 over the 55
+    # degree row for the spread of the wiring between layouts. ngspice on
+    # the schematic with the model's wiring must keep that plus the margin
+    # that extraction lost against it; on the sizes of commit 019cf8c the
+    # extracted amplifier kept 1.1 degrees more at tt (43.1 degrees in
+    # signoff sim against 42.0 on the schematic with the model's wiring,
+    # both with the ac bench of commit d172577), and a residual under zero
+    # is taken as zero. The model must
+    # keep that plus its own error, the most that it reads above ngspice
+    # over the five corners, 2.3 degrees at sf_cold on the sizes that
+    # make sizes chooses with it (65.4 against 63.1 degrees; the committed
+    # sizes).
     variable margin_row       55
     variable margin_extracted 58
     variable margin_wiring    0.0
-    variable margin_model     6.9
+    variable margin_model     2.3
     variable confirm_margin   [expr {$margin_extracted + $margin_wiring}]
     variable margin_target    [expr {$confirm_margin + $margin_model}]
 }

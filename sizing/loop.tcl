@@ -25,10 +25,10 @@ proc sizing::mim_factor {setting} {
 
 # Network of the amplifier at one corner, nodes fold_out, fold_m, mirror
 # (the top mirror's gates), gp and gn (the output gates) and out. beta is the
-# feedback fraction: 0 for the open loop, as the ac bench holds INN, or
-# that of a divider of 200 kOhm in all, whose tap inn carries half the
-# gate capacitance of one pair side, because the common source follows
-# the mean of both inputs.
+# feedback fraction: 0 for the open loop with INN held, as the ac bench's
+# open-loop copy holds it, or that of a divider of 200 kOhm in all, whose
+# tap inn carries half the gate capacitance of one pair side, because the
+# common source follows the mean of both inputs.
 # A drain adds its overlap and junction capacitance, cdd_w of the tables
 # at its own length and density, so a longer device adds gate area to the
 # node its gate is on and only drain width to the node its drain is on.
@@ -90,6 +90,36 @@ proc sizing::network {result corner cc beta} {
         input [dict create fold_out [expr {-$half}] fold_m $half]]
 }
 
+# Network of the gain-of-2 loop at one corner, broken at INN: the pair is
+# driven as INN drives it, and node inn keeps the network and its own
+# capacitance, so the loop gain is minus the transfer to inn. This is the
+# loop that the ac bench breaks by double injection.
+proc sizing::loop_network {result corner cc} {
+    set network [network $result $corner $cc 0.5]
+    set gm_list {}
+    set input [dict create]
+    foreach item [dict get $network gm] {
+        lassign $item node control value
+        if {$control eq "inn"} {
+            dict set input $node $value
+        } else {
+            lappend gm_list $item
+        }
+    }
+    if {[dict size $input] != 2} {
+        error "sizing: the closed network has no pair driven from inn"
+    }
+    dict set network gm $gm_list
+    dict set network input $input
+    return $network
+}
+
+# Phase margin (degrees) and crossover (Hz) of the gain-of-2 loop at one
+# corner with compensation cc (F)
+proc sizing::loop_margin {result corner cc} {
+    return [model::phase_margin [loop_network $result $corner $cc] inn -1.0]
+}
+
 # Area (um2) of the input pair's row of fingers, both sides and the end
 # dummies, from the drawn finger width and count and its L
 proc sizing::pair_area {result} {
@@ -143,8 +173,7 @@ proc sizing::speed {gm_pair tail top cc} {
 # rising and falling step, gain-bandwidth product (Hz) and slew rate of
 # each edge (V/s) at one corner, for compensation cc (F)
 proc sizing::predict {result corner cc} {
-    set open [network $result $corner $cc 0.0]
-    lassign [model::phase_margin $open out 0.5] margin crossover
+    lassign [loop_margin $result $corner $cc] margin crossover
     set closed [network $result $corner $cc 0.5]
     set omega 1e7
     lassign [model::polynomials $closed out $omega] numerator denominator

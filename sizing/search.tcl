@@ -287,8 +287,7 @@ proc sizing::screen {result side corners vss} {
 proc sizing::least_margin {result side corners} {
     set least ""
     dict for {corner spec} $corners {
-        set open [network $result $corner [corner_cc $side $corner $spec] 0.0]
-        set margin [lindex [model::phase_margin $open out 0.5] 0]
+        set margin [lindex [loop_margin $result $corner [corner_cc $side $corner $spec]] 0]
         if {$least eq "" || $margin < $least} {
             set least $margin
         }

@@ -66,6 +66,60 @@ tests::test model_slewing_shifts_the_response {
 # Phase margin against ngspice
 # ----------------------------------------------------------------------
 
+# Margin (degrees) and crossover (Hz) of half the model's open-loop gain
+# times the feedback pole of INN, 1 / (1 + s 50 kOhm C), C being the
+# capacitance that the closed network gives inn. A second calculation of
+# the loop that sizing::loop_network breaks at INN: it differs only in
+# the output's load, 200 kOhm in place of 100 kOhm and the 100 kOhm to
+# INN, which is small beside 10 pF at the crossover.
+proc tests::cascade_margin {result corner cc} {
+    set open [sizing::network $result $corner $cc 0.0]
+    set tau [expr {50e3 * [dict get [sizing::network $result $corner $cc 0.5] c inn]}]
+    set pi [expr {acos(-1)}]
+    set previous ""
+    set turn 0.0
+    for {set k 0} {$k <= 800} {incr k} {
+        set f [expr {1e3 * pow(1e5, $k / 800.0)}]
+        set omega [expr {2 * $pi * $f}]
+        set gain [model::scale [model::div [model::transfer $open out [list 0.0 $omega]] \
+            [list 1.0 [expr {$omega * $tau}]]] 0.5]
+        set phase [expr {atan2([lindex $gain 1], [lindex $gain 0]) * 180 / $pi + $turn}]
+        if {$previous ne ""} {
+            while {$phase - [lindex $previous 2] > 180} { set phase [expr {$phase - 360}]; set turn [expr {$turn - 360}] }
+            while {$phase - [lindex $previous 2] < -180} { set phase [expr {$phase + 360}]; set turn [expr {$turn + 360}] }
+        }
+        set magnitude [model::mag $gain]
+        if {$previous ne "" && [lindex $previous 1] >= 1.0 && $magnitude < 1.0} {
+            lassign $previous f0 m0 p0
+            set x [expr {log($m0) / (log($m0) - log($magnitude))}]
+            return [list [expr {180 + $p0 + $x * ($phase - $p0)}] [expr {$f0 * pow($f / $f0, $x)}]]
+        }
+        set previous [list $f $magnitude $phase]
+    }
+    error "the cascaded loop gain never falls through 1"
+}
+
+# The committed amplifier at tt and ff_cold: the loop broken at INN
+# against half the open-loop gain times the feedback pole, within half a
+# degree and 2 % of crossover. The pole costs tens of degrees, so a loop
+# that left INN's capacitance out would miss by far more.
+tests::test model_loop_margin_against_cascade {
+    set corners [sizing_corners]
+    lassign [committed] currents side areas
+    sizing::with_design $currents $areas {
+        set result [sizing::size $corners]
+        foreach corner {tt ff_cold} {
+            set cc [sizing::corner_cc $side $corner [dict get $corners $corner]]
+            lassign [sizing::loop_margin $result $corner $cc] margin crossover
+            lassign [cascade_margin $result $corner $cc] hand hand_crossover
+            lassign [model::phase_margin [sizing::network $result $corner $cc 0.0] out 0.5] held
+            check {abs($margin - $hand) <= 0.5 && abs($crossover / $hand_crossover - 1) <= 0.02} \
+                "$corner: $margin degrees at $crossover Hz against $hand degrees at $hand_crossover Hz"
+            check {$held - $margin >= 5} "$corner: $margin degrees, $held with INN held"
+        }
+    }
+}
+
 # The committed amplifier at tt: the model's margin against the ac bench
 # on the schematic with the model's wiring, as make sizes confirms it
 tests::test model_phase_margin_against_ngspice {
