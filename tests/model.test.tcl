@@ -606,11 +606,11 @@ tests::test model_search_least_picks_in_both_orders {
     }
 }
 
-# The NMOS mirror of the committed sizes by hand: 8, 4, 4, 4, 24 and 24
+# The NMOS mirror of the committed sizes by hand: 8, 4, 4, 4, 16 and 16
 # fingers and two dummies at L = 8 um and a pitch of L and 0.33 um,
-# 583.1 um, and the drawn cell within 2 % of it (582.19 um as built on
-# the tree of commit eb8628a). The pair's row: 2 x 16 fingers and 4
-# dummies of 9.45 um at a pitch of 2.33 um, 792.666 um2.
+# 449.82 um, and the drawn cell within 2 % of it (449.55 um as built on
+# the tree of commit 3f3d709). The pair's row: 2 x 10 fingers and 4
+# dummies of 8.31 um at a pitch of 4.33 um, 863.575 um2.
 tests::test model_mirror_length_and_pair_area_by_hand {
     set corners [sizing_corners]
     lassign [committed] currents side areas
@@ -620,7 +620,7 @@ tests::test model_mirror_length_and_pair_area_by_hand {
         set area [sizing::pair_area $result]
         set wiring [sizing::wiring $result]
     }
-    check {abs($length - 583.1) < 0.01} "mirror length $length um"
+    check {abs($length - 449.82) < 0.01} "mirror length $length um"
     set xs {}
     foreach {- left - right -} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} \
             [fileutil::cat [built_cell opamp_nmirror]]] {
@@ -628,9 +628,9 @@ tests::test model_mirror_length_and_pair_area_by_hand {
     }
     set drawn [expr {([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]) / 200.0}]
     check {abs($drawn / $length - 1) < 0.02} "drawn mirror $drawn um against $length um"
-    check {abs($area - 792.666) < 0.01} "pair area $area um2"
-    check {abs([dict get $wiring fold_out] / ($::design::fold_wiring * 583.1) - 1) < 1e-6} "fold_out [dict get $wiring fold_out]"
-    check {abs([dict get $wiring tail] / ([dict get $::design::pair_wiring tail] * 792.666) - 1) < 1e-5} "tail [dict get $wiring tail]"
+    check {abs($area - 863.575) < 0.01} "pair area $area um2"
+    check {abs([dict get $wiring fold_out] / ($::design::fold_wiring * 449.82) - 1) < 1e-6} "fold_out [dict get $wiring fold_out]"
+    check {abs([dict get $wiring tail] / ([dict get $::design::pair_wiring tail] * 863.575) - 1) < 1e-5} "tail [dict get $wiring tail]"
     check {[dict get $wiring gp] == [dict get $::design::node_wiring gp]} "gp [dict get $wiring gp]"
 }
 

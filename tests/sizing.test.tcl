@@ -306,15 +306,15 @@ proc tests::judge {currents side areas} {
     }]
 }
 
-# A tail of 41.5 units lies between two counts. As it stands the mirror
-# cannot draw it; rounded down to the committed 41 units it keeps every
-# target at the committed Cc, and rounded up to 42 units the larger pair
-# transconductance leaves ff_cold at 64.3 degrees in the model, under
+# A tail of 27.5 units lies between two counts. As it stands the mirror
+# cannot draw it; rounded down to the committed 27 units it keeps every
+# target at the committed Cc, and rounded up to 28 units the larger pair
+# transconductance leaves ff_cold at 59.8 degrees in the model, under
 # the margin target of the measured allowances and model error.
 tests::test sizing_rounding_between_counts {
-    lassign [tail_at 41.5] currents side areas
+    lassign [tail_at 27.5] currents side areas
     lassign [judge $currents $side $areas] failures reason
-    check {[lsearch -glob $failures "pmirror: tail carries * 41.5 units of *whole units*"] >= 0} "exact tail passed: $failures"
+    check {[lsearch -glob $failures "pmirror: tail carries * 27.5 units of *whole units*"] >= 0} "exact tail passed: $failures"
 
     set down [sizing::with_design $currents $areas {sizing::round_units $currents [sizing_corners] down}]
     lassign [judge $down $side $areas] failures reason
