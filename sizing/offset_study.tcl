@@ -570,7 +570,7 @@ proc offset::report_lines {data} {
     lassign $ranked first first_sigma second second_sigma third third_sigma
     set rest [expr {sqrt(max(0.0, $total ** 2 - [dict get $groups pair] ** 2)) * 1e3}]
     set areas [lmap group {pair sinks top} {
-        format %.0f [expr {3 * ([dict get $groups $group] * 1e3 / 2.0) ** 2}]
+        format %.2f [expr {3 * ([dict get $groups $group] * 1e3 / 2.0) ** 2}]
     }]
     set share [expr {100 * ($first_sigma ** 2 + $second_sigma ** 2 + $third_sigma ** 2) / $total ** 2}]
     set named [lmap group [list $first $second $third] {string tolower [dict get $titles $group]}]
@@ -581,9 +581,15 @@ proc offset::report_lines {data} {
     }
     lappend lines "At its present gain a group's sigma falls with the square root of its gate area. For 2 mV in" \
         [format "total, shared equally by the three, the pair would need %s times its area, the sinks %s times and" {*}[lrange $areas 0 1]] \
-        [format "the top mirror %s times. A designer would first lower the gain of the sinks and the top" [lindex $areas 2]] \
-        "mirror, their gm over the pair's, with longer devices at a lower gm/Id and a pair at a higher" \
-        "gm/Id, and then add the gate area, as length." ""
+        [format "the top mirror %s times." [lindex $areas 2]]
+    if {$total * 1e3 > 2} {
+        lappend lines "A designer would first lower the gain of the sinks and the top" \
+            "mirror, their gm over the pair's, with longer devices at a lower gm/Id and a pair at a higher" \
+            "gm/Id, and then add the gate area, as length." ""
+    } else {
+        lappend lines [format "The study's total of %.2f mV meets the row with %.2f mV to spare." \
+            [expr {$total * 1e3}] [expr {2 - $total * 1e3}]] ""
+    }
 
     # runs
     lappend lines {*}[title "7. Runs" -] "" \
