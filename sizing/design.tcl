@@ -128,40 +128,35 @@ namespace eval ::design {
 
     # Settling target of the model and of the ngspice confirmation: the
     # 1000 ns row less the settling that the extracted amplifier lost
-    # against the schematic with the model's wiring, 33.0 ns at ss_hot on
-    # the sizes of commit 731545d (Study: allowances for wiring, as
-    # written on that tree and committed with commit 4bc027e). A
+    # against the schematic with the model's wiring, 46.0 ns at fs_hot on
+    # the sizes of commit 3f3d709 (Study: allowances for wiring, as
+    # written on that tree and committed with commit 22ea39c). A
     # residual under zero would be taken as zero, so that no allowance
     # loosens the row. The model's own error is left to the
     # confirmation, which holds ngspice to the same target.
     variable settling_row     1000e-9
-    variable settling_wiring  33e-9
+    variable settling_wiring  46e-9
     variable settling_target  [expr {$settling_row - $settling_wiring}]
 
     # Wiring of the nodes that the model and the confirmation carry, from
-    # the extracted layout of the sizes of commit 731545d (Study:
+    # the extracted layout of the sizes of commit 3f3d709 (Study:
     # allowances for wiring, as written on that tree and committed with
-    # commit 4bc027e), on which the committed sizes were searched. The
-    # layout of the committed sizes measures more on the output gates
-    # (69.7 and 64.5 fF), less on the straps (0.499 fF a um) and 22.0 ns
-    # of settling residual, and the search with those figures takes
-    # 24 uA of output current where it took 20 uA, so they wait for the
-    # next layout (Study: allowances for wiring, tree of commit fc4aefa).
+    # commit 22ea39c), on which the committed sizes were searched.
     # The straps of fold_out and fold_m run the NMOS mirror, and
-    # fold_out carried 0.536 fF a um of its 383.2 um.
-    # The common source, mostly the pair's n-well, carried 215.4 fF and
-    # INN 31.1 fF over a pair row of 674.8 um2. The output gates and the
+    # fold_out carried 0.607 fF a um of its 449.8 um.
+    # The common source, mostly the pair's n-well, carried 295.0 fF and
+    # INN 48.4 fF over a pair row of 863.6 um2. The output gates and the
     # top mirror's gates carried the rest, F. A finger's pitch is its L
     # and 0.33 um.
-    variable fold_wiring   0.536e-15
+    variable fold_wiring   0.607e-15
     variable pair_wiring {
-        tail   0.3192e-15
-        INN    0.0461e-15
+        tail   0.3416e-15
+        INN    0.0560e-15
     }
     variable node_wiring {
-        gp     52.4e-15
-        gn     51.6e-15
-        m_top  60.2e-15
+        gp     57.1e-15
+        gn     58.6e-15
+        m_top  83.1e-15
     }
     variable finger_pitch  0.33
 
@@ -170,19 +165,17 @@ namespace eval ::design {
     # amplifier must keep 58 degrees at its worst corner, 3 over the 55
     # degree row for the spread of the wiring between layouts. ngspice on
     # the schematic with the model's wiring must keep that plus the margin
-    # that extraction lost against it; on the sizes of commit 019cf8c the
-    # extracted amplifier kept 1.1 degrees more at tt (43.1 degrees in
-    # signoff sim against 42.0 on the schematic with the model's wiring,
-    # both with the ac bench of commit d172577), and a residual under zero
-    # is taken as zero. The model must
-    # keep that plus its own error, the most that it reads above ngspice
-    # over the five corners, 2.3 degrees at sf_cold on the sizes that
-    # make sizes chooses with it (65.4 against 63.1 degrees; the committed
-    # sizes).
+    # that extraction lost against it; on the sizes of commit 3f3d709 the
+    # extracted amplifier kept 0.97 to 1.89 degrees more (same study), and
+    # a residual under zero is taken as zero. The model must keep that
+    # plus its own error, the most that it reads above ngspice over the
+    # five corners, 2.8 degrees at sf_cold on the sizes that make sizes
+    # chooses with it and with this wiring (65.6 against 62.8 degrees; the
+    # committed sizes).
     variable margin_row       55
     variable margin_extracted 58
     variable margin_wiring    0.0
-    variable margin_model     2.3
+    variable margin_model     2.8
     variable confirm_margin   [expr {$margin_extracted + $margin_wiring}]
     variable margin_target    [expr {$confirm_margin + $margin_model}]
 }
