@@ -353,6 +353,12 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        6.5 to 12.1 V/us with the whole ``Cc`` and rings with it halved. The tests
        ``model_halved_side_by_hand`` and the fault tests ``compensation_fault_*`` hold the
        halved side.
+   * - 30
+     - The ``ac`` bench held ``INN`` at AC ground, missing the pole of ``INN``'s capacitance on
+       the network's 50 kOhm: 34.9 degrees at ``ff_cold``.
+     - high
+     - Double injection at ``INN``; the sizing breaks its loop there.
+     - ``bench_ac_input_capacitance``, ``model_loop_margin_against_cascade``.
 
 2. Study of finding 11
 ======================

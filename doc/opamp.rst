@@ -58,11 +58,11 @@ current less half the tail, 2.19 uA, so it never cuts off.
 All bias comes from ``IBIAS`` through the reference of the NMOS bias mirror ``xnmirror``. Three
 of its outputs carry 2.5 uA each: the PMOS source bias ``pbias``, which is the reference of the
 PMOS bias mirror ``xpmirror``, the PMOS cascode bias ``pcas`` into the diode ``XMB5``, and the
-VDD-referred class-AB stack. The other two are the folding sinks, 15.0 uA each, the top current
+VDD-referred class-AB stack. The other two are the folding sinks, 10.0 uA each, the top current
 and half the tail. The PMOS bias mirror gives 2.5 uA to the NMOS cascode bias ``ncas`` (diode
-``XMB7``) and to the VSS-referred stack, and 12.81 uA to the tail. The cascode bias diodes are
+``XMB7``) and to the VSS-referred stack, and 8.44 uA to the tail. The cascode bias diodes are
 narrow devices whose gate voltage covers the cascode and the saturation voltage of the device
-under it with a margin. ``ncas`` holds both folding nodes between 0.27 V and 0.37 V at the five
+under it with a margin. ``ncas`` holds both folding nodes between 0.30 V and 0.43 V at the five
 corners (section 3), under the 0.5 V that keeps the input devices saturated with the inputs at
 VSS - 0.1 V.
 
@@ -72,8 +72,8 @@ VSS - 0.1 V.
 The compensation capacitor ``Cc`` is cascoded Miller compensation from ``OUT`` to ``fold_out``,
 the source of the output-branch NMOS cascode, a node referred to VSS. The mirror-branch folding
 node carries no capacitor. ``Cc`` is subcircuit ``opamp_cc`` in the form of the cap array: four
-units of ``cap_mim_m3_1``, 12 um x 12 um, two by two inside a ring of twelve dummy units on the
-bottom plate, 1.188 pF at nominal MIM. The top plates are on ``fold_out`` and the bottom plates
+units of ``cap_mim_m3_1``, 15.25 um x 15.25 um, two by two inside a ring of twelve dummy units on
+the bottom plate, 1.907 pF at nominal MIM. The top plates are on ``fold_out`` and the bottom plates
 on ``OUT``, so the bottom plate's capacitance to the substrate loads the output and not the
 folding node. The compensation study (section 5) compares this choice with the plan's two other
 options.
@@ -126,7 +126,8 @@ tables. Its nodes are the folding nodes ``fold_out`` and ``fold_m``, the top mir
 the output gates ``gp`` and ``gn`` and the output with its 10 pF. The two output gates are
 joined by the class-AB pair, each floating device driven at its source. In the gain-of-2 loop
 the feedback tap ``INN`` is a node too, loaded by half the gate capacitance of one pair side,
-because the common source follows the mean of both inputs. Each node carries the gate
+because the common source follows the mean of both inputs, and by its wiring. It sees the
+network's 50 kOhm, so its capacitance puts a pole in the feedback path. Each node carries the gate
 capacitance of the gates on it and the drain capacitance of the drains on it, both from the
 tables at the candidate's sizes. The drain's figure (``cdd_w``) holds its overlap and the
 junction of a drain shared by two fingers, so a longer device loads the node of its gate with
@@ -134,30 +135,33 @@ its gate area and the node of its drain with its width alone. ``Cc`` takes the k
 capacitance of each corner.
 
 Every node also carries the wiring measured on the extracted layout of the sizes of commit
-731545d (Study: allowances for wiring). Where a wire grows with a cell, the figure is taken per
+3f3d709 (Study: allowances for wiring), which differ from the committed sizes only in the output
+devices, sized there for 8 uA. Where a wire grows with a cell, the figure is taken per
 um of that cell. The wiring of ``sizing/design.tcl`` is listed below.
 
 ========================  ===============  ==============================================
 Node                      Wiring           Taken per
 ========================  ===============  ==============================================
-``fold_out``, ``fold_m``  0.536 fF/um      um of the NMOS mirror's row (the straps)
-``tail``                  0.3192 fF/um2    um2 of the input pair's row (mostly its n-well)
-``INN``                   0.0461 fF/um2    um2 of the input pair's row
-``gp``                    52.4 fF          fixed
-``gn``                    51.6 fF          fixed
-``m_top``                 60.2 fF          fixed
+``fold_out``, ``fold_m``  0.607 fF/um      um of the NMOS mirror's row (the straps)
+``tail``                  0.3416 fF/um2    um2 of the input pair's row (mostly its n-well)
+``INN``                   0.0560 fF/um2    um2 of the input pair's row
+``gp``                    57.1 fF          fixed
+``gn``                    58.6 fF          fixed
+``m_top``                 83.1 fF          fixed
 ========================  ===============  ==============================================
 
-On the committed sizes the NMOS mirror's row is 583.1 um long and the pair's row covers
-792.7 um2 (``model_mirror_length_and_pair_area_by_hand``), so each folding node carries
-312.5 fF, the common source 253.0 fF and ``INN`` 36.5 fF of wiring. The extracted layout of
+On the committed sizes the NMOS mirror's row is 449.8 um long and the pair's row covers
+863.6 um2 (``model_mirror_length_and_pair_area_by_hand``), so each folding node carries
+273.0 fF, the common source 295.0 fF and ``INN`` 48.4 fF of wiring. The extracted layout of
 these sizes carries 290.9 fF on ``fold_out``, 210.6 fF on ``fold_m``, 289.6 fF on the common
 source and 52.8 fF on ``INN`` (section 5).
 
 The step response comes from the poles and residues of the closed loop. Slewing delays it, at
 the tail current over ``Cc`` on the rising edge and at the smaller of the tail and top currents
 over ``Cc`` on the falling edge. The rising edge first lifts the common source by the 1 V input
-step, charging its wiring from the tail current. The phase margin comes from the loop gain. For
+step, charging its wiring from the tail current. The phase margin comes from the loop gain of
+the gain-of-2 configuration broken at ``INN`` (``sizing::loop_network``): the pair is driven as
+``INN`` drives it, and ``INN`` keeps the network and its capacitance, as in the ``ac`` bench. For
 every candidate that it judges, the script prints the gain-bandwidth product gm1 / (2 pi
 ``Cc``) and the slew rate of each edge at the slowest corner. The rising rate equals 4 pi GBW /
 (gm/Id of the pair), so a pair biased for matching at a high gm/Id slews slower at the same
@@ -180,7 +184,7 @@ output        8, 10, 12, 16, 20, 24, 32, 48, 64 or 84 uA
 ``pair``      gm/Id 12, 14 or 16 1/V, L 1, 2, 4 or 8 um
 ``ptop``      gm/Id 5, 6 or 8 1/V, L 2, 4 or 8 um
 ``nsink``     gm/Id 6, 7 or 8 1/V, L 2, 4 or 8 um
-``Cc``        side of the four units, 2 um to 12 um in 0.25 um steps
+``Cc``        side of the four units, 2 um to 30 um in 0.25 um steps
 ============  ===============================================================
 
 The top sources carry the sink current less half the tail and must carry 0.625 of the tail or
@@ -234,14 +238,15 @@ margin, extracted     58 deg     the 55 degree row and 3 degrees for the spread 
                                  between layouts
 margin, ngspice       58 deg     the extracted target and what extraction loses against the
                                  schematic with the model's wiring: the extracted layout of the
-                                 sizes of commit 731545d kept 1.27 to 2.18 degrees more, and a
+                                 sizes of commit 3f3d709 kept 0.97 to 1.89 degrees more, and a
                                  residual under zero is taken as zero
-margin, model         64.9 deg   the ngspice target and the model's error, 6.9 degrees over
-                                 ngspice at ``ff_cold`` (65.5 against 58.6 degrees, ``make
-                                 sizes`` on the tree of commit eb8628a)
-settling              967 ns     the 1000 ns row less 33.0 ns that the extracted layout lost
-                                 against the schematic with the model's wiring at ``ss_hot`` on
-                                 the sizes of commit 731545d, held by the model and ngspice
+margin, model         60.8 deg   the ngspice target and the model's error, 2.8 degrees over
+                                 ngspice at ``sf_cold`` (65.6 against 62.8 degrees, ``make
+                                 sizes`` on the tree of commit 2c2bba6), on the sizes that the
+                                 search chooses with it
+settling              954 ns     the 1000 ns row less 46.0 ns that the extracted layout lost
+                                 against the schematic with the model's wiring at ``fs_hot`` on
+                                 the sizes of commit 3f3d709, held by the model and ngspice
 ====================  =========  ==================================================================
 
 ngspice confirms each candidate that the model passes, on its schematic with the model's wiring
@@ -259,73 +264,76 @@ search refuses a confirmation that could take it past 300 ngspice runs.
 2.4 The committed design
 ------------------------
 
-In the run of ``make sizes`` on the tree of commit 08b1ef3, which took 2 min 16 s, the first
-pass found the design. Of 61980 sets of currents within 200 uA, the screen refused all 1601
-candidates whose top mirror was 8 um long, because the pole of its gates, 5.5 MHz to 6.2 MHz at
-``ss_hot``, lay inside the loop's crossover at every side of ``Cc``. The model judged 76
-candidates with a 4 um top mirror in 81 evaluations, and 75 of them kept no side at 64.9
-degrees (28.4 to 62.1 degrees at 12 um). The 76th was the first that ngspice ran, and it was
-confirmed in 45 runs: a 12.81 uA tail, 8.59 uA top sources, 20 uA of output current and ``Cc``
-of four 12 um units, 1.188 pF, 67.5 uA in all by the branch currents. Its side is the largest
-that the search takes. The model's figures against ngspice's on the schematic with the model's
-wiring are listed below, from the same run.
+In the run of ``make sizes`` on the tree of commit 2c2bba6, which took 9 min 42 s on one core
+beside other runs, the second pass found the design. Of 61980 sets of currents within 200 uA,
+the first pass brought 2976 candidates to the screen. It refused 2726 of them, whose top mirror
+was 8 um long, because the pole of its gates lay inside the loop's crossover at every side of
+``Cc`` that keeps the VSS row. The model judged the other 250, and none kept a side at 60.8
+degrees (37.3 at best), because the VSS row asks for a gain-bandwidth product of 10.7 MHz at
+every corner and the margin of the loop with the pole of ``INN`` asks for less. The second pass
+judged 113 candidates: 99 kept no side at 60.8 degrees, 12 settled too slowly at ``ss_hot`` in
+the model, and the 113th was the first that ngspice ran. It was confirmed in 45 runs, after 460
+model evaluations in both passes: an 8.44 uA tail, 5.78 uA top sources, 10 uA of output
+current and ``Cc`` of four 15.25 um units, 1.907 pF, 47.5 uA in all by the branch currents. The
+model's figures against ngspice's on the schematic with the model's wiring are listed below,
+from the same run.
 
 =======  ========  ========  ========  ========  ========  =======  =======  =========  =========
 Corner   PM model  PM        Rise      Fall      Settling  Cc (pF)  GBW      Slew rise  Slew fall
          (deg)     ngspice   model     model     ngspice            (MHz)    (V/us)     (V/us)
                    (deg)     (ns)      (ns)      (ns)
 =======  ========  ========  ========  ========  ========  =======  =======  =========  =========
-tt       70.5      67.3      502       615       392       1.188    14.43    10.78      7.23
-ss_hot   75.4      74.1      536       654       429       1.325    10.77    9.67       6.49
-ff_cold  65.5      58.6      533       642       435       1.058    18.71    12.11      8.13
-sf_cold  71.5      65.3      499       612       390       1.188    16.53    10.78      7.23
-fs_hot   69.2      69.0      591       704       441       1.188    12.08    10.78      7.23
+tt       67.9      65.8      595       762       648       1.907    5.168    4.425      3.032
+ss_hot   74.2      72.2      783       935       836       2.126    3.790    3.968      2.719
+ff_cold  61.5      59.0      644       803       612       1.697    6.820    4.972      3.407
+sf_cold  65.6      62.8      619       793       620       1.907    5.996    4.425      3.032
+fs_hot   70.9      69.3      684       831       710       1.907    4.261    4.425      3.032
 =======  ========  ========  ========  ========  ========  =======  =======  =========  =========
 
-The model's margin reads 0.2 to 6.9 degrees over ngspice, and its slower edge takes 1.48 to
-1.60 times ngspice's settling, so the model errs on the slow side. The confirmation's other
+The model's margin reads 1.6 to 2.8 degrees over ngspice, and its slower edge takes 1.12 to
+1.31 times ngspice's settling, so the model errs on the slow side. The confirmation's other
 figures, with the margin and settling that ngspice gives with ``Cc`` halved (four units of
-8.43 um), are listed below.
+10.73 um), are listed below.
 
 =======  ==============  ===============  ==================  ===========  ================
 Corner   PSRR from VDD   PSRR from VSS    Least saturation    PM, ``Cc``   Settling, ``Cc``
          1 MHz (dB)      10 kHz (dB)      margin (mV)         halved       halved (ns)
                                                               (deg)
 =======  ==============  ===============  ==================  ===========  ================
-tt       64.62           65.97            88.6                10.2         1200
-ss_hot   58.10           62.47            106.0               20.1         1200
-ff_cold  70.75           69.72            80.8                3.6          1200
-sf_cold  66.89           67.43            72.5                13.0         1200
-fs_hot   60.76           64.08            100.8               8.7          1200
+tt       53.70           54.91            96.2                34.2         718
+ss_hot   50.14           51.95            112.9               43.9         640
+ff_cold  55.50           57.65            87.6                24.6         860
+sf_cold  54.19           56.20            77.4                30.5         713
+fs_hot   51.33           53.22            110.4               38.2         676
 =======  ==============  ===============  ==================  ===========  ================
 
-The limits of the first pass are 40.19 dB and 60.57 dB. With ``Cc`` halved the step does not
-settle within the bench's 1200 ns at any corner. The cells and their currents are listed below.
-W is the finger width, and the whole width is W times NF.
+With ``Cc`` halved the margin falls under the 55 degree row at every corner, and the step
+settles in 640 ns to 860 ns, within the 1000 ns row. The cells and their currents are listed
+below. W is the finger width, and the whole width is W times NF.
 
 ======================  ================================  ====  ===========  ======  ======  ==  ======
 Cell                    Devices                           Type  gm/Id (1/V)  W (um)  L (um)  NF  I (uA)
 ======================  ================================  ====  ===========  ======  ======  ==  ======
-``opamp_pair``          ``xpair`` (a side)                pfet  14           9.45    2       16  6.41
+``opamp_pair``          ``xpair`` (a side)                pfet  12           8.31    4       10  4.22
 ``opamp_pmirror``       reference ``pbias``               pfet  8            0.43    2       16  2.5
                         ``ncas``, ``vab_n``               pfet  8            0.43    2       16  2.5
-                        ``tail_d`` (tail source)          pfet  8            0.43    2       82  12.81
-``opamp_top``           ``xtop`` (a side)                 pfet  5            8.61    4       2   8.59
-``opamp_nmirror``       reference ``IBIAS``               nfet  8            3.41    8       8   5
-                        ``pbias``, ``pcas``, ``vab_p``    nfet  8            3.41    8       4   2.5
-                        ``fold_m``, ``fold_out`` (sinks)  nfet  8            3.41    8       24  15.0
-``opamp_tail_cascode``  ``XM4``                           pfet  12           6.20    0.5     4   12.81
-``opamp_pcascode``      ``XM11``, ``XM12``                pfet  12           8.32    0.5     2   8.59
-``opamp_ncascode``      ``XM7``, ``XM8``                  nfet  12           3.43    0.5     2   8.59
+                        ``tail_d`` (tail source)          pfet  8            0.43    2       54  8.44
+``opamp_top``           ``xtop`` (a side)                 pfet  5            5.94    8       4   5.78
+``opamp_nmirror``       reference ``IBIAS``               nfet  6            1.75    8       8   5
+                        ``pbias``, ``pcas``, ``vab_p``    nfet  6            1.75    8       4   2.5
+                        ``fold_m``, ``fold_out`` (sinks)  nfet  6            1.75    8       16  10.0
+``opamp_tail_cascode``  ``XM4``                           pfet  12           8.17    0.5     2   8.44
+``opamp_pcascode``      ``XM11``, ``XM12``                pfet  12           5.60    0.5     2   5.78
+``opamp_ncascode``      ``XM7``, ``XM8``                  nfet  12           2.31    0.5     2   5.78
 ``opamp_pdiode``        ``XMD1``, ``XMD2``                pfet  10           2.38    1       2   2.5
-``opamp_pfloat``        ``XMFP``, ``XMABP``               pfet  10           4.08    1       2   4.30
-``opamp_pout``          ``XMPO``                          pfet  10           9.50    1       4   20
+``opamp_pfloat``        ``XMFP``, ``XMABP``               pfet  10           2.75    1       2   2.89
+``opamp_pout``          ``XMPO``                          pfet  10           9.50    1       2   10
 ``opamp_ndiode``        ``XMD3``, ``XMD4``                nfet  10           1.22    1       2   2.5
-``opamp_nfloat``        ``XMFN``, ``XMABN``               nfet  10           2.10    1       2   4.30
-``opamp_nout``          ``XMNO``                          nfet  10           9.73    1       2   20
+``opamp_nfloat``        ``XMFN``, ``XMABN``               nfet  10           1.41    1       2   2.89
+``opamp_nout``          ``XMNO``                          nfet  10           4.87    1       2   10
 ``opamp_pcas``          ``XMB5``                          pfet  -            0.43    2       2   2.5
-``opamp_ncas``          ``XMB7``                          nfet  -            0.58    4       2   2.5
-``opamp_cc``            ``xcc``, four units               MIM   -            12.00   12.00   4   -
+``opamp_ncas``          ``XMB7``                          nfet  -            0.46    4       2   2.5
+``opamp_cc``            ``xcc``, four units               MIM   -            15.25   15.25   4   -
 ======================  ================================  ====  ===========  ======  ======  ==  ======
 
 The sizes are those of ``netlist/opamp_sizes.spice`` and the currents those of the sizing.
@@ -340,30 +348,31 @@ its span. Every cell of the table is a form that its primitive accepts, which
 
 ``make op`` runs ``bench/op.sp`` once at each corner, with the amplifier as a unity-gain
 follower at 1.0 V, a 10 pF load and 5 uA into ``IBIAS``, and writes ``doc/opamp_op.txt`` with
-every transistor's region, current, \|Vds\|, \|Vdsat\| and margin. The figures below are from
-the run of ``make op`` on the tree of commit 08b1ef3, whose report is the committed one.
+every transistor's region, current, \|Vds\|, \|Vdsat\| and margin. The follower is a DC operating
+point only. The figures below are from the run of ``make op`` on the tree of commit 2c2bba6,
+whose report is the committed one.
 
 =======  =======  ======  =======  =========  ================  =========================
 Corner   VDD (V)  Supply  Output   Folding    VDD stack bottom  Least margin (V)
                   (uA)    devices  nodes (V)  over sink Vdsat
                           (uA)                (V)
 =======  =======  ======  =======  =========  ================  =========================
-tt       3.3      65.3    18.3     0.31       0.934             0.089 (``xtop``)
-ss_hot   3.0      66.7    19.6     0.37       0.799             0.106 (``xtop``)
-ff_cold  3.6      63.5    16.5     0.27       1.149             0.081 (``xtop``)
-sf_cold  3.0      60.2    13.4     0.29       0.274             0.073 (``xtop``)
-fs_hot   3.6      69.8    22.6     0.35       1.677             0.101 (``xtop``)
+tt       3.3      46.7    9.5      0.35       0.882             0.096 (``xtop``)
+ss_hot   3.0      47.2    10.0     0.43       0.733             0.113 (``xtop``)
+ff_cold  3.6      46.2    9.0      0.30       1.108             0.088 (``xtop``)
+sf_cold  3.0      44.5    7.5      0.32       0.232             0.077 (``xtop``)
+fs_hot   3.6      48.8    11.4     0.41       1.613             0.110 (``xtop``)
 =======  =======  ======  =======  =========  ================  =========================
 
 The supply column is the current of ``VDD`` plus the 5 uA of ``IBIAS``. At ``tt`` it is
-65.3 uA, under the plan's budget of 200 uA, against 67.5 uA by the branch currents of the
+46.7 uA, under the plan's budget of 200 uA, against 47.5 uA by the branch currents of the
 sizing. Every transistor that carries current is saturated at every corner, and the least
-margin is 73 mV, at the top mirror at ``sf_cold``. The folding sinks keep 149 mV or more. The
-output devices carry 13.4 uA to 22.6 uA against the 20 uA of the sizing, because the
+margin is 77 mV, at the top mirror at ``sf_cold``. The folding sinks keep 141 mV or more. The
+output devices carry 7.5 uA to 11.4 uA against the 10 uA of the sizing, because the
 translinear loops run at the drawn finger widths. The floating current source does not share
-the mirror branch as the sizing assumes: ``XMFN`` carries 8.3 uA to 8.6 uA of it and ``XMFP``
-37 nA to 85 nA, in weak inversion, while the class-AB pair in the output branch splits 2.6 uA
-to 3.0 uA (``XMABP``) against 5.6 uA to 5.9 uA (``XMABN``). The dummies carry no current.
+the mirror branch as the sizing assumes: ``XMFN`` carries 5.6 uA to 5.7 uA of it and ``XMFP``
+28 nA to 71 nA, in weak inversion, while the class-AB pair in the output branch splits 2.0 uA
+to 2.2 uA (``XMABP``) against 3.5 uA to 3.7 uA (``XMABN``). The dummies carry no current.
 
 4. Specification
 ================
@@ -376,8 +385,11 @@ listed below.
 ============  ===================================================================================
 Bench         Conditions
 ============  ===================================================================================
-``ac``        open loop, DC bias through the gain-of-2 network over an inductor that is open for
-              AC, input at VDD/4, 10 pF; phase margin of the loop gain, half the open-loop gain
+``ac``        DC gain: open loop, DC bias through the gain-of-2 network over an inductor that is
+              open for AC, input at VDD/4, 10 pF; phase margin: loop gain of the gain-of-2
+              configuration (100 kOhm, 100 kOhm, 10 pF, input at VDD/4), broken at ``INN`` by
+              Middlebrook's double injection in two more copies of the loop, so that ``INN``
+              keeps its capacitance on the network
 ``step``      gain of 2 (100 kOhm, 100 kOhm), 1 V input steps about VDD/4 with 1 ns edges, both
               edges in one 2.5 us transient, 0.1 % of the ideal 2 V step, slower edge; the falling
               band is centred on the output just before the fall, so what the rising edge has
@@ -394,81 +406,55 @@ Bench         Conditions
 
 The figures of each row at each corner on the extracted netlist are given below, with the
 worst corner and its margin to the limit, from ``signoff run signoff/opamp.toml`` on the tree of
-commit eb8628a, which ended in SIGNOFF PASS. ``psrr_vss_10k`` and ``psrr_vss_1m`` are the
-project's own stretch rows, with the limits of the VDD rows. The first is met at every corner,
-and the second is missed at every corner (section 6.4).
+commit 2c2bba6, whose spec check passed. The ``phase_margin`` row is read on the loop gain of
+the gain-of-2 configuration with the network on ``INN``, which crosses 1 at 1.75 MHz to
+3.00 MHz. ``psrr_vss_10k`` and ``psrr_vss_1m`` are the project's own stretch rows, with the
+limits of the VDD rows, and both are missed at every corner (section 6.4).
 
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
 Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit  Worst (margin)
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
-``dc_gain``          >= 70     98.7      94.8      100.6     99.5      95.3      dB    ss_hot (24.8)
-``phase_margin``     >= 55     68.3      74.4      61.4      66.3      70.0      deg   ff_cold (6.4)
-``settling``         <= 1000   405.2     404.3     423.2     411.7     408.3     ns    ff_cold (576.8)
-``psrr_10k``         >= 60     102.1     98.9      102.8     101.7     100.5     dB    ss_hot (38.9)
-``swing_high``       <= 250    67.9      87.0      54.8      57.6      82.8      mV    ss_hot (163.0)
-``swing_low``        <= 250    41.8      58.7      33.2      31.1      60.4      mV    fs_hot (189.6)
-``quiescent``        <= 250    65.3      66.9      63.5      60.2      69.8      uA    fs_hot (180.2)
-``psrr_1m``          >= 30     54.9      47.8      60.3      58.3      50.2      dB    ss_hot (17.8)
-``dc_gain_cm_low``   >= 70     100.4     96.5      102.6     101.3     96.6      dB    ss_hot (26.5)
-``dc_gain_cm_high``  >= 70     97.2      93.6      98.5      98.4      93.6      dB    fs_hot (23.6)
-``psrr_vss_10k``     >= 60     64.0      61.0      66.8      65.3      62.3      dB    ss_hot (1.0)
-``psrr_vss_1m``      >= 30     23.9      21.0      26.7      25.1      22.2      dB    ss_hot (-9.0)
-===================  ========  ========  ========  ========  ========  ========  ====  ================
-
-The least-current design of commit 94be0d1 (a 0.94 uA tail, 8 uA of output current and
-0.140 pF of ``Cc``) gave the figures below on its extracted netlist, in the CI run of commit
-ac9c3d4.
-
-===================  ========  ========  ========  ========  ========  ========  ====  ================
-Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit  Worst (margin)
-===================  ========  ========  ========  ========  ========  ========  ====  ================
-``dc_gain``          >= 70     81.7      77.2      85.2      83.9      77.6      dB    ss_hot (7.2)
-``phase_margin``     >= 55     64.5      69.0      59.4      65.1      64.1      deg   ff_cold (4.4)
-``settling``         <= 1000   542.8     723.2     526.8     535.8     572.8     ns    ss_hot (276.8)
-``psrr_10k``         >= 60     84.4      81.4      86.5      83.0      82.8      dB    ss_hot (21.4)
-``swing_high``       <= 250    161.8     208.8     127.6     138.8     196.7     mV    ss_hot (41.2)
-``swing_low``        <= 250    97.3      142.9     73.6      70.8      143.6     mV    fs_hot (106.4)
-``quiescent``        <= 250    34.1      32.8      35.7      34.0      34.4      uA    ff_cold (214.3)
-``dc_gain_cm_low``   >= 70     83.9      79.4      87.1      85.1      80.2      dB    ss_hot (9.4)
-``dc_gain_cm_high``  >= 70     79.9      75.8      83.1      83.0      75.0      dB    fs_hot (5.0)
-``psrr_1m``          >= 30     43.4      39.8      46.2      45.3      41.0      dB    ss_hot (9.8)
-``psrr_vss_10k``     >= 60     54.5      51.5      57.3      55.5      53.2      dB    ss_hot (-8.5)
-``psrr_vss_1m``      >= 30     14.6      11.9      17.3      15.6      13.3      dB    ss_hot (-18.1)
+``dc_gain``          >= 70     96.0      92.6      98.1      96.8      93.1      dB    ss_hot (22.6)
+``phase_margin``     >= 55     67.9      73.8      61.7      65.1      71.2      deg   ff_cold (6.7)
+``settling``         <= 1000   693.2     883.2     632.2     662.8     757.8     ns    ss_hot (116.8)
+``psrr_10k``         >= 60     105.7     94.0      106.7     105.3     100.8     dB    ss_hot (34.0)
+``swing_high``       <= 250    128.0     165.4     102.0     108.7     156.3     mV    ss_hot (84.6)
+``swing_low``        <= 250    78.9      113.6     60.9      57.8      115.5     mV    fs_hot (134.5)
+``quiescent``        <= 250    46.8      47.3      46.2      44.5      48.8      uA    fs_hot (201.2)
+``psrr_1m``          >= 30     42.1      36.7      47.3      44.7      38.3      dB    ss_hot (6.7)
+``dc_gain_cm_low``   >= 70     99.4      95.8      101.5     99.8      96.4      dB    ss_hot (25.8)
+``dc_gain_cm_high``  >= 70     92.8      90.5      94.0      94.6      89.1      dB    fs_hot (19.1)
+``psrr_vss_10k``     >= 60     53.9      51.1      56.4      55.1      52.3      dB    ss_hot (-8.9)
+``psrr_vss_1m``      >= 30     14.0      11.7      16.3      15.1      12.7      dB    ss_hot (-18.3)
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
 
 Every binding row and both rows of the input range are met at every corner on the extracted
-netlist of both designs. The resized amplifier draws 65.3 uA at ``tt`` against 34.1 uA, and
-69.8 uA against 35.7 uA at its worst corner, within the budget of 200 uA. For that current its
-tail is 13.6 times as large, at a pair gm/Id of 14 1/V against 10, and its ``Cc`` 8.5 times.
-It settles in 404 ns to 423 ns against 527 ns to 723 ns, and keeps 61.4 degrees of margin at
-``ff_cold`` against 59.4. The gain rows gain 15 dB to 19 dB, PSRR from VDD 16 dB to 19 dB at
-10 kHz and 8 dB to 14 dB at 1 MHz, and PSRR from VSS 9 dB to 10 dB at both frequencies, which
-brings the row at 10 kHz inside its limit. The output swings 40 mV to 122 mV closer to each
-rail, with 20 uA of output current against 8 uA.
+netlist. The amplifier draws 46.8 uA at ``tt`` and 48.8 uA at its worst corner, within the
+budget of 200 uA. The binding row with the least margin is the phase margin at ``ff_cold``,
+and the settling row at ``ss_hot`` keeps 117 ns.
 
-The offset row (a stretch row) reads a sigma of 1.47 mV against 2 mV over 30 mismatch samples
+The offset row (a stretch row) reads a sigma of 1.31 mV against 2 mV over 30 mismatch samples
 at ``tt`` on the extracted netlist, where each finger draws its own mismatch (sign-off run on
-the tree of commit eb8628a). The sizing's predictor gives 1.51 mV with one draw a finger, so
-the Monte Carlo lies at 0.97 of it, and 5.21 mV with one draw for all fingers of a schematic
+the tree of commit 2c2bba6). The sizing's predictor gives 1.49 mV with one draw a finger, so
+the Monte Carlo lies at 0.88 of it, and 5.03 mV with one draw for all fingers of a schematic
 instance, as in the Monte Carlo of the schematic. Its budget by group, from ``make sizes`` on
-the tree of commit 08b1ef3, is listed below against the predictor of the least-current design
-(Study: input offset budget, on the tree of commit f099c4e).
+the tree of commit 2c2bba6, is listed below.
 
-=============  ===============  =========================
-Group          Predictor (mV)   Least-current design (mV)
-=============  ===============  =========================
-Input pair     0.98             17.89
-Folding sinks  0.65             20.29
-Top mirror     0.95             16.90
-Total          1.51             31.90
-=============  ===============  =========================
+=============  ===============
+Group          Predictor (mV)
+=============  ===============
+Input pair     0.93
+Folding sinks  0.96
+Top mirror     0.66
+Total          1.49
+=============  ===============
 
-The pair and the top mirror now carry nearly equal shares, and the sinks less. The offset
-target of the search came from four designs in turn. The first target was the row itself, and
-each later one the 2 mV row over the ratio of the Monte Carlo to the predictor measured on the
-design before it. The designs are listed below with their quiescent current by the branch
-currents and their Monte Carlo over 30 samples at ``tt`` on the extracted netlist, each from
-the sign-off run on its own tree.
+The pair and the sinks carry nearly equal shares, and the top mirror less. The offset target
+of the search came from the first four designs below in turn. The first target was the row
+itself, and each later one the 2 mV row over the ratio of the Monte Carlo to the predictor
+measured on the design before it. The designs are listed with their quiescent current by the
+branch currents and their Monte Carlo over 30 samples at ``tt`` on the extracted netlist, each
+from the sign-off run on its own tree.
 
 =======  ===========  ===============  ==============  ================  =========
 Commit   Target (mV)  Quiescent (uA)   Predicted (mV)  Monte Carlo (mV)  Row
@@ -477,12 +463,16 @@ ba5cfd6  2.00         67.5             1.95            2.039             missed
 731545d  1.91         40.5             1.83            2.198             missed
 4bc027e  1.66         40.5             1.66            2.200             missed
 eb8628a  1.51         67.5             1.51            1.470             met
+3f3d709  1.51         45.5             1.49            1.672             met
+2c2bba6  1.51         47.5             1.49            1.311             met
 =======  ===========  ===============  ==============  ================  =========
 
-The ratio of the Monte Carlo to the predictor ran from 0.97 to 1.33 over these designs, inside
-the factor of 1.4 that a 30-sample sigma spans (section 5). The committed design meets the row
-by 0.53 mV on one set of 30 seeds. The design of commit ba5cfd6 had the committed
-currents with 4 um sinks at gm/Id 6 1/V and ``Cc`` of 11.5 um units.
+The ratio of the Monte Carlo to the predictor ran from 0.88 to 1.33 over these designs, inside
+the factor of 1.4 that a 30-sample sigma spans (section 5). The designs of commits 3f3d709 and
+2c2bba6 differ only in their output devices, and their Monte Carlos, 1.672 mV and 1.311 mV,
+show the spread of one set of 30 seeds. The committed design, of commit 2c2bba6, meets the row
+by 0.69 mV. The design of commit ba5cfd6 had the
+currents of commit eb8628a with 4 um sinks at gm/Id 6 1/V and ``Cc`` of 11.5 um units.
 
 5. Studies
 ==========
