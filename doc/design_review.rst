@@ -52,23 +52,22 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - Compensation split over both folding nodes cancels, so there is no dominant pole.
      - medium
      - The whole ``Cc`` returns to ``fold_out``, the output-branch NMOS cascode source.
-     - ``netlist/opamp.spice`` returns ``xcc`` to ``fold_out``, and the ``phase_margin`` row
-       holds on the schematic at the five corners, worst 68.1 deg at ``ff_cold`` (sign-off run
-       on the tree of commit 8afc7d2), and on the extracted layout, worst 59.3 deg at
-       ``ff_cold`` (CI run of commit eab2c22). Study: compensation point (tree of commit
-       e63e836) gives 72.9 deg and 485 ns at ``tt`` against 53.0 deg and 773 ns for Cc split to
-       both output gates.
+     - ``netlist/opamp.spice`` returns ``xcc`` to ``fold_out``, and the ``phase_margin`` row,
+       on the loop broken at ``INN``, holds on the extracted layout at the five corners, worst
+       61.7 deg at ``ff_cold`` (sign-off run on the tree of commit 2c2bba6). Study: compensation
+       point (tree of commit 2c2bba6) gives 71.4 deg and 641 ns at ``tt`` against 38.3 deg and
+       no settling within 1200 ns for Cc split to both output gates.
    * - 5
      - Halved ``Cc`` passes both the 55 degree margin row and the settling row at the budgeted
        sizes.
      - high
      - The lowest-current search is expected to bring margin to 60 to 70 degrees, where halving
        fails the margin row. The settling fault stays a listed miss if it is not caught.
-     - The two ``[[fault]]`` entries of ``signoff/opamp.toml``. On the amplifier sized for every
-       row (67.5 uA, ``Cc`` of four 12 um units, 1.188 pF), halving ``Cc`` on the extracted
-       layout leaves 6.0 to 20.8 degrees, so the margin fault is caught, and the step does not
-       settle within the bench's 1200 ns at any corner, so the settling fault is caught as
-       well (sign-off run of commit eb8628a). Finding 29 gives why.
+     - The two ``[[fault]]`` entries of ``signoff/opamp.toml``. On the committed amplifier
+       (47.5 uA, ``Cc`` of four 15.25 um units, 1.907 pF), halving ``Cc`` on the extracted
+       layout leaves 29.8 to 47.7 degrees, so the margin fault is caught, and the step settles
+       in 576 ns to 729 ns, within the 1000 ns row, so the settling fault is not caught and
+       stands in ``signoff/pending`` (sign-off run of commit 2c2bba6). Finding 29 gives why.
    * - 6
      - A ``[[fault]]`` without ``build`` leaves the copied GDS unpatched, so the guard-ring rule
        passes.
@@ -259,12 +258,12 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - ``sizing::choose_cc`` and ``sizing::best_side`` with the tests ``sizing_cc_*``, and
        Study: allowances for wiring, which measures the wiring of the model's nodes and the
        residual between the extracted netlist and the schematic with that wiring. On the sizes
-       of commit 731545d the extracted amplifier kept 1.27 to 2.18 degrees more than the wired
-       schematic and settled up to 33.0 ns slower, and ``sizing/design.tcl`` takes 0 degrees
-       and 33 ns, with the model's error of 6.9 degrees measured on the sizes of commit
-       eb8628a. The amplifier that ``make sizes`` writes with them keeps 61.4 degrees at
-       ``ff_cold`` after extraction (sign-off run of commit eb8628a), and
-       ``sizing_rounding_between_counts`` is built on the committed sizes.
+       of commit 3f3d709 the extracted amplifier kept 0.97 to 1.89 degrees more than the wired
+       schematic and settled up to 46.0 ns slower, and ``sizing/design.tcl`` takes 0 degrees
+       and 46 ns, with the model's error of 2.8 degrees measured on the committed sizes. The
+       amplifier that ``make sizes`` writes with them keeps 61.7 degrees at ``ff_cold`` after
+       extraction (sign-off run of commit 2c2bba6), and ``sizing_rounding_between_counts`` is
+       built on the committed sizes.
    * - 26
      - A binding row on PSRR from VSS would fail at every corner. ``Cc`` returns from ``OUT``
        to ``fold_out``, which follows VSS, so with AC on VSS and the loop holding ``OUT`` it
@@ -345,12 +344,12 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        that it confirms, at every corner, and never chooses by them. No choice is made with a
        fault in view, and the faults are reported as they fall.
      - ``sizing::halved_figures`` in the report of ``make sizes``: on the committed sizes the
-       schematic with the model's wiring keeps 3.6 to 20.1 degrees with ``Cc`` halved and does
-       not settle within the bench's 1200 ns. The extracted amplifier of the sign-off run of
-       commit eb8628a settles in 404 ns to 423 ns with the whole ``Cc``, and with it halved
-       it does not settle within 1200 ns at any corner, so the settling fault is caught, and
-       its margin falls from 61.4 to 74.4 degrees to 6.0 to 20.8 degrees. The design slews at
-       6.5 to 12.1 V/us with the whole ``Cc`` and rings with it halved. The tests
+       schematic with the model's wiring keeps 24.5 to 43.9 degrees with ``Cc`` halved and
+       settles in 640 ns to 862 ns. The extracted amplifier of the sign-off run of commit
+       2c2bba6 settles in 632 ns to 883 ns with the whole ``Cc``, and with it halved in 576 ns
+       to 729 ns, so the settling fault is not caught, while its margin falls from 61.7 to 73.8
+       degrees to 29.8 to 47.7 degrees. The design slews at 2.7 to 5.0 V/us with the whole
+       ``Cc``, and with it halved the faster slewing outweighs the ringing. The tests
        ``model_halved_side_by_hand`` and the fault tests ``compensation_fault_*`` hold the
        halved side.
    * - 30

@@ -134,9 +134,8 @@ junction of a drain shared by two fingers, so a longer device loads the node of 
 its gate area and the node of its drain with its width alone. ``Cc`` takes the kit's MIM area
 capacitance of each corner.
 
-Every node also carries the wiring measured on the extracted layout of the sizes of commit
-3f3d709 (Study: allowances for wiring), which differ from the committed sizes only in the output
-devices, sized there for 8 uA. Where a wire grows with a cell, the figure is taken per
+Every node also carries the wiring measured on the extracted layout of the committed sizes
+(Study: allowances for wiring, on the tree of commit 2c2bba6). Where a wire grows with a cell, the figure is taken per
 um of that cell. The wiring of ``sizing/design.tcl`` is listed below.
 
 ========================  ===============  ==============================================
@@ -145,16 +144,16 @@ Node                      Wiring           Taken per
 ``fold_out``, ``fold_m``  0.607 fF/um      um of the NMOS mirror's row (the straps)
 ``tail``                  0.3416 fF/um2    um2 of the input pair's row (mostly its n-well)
 ``INN``                   0.0560 fF/um2    um2 of the input pair's row
-``gp``                    57.1 fF          fixed
-``gn``                    58.6 fF          fixed
+``gp``                    57.5 fF          fixed
+``gn``                    58.9 fF          fixed
 ``m_top``                 83.1 fF          fixed
 ========================  ===============  ==============================================
 
 On the committed sizes the NMOS mirror's row is 449.8 um long and the pair's row covers
 863.6 um2 (``model_mirror_length_and_pair_area_by_hand``), so each folding node carries
-273.0 fF, the common source 295.0 fF and ``INN`` 48.4 fF of wiring. The extracted layout of
-these sizes carries 290.9 fF on ``fold_out``, 210.6 fF on ``fold_m``, 289.6 fF on the common
-source and 52.8 fF on ``INN`` (section 5).
+273.0 fF, the common source 295.0 fF and ``INN`` 48.4 fF of wiring. The extracted layout
+carries 273.1 fF on ``fold_out`` and 160.2 fF on ``fold_m`` (section 5), so the model gives the
+mirror-branch folding node the wiring of the output branch's.
 
 The step response comes from the poles and residues of the closed loop. Slewing delays it, at
 the tail current over ``Cc`` on the rising edge and at the smaller of the tail and top currents
@@ -238,15 +237,15 @@ margin, extracted     58 deg     the 55 degree row and 3 degrees for the spread 
                                  between layouts
 margin, ngspice       58 deg     the extracted target and what extraction loses against the
                                  schematic with the model's wiring: the extracted layout of the
-                                 sizes of commit 3f3d709 kept 0.97 to 1.89 degrees more, and a
-                                 residual under zero is taken as zero
+                                 committed sizes kept 1.62 to 2.70 degrees more, and a residual
+                                 under zero is taken as zero
 margin, model         60.8 deg   the ngspice target and the model's error, 2.8 degrees over
                                  ngspice at ``sf_cold`` (65.6 against 62.8 degrees, ``make
-                                 sizes`` on the tree of commit 2c2bba6), on the sizes that the
+                                 sizes`` with the wiring of section 2.2), on the sizes that the
                                  search chooses with it
-settling              954 ns     the 1000 ns row less 46.0 ns that the extracted layout lost
+settling              952 ns     the 1000 ns row less 48.0 ns that the extracted layout lost
                                  against the schematic with the model's wiring at ``fs_hot`` on
-                                 the sizes of commit 3f3d709, held by the model and ngspice
+                                 the committed sizes, held by the model and ngspice
 ====================  =========  ==================================================================
 
 ngspice confirms each candidate that the model passes, on its schematic with the model's wiring
@@ -264,7 +263,7 @@ search refuses a confirmation that could take it past 300 ngspice runs.
 2.4 The committed design
 ------------------------
 
-In the run of ``make sizes`` on the tree of commit 2c2bba6, which took 9 min 42 s on one core
+In the run of ``make sizes`` with the wiring of section 2.2, which took 10 min 30 s on one core
 beside other runs, the second pass found the design. Of 61980 sets of currents within 200 uA,
 the first pass brought 2976 candidates to the screen. It refused 2726 of them, whose top mirror
 was 8 um long, because the pole of its gates lay inside the loop's crossover at every side of
@@ -284,13 +283,13 @@ Corner   PM model  PM        Rise      Fall      Settling  Cc (pF)  GBW      Sle
                    (deg)     (ns)      (ns)      (ns)
 =======  ========  ========  ========  ========  ========  =======  =======  =========  =========
 tt       67.9      65.8      595       762       648       1.907    5.168    4.425      3.032
-ss_hot   74.2      72.2      783       935       836       2.126    3.790    3.968      2.719
-ff_cold  61.5      59.0      644       803       612       1.697    6.820    4.972      3.407
-sf_cold  65.6      62.8      619       793       620       1.907    5.996    4.425      3.032
-fs_hot   70.9      69.3      684       831       710       1.907    4.261    4.425      3.032
+ss_hot   74.2      72.2      783       936       836       2.126    3.790    3.968      2.719
+ff_cold  61.5      58.9      644       803       612       1.697    6.820    4.972      3.407
+sf_cold  65.6      62.8      619       794       620       1.907    5.996    4.425      3.032
+fs_hot   70.9      69.2      684       832       710       1.907    4.261    4.425      3.032
 =======  ========  ========  ========  ========  ========  =======  =======  =========  =========
 
-The model's margin reads 1.6 to 2.8 degrees over ngspice, and its slower edge takes 1.12 to
+The model's margin reads 1.7 to 2.8 degrees over ngspice, and its slower edge takes 1.12 to
 1.31 times ngspice's settling, so the model errs on the slow side. The confirmation's other
 figures, with the margin and settling that ngspice gives with ``Cc`` halved (four units of
 10.73 um), are listed below.
@@ -300,15 +299,15 @@ Corner   PSRR from VDD   PSRR from VSS    Least saturation    PM, ``Cc``   Settl
          1 MHz (dB)      10 kHz (dB)      margin (mV)         halved       halved (ns)
                                                               (deg)
 =======  ==============  ===============  ==================  ===========  ================
-tt       53.70           54.91            96.2                34.2         718
-ss_hot   50.14           51.95            112.9               43.9         640
-ff_cold  55.50           57.65            87.6                24.6         860
-sf_cold  54.19           56.20            77.4                30.5         713
-fs_hot   51.33           53.22            110.4               38.2         676
+tt       53.72           54.91            96.2                34.1         719
+ss_hot   50.07           51.95            112.9               43.9         640
+ff_cold  55.60           57.66            87.6                24.5         862
+sf_cold  54.22           56.21            77.4                30.5         714
+fs_hot   51.30           53.22            110.4               38.2         677
 =======  ==============  ===============  ==================  ===========  ================
 
 With ``Cc`` halved the margin falls under the 55 degree row at every corner, and the step
-settles in 640 ns to 860 ns, within the 1000 ns row. The cells and their currents are listed
+settles in 640 ns to 862 ns, within the 1000 ns row. The cells and their currents are listed
 below. W is the finger width, and the whole width is W times NF.
 
 ======================  ================================  ====  ===========  ======  ======  ==  ======
@@ -478,32 +477,30 @@ currents of commit eb8628a with 4 um sinks at gm/Id 6 1/V and ``Cc`` of 11.5 um 
 ==========
 
 The studies of the plan are kept in ``doc/studies/`` and written by ``make studies``, each with
-the commit it ran on, all on the committed sizes. The findings of the first three
-(``sizing/studies.tcl``), from the run on the tree of commit eb8628a, of the study of supply
-rejection, from its run on the tree of commit f26b7c6, and of the allowances for wiring and the
-offset budget, on the tree of commit fc4aefa, are summarised below.
+the commit it ran on, all on the committed sizes. The findings of every study, each from its
+run on the tree of commit 2c2bba6, are summarised below.
 
 =================  =============================================================================
 Study              Finding
 =================  =============================================================================
 prediction         the model, which carries its wiring, against ngspice on the schematic
-                   without it: the model's margin is 4.6 to 10.5 degrees under ngspice, and
-                   its settling (612 ns to 704 ns) 1.95 to 2.27 times ngspice's (308 ns to
-                   315 ns); section 2.4 gives the model against the schematic with its wiring
-compensation       cascoded Miller to ``fold_out`` gives the best PSRR (94.9 dB at 10 kHz,
-                   55.7 dB at 1 MHz at ``ss_hot``) and settles fastest; Miller to both output
-                   gates falls to 36.9 degrees at ``tt`` and does not settle within 1200 ns
-                   there, and a 27 fF capacitor on the PMOS side costs 6.7 dB to 7.8 dB of
+                   without it: the model's margin is 2.6 to 4.2 degrees under ngspice, and
+                   its settling (762 ns to 935 ns) 1.13 to 1.41 times ngspice's (568 ns to
+                   826 ns); section 2.4 gives the model against the schematic with its wiring
+compensation       cascoded Miller to ``fold_out`` gives the best PSRR (87.5 dB at 10 kHz,
+                   47.3 dB at 1 MHz at ``ss_hot``) and settles fastest; Miller to both output
+                   gates falls to 38.3 degrees at ``tt`` and does not settle within 1200 ns
+                   there, and a 27 fF capacitor on the PMOS side costs 5.8 dB to 7.1 dB of
                    PSRR at 10 kHz
-halved ``Cc``      the margin falls to 21.9 to 45.5 degrees, under the 55 degree row at every
-                   corner, and settling slows at every corner (588 ns to 1200 ns against
-                   308 ns to 315 ns), past the 1000 ns row at ``ff_cold`` and ``sf_cold``, so
-                   both faults are caught
-sweep of ``Cc``    from 0.2 pF to the committed 1.188 pF at the five corners; at 0.5 pF and
-                   below the margin falls to 32.3 degrees or less and the step settles within
-                   1200 ns at one corner at most, 0.891 pF keeps 55.0 degrees at ``ff_cold``
-                   and settles in 323 ns to 377 ns, and 1.188 pF keeps 72.5 degrees and settles
-                   in 308 ns to 315 ns
+halved ``Cc``      the margin falls to 40.5 to 56.4 degrees, under the 55 degree row at four
+                   corners, and the step settles faster at every corner (451 ns to 500 ns
+                   against 568 ns to 826 ns), so the margin fault is caught and the settling
+                   fault is not
+sweep of ``Cc``    from 0.2 pF to the committed 1.907 pF at the five corners; at 0.5 pF and
+                   below the margin falls to 26.1 degrees or less and the step settles within
+                   1000 ns at three corners at most, 1.430 pF keeps 56.4 degrees at ``ff_cold``
+                   and settles in 510 ns to 589 ns, and 1.907 pF keeps 65.7 degrees and
+                   settles in 568 ns to 826 ns
 supply rejection   on the extracted netlist PSRR from VDD at ``tt`` is 2.71 dB above the
                    schematic's at 10 kHz (102.14 against 99.43 dB) and 5.51 dB under it at
                    1 MHz; rail shields on the four nodes of the adding sign lose 2.05 dB at
@@ -511,32 +508,31 @@ supply rejection   on the extracted netlist PSRR from VDD at ``tt`` is 2.71 dB a
                    figure by 0.01 dB; the output stage beside the input pair loses 1.40 dB;
                    the straps of ``fold_m`` and ``vab_p`` side by side lose 16.71 dB; PSRR from
                    VSS moves by 0.85 dB at most across the variants
-allowances         the extracted netlist loses 7.98 to 11.12 degrees of phase margin and
-                   92.5 ns to 108.0 ns of settling against the schematic; against the
-                   schematic with the model's wiring it keeps 0.31 to 2.77 degrees more and
-                   settles between 33.0 ns faster and 22.0 ns slower
-offset budget      the pair (0.98 mV), the top mirror (0.97 mV) and the folding sinks
-                   (0.65 mV) carry 99.0 % of the variance, 1.53 mV in all against 1.47 mV
-                   from the Monte Carlo of the extracted netlist and 1.51 mV from the sizing's
+allowances         the extracted netlist loses 2.97 to 4.00 degrees of phase margin and
+                   21.0 ns to 64.5 ns of settling against the schematic; against the
+                   schematic with the model's wiring it keeps 1.62 to 2.70 degrees more and
+                   settles 20.0 ns to 48.0 ns slower
+offset budget      the pair (0.93 mV), the folding sinks (0.92 mV) and the top mirror
+                   (0.67 mV) carry 98.4 % of the variance, 1.48 mV in all against 1.31 mV
+                   from the Monte Carlo of the extracted netlist and 1.49 mV from the sizing's
                    predictor
 =================  =============================================================================
 
 The allowance study also measures the wiring of the model's nodes on the extracted layout of
-the committed sizes. ``sizing/design.tcl`` still holds the figures of the sizes of commit
-731545d (section 2.2), and the two are listed below.
+the committed sizes, and ``sizing/design.tcl`` holds those figures (section 2.2). They are
+listed below.
 
-============  =======================  =================
-Node          Committed sizes          Sizes of 731545d,
-              (fc4aefa)                in the search
-============  =======================  =================
-``fold_out``  290.9 fF, 0.499 fF/um    0.536 fF/um
-``fold_m``    210.6 fF                 0.536 fF/um
-``tail``      289.6 fF, 0.3654 fF/um2  0.3192 fF/um2
-``INN``       52.8 fF, 0.0666 fF/um2   0.0461 fF/um2
-``gp``        69.7 fF                  52.4 fF
-``gn``        64.5 fF                  51.6 fF
-``m_top``     56.4 fF                  60.2 fF
-============  =======================  =================
+============  ======================
+Node          Wiring
+============  ======================
+``fold_out``  273.1 fF, 0.607 fF/um
+``fold_m``    160.2 fF
+``tail``      295.0 fF, 0.3416 fF/um2
+``INN``       48.4 fF, 0.0560 fF/um2
+``gp``        57.5 fF
+``gn``        58.9 fF
+``m_top``     83.1 fF
+============  ======================
 
 Study: supply rejection of the floorplan is written by ``sizing/supply_study.tcl``, the second
 command of ``make studies``, here on the tree of commit f26b7c6. Each variant is a patch in
@@ -572,25 +568,25 @@ follower at 1.0 V at ``tt``, and takes one mismatch draw a finger, the kit's coe
 (8.2 mV um for the NMOS and 12 mV um for the PMOS device) over the square root of the device's
 whole gate area. Its budget by group is listed below against the sizing script's predictor,
 which refers the pair, the folding sinks and the top mirror to the input by their
-transconductance over the pair's from the tables (study on the tree of commit fc4aefa).
+transconductance over the pair's from the tables (study on the tree of commit 2c2bba6).
 
 ================  ============  ==========  ==============
 Group             Gain          Sigma (mV)  Predictor (mV)
 ================  ============  ==========  ==============
-Input pair        1.000         0.98        0.98
-Folding sinks     1.43          0.65        0.65
-Top mirror        0.473         0.97        0.95
-Cascodes          under 0.024   0.15        -
+Input pair        1.000         0.93        0.93
+Folding sinks     1.19          0.92        0.96
+Top mirror        0.545         0.67        0.66
+Cascodes          under 0.024   0.18        -
 Other devices     under 0.004   0.01        -
-Total                           1.53        1.51
+Total                           1.48        1.49
 ================  ============  ==========  ==============
 
-The Monte Carlo of the extracted netlist gives 1.47 mV over 30 samples in the same study, so
-the predictor lies at 1.026 of it, inside the factor of 1.4 that a 30-sample sigma spans, and
-the study checks that bound. The study's own sum lies at 1.038 of it, and the cascodes, which
-the predictor leaves out, carry 0.15 mV. The sinks' gain of 1.427 agrees with gm of a sink over
-gm of a pair side, 1.430, within 0.5 %. With one draw for all fingers of a schematic instance,
-as in the Monte Carlo of the schematic, the predictor gives 5.21 mV. On the least-current
+The Monte Carlo of the extracted netlist gives 1.31 mV over 30 samples in the same study, so
+the predictor lies at 1.140 of it, inside the factor of 1.4 that a 30-sample sigma spans, and
+the study checks that bound. The study's own sum lies at 1.130 of it, and the cascodes, which
+the predictor leaves out, carry 0.18 mV. The sinks' gain of 1.188 lies 4.4 % under gm of a sink
+over gm of a pair side, 1.243, within the study's 10 %. With one draw for all fingers of a
+schematic instance, as in the Monte Carlo of the schematic, the predictor gives 5.03 mV. On the least-current
 design (study on the tree of commit f099c4e) the sinks and the top mirror had gains of 4.53
 and 3.35, and the three groups carried 20.40 mV, 17.89 mV and 17.11 mV, 32.10 mV in all
 against 37.34 mV from its Monte Carlo. The resized amplifier reaches the row by lowering those

@@ -101,18 +101,18 @@ namespace eval ::design {
     # from VDD at 1 MHz, and the project's row on PSRR from VSS at
     # 10 kHz. Each PSRR row is held with the loss that the extracted
     # layout showed against the schematic, the largest over the five
-    # corners on the sizes of commit 4bc027e: 10.19 dB from VDD at 1 MHz
-    # (51.30 against 41.11 dB at fs_hot) and 0.57 dB from VSS at 10 kHz
-    # (58.78 against 58.21 dB at ff_cold), signoff sim with --schematic
+    # corners on the sizes of commit 2c2bba6: 11.38 dB from VDD at 1 MHz
+    # (49.72 against 38.34 dB at fs_hot) and 0.48 dB from VSS at 10 kHz
+    # (56.84 against 56.37 dB at ff_cold), signoff sim with --schematic
     # against that tree's sign-off run. The project's row at 1 MHz is
     # not searched: it needs a gain-bandwidth product of 37 MHz at every
     # corner, a crossover of 18 MHz into 10 pF, whose output pole alone
     # asks for about 2 mS, near 200 uA of output current.
     variable offset_target     1.51e-3
     variable psrr_1m_row       30
-    variable psrr_1m_layout    10.19
+    variable psrr_1m_layout    11.38
     variable vss_10k_row       60
-    variable vss_10k_layout    0.57
+    variable vss_10k_layout    0.48
 
     # Counts that bound the search: the gate areas tried for one set of
     # currents, smallest first, and the candidates that the model judges
@@ -128,20 +128,20 @@ namespace eval ::design {
 
     # Settling target of the model and of the ngspice confirmation: the
     # 1000 ns row less the settling that the extracted amplifier lost
-    # against the schematic with the model's wiring, 46.0 ns at fs_hot on
-    # the sizes of commit 3f3d709 (Study: allowances for wiring, as
-    # written on that tree and committed with commit 22ea39c). A
+    # against the schematic with the model's wiring, 48.0 ns at fs_hot on
+    # the sizes of commit 2c2bba6 (Study: allowances for wiring, as
+    # written on that tree). A
     # residual under zero would be taken as zero, so that no allowance
     # loosens the row. The model's own error is left to the
     # confirmation, which holds ngspice to the same target.
     variable settling_row     1000e-9
-    variable settling_wiring  46e-9
+    variable settling_wiring  48e-9
     variable settling_target  [expr {$settling_row - $settling_wiring}]
 
     # Wiring of the nodes that the model and the confirmation carry, from
-    # the extracted layout of the sizes of commit 3f3d709 (Study:
-    # allowances for wiring, as written on that tree and committed with
-    # commit 22ea39c), on which the committed sizes were searched.
+    # the extracted layout of the sizes of commit 2c2bba6 (Study:
+    # allowances for wiring, as written on that tree), which make sizes
+    # chooses with it.
     # The straps of fold_out and fold_m run the NMOS mirror, and
     # fold_out carried 0.607 fF a um of its 449.8 um.
     # The common source, mostly the pair's n-well, carried 295.0 fF and
@@ -154,8 +154,8 @@ namespace eval ::design {
         INN    0.0560e-15
     }
     variable node_wiring {
-        gp     57.1e-15
-        gn     58.6e-15
+        gp     57.5e-15
+        gn     58.9e-15
         m_top  83.1e-15
     }
     variable finger_pitch  0.33
@@ -165,8 +165,8 @@ namespace eval ::design {
     # amplifier must keep 58 degrees at its worst corner, 3 over the 55
     # degree row for the spread of the wiring between layouts. ngspice on
     # the schematic with the model's wiring must keep that plus the margin
-    # that extraction lost against it; on the sizes of commit 3f3d709 the
-    # extracted amplifier kept 0.97 to 1.89 degrees more (same study), and
+    # that extraction lost against it; on the sizes of commit 2c2bba6 the
+    # extracted amplifier kept 1.62 to 2.70 degrees more (same study), and
     # a residual under zero is taken as zero. The model must keep that
     # plus its own error, the most that it reads above ngspice over the
     # five corners, 2.8 degrees at sf_cold on the sizes that make sizes

@@ -308,9 +308,9 @@ proc tests::judge {currents side areas} {
 
 # A tail of 27.5 units lies between two counts. As it stands the mirror
 # cannot draw it; rounded down to the committed 27 units it keeps every
-# target at the committed Cc, and rounded up to 28 units the larger pair
-# transconductance leaves ff_cold at 59.8 degrees in the model, under
-# the margin target of the measured allowances and model error.
+# target at the committed Cc, and rounded up to 28 units the top sources
+# fall to 5.63 uA and the falling edge at ss_hot takes 958 ns in the
+# model, past the settling target of the measured allowance.
 tests::test sizing_rounding_between_counts {
     lassign [tail_at 27.5] currents side areas
     lassign [judge $currents $side $areas] failures reason
@@ -322,7 +322,7 @@ tests::test sizing_rounding_between_counts {
 
     set up [sizing::with_design $currents $areas {sizing::round_units $currents [sizing_corners] up}]
     lassign [judge $up $side $areas] failures reason
-    check {$failures eq "" && [string match "ff_cold has * degrees of margin" $reason]} "rounded up: $failures '$reason'"
+    check {$failures eq "" && [string match "ss_hot settles in * ns" $reason]} "rounded up: $failures '$reason'"
     check {[dict get $up tail] > [dict get $down tail]} "rounding went the same way"
 }
 
