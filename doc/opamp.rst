@@ -607,28 +607,28 @@ Locant procedure, so the script paints no device. A size that a procedure refuse
 build with that procedure's message and leaves no cell. ``make`` runs it through
 ``layout/build_amplifier.tcl``, which checks every cell with Magic's full DRC. Each group cell
 is a cell of ``signoff/opamp.toml`` under its subcircuit's name, with ``netlist/opamp.spice`` as
-its schematic. In the sign-off run on the tree of commit eb8628a all 16 passed drc, lvs and
+its schematic. In the sign-off run on the tree of commit 2c2bba6 all 16 passed drc, lvs and
 pex. Their areas are listed below, from that run.
 
 ======================  ============================================================  ==========
 Cell                    Call                                                          Area (um2)
 ======================  ============================================================  ==========
-``opamp_nmirror``       ``mirror -type n -fingers 8 -mult {0.5 0.5 0.5 3 3}``         6134.8
-``opamp_pmirror``       ``mirror -type p -fingers 16 -mult {1 1 5.125}``              1883.8
-``opamp_pair``          ``diff_pair -type p -fingers 16 -mult 1``                     1165.1
-``opamp_top``           ``diff_pair -type p -fingers 2 -mult 1``                      386.2
-``opamp_tail_cascode``  ``device -type p -fingers 4 -body B``                         75.5
-``opamp_pcascode``      ``device -type p -fingers 2 -body B``                         71.2
-``opamp_ncascode``      ``device -type n -fingers 2 -body B``                         40.1
+``opamp_nmirror``       ``mirror -type n -fingers 8 -mult {0.5 0.5 0.5 2 2}``         3991.1
+``opamp_pmirror``       ``mirror -type p -fingers 16 -mult {1 1 3.375}``              1487.6
+``opamp_pair``          ``diff_pair -type p -fingers 10 -mult 1``                     1294.0
+``opamp_top``           ``diff_pair -type p -fingers 4 -mult 1``                      938.2
+``opamp_tail_cascode``  ``device -type p -fingers 2 -body B``                         70.3
+``opamp_pcascode``      ``device -type p -fingers 2 -body B``                         55.7
+``opamp_ncascode``      ``device -type n -fingers 2 -body B``                         34.0
 ``opamp_pcas``          ``device -type p -fingers 2``                                 53.6
-``opamp_ncas``          ``device -type n -fingers 2``                                 87.6
+``opamp_ncas``          ``device -type n -fingers 2``                                 85.2
 ``opamp_pdiode``        ``device -type p -fingers 2``                                 50.3
 ``opamp_ndiode``        ``device -type n -fingers 2 -body B``                         38.3
-``opamp_pfloat``        ``device -type p -fingers 2``                                 63.5
-``opamp_nfloat``        ``device -type n -fingers 2 -body B``                         44.9
-``opamp_pout``          ``device -type p -fingers 4``                                 140.5
-``opamp_nout``          ``device -type n -fingers 2``                                 101.8
-``opamp_cc``            ``cap_array -fingers 4 -mult 4 -dummy_ring 1 -assign {A 4}``  3277.6
+``opamp_pfloat``        ``device -type p -fingers 2``                                 53.2
+``opamp_nfloat``        ``device -type n -fingers 2 -body B``                         39.8
+``opamp_pout``          ``device -type p -fingers 2``                                 105.2
+``opamp_nout``          ``device -type n -fingers 2``                                 65.6
+``opamp_cc``            ``cap_array -fingers 4 -mult 4 -dummy_ring 1 -assign {A 4}``  4936.7
 ======================  ============================================================  ==========
 
 The widths and lengths of each call are those of section 2.4.
@@ -646,23 +646,22 @@ east.
 ===  ============================================  ===========================================  ================
 Row  Cells, west to east                           Rings                                        Size (um)
 ===  ============================================  ===========================================  ================
-1    ``xpair``                                     n+ ring, p+ ring and n-well moat, one call   90.17 x 24.25
-2    ``XMD4``, ``XMD3``, ``XMB7``, ``XMFN``,       p+ ring and deep n-well moat                 653.92 x 16.78
+1    ``xpair``                                     n+ ring, p+ ring and n-well moat, one call   106.69 x 23.11
+2    ``XMD4``, ``XMD3``, ``XMB7``, ``XMFN``,       p+ ring and deep n-well moat                 521.28 x 15.12
      ``XM7``, ``XMABN``, ``XM8``, ``xnmirror``
-3    ``XMD2``, ``XMD1``, ``XMB5``, ``xtop``,       p+ ring alone, each cell with its own well   415.34 x 16.61
+3    ``XMD2``, ``XMD1``, ``XMB5``, ``xtop``,       p+ ring alone, each cell with its own well   406.80 x 15.28
      ``XM11``, ``XMFP``, ``XM4``, ``XM12``,        and n+ taps, wells 2.0 um apart
      ``XMABP``, ``xpmirror``
-4    ``xcc``                                       none; nothing else on met3 or met4 over it   59.92 x 54.70
-5    ``XMPO``, ``XMNO``                            an n+ ring and a p+ ring, one each           25.92 x 17.27
+4    ``xcc``                                       none; nothing else on met3 or met4 over it   72.92 x 67.70
+5    ``XMPO``, ``XMNO``                            an n+ ring and a p+ ring, one each           23.34 x 17.27
 ===  ============================================  ===========================================  ================
 
-The sizes are width by height, from ``make layout`` on the tree of commit 018b5d6, whose sizes
-file is that of commit eb8628a. The block is 664.26 um by 192.95 um, 128169 um2
-(``opamp.area_um2`` of the sign-off run on the tree of commit eb8628a). The tail cascode
-``XM4``, whose well is on ``VDD``, sits in row 3 outside the pair's rings. The NMOS cells of row
-2 stand 1.1 um apart, so their thick-oxide taps keep HVI 0.7 um apart. The PMOS cells of row 3
-and the two ring cells of row 5 stand 2.0 um apart, so wells on ``VDD``, ``sd1``, ``m_top`` and
-``gp`` keep nwell.8.
+The sizes are width by height, from ``make`` on the tree of commit 2c2bba6. The block is
+531.62 um by 201.82 um, 107292 um2 (``opamp.area_um2`` of the sign-off run on the tree of
+commit 2c2bba6). The tail cascode ``XM4``, whose well is on ``VDD``, sits in row 3 outside the
+pair's rings. The NMOS cells of row 2 stand 1.1 um apart, so their thick-oxide taps keep HVI
+0.7 um apart. The PMOS cells of row 3 and the two ring cells of row 5 stand 2.0 um apart, so
+wells on ``VDD``, ``sd1``, ``m_top`` and ``gp`` keep nwell.8.
 
 Any row can be the widest, since the rows are sized from the sizes file. The block's moat keeps
 2.0 um (nwell.8) from every n-well inside it and 4.5 um (nwell.7) from the deep n-well of row 2.
@@ -775,19 +774,23 @@ build's time.
 
 ``opamp`` passes drc, lvs and pex in ``signoff run signoff/opamp.toml``, with every group cell,
 and the benches of section 4 run on its extracted netlist with wire resistance and capacitance.
-The resized amplifier meets every binding row at the five corners after extraction (sign-off
-run on the tree of commit eb8628a), with 61.4 degrees of margin at ``ff_cold``, 3.4 degrees
-over the 58 degrees that the sizing sets for the extracted amplifier. Against the figures that
-ngspice gave on the schematic with the model's wiring (section 2.4), it keeps 0.3 to 2.8
-degrees more margin, and it settles between 33 ns faster and 22 ns slower, inside the 33 ns
-that the settling target sets aside. Against the schematic without wiring it loses 7.98 to
-11.12 degrees and 92.5 ns to 108.0 ns of settling (Study: allowances for wiring, section 5).
+The amplifier of the committed sizes meets every binding row at the five corners after
+extraction (sign-off run on the tree of commit 2c2bba6), with 61.7 degrees of margin at
+``ff_cold``, 3.7 degrees over the 58 degrees that the sizing sets for the extracted amplifier.
+Against the figures that ngspice gave on the schematic with the model's wiring (section 2.4), it
+keeps 1.6 to 2.7 degrees more margin and settles 20 ns to 48 ns slower. At ``ss_hot`` and
+``fs_hot`` that loss, 47 ns and 48 ns, is just over the 46.0 ns that the settling target sets
+aside, and the settling row still keeps 117 ns at ``ss_hot``. Against the schematic without
+wiring it loses 3.0 to 4.0 degrees and 21 ns to 64 ns of settling (ngspice figures of Study:
+prediction of the sizing model, on the tree of commit 2c2bba6).
 
-The rest of this section is the record of the least-current design of commit 94be0d1, whose
-layout set the order of the rows and the straps. The capacitance on the nets that matter, summed
-by ``layout/net_capacitance.py`` over every capacitor of the extracted netlist with one end on
-the net (its own wires, those inside the group cells and the coupling to other nets), is listed
-below from the CI run of commit ac9c3d4.
+Phase margins from runs before commit d172577, those of the record below among them, are of
+half the open-loop gain with ``INN`` held at AC ground, not of the loop that the amplifier
+closes. The rest of this section is the record of the least-current design of commit 94be0d1,
+whose layout set the order of the rows and the straps. The capacitance on the nets that matter,
+summed by ``layout/net_capacitance.py`` over every capacitor of the extracted netlist with one
+end on the net (its own wires, those inside the group cells and the coupling to other nets), is
+listed below from the CI run of commit ac9c3d4.
 
 ============  ===========  ====================================================================
 Net           Capacitance  What it loads
@@ -865,7 +868,7 @@ corner, 8.5 dB short at 10 kHz at ``ss_hot``. The search of the resized amplifie
 instance of ``opamp_pair``, with the n+ ring on ``tail``, the p+ ring on ``VSS`` and the moat on
 ``VDD``, and passes. The three faults of ``signoff/opamp.toml`` are planted in copies of the
 project and rebuilt with ``make layout``, and their verdicts in the sign-off run on the tree of
-commit eb8628a are listed below.
+commit 2c2bba6 are listed below.
 
 ================================  ===============================================  ====================================
 Fault                             Patch                                            Verdict
@@ -873,28 +876,53 @@ Fault                             Patch                                         
 ``input_guard_ring_removed``      leaves the pair's ring call and its straps to    caught: the copy builds and the rule
                                   ``tail``, ``VSS`` and ``VDD`` out of the layout  prints ``guard_ring: FAIL``
                                   script; the block's rings stay
-``compensation_halved_margin``    gives every unit of ``Cc``, dummies included,    caught: 6.0 to 20.8 degrees against
-                                  the side of half its MIM estimate on the 5 nm    61.4 to 74.4 degrees with the whole
-                                  grid (12.00 um to 8.43 um), worked out in the    ``Cc``
+``compensation_halved_margin``    gives every unit of ``Cc``, dummies included,    caught: 29.8 to 47.7 degrees
+                                  the side of half its MIM estimate on the 5 nm    against 61.7 to 73.8 degrees with
+                                  grid (15.25 um to 10.73 um), worked out in the   the whole ``Cc``
                                   schematic and in the layout script from
                                   whatever the sizes file holds
-``compensation_halved_settling``  the same patch                                   caught: the step does not settle
-                                                                                   within the bench's 1200 ns at any
-                                                                                   corner, against 404 ns to 423 ns
-                                                                                   with the whole ``Cc``
+``compensation_halved_settling``  the same patch                                   not caught: the step settles in
+                                                                                   576 ns to 729 ns, inside the
+                                                                                   1000 ns row, against 632 ns to
+                                                                                   883 ns with the whole ``Cc``
 ================================  ===============================================  ====================================
 
 The patch leaves the sizes file alone, so it applied unchanged after the amplifier was
 resized, and ``tests/compensation_fault.test.tcl`` applies it to a sizes file of 6.25 um units
 as well. On the least-current design (4.00 um to 2.775 um) it gave 32.7 to 42.8 degrees, and
 615 ns to 846 ns against 527 ns to 723 ns, inside the row, so the settling fault was not caught
-(faults run of commit d5d2998). The earlier patch wrote a 2.78 um side into the sizes file and
-gave 32.8 to 43.0 degrees and the same settling figures in the CI run of commit ac9c3d4.
+(faults run of commit d5d2998). The earlier patch wrote a 2.78 um side into the sizes file and gave
+32.8 to 43.0 degrees and the same settling figures in the CI run of commit ac9c3d4. Both sets
+of margins were read with ``INN`` held at AC ground (section 6.4).
 
-Halving ``Cc`` leaves the resized amplifier 6.0 to 20.8 degrees of margin, and its step does
-not settle within the bench's 1200 ns at any corner, so the settling fault is caught as well
-and has left ``signoff/pending``. The schematic with the model's wiring gave the same picture
-in ``make sizes``, 3.6 to 20.1 degrees and no settling within 1200 ns (section 2.4).
+Halving ``Cc`` leaves the amplifier of the committed sizes 29.8 to 47.7 degrees of margin,
+under the 55 degree row at every corner, so the margin fault is caught. Its step settles in
+576 ns to 729 ns, inside the 1000 ns row, so the settling fault is not caught. The ``faults``
+check of the sign-off run fails on it, because no item of ``spec:settling`` went from pass to
+fail, and the fault stays in ``signoff/pending``. The step of this design is mostly slewing.
+The model's falling edge slews at 2.72 V/us to 3.41 V/us (section 2.4), so slewing alone takes
+587 ns to 736 ns of the 2 V step, and halving ``Cc`` doubles the slew rate. With ``Cc`` halved
+the amplifier therefore settles faster at four corners (576 ns against 883 ns at ``ss_hot``)
+and slower only at ``ff_cold`` (729 ns against 632 ns), where the halved margin is lowest. The
+figures with ``Cc`` halved are listed below, and those with the whole ``Cc`` are in section 4.
+
+=======  ==========  =============
+Corner   PM (deg)    Settling (ns)
+=======  ==========  =============
+tt       38.6        648.2
+ss_hot   47.7        576.2
+ff_cold  29.8        729.2
+sf_cold  35.1        650.7
+fs_hot   42.6        613.2
+=======  ==========  =============
+
+The schematic with the model's wiring gave the same verdicts in ``make sizes`` on the tree of
+commit 2c2bba6, 24.6 to 43.9 degrees and 640 ns to 860 ns with ``Cc`` halved (section 2.4).
+The sizes of commit 3f3d709, which differ from the committed ones only in the output devices,
+kept 28.3 to 46.4 degrees and settled in 625.7 ns to 752.7 ns with ``Cc`` halved (sign-off run
+on the tree of commit 3f3d709). The design of commit eb8628a fell to 6.0 to 20.8 degrees, read
+with ``INN`` held at AC ground, and did not settle within the bench's 1200 ns at any corner,
+so both faults were caught on it (sign-off run on the tree of commit eb8628a).
 
 A fault's copy is built with ``make layout``, which draws only the amplifier and its group
 cells (``make cells`` draws the 33 primitive test cells), so a fault costs its build, its
@@ -947,6 +975,10 @@ Test                                      What it covers
                                           in both orders, and models that never settle
 ``bench_ac_two_pole``                     phase margin of a two-pole model against the analytic
                                           margin, 1 degree
+``bench_ac_input_capacitance``            the same model with 5 pF on each input, so that the
+                                          loop broken at ``INN`` holds the pole of ``INN`` on
+                                          the network's 50 kOhm, against 33.2 degrees at
+                                          384 kHz by hand, 1 degree and 2 % of crossover
 ``bench_psrr_flat_supply_gain``           PSRR of a known supply gain, 0.5 dB
 ``bench_psrr_vss_*``                      PSRR from VSS of behavioural cases just inside and
                                           just past each limit, 0.02 dB; each bench reading its
@@ -965,9 +997,14 @@ Test                                      What it covers
 ``model_slewing_shifts_the_response``     a single pole slewing at 1 V/us against its ramp and
                                           tau ln(50) after it, 2 %
 ``model_two_pole_overshoot``              overshoot of a loop of damping 0.4, 1 %
+``model_loop_margin_against_cascade``     the model's loop broken at ``INN`` against half the
+                                          open-loop gain times the pole of ``INN`` on 50 kOhm,
+                                          0.5 degrees and 2 % of crossover, at ``tt`` and
+                                          ``ff_cold``, and the margin with ``INN`` held at AC
+                                          ground at least 5 degrees higher
 ``model_phase_margin_against_ngspice``    the model's margin of the committed amplifier against
                                           the ``ac`` bench at ``tt`` on the schematic with the
-                                          model's wiring, 3 degrees (a listed miss, section 8)
+                                          model's wiring, 3 degrees
 ``model_search_picks_lower_current``      the lower-current of two feasible candidates, given
 ``_in_both_orders``                       in both orders
 ``model_search_offset_row_comes_before``  with the offset row held, a candidate just over the
@@ -985,8 +1022,8 @@ Test                                      What it covers
 ``model_confirmation_run_limit``          the 300-run limit of the ngspice confirmations, one
                                           refused from 256 runs and one run from 255
 ``model_refuses_just_past_targets``       settling and margin just past and just inside
-``sizing_rounding_between_counts``        a tail of 41.5 units refused as it stands, rounded
-                                          down to the committed 41 meeting every target,
+``sizing_rounding_between_counts``        a tail of 27.5 units refused as it stands, rounded
+                                          down to the committed 27 meeting every target,
                                           rounded up leaving ``ff_cold`` under the model's
                                           margin target
 ``model_speed_*``                         gain-bandwidth and slew rates of a written case and
@@ -1021,8 +1058,8 @@ Test                                      What it covers
 ``model_candidate_netlist_carries``       the candidate's netlist holding the model's wiring in
 ``_wiring``                               subcircuit ``opamp``, and a schematic without it
                                           refused
-``model_mirror_length_and_pair_area``     the NMOS mirror's row (583.1 um) by hand and against
-``_by_hand``                              the drawn cell, 2 %, and the pair's row (792.666 um2)
+``model_mirror_length_and_pair_area``     the NMOS mirror's row (449.82 um) by hand and against
+``_by_hand``                              the drawn cell, 2 %, and the pair's row (863.575 um2)
                                           by hand, with the wiring they give
 ``model_committed_refuses_missing``       a sizes header that names no gate area or a garbled
 ``_areas``,                               one, and a schematic without subcircuit ``opamp`` for
