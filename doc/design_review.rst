@@ -296,15 +296,16 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        rail's net, named in its table of shields, and the table is empty in the layout. Variant
        (a) of the floorplan study fills it for the four nodes of the adding sign only;
        ``m_top`` and ``top_m`` are never shielded. The strap of ``fold_m`` stands beside the
-       source strap of the NMOS bias mirror, away from ``vab_p``'s. No shield is adopted: the
-       variant gains 1.93 dB of PSRR from VDD at 10 kHz at ``tt``, a row 24.4 dB over its limit
-       without it, and costs 1.39 degrees of phase margin at ``ff_cold``, the binding row with
-       the least margin (4.36 degrees over it without the shields).
+       source strap of the NMOS bias mirror, away from ``vab_p``'s. No shield is adopted: on
+       the committed sizes the variant loses 0.04 dB of PSRR from VDD at 10 kHz at ``tt`` and
+       gains 1.92 dB at ``ss_hot``, a row 34.0 dB over its limit without it, and costs
+       0.86 degrees of phase margin at ``ff_cold``, the binding row with the least margin
+       (6.7 degrees over it without the shields).
      - Study: supply rejection of the floorplan (``tclsh sizing/supply_study.tcl``, the second
-       command of ``make studies``, on the tree of commit d1805ba), sections 2, 3 and 5:
-       variant (a) +1.93 dB and -1.39 degrees; variant (d), the straps of ``fold_m`` and
-       ``vab_p`` side by side as first drawn, -10.09 dB; the shares of ``gp`` to VSS (+2.230),
-       ``m_top`` to VSS (-1.734) and ``fold_out`` to ``vab_p`` (-1.149) at 10 kHz. The tests
+       command of ``make studies``, on the tree of commit 2c2bba6), sections 2, 3 and 5:
+       variant (a) -0.04 dB and -0.86 degrees; variant (d), the straps of ``fold_m`` and
+       ``vab_p`` side by side as first drawn, -23.82 dB; the shares of ``fold_out`` to
+       ``vab_p`` (-2.682), ``gp`` to VSS (+1.464) and ``m_top`` to VSS (-1.196) at 10 kHz. The tests
        ``amplifier_shield_*`` (a shield tied to its rail, refused where no metal of the rail
        can tie it, and kept 0.3 um from other nets), ``supply_share_*`` and ``supply_study_*``,
        and the amplifier sign-off of the CI run of commit ac9c3d4.

@@ -501,13 +501,14 @@ sweep of ``Cc``    from 0.2 pF to the committed 1.907 pF at the five corners; at
                    1000 ns at three corners at most, 1.430 pF keeps 56.4 degrees at ``ff_cold``
                    and settles in 510 ns to 589 ns, and 1.907 pF keeps 65.7 degrees and
                    settles in 568 ns to 826 ns
-supply rejection   on the extracted netlist PSRR from VDD at ``tt`` is 2.71 dB above the
-                   schematic's at 10 kHz (102.14 against 99.43 dB) and 5.51 dB under it at
-                   1 MHz; rail shields on the four nodes of the adding sign lose 2.05 dB at
-                   10 kHz and cost 3.23 degrees at ``ff_cold``; shared supply trunks change no
-                   figure by 0.01 dB; the output stage beside the input pair loses 1.40 dB;
-                   the straps of ``fold_m`` and ``vab_p`` side by side lose 16.71 dB; PSRR from
-                   VSS moves by 0.85 dB at most across the variants
+supply rejection   on the extracted netlist PSRR from VDD at ``tt`` is 12.65 dB above the
+                   schematic's at 10 kHz (105.75 against 93.10 dB) and 10.52 dB under it at
+                   1 MHz; rail shields on the four nodes of the adding sign lose 0.04 dB at
+                   10 kHz at ``tt``, gain 1.92 dB at ``ss_hot`` and cost 0.86 degrees at
+                   ``ff_cold``; shared supply trunks change no figure by 0.01 dB; the output
+                   stage beside the input pair loses 0.87 dB at ``tt`` and gains 2.33 dB at
+                   ``ss_hot``; the straps of ``fold_m`` and ``vab_p`` side by side lose
+                   23.82 dB; PSRR from VSS moves by 0.34 dB at most across the variants
 allowances         the extracted netlist loses 2.97 to 4.00 degrees of phase margin and
                    21.0 ns to 64.5 ns of settling against the schematic; against the
                    schematic with the model's wiring it keeps 1.62 to 2.70 degrees more and
@@ -535,32 +536,33 @@ Node          Wiring
 ============  ======================
 
 Study: supply rejection of the floorplan is written by ``sizing/supply_study.tcl``, the second
-command of ``make studies``, here on the tree of commit f26b7c6. Each variant is a patch in
+command of ``make studies``, here on the tree of commit 2c2bba6. Each variant is a patch in
 ``doc/studies/`` that the script applies to a copy of the project's tracked files. The copy's
 layout is remade with ``make layout`` and its extracted netlist run by ``signoff sim`` at
 ``tt``, ``ss_hot`` and ``ff_cold``. Its figures are listed below, in dB and degrees, with the
-schematic's.
+schematic's. Variant (c) drops ``OUT`` to the bottom plate's strap 40.5 um from the strap's
+centre, half the 72.92 um array and 4 um beyond it.
 
 ====================  =========  ========  =========  ========  ===========  ==========  ===========
 Variant               VDD 10k    VDD 1M    VSS 10k    VSS 1M    VDD 10k      VDD 1M      PM
                       ``tt``     ``tt``    ``tt``     ``tt``    ``ss_hot``   ``ss_hot``  ``ff_cold``
 ====================  =========  ========  =========  ========  ===========  ==========  ===========
-layout                102.14     54.94     64.00      23.88     98.86        47.79       61.39
-(a) rail shields      100.09     54.93     63.96      23.83     97.98        48.25       58.16
-(b) shared trunks     102.14     54.94     64.00      23.88     98.86        47.79       61.38
-(c) output by pair    100.74     54.43     64.00      23.87     98.37        47.62       61.43
-(d) straps together   85.43      45.33     64.85      24.72     83.37        41.96       60.67
-schematic             99.43      60.45     64.24      24.17     94.85        55.72       72.51
+layout                105.75     42.08     53.88      14.02     94.00        36.67       61.66
+(a) rail shields      105.71     42.28     53.86      13.98     95.92        36.86       60.80
+(b) shared trunks     105.75     42.08     53.88      14.02     94.00        36.67       61.66
+(c) output by pair    104.88     42.05     53.89      14.03     96.33        36.70       61.70
+(d) straps together   81.93      39.17     54.22      14.36     78.97        34.72       61.62
+schematic             93.10      52.60     54.32      14.49     87.52        47.31       65.66
 ====================  =========  ========  =========  ========  ===========  ==========  ===========
 
 The layout's difference from the schematic rests on cancelling terms. With each group of
 capacitors removed in turn from the layout's extracted netlist, the largest shares of the
-supply gain at 10 kHz at ``tt`` are ``fold_out`` to ``vab_p`` (49.54 fF, +2.661), ``gp`` to
-VSS (22.82 fF, -1.255, of which the n-well of ``XMABP`` is 8.34 fF and -0.459) and ``fold_m``
-to VDD (19.09 fF, -1.025). A positive share adds to the supply gain. The change in supply gain
-with ``fold_out`` to ``vab_p`` removed is 5.957e-5, against 2 omega C / gm1 = 6.004e-5 by hand
-(gm1 = 103.683 uS of one side of the pair), 0.8 % apart. The schematic's PSRR from VSS is
-64.24 dB at 10 kHz at ``tt``.
+supply gain at 10 kHz at ``tt`` are ``fold_out`` to ``vab_p`` (38.17 fF, -2.682), ``gp`` to
+VSS (20.18 fF, +1.464), ``m_top`` to VSS (16.51 fF, -1.196) and ``fold_m`` to VDD (14.74 fF,
++1.037). A positive share adds to the supply gain. The change in supply gain with ``fold_out``
+to ``vab_p`` removed is 7.906e-5, against 2 omega C / gm1 = 7.990e-5 by hand (gm1 = 60.027 uS
+of one side of the pair), 1.1 % apart. The schematic's PSRR from VSS is 54.32 dB at 10 kHz at
+``tt``.
 
 The input offset is set by threshold mismatch. Study: input offset budget measures each
 active device's gain to the input in ngspice, with a source in series with its gate in the
@@ -742,8 +744,8 @@ The NMOS bias mirror ``xnmirror`` brings its outputs out on met2 straps side by 
 ``fold_out`` on its fourth, beside ``vab_p`` on the third. ``fold_m`` adds to the supply gain
 through its capacitance to a node that follows VDD, while ``fold_out`` subtracts, so ``fold_m``
 is kept away from ``vab_p``. With the straps as first drawn (``fold_m`` on the fourth output,
-beside ``vab_p``) PSRR from VDD at 10 kHz at ``tt`` is 16.71 dB lower (variant (d) of Study:
-supply rejection of the floorplan, run on the tree of commit f26b7c6), and it was 10.09 dB lower
+beside ``vab_p``) PSRR from VDD at 10 kHz at ``tt`` is 23.82 dB lower (variant (d) of Study:
+supply rejection of the floorplan, run on the tree of commit 2c2bba6), and it was 10.09 dB lower
 on the least-current design (run on the tree of commit d1805ba).
 
 A rail shield is a strip of the rail that a node follows, one layer below the node's track or
@@ -752,12 +754,13 @@ under a met3 track, run from the rail's trunk past the track's far end, and
 ``amplifier::shield_riser`` on met3 under a met4 riser, on each stretch that keeps 0.3 um from
 met3 of other nets and meets met3 of the rail, which ties it. Each is a ``locant::wire`` of the
 rail's net, named in the table ``shields`` of ``layout/amplifier.tcl``. The table is empty: no
-shield is adopted. Variant (a) of the study (run on the tree of commit f26b7c6) shields ``gp``
+shield is adopted. Variant (a) of the study (run on the tree of commit 2c2bba6) shields ``gp``
 (its tracks under rows 2 and 4 and its riser), ``top_out``, ``m_bot`` and ``fold_m``, the nodes
-of the adding sign, and loses 2.05 dB of PSRR from VDD at 10 kHz at ``tt`` and 3.23 degrees of
-phase margin at ``ff_cold``, the binding row with the least margin. On the least-current design
-it gained 1.93 dB for 1.39 degrees (run on the tree of commit d1805ba). The VDD row at 10 kHz
-keeps 38.9 dB over its limit at ``ss_hot`` without shields (section 4). ``m_top`` and
+of the adding sign. It loses 0.04 dB of PSRR from VDD at 10 kHz at ``tt``, gains 1.92 dB at
+``ss_hot`` and costs 0.86 degrees of phase margin at ``ff_cold``, the binding row with the least
+margin. On the least-current design it gained 1.93 dB for 1.39 degrees (run on the tree of
+commit d1805ba). The VDD row at 10 kHz keeps 34.0 dB over its limit at ``ss_hot`` without
+shields (section 4). ``m_top`` and
 ``top_m``, which subtract, are never shielded.
 
 In the CI run of commit eab2c22 on two cores, drawing every group cell, the floorplan and the
@@ -774,9 +777,9 @@ The amplifier of the committed sizes meets every binding row at the five corners
 extraction (sign-off run on the tree of commit 2c2bba6), with 61.7 degrees of margin at
 ``ff_cold``, 3.7 degrees over the 58 degrees that the sizing sets for the extracted amplifier.
 Against the figures that ngspice gave on the schematic with the model's wiring (section 2.4), it
-keeps 1.6 to 2.7 degrees more margin and settles 20 ns to 48 ns slower. At ``ss_hot`` and
-``fs_hot`` that loss, 47 ns and 48 ns, is just over the 46.0 ns that the settling target sets
-aside, and the settling row still keeps 117 ns at ``ss_hot``. Against the schematic without
+keeps 1.6 to 2.7 degrees more margin and settles 20 ns to 48 ns slower. The settling target
+sets aside the largest of these, 48 ns at ``fs_hot`` (section 2.3), and the settling row keeps
+117 ns at ``ss_hot``. Against the schematic without
 wiring it loses 3.0 to 4.0 degrees and 21 ns to 64 ns of settling (ngspice figures of Study:
 prediction of the sizing model, on the tree of commit 2c2bba6).
 
@@ -852,9 +855,10 @@ the same figures at ``tt`` and ``ss_hot`` in its run on the tree of commit d1805
 PSRR from VSS follows gm1 / (omega Cc), because ``Cc`` returns to ``fold_out``, which follows
 VSS: 55.82 dB at 10 kHz at ``tt`` by hand (gm1 = 5.349 uS, Cc = 0.1378 pF), 55.70 dB on the
 schematic and 54.52 dB after extraction. On that design both VSS rows were missed at every
-corner, 8.5 dB short at 10 kHz at ``ss_hot``. The search of the resized amplifier holds
-20 log10(GBW / 10 kHz) to the row at 10 kHz (section 2.3), and after extraction it reads
-61.0 dB to 66.8 dB there, which meets the row, and 21.0 dB to 26.7 dB at 1 MHz, which stands in
+corner, 8.5 dB short at 10 kHz at ``ss_hot``. The first pass of the search holds
+20 log10(GBW / 10 kHz) to the row at 10 kHz (section 2.3), but none of its candidates keeps the
+margin of the loop with the pole of ``INN``. The committed amplifier reads 51.1 dB to 56.4 dB at
+10 kHz and 11.7 dB to 16.3 dB at 1 MHz after extraction (section 4), and both rows stand in
 ``signoff/pending``.
 
 6.5 Guard-ring rule and faults
@@ -912,8 +916,8 @@ sf_cold  35.1        650.7
 fs_hot   42.6        613.2
 =======  ==========  =============
 
-The schematic with the model's wiring gave the same verdicts in ``make sizes`` on the tree of
-commit 2c2bba6, 24.6 to 43.9 degrees and 640 ns to 860 ns with ``Cc`` halved (section 2.4).
+The schematic with the model's wiring gave the same verdicts in ``make sizes``, 24.5 to
+43.9 degrees and 640 ns to 862 ns with ``Cc`` halved (section 2.4).
 The sizes of commit 3f3d709, which differ from the committed ones only in the output devices,
 kept 28.3 to 46.4 degrees and settled in 625.7 ns to 752.7 ns with ``Cc`` halved (sign-off run
 on the tree of commit 3f3d709). The design of commit eb8628a fell to 6.0 to 20.8 degrees, read
@@ -1020,8 +1024,8 @@ Test                                      What it covers
 ``model_refuses_just_past_targets``       settling and margin just past and just inside
 ``sizing_rounding_between_counts``        a tail of 27.5 units refused as it stands, rounded
                                           down to the committed 27 meeting every target,
-                                          rounded up leaving ``ff_cold`` under the model's
-                                          margin target
+                                          rounded up slowing the model's falling edge at
+                                          ``ss_hot`` past the settling target
 ``model_speed_*``                         gain-bandwidth and slew rates of a written case and
                                           of the weak-inversion pair of review finding 28 by
                                           hand, the falling edge's current in both orders, and
@@ -1138,15 +1142,15 @@ Test                                      What it covers
 8. Open items
 =============
 
-Every binding row is met on the extracted netlist of the wired amplifier, and the sign-off run
-on the tree of commit eb8628a ends in SIGNOFF PASS with the items below in ``signoff/pending``.
-One stretch row is missed: PSRR from VSS at 1 MHz, 21.0 dB against 30 dB at ``ss_hot``
-(section 4), which would need a gain-bandwidth product of 37 MHz at every corner and is not
-searched (section 2.3). The offset and the row from VSS at 10 kHz are met, the latter by 1.0 dB
-at ``ss_hot``. Both halved-capacitor faults are caught (section 6.5). No rail shield is adopted
-(section 6.3). The model's phase margin reads up to 6.9 degrees over ngspice on this design
-(section 2.4), so ``model_phase_margin_against_ngspice`` is a listed miss, and the margin target
-takes the measured error. In the operating point the floating PMOS ``XMFP`` carries under
-0.1 uA of the 4.30 uA that the sizing gives it (section 3). The LEF, the Verilog-A model, the
-datasheet, the crossings and the two variants are not built yet and stand in
+Every binding row is met on the extracted netlist of the wired amplifier (sign-off run on the
+tree of commit 2c2bba6, section 4). The items of ``signoff/pending`` that concern the amplifier
+are these. The settling fault is not caught, because the halved amplifier settles faster than
+the whole one at four corners (section 6.5), and the design is not slowed so that it is. Both
+rows on PSRR from VSS are missed: 51.1 dB against 60 dB at 10 kHz and 11.7 dB against 30 dB at
+1 MHz at ``ss_hot`` (section 4). The first needs a gain-bandwidth product of 10.7 MHz at every
+corner, which no candidate of the search's first pass gets with the margin of the loop, and the
+second 37 MHz, which is not searched (section 2.3). The offset row is met with 1.31 mV. No rail
+shield is adopted (section 6.3). In the operating point the floating PMOS ``XMFP`` carries
+under 0.1 uA of the 2.89 uA that the sizing gives it (section 3). The LEF, the Verilog-A model,
+the datasheet, the crossings and the two variants are not built yet and stand in
 ``signoff/pending``.
