@@ -3,7 +3,10 @@
 * x1, the open loop: the gain-of-2 network (100 kOhm, 100 kOhm) sets the
 * DC bias through an inductor that is open for AC, and a capacitor holds
 * INN at AC ground, so v(out) over the input is the open-loop gain with
-* the network's load. It gives the DC gain.
+* the network's load. It gives the DC gain, and the margin of the
+* open-loop gain where it falls through 1, the loop gain of a unity-gain
+* follower into 10 pF (INN's capacitance on OUT, about 0.3 pF beside the
+* 10 pF, is left out).
 *
 * x2 and x3, the loop: the gain-of-2 configuration itself, with the
 * network on INN, broken at INN by Middlebrook's double injection, so
@@ -55,7 +58,11 @@ iinj      0       joini   dc 0 ac 1
 .control
 ac dec 40 0.1 1g
 let gain_db = vdb(out)
+let gain_deg = cph(v(out)) * 180 / pi
 meas ac dc_gain_db find gain_db at=1
+meas ac unity when gain_db=0 fall=1
+meas ac unity_phase find gain_deg at=unity
+let follower_margin_deg = 180 + unity_phase
 let tv = -v(midv) / v(innv)
 let loop = (tv * i(vnet) - i(vamp)) / (tv * i(vamp) + i(vnet) + 2 * i(vamp))
 let loop_db = db(loop)
@@ -66,5 +73,7 @@ let phase_margin_deg = 180 + crossover_phase
 echo "dc_gain_db = $&dc_gain_db"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_hz = $&crossover"
+echo "follower_margin_deg = $&follower_margin_deg"
+echo "follower_crossover_hz = $&unity"
 .endc
 .end

@@ -143,13 +143,17 @@ tests::test bench_step_ripple_never_settles {
 # ----------------------------------------------------------------------
 
 # A0 = 1e4 with time constants of 1.6 ms and 0.2 us. T = A/2 crosses at
-# 436 kHz with 61.3 degrees of margin.
+# 436 kHz with 61.3 degrees of margin, and A itself, the follower's loop
+# gain, at 732 kHz with 47.4 degrees.
 tests::test bench_ac_two_pole {
-    set figures [bench_figures ac [list [model bench_two_pole]] {dc_gain_db phase_margin_deg}]
+    set figures [bench_figures ac [list [model bench_two_pole]] {dc_gain_db phase_margin_deg follower_margin_deg}]
     set margin [pole_margin_deg 5e3 {1.6e-3 0.2e-6}]
+    set follower [pole_margin_deg 1e4 {1.6e-3 0.2e-6}]
     set gain   [expr {20 * log10(1e4)}]
     check {abs([dict get $figures phase_margin_deg] - $margin) <= 1} \
         "margin [dict get $figures phase_margin_deg] deg against $margin deg"
+    check {abs([dict get $figures follower_margin_deg] - $follower) <= 1} \
+        "follower margin [dict get $figures follower_margin_deg] deg against $follower deg"
     check {abs([dict get $figures dc_gain_db] - $gain) <= 0.1} \
         "gain [dict get $figures dc_gain_db] dB against $gain dB"
 }
