@@ -359,6 +359,12 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - high
      - Double injection at ``INN``; the sizing breaks its loop there.
      - ``bench_ac_input_capacitance``, ``model_loop_margin_against_cascade``.
+   * - 31
+     - The datasheet read the follower benches as a working connection, while the amplifier of
+       commit 019cf8c oscillated as a follower into 10 pF.
+     - medium
+     - The ``ac`` bench prints the follower's margin, and section 1 states both connections.
+     - ``bench_ac_two_pole``.
 
 2. Study of finding 11
 ======================

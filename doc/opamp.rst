@@ -11,6 +11,10 @@ The schematic is ``netlist/opamp.spice`` (subcircuit ``opamp``). It holds only k
 the project's own subcircuits, and reads every width, length and finger count from
 ``netlist/opamp_sizes.spice``, which ``make sizes`` writes.
 
+The amplifier is stable at a closed-loop gain of 2 with the 100 kOhm and 100 kOhm network into
+10 pF, with 61.7 to 73.8 degrees of phase margin over the five corners. It is also stable as a
+unity-gain follower into 10 pF, with 65.8 to 75.0 degrees (section 4).
+
 1.1 Pins
 --------
 
@@ -388,7 +392,8 @@ Bench         Conditions
               open for AC, input at VDD/4, 10 pF; phase margin: loop gain of the gain-of-2
               configuration (100 kOhm, 100 kOhm, 10 pF, input at VDD/4), broken at ``INN`` by
               Middlebrook's double injection in two more copies of the loop, so that ``INN``
-              keeps its capacitance on the network
+              keeps its capacitance on the network; follower margin: the open-loop gain's
+              phase where it falls through 1
 ``step``      gain of 2 (100 kOhm, 100 kOhm), 1 V input steps about VDD/4 with 1 ns edges, both
               edges in one 2.5 us transient, 0.1 % of the ideal 2 V step, slower edge; the falling
               band is centred on the output just before the fall, so what the rising edge has
@@ -397,8 +402,10 @@ Bench         Conditions
 ``psrr_vss``  as ``psrr`` with the 1 V AC on the amplifier's VSS pin alone; the input, the network
               and the load return to the bench's ground, 20 log10(2 / abs(vout/vss))
 ``swing``     open loop, 100 mV overdrive about 1.0 V, 10 kOhm to VDD/2
-``iq``        follower at 1.0 V, no resistive load, current of VDD plus the 5 uA of ``IBIAS``
-``offset``    follower at 1.0 V, one operating point a mismatch sample, 30 samples at ``tt``
+``iq``        follower at 1.0 V as a DC operating point only, no resistive load, current of VDD
+              plus the 5 uA of ``IBIAS``
+``offset``    follower at 1.0 V as a DC operating point only, one operating point a mismatch
+              sample, 30 samples at ``tt``
 ``ac_cm``     as ``ac`` with both inputs at VSS - 0.1 V and at VDD - 1.75 V, the lower resistor
               returned to 2 Vcm - VDD/2 so the output sits at VDD/2
 ============  ===================================================================================
@@ -426,6 +433,17 @@ Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot   
 ``psrr_vss_10k``     >= 60     53.9      51.1      56.4      55.1      52.3      dB    ss_hot (-8.9)
 ``psrr_vss_1m``      >= 30     14.0      11.7      16.3      15.1      12.7      dB    ss_hot (-18.3)
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
+
+The ``ac`` bench also prints the margin of the open-loop gain where it falls through 1, which
+is the loop gain of a unity-gain follower into 10 pF. No row holds it. On the extracted netlist
+it is listed below, from ``signoff sim signoff/opamp.toml ac`` on the tree of commit eb21475.
+
+===================  ========  ========  ========  ========  ========  ====
+Figure               tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit
+===================  ========  ========  ========  ========  ========  ====
+Follower margin      70.4      75.0      65.8      68.9      71.9      deg
+Follower crossover   5.19      3.91      6.65      5.74      4.52      MHz
+===================  ========  ========  ========  ========  ========  ====
 
 Every binding row and both rows of the input range are met at every corner on the extracted
 netlist. The amplifier draws 46.8 uA at ``tt`` and 48.8 uA at its worst corner, within the
@@ -973,8 +991,8 @@ Test                                      What it covers
 ``bench_step_*``                          settling of single-pole models against tau ln(1000),
                                           either side of 1000 ns, the slower of unequal edges
                                           in both orders, and models that never settle
-``bench_ac_two_pole``                     phase margin of a two-pole model against the analytic
-                                          margin, 1 degree
+``bench_ac_two_pole``                     phase margin and follower margin of a two-pole model
+                                          against the analytic margins, 1 degree
 ``bench_ac_input_capacitance``            the same model with 5 pF on each input, so that the
                                           loop broken at ``INN`` holds the pole of ``INN`` on
                                           the network's 50 kOhm, against 33.2 degrees at
