@@ -17,8 +17,8 @@
 * network (vnet) and into INN (vamp): Ti = i(vnet) / i(vamp). The loop
 * gain is T = (Tv Ti - 1) / (Tv + Ti + 2), written over i(vamp) so that
 * an input that draws no current (Ti infinite, T = Tv) divides by no
-* zero, and the phase margin is read where |T| falls through 1. Both copies close the loop at DC, so INP at
-* VDD/4 sets the output at VDD/2.
+* zero, and the phase margin is read where |T| falls through 1. Both
+* copies close the loop at DC, so INP at VDD/4 sets the output at VDD/2.
 
 * KLU, as in step.sp: the default solver's figures, in less time
 .option klu
