@@ -220,9 +220,9 @@ output current.
 
 The offset target is the 2 mV row over the ratio of the extracted netlist's Monte Carlo to the
 predictor, 2.200 mV against 1.660 mV on the sizes of commit 4bc027e, which gives 1.51 mV
-(section 4). The layout's losses are the largest over the five corners on the same sizes,
-10.19 dB from VDD at 1 MHz (``fs_hot``) and 0.57 dB from VSS at 10 kHz (``ff_cold``), from
-``signoff sim --schematic`` against that tree's sign-off run.
+(section 4). The layout's losses are the largest over the five corners on the committed sizes,
+11.38 dB from VDD at 1 MHz (``fs_hot``) and 0.48 dB from VSS at 10 kHz (``ff_cold``), from
+``signoff sim --schematic`` against the sign-off run on the tree of commit 2c2bba6.
 
 Each side of ``Cc`` is screened at every corner before any step response. The slower edge must
 slew 2 V within the settling target, and the pole of the top mirror's gates must lie above the
