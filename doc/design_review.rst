@@ -257,10 +257,11 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
        faults are reported as they fall.
      - ``sizing::choose_cc`` and ``sizing::best_side`` with the tests ``sizing_cc_*``, and
        Study: allowances for wiring, which measures the wiring of the model's nodes and the
-       residual between the extracted netlist and the schematic with that wiring. On the sizes
-       of commit 3f3d709 the extracted amplifier kept 0.97 to 1.89 degrees more than the wired
-       schematic and settled up to 46.0 ns slower, and ``sizing/design.tcl`` takes 0 degrees
-       and 46 ns, with the model's error of 2.8 degrees measured on the committed sizes. The
+       residual between the extracted netlist and the schematic with that wiring. On the
+       committed sizes (study on the tree of commit 2c2bba6) the extracted amplifier kept 1.62
+       to 2.70 degrees more than the wired schematic and settled up to 48.0 ns slower, and
+       ``sizing/design.tcl`` takes 0 degrees and 48 ns, with the model's error of 2.8 degrees
+       measured on the committed sizes. The
        amplifier that ``make sizes`` writes with them keeps 61.7 degrees at ``ff_cold`` after
        extraction (sign-off run of commit 2c2bba6), and ``sizing_rounding_between_counts`` is
        built on the committed sizes.
