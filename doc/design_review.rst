@@ -366,6 +366,12 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - medium
      - The ``ac`` bench prints the follower's margin, and section 1 states both connections.
      - ``bench_ac_two_pole``.
+   * - 32
+     - With ``Cc`` halved the resized amplifier still settles within the 1000 ns row.
+     - low
+     - None found. Three recorded attempts (commits 03b927d, 047d1cd and b2b9439) reached
+       858.7 ns at best.
+     - ``signoff/pending``, row ``opamp:faults:compensation_halved_settling``.
 
 2. Study of finding 11
 ======================

@@ -905,24 +905,18 @@ Fault                             Patch                                         
                                                                                    883 ns with the whole ``Cc``
 ================================  ===============================================  ====================================
 
-The patch leaves the sizes file alone, so it applied unchanged after the amplifier was
-resized, and ``tests/compensation_fault.test.tcl`` applies it to a sizes file of 6.25 um units
-as well. On the least-current design (4.00 um to 2.775 um) it gave 32.7 to 42.8 degrees, and
-615 ns to 846 ns against 527 ns to 723 ns, inside the row, so the settling fault was not caught
-(faults run of commit d5d2998). The earlier patch wrote a 2.78 um side into the sizes file and gave
-32.8 to 43.0 degrees and the same settling figures in the CI run of commit ac9c3d4. Both sets
-of margins were read with ``INN`` held at AC ground (section 6.4).
+The patch leaves the sizes file alone, and ``tests/compensation_fault.test.tcl`` applies it to a
+sizes file of 6.25 um units as well.
 
-Halving ``Cc`` leaves the amplifier of the committed sizes 29.8 to 47.7 degrees of margin,
-under the 55 degree row at every corner, so the margin fault is caught. Its step settles in
-576 ns to 729 ns, inside the 1000 ns row, so the settling fault is not caught. The ``faults``
-check of the sign-off run fails on it, because no item of ``spec:settling`` went from pass to
-fail, and the fault stays in ``signoff/pending``. The step of this design is mostly slewing.
-The model's falling edge slews at 2.72 V/us to 3.41 V/us (section 2.4), so slewing alone takes
-587 ns to 736 ns of the 2 V step, and halving ``Cc`` doubles the slew rate. With ``Cc`` halved
-the amplifier therefore settles faster at four corners (576 ns against 883 ns at ``ss_hot``)
-and slower only at ``ff_cold`` (729 ns against 632 ns), where the halved margin is lowest. The
-figures with ``Cc`` halved are listed below, and those with the whole ``Cc`` are in section 4.
+Halving ``Cc`` takes the margin under the 55 degree row at every corner, so the margin fault is
+caught. The step stays inside the 1000 ns row, so the settling fault is not caught. The
+``faults`` check of the sign-off run fails on it, because no item of ``spec:settling`` went from
+pass to fail, and the fault stands in ``signoff/pending``. The step of this design is mostly
+slewing. The model's falling edge slews at 2.72 V/us to 3.41 V/us (section 2.4), so slewing alone
+takes 587 ns to 736 ns of the 2 V step, and halving ``Cc`` doubles the slew rate. With ``Cc``
+halved the amplifier therefore settles faster at four corners and slower only at ``ff_cold``,
+where the halved margin is lowest. The figures with ``Cc`` halved are listed below, and those
+with the whole ``Cc`` are in section 4.
 
 =======  ==========  =============
 Corner   PM (deg)    Settling (ns)
@@ -933,14 +927,6 @@ ff_cold  29.8        729.2
 sf_cold  35.1        650.7
 fs_hot   42.6        613.2
 =======  ==========  =============
-
-The schematic with the model's wiring gave the same verdicts in ``make sizes``, 24.5 to
-43.9 degrees and 640 ns to 862 ns with ``Cc`` halved (section 2.4).
-The sizes of commit 3f3d709, which differ from the committed ones only in the output devices,
-kept 28.3 to 46.4 degrees and settled in 625.7 ns to 752.7 ns with ``Cc`` halved (sign-off run
-on the tree of commit 3f3d709). The design of commit eb8628a fell to 6.0 to 20.8 degrees, read
-with ``INN`` held at AC ground, and did not settle within the bench's 1200 ns at any corner,
-so both faults were caught on it (sign-off run on the tree of commit eb8628a).
 
 A fault's copy is built with ``make layout``, which draws only the amplifier and its group
 cells (``make cells`` draws the 33 primitive test cells), so a fault costs its build, its
@@ -1162,13 +1148,12 @@ Test                                      What it covers
 
 Every binding row is met on the extracted netlist of the wired amplifier (sign-off run on the
 tree of commit 2c2bba6, section 4). The items of ``signoff/pending`` that concern the amplifier
-are these. The settling fault is not caught, because the halved amplifier settles faster than
-the whole one at four corners (section 6.5), and the design is not slowed so that it is. Both
-rows on PSRR from VSS are missed: 51.1 dB against 60 dB at 10 kHz and 11.7 dB against 30 dB at
-1 MHz at ``ss_hot`` (section 4). The first needs a gain-bandwidth product of 10.7 MHz at every
-corner, which no candidate of the search's first pass gets with the margin of the loop, and the
-second 37 MHz, which is not searched (section 2.3). The offset row is met with 1.31 mV. No rail
-shield is adopted (section 6.3). In the operating point the floating PMOS ``XMFP`` carries
-under 0.1 uA of the 2.89 uA that the sizing gives it (section 3). The LEF, the Verilog-A model,
-the datasheet, the crossings and the two variants are not built yet and stand in
-``signoff/pending``.
+are these. The settling fault is not caught, because the halved amplifier settles within the
+1000 ns row (section 6.5). Both rows on PSRR from VSS are missed: 51.1 dB against 60 dB at
+10 kHz and 11.7 dB against 30 dB at 1 MHz at ``ss_hot`` (section 4). The first needs a
+gain-bandwidth product of 10.7 MHz at every corner, which no candidate of the search's first
+pass gets with the margin of the loop, and the second 37 MHz, which is not searched
+(section 2.3). The offset row is met with 1.31 mV. No rail shield is adopted (section 6.3). In the
+operating point the floating PMOS ``XMFP`` carries under 0.1 uA of the 2.89 uA that the sizing
+gives it (section 3). The LEF, the Verilog-A model, the datasheet, the crossings and the two
+variants are not built yet and stand in ``signoff/pending``.
