@@ -4,9 +4,9 @@
 * DC bias through an inductor that is open for AC, and a capacitor holds
 * INN at AC ground, so v(out) over the input is the open-loop gain with
 * the network's load. It gives the DC gain, and the margin of the
-* open-loop gain where it falls through 1, the loop gain of a unity-gain
-* follower into 10 pF (INN's capacitance on OUT, about 0.3 pF beside the
-* 10 pF, is left out).
+* open-loop gain where it falls through 1 (follower_margin_deg). That
+* gain carries the network's DC load on OUT, which a follower does not
+* have, so the figure is not the margin of a unity-gain follower.
 *
 * x2 and x3, the loop: the gain-of-2 configuration itself, with the
 * network on INN, broken at INN by Middlebrook's double injection, so

@@ -361,10 +361,10 @@ not built yet is covered by the row of ``signoff/pending`` that keeps it open.
      - Double injection at ``INN``; the sizing breaks its loop there.
      - ``bench_ac_input_capacitance``, ``model_loop_margin_against_cascade``.
    * - 31
-     - The datasheet read the follower benches as a working connection, while the amplifier of
-       commit 019cf8c oscillated as a follower into 10 pF.
+     - The datasheet took the follower benches as a working connection, then gave the open-loop
+       margin at unity, loaded by the network, as the follower's margin.
      - medium
-     - The ``ac`` bench prints the follower's margin, and section 1 states both connections.
+     - Section 1 states both connections and gives no follower figure.
      - ``bench_ac_two_pole``.
    * - 32
      - With ``Cc`` halved the resized amplifier still settles within the 1000 ns row.

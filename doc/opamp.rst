@@ -13,7 +13,8 @@ the project's own subcircuits, and reads every width, length and finger count fr
 
 The amplifier is stable at a closed-loop gain of 2 with the 100 kOhm and 100 kOhm network into
 10 pF, with 61.7 to 73.8 degrees of phase margin over the five corners. It is also stable as a
-unity-gain follower into 10 pF, with 65.8 to 75.0 degrees (section 4).
+unity-gain follower into 10 pF, but with less margin than at a gain of 2 and little gain margin,
+so its step response rings.
 
 1.1 Pins
 --------
@@ -392,8 +393,9 @@ Bench         Conditions
               open for AC, input at VDD/4, 10 pF; phase margin: loop gain of the gain-of-2
               configuration (100 kOhm, 100 kOhm, 10 pF, input at VDD/4), broken at ``INN`` by
               Middlebrook's double injection in two more copies of the loop, so that ``INN``
-              keeps its capacitance on the network; follower margin: the open-loop gain's
-              phase where it falls through 1
+              keeps its capacitance on the network; ``follower_margin_deg``: the open-loop
+              gain's phase where it falls through 1, with the network's DC load on ``OUT``,
+              which a follower does not have, so it is not the follower's margin
 ``step``      gain of 2 (100 kOhm, 100 kOhm), 1 V input steps about VDD/4 with 1 ns edges, both
               edges in one 2.5 us transient, 0.1 % of the ideal 2 V step, slower edge; the falling
               band is centred on the output just before the fall, so what the rising edge has
@@ -434,15 +436,17 @@ Row                  Limit     tt        ss_hot    ff_cold   sf_cold   fs_hot   
 ``psrr_vss_1m``      >= 30     14.0      11.7      16.3      15.1      12.7      dB    ss_hot (-18.3)
 ===================  ========  ========  ========  ========  ========  ========  ====  ================
 
-The ``ac`` bench also prints the margin of the open-loop gain where it falls through 1, which
-is the loop gain of a unity-gain follower into 10 pF. No row holds it. On the extracted netlist
-it is listed below, from ``signoff sim signoff/opamp.toml ac`` on the tree of commit eb21475.
+The ``ac`` bench also prints the margin of the open-loop gain where it falls through 1
+(``follower_margin_deg``). That gain carries the gain-of-2 network's DC load on ``OUT``, which a
+unity-gain follower does not have, so the figure is not the follower's margin and reads above
+it. No row holds it. On the extracted netlist it is listed below, from
+``signoff sim signoff/opamp.toml ac`` on the tree of commit eb21475.
 
 ===================  ========  ========  ========  ========  ========  ====
 Figure               tt        ss_hot    ff_cold   sf_cold   fs_hot    Unit
 ===================  ========  ========  ========  ========  ========  ====
-Follower margin      70.4      75.0      65.8      68.9      71.9      deg
-Follower crossover   5.19      3.91      6.65      5.74      4.52      MHz
+Margin at unity      70.4      75.0      65.8      68.9      71.9      deg
+Unity-gain crossing  5.19      3.91      6.65      5.74      4.52      MHz
 ===================  ========  ========  ========  ========  ========  ====
 
 Every binding row and both rows of the input range are met at every corner on the extracted
@@ -977,8 +981,9 @@ Test                                      What it covers
 ``bench_step_*``                          settling of single-pole models against tau ln(1000),
                                           either side of 1000 ns, the slower of unequal edges
                                           in both orders, and models that never settle
-``bench_ac_two_pole``                     phase margin and follower margin of a two-pole model
-                                          against the analytic margins, 1 degree
+``bench_ac_two_pole``                     phase margin, and the margin of the open-loop gain
+                                          at unity, of a two-pole model against the analytic
+                                          margins, 1 degree
 ``bench_ac_input_capacitance``            the same model with 5 pF on each input, so that the
                                           loop broken at ``INN`` holds the pole of ``INN`` on
                                           the network's 50 kOhm, against 33.2 degrees at
