@@ -12,9 +12,9 @@ the project's own subcircuits, and reads every width, length and finger count fr
 ``netlist/opamp_sizes.spice``, which ``make sizes`` writes.
 
 The amplifier is stable at a closed-loop gain of 2 with the 100 kOhm and 100 kOhm network into
-10 pF, with 61.7 to 73.8 degrees of phase margin over the five corners. It is also stable as a
-unity-gain follower into 10 pF, but with less margin than at a gain of 2 and little gain margin,
-so its step response rings.
+10 pF, with 61.7 to 73.8 degrees of phase margin over the five corners (section 4). It is also
+stable as a unity-gain follower into 10 pF, but with less margin than at a gain of 2 and little
+gain margin, so its step response rings.
 
 1.1 Pins
 --------
@@ -919,8 +919,8 @@ pass to fail, and the fault stands in ``signoff/pending``. The step of this desi
 slewing. The model's falling edge slews at 2.72 V/us to 3.41 V/us (section 2.4), so slewing alone
 takes 587 ns to 736 ns of the 2 V step, and halving ``Cc`` doubles the slew rate. With ``Cc``
 halved the amplifier therefore settles faster at four corners and slower only at ``ff_cold``,
-where the halved margin is lowest. The figures with ``Cc`` halved are listed below, and those
-with the whole ``Cc`` are in section 4.
+where the halved margin is lowest. The figures with ``Cc`` halved in the same sign-off run are
+listed below, and those with the whole ``Cc`` are in section 4.
 
 =======  ==========  =============
 Corner   PM (deg)    Settling (ns)
